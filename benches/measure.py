@@ -1,0 +1,261 @@
+# ============================================================================
+# measure.py  lane measurements from simulated waveforms
+# ============================================================================
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2:
+            raise MeasureError(f"{path}: no vector names")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} columns for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+# ----------------------------------------------------------------------------
+# PRBS7
+# ----------------------------------------------------------------------------
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1); the all-ones seed starts on the run of seven ones."""
+    if not 0 < seed < 128:
+        raise MeasureError(f"PRBS7 seed {seed} is not a nonzero 7-bit state")
+    state = seed
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        bits[index] = (state >> 6) & 1
+        feedback = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | feedback) & 0x7F
+    return bits
+
+
+# ----------------------------------------------------------------------------
+# Edges and sampling
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if rising:
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    fraction = value[index] / (value[index] - value[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, value, instants):
+    return np.interp(instants, time, value)
+
+
+def word_stream(time, clock, words, threshold, first=None, last=None):
+    """Bits of parallel outputs at each rising clock edge, bit 0 oldest.
+
+    words is the list of output waveforms in bit order. Only edges within
+    [first, last] are used.
+    """
+    edges = crossings(time, clock, threshold, rising=True)
+    if first is not None:
+        edges = edges[edges >= first]
+    if last is not None:
+        edges = edges[edges <= last]
+    if len(edges) == 0:
+        raise MeasureError("no clock edge in the window")
+    levels = np.array([sample(time, wave, edges) for wave in words])
+    bits = (levels > threshold).astype(np.int8)
+    return edges, bits.T.reshape(-1)
+
+
+# ----------------------------------------------------------------------------
+# Bit comparison
+# ----------------------------------------------------------------------------
+
+def align_and_compare(received, sent, first_sent=0, min_bits=1):
+    """Best latency between received and sent bits, and the errors at it.
+
+    received[k] is compared with sent[k - delay] for every k whose sent index
+    lies at or after first_sent. Returns (delay, errors, checked) for the
+    delay with the fewest errors among those that check min_bits or more.
+    """
+    received = np.asarray(received, dtype=np.int8)
+    sent = np.asarray(sent, dtype=np.int8)
+    best = None
+    for delay in range(-len(sent), len(received)):
+        start = max(0, first_sent + delay)
+        stop = min(len(received), len(sent) + delay)
+        checked = stop - start
+        if checked < min_bits:
+            continue
+        errors = int(np.count_nonzero(received[start:stop] != sent[start - delay:stop - delay]))
+        if best is None or errors < best[1] or (errors == best[1] and checked > best[2]):
+            best = (delay, errors, checked)
+    if best is None:
+        raise MeasureError(f"fewer than {min_bits} bits overlap at any latency")
+    return best
+
+
+# ----------------------------------------------------------------------------
+# Eye at the slicer input
+# ----------------------------------------------------------------------------
+
+def eye_opening(time, value, start, unit, bits, phases=64):
+    """Inner eye opening against phase, for bit k centred near start + k*unit.
+
+    Returns (phase, opening): phase in UI from -0.5 to 0.5 around each bit's
+    nominal centre, opening as min(ones) - max(zeros).
+    """
+    bits = np.asarray(bits, dtype=np.int8)
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise MeasureError("the eye needs both ones and zeros")
+    phase = (np.arange(phases) + 0.5) / phases - 0.5
+    centres = start + np.arange(len(bits)) * unit
+    opening = np.empty(phases)
+    for index, offset in enumerate(phase):
+        levels = sample(time, value, centres + offset * unit)
+        opening[index] = levels[bits == 1].min() - levels[bits == 0].max()
+    return phase, opening
+
+
+def eye_height_width(phase, opening):
+    """Height at the best phase, and width of the open span around it in UI."""
+    opening = np.asarray(opening, dtype=float)
+    best = int(np.argmax(opening))
+    height = float(opening[best])
+    if height <= 0:
+        return height, 0.0, float(phase[best])
+    step = float(phase[1] - phase[0])
+    span = run_around(opening > 0, best)
+    top = run_around(opening >= height - 1e-3 * abs(height), best)
+    return height, len(span) * step, float(np.mean(phase[top]))
+
+
+def run_around(mask, index):
+    """Indices of the run of True in mask that holds index."""
+    low = high = index
+    while low > 0 and mask[low - 1]:
+        low -= 1
+    while high < len(mask) - 1 and mask[high + 1]:
+        high += 1
+    return np.arange(low, high + 1)
+
+
+def bit_centres(time, value, launch, unit, sent, search=64, phases=32):
+    """Whole-UI latency and phase of the eye centre of a bit stream.
+
+    Bit k of sent is launched at launch + k*unit. Returns the time of the eye
+    centre of bit 0 at this node.
+    """
+    sent = np.asarray(sent, dtype=np.int8)
+    symbols = 2.0 * sent - 1.0
+    span = len(sent) - search
+    if span < 16:
+        raise MeasureError("too few bits to find the latency")
+    lags = (np.arange(search * phases) + 0.5) / phases
+    scores = np.array([np.dot(sample(time, value, launch + (np.arange(span) + lag) * unit),
+                              symbols[:span]) for lag in lags])
+    best = int(np.argmax(scores))
+    if scores[best] <= 0:
+        raise MeasureError("no latency at which the node follows the bits sent")
+    top = run_around(scores >= scores[best] - 1e-6 * abs(scores[best]), best)
+    rough = launch + float(np.mean(lags[top])) * unit
+    phase, opening = eye_opening(time, value, rough, unit, sent[:span])
+    _, _, centre = eye_height_width(phase, opening)
+    return rough + centre * unit
+
+
+# ----------------------------------------------------------------------------
+# Clock phase and power
+# ----------------------------------------------------------------------------
+
+def phase_drift(edges, reference, unit):
+    """Change of an edge train's phase against a grid reference + k*unit, in UI."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasureError("phase drift needs two edges or more")
+    phase = np.unwrap(2 * np.pi * (edges - reference) / unit) / (2 * np.pi)
+    return float(phase[-1] - phase[0])
+
+
+def frequency(edges):
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 3:
+        raise MeasureError("frequency needs three edges or more")
+    periods = np.arange(len(edges))
+    slope = np.polyfit(periods, edges, 1)[0]
+    return 1.0 / slope
+
+
+def mean_over(time, value, first, last):
+    """Time average of a waveform over [first, last], trapezoidal."""
+    if not last > first:
+        raise MeasureError("empty averaging window")
+    if first < time[0] or last > time[-1]:
+        raise MeasureError("averaging window outside the waveform")
+    inside = (time > first) & (time < last)
+    grid = np.concatenate(([first], time[inside], [last]))
+    wave = np.interp(grid, time, value)
+    return float(np.trapezoid(wave, grid) / (last - first))
+
+
+def energy_per_bit(time, current, supply, first, last, bit_rate):
+    """Energy per bit in pJ from a supply's current (into the circuit, A)."""
+    power = supply * mean_over(time, current, first, last)
+    if power <= 0:
+        raise MeasureError(f"supply power {power} W is not positive")
+    return power / bit_rate * 1e12
+
+
+def read_raw(path):
+    """Vectors of a real binary ngspice raw file, by lower-case name."""
+    with open(path, "rb") as handle:
+        blob = handle.read()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3:
+                names.append(parts[1].lower())
+            continue
+        key, _, rest = line.partition(":")
+        fields[key.strip().lower()] = rest.strip()
+        if key.strip().lower() == "variables":
+            in_variables = True
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: header without sizes") from error
+    if "complex" in fields.get("flags", ""):
+        raise MeasureError(f"{path}: complex data")
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} names for {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size < count * points:
+        raise MeasureError(f"{path}: {data.size} values for {count} x {points}")
+    data = data[:count * points].reshape(points, count)
+    return {name: data[:, index] for index, name in enumerate(names)}

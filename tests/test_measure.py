@@ -1,0 +1,231 @@
+# ============================================================================
+# test_measure.py  known answers for the lane measurements
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+UNIT = 62.5e-12
+
+
+# ----------------------------------------------------------------------------
+# Synthetic waveforms
+# ----------------------------------------------------------------------------
+
+def nrz(bits, amplitude=0.1, delay=0.0, jitter=0.0, step=0.5e-12, edge=1e-12):
+    """NRZ with steep edges; every other transition moves by +/- jitter UI."""
+    bits = np.asarray(bits)
+    time = np.arange(0, (len(bits) + 2) * UNIT, step)
+    points_t, points_v = [0.0], [amplitude * (2 * bits[0] - 1)]
+    flips = 0
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        shift = jitter * UNIT * (1 if flips % 2 else -1)
+        flips += 1
+        at = index * UNIT + shift
+        points_t += [at - edge / 2, at + edge / 2]
+        points_v += [amplitude * (2 * bits[index - 1] - 1), amplitude * (2 * bits[index] - 1)]
+    points_t.append(time[-1])
+    points_v.append(points_v[-1])
+    return time + delay, np.interp(time, points_t, points_v)
+
+
+def raw_file(path, names, rows):
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    blob = ("\n".join(header) + "\nBinary:\n").encode()
+    path.write_bytes(blob + np.asarray(rows, dtype="<f8").tobytes())
+
+
+# ----------------------------------------------------------------------------
+# PRBS7
+# ----------------------------------------------------------------------------
+
+def test_prbs7_period_and_weight():
+    bits = measure.prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    assert list(bits[:8]) == [1] * 7 + [0]
+
+
+def test_prbs7_rejects_zero_seed():
+    with pytest.raises(measure.MeasureError):
+        measure.prbs7(10, 0)
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def test_crossings_direction_and_time():
+    time = np.linspace(0, 1e-9, 2001)
+    wave = np.sin(2 * np.pi * 4e9 * time)
+    rising = measure.crossings(time, wave, 0.0, rising=True)
+    falling = measure.crossings(time, wave, 0.0, rising=False)
+    assert rising[:2] == pytest.approx([250e-12, 500e-12], abs=0.05e-12)
+    assert falling[0] == pytest.approx(125e-12, abs=0.05e-12)
+
+
+def test_frequency_of_edges():
+    assert measure.frequency(np.arange(10) * 250e-12 + 3e-12) == pytest.approx(4e9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9, 2e-9])
+
+
+def test_phase_drift_sign():
+    edges = np.arange(40) * 4 * UNIT * (1 + 1e-3)
+    assert measure.phase_drift(edges, 0.0, UNIT) == pytest.approx(39 * 4 * 1e-3, rel=1e-6)
+    edges = np.arange(40) * 4 * UNIT * (1 - 1e-3)
+    assert measure.phase_drift(edges, 0.0, UNIT) == pytest.approx(-39 * 4 * 1e-3, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Words and comparison
+# ----------------------------------------------------------------------------
+
+def test_word_stream_bit_order():
+    words = np.array([[1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 0, 1, 1, 0, 1],
+                      [0, 1, 1, 0, 0, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0]])
+    time = np.linspace(0, 3e-9, 3001)
+    clock = np.where((time % 1e-9) < 0.5e-9, 0.0, 0.7)
+    outputs = []
+    for bit in range(16):
+        level = np.where(time < 1e-9, words[0][bit], words[1][bit])
+        outputs.append(0.7 * level)
+    edges, stream = measure.word_stream(time, clock, outputs, 0.35, last=2e-9)
+    assert edges == pytest.approx([0.5e-9, 1.5e-9], abs=2e-12)
+    assert list(stream) == list(words.reshape(-1))
+
+
+def test_align_finds_latency_and_errors():
+    sent = measure.prbs7(300)
+    received = np.concatenate([np.zeros(7, dtype=np.int8), sent])
+    received[100] ^= 1
+    received[200] ^= 1
+    delay, errors, checked = measure.align_and_compare(received, sent, 16, 254)
+    assert (delay, errors) == (7, 2)
+    assert checked == 300 - 16
+
+
+@pytest.mark.parametrize("early, late, expected", [(300, 100, 5), (100, 300, 9)])
+def test_align_picks_fewest_errors_either_order(early, late, expected):
+    rng = np.random.default_rng(3)
+    sent = rng.integers(0, 2, early + late + 20).astype(np.int8)
+    first = np.concatenate([np.zeros(5, dtype=np.int8), sent])[:early]
+    second = np.concatenate([np.zeros(9, dtype=np.int8), sent])[early:early + late]
+    received = np.concatenate([first, second])
+    delay, errors, _ = measure.align_and_compare(received, sent, 0, 300)
+    assert delay == expected
+    assert errors < min(early, late)
+
+
+def test_align_too_few_bits():
+    with pytest.raises(measure.MeasureError):
+        measure.align_and_compare(np.ones(100), np.ones(100), 0, 254)
+
+
+# ----------------------------------------------------------------------------
+# Eye
+# ----------------------------------------------------------------------------
+
+def test_eye_height_and_width_known():
+    bits = measure.prbs7(200)
+    time, wave = nrz(bits, amplitude=0.1, jitter=0.15)
+    phase, opening = measure.eye_opening(time, wave, 2.5 * UNIT, UNIT, bits[2:190])
+    height, width, best = measure.eye_height_width(phase, opening)
+    assert height == pytest.approx(0.2, rel=0.01)
+    assert width == pytest.approx(0.7, abs=0.04)
+    assert abs(best) < 0.3
+
+
+def test_eye_inverted_is_closed():
+    bits = measure.prbs7(200)
+    time, wave = nrz(bits)
+    phase, opening = measure.eye_opening(time, -wave, 2.5 * UNIT, UNIT, bits[2:190])
+    height, width, _ = measure.eye_height_width(phase, opening)
+    assert height < 0 and width == 0
+
+
+def test_eye_width_picks_span_around_best():
+    phase = (np.arange(8) + 0.5) / 8 - 0.5
+    for opening in ([-1, 1, 2, 1, -1, 3, -1, -1], [-1, 3, -1, 1, 2, 1, -1, -1]):
+        height, width, best = measure.eye_height_width(phase, np.array(opening, float))
+        assert height == 3 and width == pytest.approx(1 / 8)
+
+
+def test_bit_centres_finds_delay():
+    bits = measure.prbs7(160)
+    time, wave = nrz(bits, delay=7.3 * UNIT)
+    centre = measure.bit_centres(time, wave, 0.0, UNIT, bits)
+    assert centre == pytest.approx(7.8 * UNIT, abs=0.05 * UNIT)
+
+
+def test_bit_centres_rejects_inverted_node():
+    bits = measure.prbs7(160)
+    time, wave = nrz(bits, delay=3 * UNIT)
+    with pytest.raises(measure.MeasureError):
+        measure.bit_centres(time, -wave + 0.5, 0.0, UNIT, bits, search=8)
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+
+def test_energy_per_bit_known():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full_like(time, 1e-3)
+    current[50:] = 3e-3
+    energy = measure.energy_per_bit(time, current, 0.7, 0.0, 10e-9, 16e9)
+    assert energy == pytest.approx(0.7 * 2e-3 / 16e9 * 1e12, rel=0.02)
+
+
+def test_energy_rejects_bad_window_and_sign():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, np.full_like(time, 1e-3), 0.7, 5e-9, 20e-9, 16e9)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, np.full_like(time, -1e-3), 0.7, 0, 10e-9, 16e9)
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+def test_read_raw_round_trip(tmp_path):
+    path = tmp_path / "run.raw"
+    raw_file(path, ["time", "v(a)", "i(vdd)"], [[0, 1, 2], [1, 3, 4]])
+    waves = measure.read_raw(path)
+    assert list(waves) == ["time", "v(a)", "i(vdd)"]
+    assert list(waves["v(a)"]) == [1, 3]
+
+
+def test_read_raw_truncated(tmp_path):
+    path = tmp_path / "run.raw"
+    raw_file(path, ["time", "v(a)"], [[0, 1], [1, 3]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+
+
+def test_read_raw_garbled_and_missing(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_text("Title: nothing here\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+    with pytest.raises(OSError):
+        measure.read_raw(tmp_path / "absent.raw")
+
+
+def test_read_wrdata_garbled(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a)\n0 1\n1 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
