@@ -28,6 +28,7 @@ TX_SWING = 0.4          # open-circuit volts per leg, 1.6 Vppd behind 50 ohm
 TX_EDGE = 25e-12        # 0-100% ramp, 15 ps 20-80%
 SEED = 0x7F             # starts on the run of seven ones
 STEP = "1p"
+MAX_STEP = "4p"       # the time-step control keeps accuracy; this bounds it
 OUTPUT_LOAD = "0.6f"    # logic input pin on every data, edge and clk1g output
 
 BLOCKS = ["spice/frontend.sp", "spice/slicers.sp", "spice/clocking.sp",
@@ -38,16 +39,25 @@ CHANNEL = "build/channel/channel.sp"
 BAND_START = 8
 FINE_START = 256
 FINE_LOW, FINE_HIGH = 16, 1007
-PEAK_CODE = 0b0110     # 11 dB of boost at tt for the 15 dB channel
+FINE_PROBE = 64         # code distance of the slope measurement
+PEAK_CODE = 0b0110      # 11 dB of boost at tt for the 15 dB channel
 GAIN_CODE = 0b010
 
 SETTLE_A = 5e-9         # first ring run, from rest
-SETTLE_B = 3e-9         # second ring run, from the first one's state
-MAIN_STOP = 28e-9       # transistor lane
+SETTLE_B = 3e-9         # later ring runs, from the previous state
+MAIN_STOP = 26e-9       # transistor lane
 TX_LEAD = 0.4e-9        # earliest pattern start
 SKIP_SENT = 16          # bits sent before the comparison starts
 MIN_CHECKED = 254
 MAX_SIM_BITS = 600
+
+# differential start of the ring, volts on its stage outputs
+RING_START = {"p1": 0.0, "n1": 0.3, "p2": 0.3, "n2": 0.0,
+              "p3": 0.0, "n3": 0.3, "p4": 0.3, "n4": 0.0}
+STATE = ["xrx.xck.", "xrx.xdm."]
+# The phase buffers' coupling nodes are left to the operating point: a
+# restart that forces them stalls the time step, and they settle in 0.4 ns.
+STATE_FREE = ["xrx.xck.xb"]
 
 
 class LaneError(RuntimeError):
@@ -59,13 +69,13 @@ class LaneError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 class Deck:
-    def __init__(self, root, header, netlist, workdir, vdd, blocks=None):
+    def __init__(self, root, header, netlist, workdir, vdd):
         self.root = Path(root)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.workdir = Path(workdir)
         self.vdd = vdd
-        self.blocks = blocks or [self.root / block for block in BLOCKS]
+        self.blocks = [self.root / block for block in BLOCKS]
         for path in [self.header, self.netlist, *self.blocks,
                      self.root / KIT, self.root / CHANNEL]:
             if not Path(path).is_file():
@@ -81,11 +91,7 @@ class Deck:
         """Kit inverters drive every digital input of the analog slice."""
         lines = []
         for net, level in codes.items():
-            if isinstance(level, str):
-                source = level
-            else:
-                source = f"dc {0 if level else self.vdd}"
-            lines.append(f"vin_{net} in_{net} 0 {source}")
+            lines.append(f"vin_{net} in_{net} 0 dc {0 if level else self.vdd}")
             lines.append(f"xinv_{net} 0 vdd_dig in_{net} {net} INVx1_ASAP7_75t_R")
         return lines
 
@@ -121,25 +127,24 @@ class Deck:
         fine = " ".join(f"fine{i}" for i in range(9, -1, -1))
         peak = " ".join(f"ctle_peak{i}" for i in range(3, -1, -1))
         gain = " ".join(f"ctle_gain{i}" for i in range(2, -1, -1))
+        outputs = [f"data{i}" for i in range(16)] + [f"edge{i}" for i in range(16)] + ["clk1g"]
         lines = [
             f"vrx vdd_rx 0 {self.vdd}",
             f"vdig vdd_dig 0 {self.vdd}",
             f"xrx rxp rxn {data} {edge} clk1g {band} {fine} {peak} {gain} ring_en ctle_en vdd_rx 0 rx_analog",
         ]
-        for net in [f"data{i}" for i in range(16)] + [f"edge{i}" for i in range(16)] + ["clk1g"]:
-            lines.append(f"cl_{net} {net} 0 {OUTPUT_LOAD}")
-        for net in ["rxp", "rxn", "clk1g"] + [f"data{i}" for i in range(16)] \
-                + [f"edge{i}" for i in range(16)] + list(codes):
-            lines.append(f"cw_{net} {net} 0 {{wire_cap}}")
-        lines += self.code_drivers(codes)
-        return lines
+        lines += [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
+        lines += [f"cw_{net} {net} 0 {{wire_cap}}" for net in ["rxp", "rxn"] + outputs + list(codes)]
+        return lines + self.code_drivers(codes)
 
-    def write(self, name, body, stop, raw, ic=None, start=0.0):
+    def write(self, name, body, stop, raw, ic=None, rest=False, shunt=False):
         lines = [f"* lane {name}"] + self.includes() + body
-        if ic:
-            lines += [f".ic {' '.join(ic)}"]
+        for first in range(0, len(ic or []), 40):
+            lines.append(".ic " + " ".join(ic[first:first + 40]))
+        if shunt:
+            lines.append(".option rshunt=1e12")
         lines += [
-            f".tran {STEP} {stop:.4e} {start:.4e} {STEP}",
+            f".tran {STEP} {stop:.4e} 0 {MAX_STEP}" + (" uic" if rest else ""),
             ".control",
             "set filetype=binary",
             "run",
@@ -153,7 +158,7 @@ class Deck:
         return path
 
 
-def codes_for(band, fine, peak=PEAK_CODE, gain=GAIN_CODE, ring_en=1):
+def codes_for(band, fine, peak=PEAK_CODE, gain=GAIN_CODE):
     codes = {}
     for bit in range(4):
         codes[f"band{bit}"] = (band >> bit) & 1
@@ -163,7 +168,7 @@ def codes_for(band, fine, peak=PEAK_CODE, gain=GAIN_CODE, ring_en=1):
         codes[f"ctle_peak{bit}"] = (peak >> bit) & 1
     for bit in range(3):
         codes[f"ctle_gain{bit}"] = (gain >> bit) & 1
-    codes["ring_en"] = ring_en
+    codes["ring_en"] = 1
     codes["ctle_en"] = 1
     return codes
 
@@ -180,22 +185,17 @@ def spiceinit(workdir):
 
 
 def run_spice(deck, log):
+    """One ngspice run; ASAP7 can abort with exit code 0, so the log is read."""
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=deck.parent,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = Path(log).read_text(errors="replace")
-    problems = [line for line in text.splitlines()
-                if re.search(r"\berror\b|singular matrix|timestep too small|aborted", line, re.I)]
+    problems = [line.strip()[:200] for line in text.splitlines()
+                if re.search(r"^error|timestep too small|aborted|simulation interrupted",
+                             line.strip(), re.I)]
     if result.returncode != 0 or problems or "lane_run_finished" not in text:
         detail = "; ".join(problems[:5]) or f"exit {result.returncode}, no completion line"
         raise LaneError(f"ngspice run {deck.name} failed: {detail}")
-
-
-def ring_edges(waves, first):
-    time_axis = waves["time"]
-    clock = waves["v(xrx.ck0)"] if "v(xrx.ck0)" in waves else waves["xrx.ck0"]
-    edges = measure.crossings(time_axis, clock, clock.min() + 0.5 * np.ptp(clock))
-    return edges[edges >= first]
 
 
 def vector(waves, name):
@@ -205,102 +205,109 @@ def vector(waves, name):
     raise LaneError(f"no vector {name} in the run")
 
 
-def snapshot(waves, prefixes):
-    """.ic entries for every node under the given instances at the last point."""
-    entries = []
-    for name, values in waves.items():
+def nodes(waves, prefixes):
+    """Node names of a run under the given instances, device-internal nodes left out."""
+    found = []
+    for name in waves:
         node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or not any(node.startswith(prefix) for prefix in prefixes):
+        if "#" in node or name == "time" or name.startswith("i("):
             continue
-        entries.append(f"v({node})={values[-1]:.6g}")
-    if not entries:
-        raise LaneError("no ring or divider node to record")
-    return entries
+        if any(node.startswith(prefix) for prefix in prefixes):
+            found.append(node)
+    if not found:
+        raise LaneError("no node under " + " ".join(prefixes))
+    return found
+
+
+def snapshot(waves, prefixes, free=STATE_FREE):
+    """.ic entries for the nodes under the given instances at the last point."""
+    return [f"v({node})={vector(waves, node)[-1]:.6g}" for node in nodes(waves, prefixes)
+            if not any(node.startswith(prefix) for prefix in free)]
+
+
+def ring_frequency(waves, first):
+    time_axis = waves["time"]
+    clock = vector(waves, "xrx.ck0")
+    edges = measure.crossings(time_axis, clock, 0.5 * (clock.min() + clock.max()))
+    edges = edges[edges >= first]
+    return measure.frequency(edges), edges
 
 
 # ----------------------------------------------------------------------------
 # Lane
 # ----------------------------------------------------------------------------
 
-def lane(root, header, netlist, workdir, vdd, blocks=None):
+def ring_run(deck, workdir, name, band, fine, stop, ic, shunt=False):
+    body = deck.slice(codes_for(band, fine))
+    path = deck.write(name, body, stop, f"{name}.raw", ic=ic, shunt=shunt)
+    run_spice(path, workdir / f"{name}.log")
+    waves = measure.read_raw(workdir / f"{name}.raw")
+    frequency, edges = ring_frequency(waves, stop / 3)
+    return frequency, edges - waves["time"][-1], snapshot(waves, STATE)
+
+
+def lane(root, header, netlist, workdir, vdd):
     workdir = Path(workdir)
     spiceinit(workdir)
-    deck = Deck(root, header, netlist, workdir, vdd, blocks)
+    deck = Deck(root, header, netlist, workdir, vdd)
     result = {}
-    held = [] if blocks else None
 
-    # ring run A from rest, ring_en rising
+    # Start from rest. The demux's single-phase flops have nodes with no DC
+    # path while the clocks are parked, so the first operating point holds
+    # them at zero, found by name in a run of one step, and the ring starts
+    # from a differential state.
     band, fine = BAND_START, FINE_START
-    codes = codes_for(band, fine)
-    codes["ring_en"] = f"pwl(0 {vdd} 50p {vdd} 70p 0)"
-    body = deck.transmitter([], 1.0) + deck.slice(codes)
-    path = deck.write("ring_a", body, SETTLE_A, "ring_a.raw")
-    run_spice(path, workdir / "ring_a.log")
-    waves = measure.read_raw(workdir / "ring_a.raw")
-    f_a = measure.frequency(ring_edges(waves, SETTLE_A / 2))
-    state = snapshot(waves, ["xrx.xck.", "xrx.xdm."])
+    path = deck.write("names", deck.slice(codes_for(band, fine)), 2e-12, "names.raw", rest=True)
+    run_spice(path, workdir / "names.log")
+    rest = [f"v({node})=0" for node in nodes(measure.read_raw(workdir / "names.raw"), ["xrx.xdm."])]
+    rest += [f"v(xrx.xck.{node})={level}" for node, level in RING_START.items()]
+    f_a, _, state = ring_run(deck, workdir, "ring_a", band, fine, SETTLE_A, rest, shunt=True)
+    simulated = SETTLE_A
 
-    # ring runs B: slope of the fine DAC, then the code for the target
-    for attempt in range(4):
-        step = fine + (64 if fine < 512 else -64)
-        codes = codes_for(band, step)
-        body = deck.transmitter([], 1.0) + deck.slice(codes)
-        path = deck.write("ring_b", body, SETTLE_B, "ring_b.raw", ic=state)
-        run_spice(path, workdir / "ring_b.log")
-        waves = measure.read_raw(workdir / "ring_b.raw")
-        f_b = measure.frequency(ring_edges(waves, SETTLE_B / 4))
-        slope = (f_b - f_a) / (step - fine)
+    # fine DAC slope at the lane's loads, then the code for the target
+    for _ in range(4):
+        probe = fine + (FINE_PROBE if fine < 512 else -FINE_PROBE)
+        f_b, edges, state_b = ring_run(deck, workdir, "ring_b", band, probe, SETTLE_B, state)
+        simulated += SETTLE_B
+        slope = (f_b - f_a) / (probe - fine)
         if slope <= 0:
             raise LaneError(f"ring frequency does not rise with the fine code ({slope:.3g} Hz/LSB)")
-        chosen = int(round(step + (RING_TARGET - f_b) / slope))
-        state = snapshot(waves, ["xrx.xck.", "xrx.xdm."])
+        chosen = int(round(probe + (RING_TARGET - f_b) / slope))
         if FINE_LOW <= chosen <= FINE_HIGH:
             break
         band += 1 if chosen > FINE_HIGH else -1
         if not 0 <= band <= 15:
             raise LaneError("no band reaches the target frequency")
-        fine, f_a = step, f_b
-        codes = codes_for(band, fine)
-        body = deck.transmitter([], 1.0) + deck.slice(codes)
-        path = deck.write("ring_a", body, SETTLE_B, "ring_a.raw", ic=state)
-        run_spice(path, workdir / "ring_a.log")
-        waves = measure.read_raw(workdir / "ring_a.raw")
-        f_a = measure.frequency(ring_edges(waves, SETTLE_B / 4))
-        state = snapshot(waves, ["xrx.xck.", "xrx.xdm."])
+        fine = probe
+        f_a, _, state = ring_run(deck, workdir, "ring_a", band, fine, SETTLE_B, state_b)
+        simulated += SETTLE_B
     else:
         raise LaneError("fine code search did not converge")
-    chosen = min(max(chosen, 0), 1023)
-    predicted = f_b + slope * (chosen - step)
-    edges_b = ring_edges(waves, SETTLE_B / 4)
-    last_edge = edges_b[-1] - waves["time"][-1]
-    result.update(band=band, fine=chosen, ring_slope_pct=100 * slope / RING_TARGET,
+    predicted = f_b + slope * (chosen - probe)
+    result.update(band=band, fine=chosen, ring_step_pct=100 * slope / RING_TARGET,
                   ring_predicted_ghz=predicted / 1e9)
 
-    # front-end delay from a short pattern through the same deck's front end
-    delay = frontend_delay(deck, workdir, vdd)
-
     # pattern start so that eye centres meet the data clocks
-    first_edge = last_edge + 1.0 / predicted
+    delay = frontend_delay(deck, workdir, vdd)
+    first_edge = edges[-1] + 1.0 / predicted
     while first_edge < TX_LEAD + delay:
         first_edge += 1.0 / predicted
     start = first_edge - delay
     count = int(np.ceil((MAIN_STOP - start) / UNIT))
     sent = measure.prbs7(count, SEED)
 
-    codes = codes_for(band, chosen)
-    body = deck.transmitter(sent, start) + deck.slice(codes)
-    path = deck.write("lane", body, MAIN_STOP, "lane.raw", ic=state)
+    body = deck.transmitter(sent, start) + deck.slice(codes_for(band, chosen))
+    path = deck.write("lane", body, MAIN_STOP, "lane.raw", ic=state_b)
     run_spice(path, workdir / "lane.log")
-    waves = measure.read_raw(workdir / "lane.raw")
-    result.update(judge(waves, sent, start, vdd))
+    result.update(judge(measure.read_raw(workdir / "lane.raw"), sent, start, vdd))
     result["tx_start_ns"] = start * 1e9
-    result["simulated_bits"] = (SETTLE_A + SETTLE_B + MAIN_STOP) / UNIT
+    result["simulated_bits"] = (simulated + MAIN_STOP) / UNIT
     return result
 
 
 def frontend_delay(deck, workdir, vdd):
     """TX launch to eye centre at the slicer input, from a front-end-only run."""
-    bits = measure.prbs7(96, 0x25)
+    bits = measure.prbs7(128, 0x25)
     codes = {f"ctle_peak{b}": (PEAK_CODE >> b) & 1 for b in range(4)}
     codes.update({f"ctle_gain{b}": (GAIN_CODE >> b) & 1 for b in range(3)})
     codes["ctle_en"] = 1
@@ -329,8 +336,7 @@ def judge(waves, sent, start, vdd):
     threshold = vdd / 2
     outputs = [vector(waves, f"data{i}") for i in range(16)]
     clock = vector(waves, "clk1g")
-    edges, received = measure.word_stream(time_axis, clock, outputs, threshold,
-                                          first=start + 2e-9)
+    _, received = measure.word_stream(time_axis, clock, outputs, threshold, first=start + 2e-9)
     delay, errors, checked = measure.align_and_compare(received, sent, SKIP_SENT, MIN_CHECKED)
 
     # compared span in time, for eye, power and drift
@@ -340,8 +346,7 @@ def judge(waves, sent, start, vdd):
     last_time = start + (last_bit + 1) * UNIT
 
     value = vector(waves, "xrx.slp") - vector(waves, "xrx.sln")
-    window = (time_axis >= first_time) & (time_axis <= last_time + 20 * UNIT)
-    centre = measure.bit_centres(time_axis[window], value[window], first_time, UNIT,
+    centre = measure.bit_centres(time_axis, value, first_time, UNIT,
                                  sent[first_bit:last_bit + 1], search=64)
     latency = centre - first_time
     count = last_bit + 1 - first_bit - int(np.ceil(latency / UNIT)) - 1
@@ -349,11 +354,11 @@ def judge(waves, sent, start, vdd):
                                          sent[first_bit:first_bit + count])
     height, width, best = measure.eye_height_width(phase, opening)
 
-    ck0 = vector(waves, "xrx.ck0")
-    ring = measure.crossings(time_axis, ck0, threshold)
+    ring = measure.crossings(time_axis, vector(waves, "xrx.ck0"), threshold)
     ring = ring[(ring >= first_time + latency) & (ring <= last_time)]
     drift = measure.phase_drift(ring, centre, UNIT)
-    sampling = float(np.angle(np.mean(np.exp(2j * np.pi * (ring[:4] - centre) / UNIT))) / (2 * np.pi))
+    offset = np.exp(2j * np.pi * (ring[:4] - centre) / UNIT)
+    sampling = float(np.angle(np.mean(offset)) / (2 * np.pi))
 
     current = -vector(waves, "i(vrx)") if "i(vrx)" in waves else -waves["vrx#branch"]
     energy = measure.energy_per_bit(time_axis, current, vdd, first_time, last_time, BIT_RATE)
@@ -378,11 +383,8 @@ def judge(waves, sent, start, vdd):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="transistor lane bench")
-    parser.add_argument("--blocks", nargs="*", help="block files in place of the project's")
-    args = parser.parse_args(argv)
+    argparse.ArgumentParser(description="transistor lane bench").parse_args(argv)
     started = time.process_time()
-    root = Path.cwd()
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -392,18 +394,18 @@ def main(argv=None):
         print(f"lane: environment incomplete: {error}", file=sys.stderr)
         return 2
     try:
-        result = lane(root, header, netlist, workdir, vdd,
-                      [Path(b).resolve() for b in args.blocks] if args.blocks else None)
+        result = lane(Path.cwd(), header, netlist, workdir, vdd)
     except (LaneError, measure.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_seconds"] = children.ru_utime + children.ru_stime + time.process_time() - started
     if result["simulated_bits"] > MAX_SIM_BITS:
-        print(f"lane: {result['simulated_bits']:.0f} simulated bits exceed {MAX_SIM_BITS}", file=sys.stderr)
+        print(f"lane: {result['simulated_bits']:.0f} simulated bits exceed {MAX_SIM_BITS}",
+              file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {float(value):.6g}")
     return 0
 
 

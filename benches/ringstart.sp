@@ -58,6 +58,9 @@ cl7 ck7 0 14f
 .ic v(xclk.p1)=0   v(xclk.n1)=0   v(xclk.p2)=0.3 v(xclk.n2)=0.3
 +   v(xclk.p3)=0   v(xclk.n3)=0   v(xclk.p4)=0.3 v(xclk.n4)=0.3
 
+* The operating point of a held ring can fail at ff. A node shunt of 1e-14 S
+* guards it and is far below any current in the block.
+.option rshunt=1e14
 .tran 1p 10n
 
 * ----------------------------------------------------------------------------

@@ -83,8 +83,9 @@ def capacitors(subckts, elements, mapping, prefix):
 
 
 def pad_capacitance(texts, node):
+    """Capacitance from node to ground; series elements such as DC blocks are left out."""
     subckts, top = read(texts)
-    return sum(c for a, b, c in capacitors(subckts, top, {}, "") if node in (a, b))
+    return sum(c for a, b, c in capacitors(subckts, top, {}, "") if {a, b} == {node, "0"})
 
 
 # ----------------------------------------------------------------------------
