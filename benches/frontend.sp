@@ -2,10 +2,10 @@ frontend AC bench: CTLE boost and input return loss
 * ============================================================================
 * frontend.sp  CTLE boost and input return loss
 * ============================================================================
-* project include
-.include ../spice/frontend.sp
+* blocks
+.include $ROOT/spice/frontend.sp
 * kit cells
-.include ../build/kit/cells.sp
+.include $ROOT/build/kit/cells.sp
 
 * supply and code levels
 vdd  vdd  0 {vdd}

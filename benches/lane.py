@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -28,7 +29,7 @@ TX_SWING = 0.4          # open-circuit volts per leg, 1.6 Vppd behind 50 ohm
 TX_EDGE = 25e-12        # 0-100% ramp, 15 ps 20-80%
 SEED = 0x7F             # starts on the run of seven ones
 STEP = "1p"
-MAX_STEP = "4p"       # the time-step control keeps accuracy; this bounds it
+MAX_STEP = "2p"       # 4 ps stalls the channel's first steps
 OUTPUT_LOAD = "0.6f"    # logic input pin on every data, edge and clk1g output
 
 BLOCKS = ["spice/frontend.sp", "spice/slicers.sp", "spice/clocking.sp",
@@ -39,13 +40,14 @@ CHANNEL = "build/channel/channel.sp"
 BAND_START = 8
 FINE_START = 256
 FINE_LOW, FINE_HIGH = 16, 1007
-FINE_PROBE = 64         # code distance of the slope measurement
+FINE_GUESS = 0.0002     # design step of the fine DAC per LSB, for the first guess
+FINE_PROBE = 16         # least code distance of the slope measurement
 PEAK_CODE = 0b0110      # 11 dB of boost at tt for the 15 dB channel
 GAIN_CODE = 0b010
 
 SETTLE_A = 5e-9         # first ring run, from rest
-SETTLE_B = 3e-9         # later ring runs, from the previous state
-MAIN_STOP = 26e-9       # transistor lane
+SETTLE_B = 5e-9         # later ring runs, from the previous state
+MAIN_STOP = 25e-9       # transistor lane
 TX_LEAD = 0.4e-9        # earliest pattern start
 SKIP_SENT = 16          # bits sent before the comparison starts
 MIN_CHECKED = 254
@@ -226,11 +228,14 @@ def snapshot(waves, prefixes, free=STATE_FREE):
 
 
 def ring_frequency(waves, first):
+    """Settled ring frequency, from the trend of its periods after first."""
     time_axis = waves["time"]
     clock = vector(waves, "xrx.ck0")
     edges = measure.crossings(time_axis, clock, 0.5 * (clock.min() + clock.max()))
-    edges = edges[edges >= first]
-    return measure.frequency(edges), edges
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    keep = middle >= first
+    frequency, _ = measure.settled(middle[keep], 1.0 / np.diff(edges)[keep])
+    return frequency, edges
 
 
 # ----------------------------------------------------------------------------
@@ -242,7 +247,7 @@ def ring_run(deck, workdir, name, band, fine, stop, ic, shunt=False):
     path = deck.write(name, body, stop, f"{name}.raw", ic=ic, shunt=shunt)
     run_spice(path, workdir / f"{name}.log")
     waves = measure.read_raw(workdir / f"{name}.raw")
-    frequency, edges = ring_frequency(waves, stop / 3)
+    frequency, edges = ring_frequency(waves, 0.3 * stop)
     return frequency, edges - waves["time"][-1], snapshot(waves, STATE)
 
 
@@ -264,25 +269,31 @@ def lane(root, header, netlist, workdir, vdd):
     f_a, _, state = ring_run(deck, workdir, "ring_a", band, fine, SETTLE_A, rest, shunt=True)
     simulated = SETTLE_A
 
-    # fine DAC slope at the lane's loads, then the code for the target
+    # A second code near the target gives the DAC's slope at the lane's
+    # loads, and the lane runs at the code that the slope gives from there.
+    # The ring supply settles with a time constant of about 2.5 ns, so each
+    # frequency is the settled value of a fitted trend.
     for _ in range(4):
-        probe = fine + (FINE_PROBE if fine < 512 else -FINE_PROBE)
-        f_b, edges, state_b = ring_run(deck, workdir, "ring_b", band, probe, SETTLE_B, state)
-        simulated += SETTLE_B
-        slope = (f_b - f_a) / (probe - fine)
-        if slope <= 0:
-            raise LaneError(f"ring frequency does not rise with the fine code ({slope:.3g} Hz/LSB)")
-        chosen = int(round(probe + (RING_TARGET - f_b) / slope))
-        if FINE_LOW <= chosen <= FINE_HIGH:
+        probe = int(round(fine + (RING_TARGET - f_a) / (RING_TARGET * FINE_GUESS)))
+        if abs(probe - fine) < FINE_PROBE:
+            probe = fine + (FINE_PROBE if fine < 512 else -FINE_PROBE)
+        if FINE_LOW <= probe <= FINE_HIGH:
             break
-        band += 1 if chosen > FINE_HIGH else -1
+        band += 1 if probe > FINE_HIGH else -1
         if not 0 <= band <= 15:
             raise LaneError("no band reaches the target frequency")
-        fine = probe
-        f_a, _, state = ring_run(deck, workdir, "ring_a", band, fine, SETTLE_B, state_b)
+        f_a, _, state = ring_run(deck, workdir, "ring_a", band, fine, SETTLE_B, state)
         simulated += SETTLE_B
     else:
-        raise LaneError("fine code search did not converge")
+        raise LaneError("band search did not converge")
+    f_b, edges, state_b = ring_run(deck, workdir, "ring_b", band, probe, SETTLE_B, state)
+    simulated += SETTLE_B
+    slope = (f_b - f_a) / (probe - fine)
+    if slope <= 0:
+        raise LaneError(f"ring frequency does not rise with the fine code ({slope:.3g} Hz/LSB)")
+    chosen = int(round(probe + (RING_TARGET - f_b) / slope))
+    if not 0 <= chosen <= 1023:
+        raise LaneError(f"fine code {chosen} for the target is out of range")
     predicted = f_b + slope * (chosen - probe)
     result.update(band=band, fine=chosen, ring_step_pct=100 * slope / RING_TARGET,
                   ring_predicted_ghz=predicted / 1e9)
@@ -299,7 +310,9 @@ def lane(root, header, netlist, workdir, vdd):
     body = deck.transmitter(sent, start) + deck.slice(codes_for(band, chosen))
     path = deck.write("lane", body, MAIN_STOP, "lane.raw", ic=state_b)
     run_spice(path, workdir / "lane.log")
-    result.update(judge(measure.read_raw(workdir / "lane.raw"), sent, start, vdd))
+    figures, window = judge(measure.read_raw(workdir / "lane.raw"), sent, start, vdd)
+    result.update(figures)
+    (workdir / "lane.json").write_text(json.dumps(window, indent=1) + "\n")
     result["tx_start_ns"] = start * 1e9
     result["simulated_bits"] = (simulated + MAIN_STOP) / UNIT
     return result
@@ -343,7 +356,9 @@ def judge(waves, sent, start, vdd):
     first_bit = max(SKIP_SENT, -delay)
     last_bit = min(len(sent), len(received) - delay) - 1
     first_time = start + first_bit * UNIT
-    last_time = start + (last_bit + 1) * UNIT
+    last_time = min(start + (last_bit + 1) * UNIT, time_axis[-1] - 4 * UNIT)
+    if not last_time > first_time + 20 * UNIT:
+        raise LaneError("the compared bits leave no window for eye and power")
 
     value = vector(waves, "xrx.slp") - vector(waves, "xrx.sln")
     centre = measure.bit_centres(time_axis, value, first_time, UNIT,
@@ -363,6 +378,8 @@ def judge(waves, sent, start, vdd):
     current = -vector(waves, "i(vrx)") if "i(vrx)" in waves else -waves["vrx#branch"]
     energy = measure.energy_per_bit(time_axis, current, vdd, first_time, last_time, BIT_RATE)
     mean_diff = measure.mean_over(time_axis, value, first_time + latency, last_time)
+    window = {"centre": centre, "first": first_time + latency, "last": last_time, "unit": UNIT,
+              "bits": sent[first_bit:first_bit + count].tolist()}
     return {
         "bit_errors": errors,
         "bits_checked": checked,
@@ -375,7 +392,7 @@ def judge(waves, sent, start, vdd):
         "ring_ghz": measure.frequency(ring) / 1e9,
         "energy_pj_per_bit": energy,
         "slicer_mean_diff_mv": 1e3 * mean_diff,
-    }
+    }, window
 
 
 # ----------------------------------------------------------------------------

@@ -259,3 +259,26 @@ def read_raw(path):
         raise MeasureError(f"{path}: {data.size} values for {count} x {points}")
     data = data[:count * points].reshape(points, count)
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def settled(times, values, taus=None):
+    """Final value of a first-order settling, from a fit of v(t) = final + a*exp(-t/tau).
+
+    The time constant is searched on a grid and the other two terms are fitted
+    by least squares. Returns (final, tau).
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(times) < 4 or len(times) != len(values):
+        raise MeasureError("a settling fit needs four points or more")
+    if taus is None:
+        span = times[-1] - times[0]
+        taus = span * np.geomspace(0.05, 20, 200)
+    best = None
+    for tau in taus:
+        basis = np.column_stack([np.ones_like(times), np.exp(-(times - times[0]) / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        error = float(np.sum((basis @ coefficients - values) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(coefficients[0]), float(tau))
+    return best[1], best[2]

@@ -1,11 +1,11 @@
 ringstart: clocking ring start from the equal-output latch state
-* project include
-.include spice/clocking.sp
-.include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
-
 * ============================================================================
 * ringstart.sp  ring start from the equal-output state
 * ============================================================================
+
+* blocks and kit cells
+.include $ROOT/spice/clocking.sp
+.include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
 
 * ----------------------------------------------------------------------------
 * Supply and controls

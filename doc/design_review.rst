@@ -117,5 +117,6 @@ The table below lists every fault and its present cover.
        stage equal, and the lane starts it already running, so no row sees it.
      - high
      - ring_en low forces a differential state in the ring.
-     - The ringstart bench starts the ring from the equal-output state at every corner, and the
-       project's row `ring_start` requires oscillation within 1000 ns.
+     - The ringstart bench starts the ring from the equal-output state at every corner, with
+       14 fF on each phase in place of the slicer and demux clocks, and the project's row
+       `ring_start` requires four full-swing cycles within 1000 ns.

@@ -229,3 +229,21 @@ def test_read_wrdata_garbled(tmp_path):
     path.write_text("time v(a)\n0 1\n1 x\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitude", [0.08, -0.08])
+def test_settled_final_value_either_direction(amplitude):
+    times = np.linspace(1e-9, 5e-9, 40)
+    values = 4.0 + amplitude * np.exp(-times / 2.5e-9)
+    final, tau = measure.settled(times, values)
+    assert final == pytest.approx(4.0, abs=2e-4)
+    assert tau == pytest.approx(2.5e-9, rel=0.05)
+
+
+def test_settled_needs_points():
+    with pytest.raises(measure.MeasureError):
+        measure.settled([0, 1, 2], [1, 2, 3])

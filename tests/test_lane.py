@@ -1,0 +1,104 @@
+# ============================================================================
+# test_lane.py  lane bench stimulus, codes and recorded state
+# ============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import lane  # noqa: E402
+
+
+def pwl_points(line):
+    values = [float(v) for v in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def bare_deck():
+    deck = lane.Deck.__new__(lane.Deck)
+    deck.vdd = 0.7
+    return deck
+
+
+# ----------------------------------------------------------------------------
+# Transmitter
+# ----------------------------------------------------------------------------
+
+def test_transmitter_levels_and_idle():
+    lines = bare_deck().transmitter([1, 1, 0, 1], 1e-9)
+    time_p, level_p = pwl_points(lines[0])
+    time_n, level_n = pwl_points(lines[1])
+    assert np.all(level_p[time_p <= 1e-9] == 0)
+    assert np.interp(1e-9 + 0.5 * lane.UNIT, time_p, level_p) == pytest.approx(lane.TX_SWING)
+    assert np.interp(1e-9 + 2.5 * lane.UNIT, time_p, level_p) == pytest.approx(-lane.TX_SWING)
+    assert np.allclose(level_n, -level_p)
+    assert np.array_equal(time_n, time_p)
+
+
+def test_transmitter_edge_is_fifteen_ps_twenty_to_eighty():
+    time_p, level_p = pwl_points(bare_deck().transmitter([1, 0], 0.0)[0])
+    fine = np.linspace(lane.UNIT, lane.UNIT + 40e-12, 40001)
+    wave = np.interp(fine, time_p, level_p)
+    at_80 = fine[np.argmax(wave <= 0.6 * lane.TX_SWING)]
+    at_20 = fine[np.argmax(wave <= -0.6 * lane.TX_SWING)]
+    assert at_20 - at_80 == pytest.approx(15e-12, abs=0.1e-12)
+
+
+def test_transmitter_source_impedance_and_blocks():
+    text = "\n".join(bare_deck().transmitter([1], 0.0))
+    assert re.search(r"^rtxp txsp txp 50$", text, re.M)
+    assert re.search(r"^cdcp txp chp 100n$", text, re.M)
+    assert re.search(r"^ctxp txp 0 200f$", text, re.M)
+
+
+# ----------------------------------------------------------------------------
+# Codes
+# ----------------------------------------------------------------------------
+
+def test_codes_bit_order():
+    codes = lane.codes_for(band=0b1000, fine=0b1000000001, peak=0b0110, gain=0b010)
+    assert [codes[f"band{b}"] for b in range(4)] == [0, 0, 0, 1]
+    assert codes["fine0"] == 1 and codes["fine9"] == 1 and codes["fine5"] == 0
+    assert [codes[f"ctle_peak{b}"] for b in range(4)] == [0, 1, 1, 0]
+    assert [codes[f"ctle_gain{b}"] for b in range(3)] == [0, 1, 0]
+
+
+def test_code_drivers_invert_through_kit_cells():
+    lines = bare_deck().code_drivers({"band3": 1, "band2": 0})
+    assert "vin_band3 in_band3 0 dc 0" in lines
+    assert "vin_band2 in_band2 0 dc 0.7" in lines
+    assert "xinv_band3 0 vdd_dig in_band3 band3 INVx1_ASAP7_75t_R" in lines
+
+
+# ----------------------------------------------------------------------------
+# Recorded state
+# ----------------------------------------------------------------------------
+
+def test_snapshot_takes_last_point_and_leaves_device_nodes():
+    waves = {
+        "time": np.array([0.0, 1.0]),
+        "v(xrx.xck.p1)": np.array([0.1, 0.2]),
+        "xrx.xdm.q": np.array([0.7, 0.0]),
+        "xrx.xck.xb0.a": np.array([0.3, 0.4]),
+        "n.xrx.xck.nm1#t": np.array([0.0, 0.0]),
+        "v(xrx.slp)": np.array([0.5, 0.5]),
+        "i(vrx)": np.array([1e-3, 1e-3]),
+    }
+    entries = lane.snapshot(waves, lane.STATE)
+    assert entries == ["v(xrx.xck.p1)=0.2", "v(xrx.xdm.q)=0"]
+
+
+def test_nodes_missing_prefix_fails():
+    with pytest.raises(lane.LaneError):
+        lane.nodes({"time": np.zeros(2), "v(a)": np.zeros(2)}, ["xrx.xdm."])
+
+
+def test_run_spice_reads_log_for_abort(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\nv1 a 0 1\nr1 a 0 1k\n.tran 1p 1n\n.control\nrun\n.endc\n.end\n")
+    with pytest.raises(lane.LaneError):
+        lane.run_spice(deck, tmp_path / "bad.log")
