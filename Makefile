@@ -9,7 +9,7 @@ BUILD  := build
 CELLS  := $(basename $(notdir $(wildcard cells/*.sch)))
 NETS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all deps cells kit channel channel-plot lane test clean
+.PHONY: all deps cells kit channel channel-plot lane eye-plot test clean
 
 all: cells kit channel
 
@@ -26,6 +26,12 @@ $(BUILD)/deps.stamp: requirements.txt
 
 lane: deps all
 	signoff sim signoff/rx.toml lane --corner tt
+
+# The eye plot is committed, so it is remade only on request, from the run
+# folder that make lane leaves.
+eye-plot:
+	$(PYTHON) benches/plot_eye.py $(BUILD)/signoff/rx.sim.lane/spec/lane/tt doc/lane_eye_tt.png \
+	  --title "Slicer-input eye, schematic lane at tt"
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

@@ -47,7 +47,7 @@ GAIN_CODE = 0b010
 
 SETTLE_A = 5e-9         # first ring run, from rest
 SETTLE_B = 5e-9         # later ring runs, from the previous state
-MAIN_STOP = 25e-9       # transistor lane
+MAIN_STOP = 25e-9       # transistor lane, shortened after a band move
 TX_LEAD = 0.4e-9        # earliest pattern start
 SKIP_SENT = 16          # bits sent before the comparison starts
 MIN_CHECKED = 254
@@ -304,17 +304,18 @@ def lane(root, header, netlist, workdir, vdd):
     while first_edge < TX_LEAD + delay:
         first_edge += 1.0 / predicted
     start = first_edge - delay
-    count = int(np.ceil((MAIN_STOP - start) / UNIT))
+    stop = min(MAIN_STOP, (MAX_SIM_BITS - 1) * UNIT - simulated)
+    count = int(np.ceil((stop - start) / UNIT))
     sent = measure.prbs7(count, SEED)
 
     body = deck.transmitter(sent, start) + deck.slice(codes_for(band, chosen))
-    path = deck.write("lane", body, MAIN_STOP, "lane.raw", ic=state_b)
+    path = deck.write("lane", body, stop, "lane.raw", ic=state_b)
     run_spice(path, workdir / "lane.log")
     figures, window = judge(measure.read_raw(workdir / "lane.raw"), sent, start, vdd)
     result.update(figures)
     (workdir / "lane.json").write_text(json.dumps(window, indent=1) + "\n")
     result["tx_start_ns"] = start * 1e9
-    result["simulated_bits"] = (simulated + MAIN_STOP) / UNIT
+    result["simulated_bits"] = (simulated + stop) / UNIT
     return result
 
 

@@ -37,7 +37,7 @@ def main(argv=None):
     centres = window["centre"] + np.arange(len(window["bits"])) * unit
     traces = [measure.sample(time_axis, value, centre + phase * unit) for centre in centres]
 
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     for trace in traces:
         axes.plot(phase, 1e3 * trace, color="tab:blue", alpha=0.15, linewidth=0.8)
     axes.set_xlabel("Phase from eye centre (UI)")
