@@ -31,8 +31,9 @@ The table below lists every fault and its present cover.
        trained integrator. The ring table is measured with the lane's loads, and the ring starts
        from a recorded steady state.
      - Partly. The lane bench measures the ring with its own loads in two short runs, picks the
-       fine code nearest 4 GHz, starts from the recorded state and prints `phase_drift_ui`. The
-       closed loop waits for the logic (pending closed_loop_lane).
+       fine code nearest 4 GHz, starts from the recorded state and prints `phase_drift_ui`
+       (0.05, 0.32 and -0.02 UI at tt, ss and ff in the CI run). The closed loop waits for the
+       logic (pending closed_loop_lane).
    * - DR2
      - With a 0.04% step and four updates of latency the dither exceeds 0.1 UI, and a residual of
        0.17% after the fine search is four times the one-LSB kick, so the loop does not pull in.
@@ -48,7 +49,7 @@ The table below lists every fault and its present cover.
      - The bench transmitter holds 0 V differential through the operating point until the
        pattern starts, and the blocks are 100 nF per leg.
      - The lane bench starts the PRBS7 on its run of seven ones and prints
-       `slicer_mean_diff_mv` over the compared bits.
+       `slicer_mean_diff_mv` over the compared bits (-1.4, 0.1 and -1.4 mV at tt, ss and ff).
    * - DR4
      - Split-tail mismatch reaches the input as dI times RS/2, 8 mV for two stages with 64-fin
        tails, above the whole offset row.
@@ -85,8 +86,9 @@ The table below lists every fault and its present cover.
      - medium
      - Compact demux flops, a 450-device mismatch deck, minutes set on each bench, and faults
        aimed at the short benches.
-     - The lane bench prints its `cpu_seconds`. The demux flops have 12 devices or fewer. The
-       mismatch deck waits (pending mismatch).
+     - Partly. The lane bench prints its `cpu_seconds`: 1,133 to 1,470 a corner, above the
+       900 budgeted (pending lane_cpu_budget). The demux flops have 11 devices and the slice
+       1,081 transistors. The mismatch deck waits (pending mismatch).
    * - SR1
      - The far end is idle at bring-up. The slicers decide by their own offsets, every update
        votes one way, the integrator runs to its clamp, and nothing restarts the search.

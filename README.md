@@ -17,23 +17,45 @@ schematic with ideal resistors and capacitors and estimated wire loads.
 
 ## 1 Results
 
-The table below gives the figures of the slice as built. Each names the run that made it. All
-figures are from schematic simulations in ngspice; no layout exists and no model figure is
-reported yet.
+The table below gives the figures of the slice as built. Every figure comes from a schematic
+simulation in ngspice, made by `signoff run signoff/rx.toml` in `.ci/run` on a clean clone. No
+layout exists and no model figure is reported yet.
 
-| Figure | Value | Limit | Run |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 bit errors through pads and channel (lane) | 0 | 0 | 0 | 0 |
+| Bits compared (lane) | 332 | 328 | 292 | 254 or more |
+| Eye height at the slicer input, slicers loading it (lane) | 204 mV | 223 mV | 118 mV | 70 mVppd or more at ss |
+| Eye width at the slicer input (lane) | 0.86 UI | 0.88 UI | 0.75 UI | 0.45 UI or more at ss |
+| Energy, termination to 16-bit outputs (lane) | 0.204 pJ/bit | 0.160 pJ/bit | 0.277 pJ/bit | 1.0 pJ/bit at tt |
+| CTLE boost at 8 GHz, least peaking code (frontend) | 0.24 dB | 0.29 dB | not run | 3 dB or less at ss |
+| CTLE boost at 8 GHz, greatest peaking code (frontend) | 16.8 dB | 15.8 dB | not run | 12 dB or more at ss |
+| Input return loss, worst up to 8 GHz (frontend) | 11.7 dB | 9.4 dB | not run | 9 dB or more at tt |
+| Ring start from the equal-output state (ringstart) | 1.64 ns | 1.66 ns | 1.56 ns | 1000 ns |
+
+The lane runs its ring open loop at one fine code, because the clock recovery logic is not built
+yet. It measures the ring with its own loads, picks the band and fine code nearest 4 GHz, and
+starts from the recorded state. The same runs gave the figures below.
+
+| Lane figure | tt | ss | ff |
 |---|---|---|---|
-| PRBS7 bit errors through pads and channel, tt | 0 of 0 bits | 0, with 254 bits or more | `signoff run`, bench lane, tt |
-| Eye height at the slicer input, tt | – | | bench lane, tt |
-| Eye width at the slicer input, tt | – | | bench lane, tt |
-| Energy per bit, termination to 16-bit outputs, tt | – | 1.0 pJ/bit | bench lane, tt |
-| CTLE boost at 8 GHz, least / greatest peaking code, ss | 0.31 / 15.8 dB | 3 dB or less / 12 dB or more | bench frontend, ss |
-| CTLE boost at 8 GHz, greatest peaking code, ff | 15.5 dB | 13 dB or more (plan) | bench frontend, ff |
-| Input return loss up to 8 GHz, tt | 11.7 dB | 9 dB or more | bench frontend, tt |
-| Ring start from the equal-output state, tt | 1.64 ns | 1000 ns | bench ringstart, tt |
+| Band and fine code | 8, 289 | 8, 341 | 7, 109 |
+| Ring frequency over the compared bits | 3.9993 GHz | 3.9952 GHz | 4.0000 GHz |
+| Phase drift over the compared bits | 0.05 UI | 0.32 UI | -0.02 UI |
+| Sampling phase from the eye centre at the first compared bit | -0.04 UI | -0.23 UI | -0.30 UI |
+| Mean slicer-input differential | -1.4 mV | 0.1 mV | -1.4 mV |
+| Simulated bits, all runs of the bench | 560 | 560 | 599 |
+| CPU seconds | 1385 | 1133 | 1470 |
 
-Rows of the specification that are not met or not built yet are listed, with their reasons, in
-`signoff/pending`, which CI prints.
+The CTLE runs at peaking code 0110 and gain code 010 in the lane. The slice holds 1,081
+transistors by netlist count (front end 36, slicers 152, clocking 140, demux 753), and the lane
+bench adds 23 kit inverters that drive the codes. The lane's CPU time is above the 900 s a corner
+that the plan budgets, and this is listed in `signoff/pending`. Rows of the specification that
+are not met or not built yet are listed there too, with their reasons, and CI prints the list.
+
+![Slicer-input eye at tt](doc/lane_eye_tt.png)
+
+![Channel insertion loss](doc/channel_loss.png)
 
 ## 2 Sign-off
 
