@@ -10,27 +10,6 @@ class MeasureError(ValueError):
 
 
 # ----------------------------------------------------------------------------
-# Waveform files
-# ----------------------------------------------------------------------------
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        if len(header) < 2:
-            raise MeasureError(f"{path}: no vector names")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: {data.shape[1]} columns for {len(header)} names")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
-    return {name.lower(): data[:, index] for index, name in enumerate(header)}
-
-
-# ----------------------------------------------------------------------------
 # PRBS7
 # ----------------------------------------------------------------------------
 
@@ -223,6 +202,10 @@ def energy_per_bit(time, current, supply, first, last, bit_rate):
         raise MeasureError(f"supply power {power} W is not positive")
     return power / bit_rate * 1e12
 
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
 
 def read_raw(path):
     """Vectors of a real binary ngspice raw file, by lower-case name."""

@@ -224,13 +224,6 @@ def test_read_raw_garbled_and_missing(tmp_path):
         measure.read_raw(tmp_path / "absent.raw")
 
 
-def test_read_wrdata_garbled(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text("time v(a)\n0 1\n1 x\n")
-    with pytest.raises(measure.MeasureError):
-        measure.read_wrdata(path)
-
-
 # ----------------------------------------------------------------------------
 # Settling
 # ----------------------------------------------------------------------------
