@@ -244,6 +244,10 @@ def read_raw(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
 def settled(times, values, taus=None):
     """Final value of a first-order settling, from a fit of v(t) = final + a*exp(-t/tau).
 
