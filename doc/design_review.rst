@@ -6,7 +6,9 @@ The plan was reviewed against the specification before design work, by reading a
 with small behavioural calculations, and was fixed before any block was drawn. A second reading of
 the plan added four cases (SR1 to SR4). This table keeps each fault, its failing case, its
 severity, the fix and the test or run that covers it. A fix that waits for a part not built yet
-says so and has a row in signoff/pending.
+says so and has a row in signoff/pending. Figures in the failing cases come from that
+arithmetic. Figures in the last column come from schematic simulations, run by
+`signoff run signoff/rx.toml` in CI on a clean clone.
 
 1 Review Table
 ==============
@@ -32,7 +34,7 @@ The table below lists every fault and its present cover.
        from a recorded steady state.
      - Partly. The lane bench measures the ring with its own loads in two short runs, picks the
        fine code nearest 4 GHz, starts from the recorded state and prints `phase_drift_ui`
-       (0.05, 0.32 and -0.02 UI at tt, ss and ff in the CI run). The closed loop waits for the
+       (0.05, 0.32 and -0.02 UI at tt, ss and ff, schematic). The closed loop waits for the
        logic (pending closed_loop_lane).
    * - DR2
      - With a 0.04% step and four updates of latency the dither exceeds 0.1 UI, and a residual of
@@ -49,7 +51,7 @@ The table below lists every fault and its present cover.
      - The bench transmitter holds 0 V differential through the operating point until the
        pattern starts, and the blocks are 100 nF per leg.
      - The lane bench starts the PRBS7 on its run of seven ones and prints
-       `slicer_mean_diff_mv` over the compared bits (-1.4, 0.1 and -1.4 mV at tt, ss and ff).
+       `slicer_mean_diff_mv` over the compared bits (-1.4, 0.1 and -1.4 mV at tt, ss and ff, schematic).
    * - DR4
      - Split-tail mismatch reaches the input as dI times RS/2, 8 mV for two stages with 64-fin
        tails, above the whole offset row.
