@@ -9,9 +9,9 @@ BUILD  := build
 CELLS  := $(basename $(notdir $(wildcard cells/*.sch)))
 NETS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all deps cells kit channel channel-plot lane eye-plot test clean
+.PHONY: all deps cells kit channel channel-plot rtl lane blocks eye-plot training-plot model-params test clean
 
-all: cells kit channel
+all: cells kit channel rtl
 
 # ----------------------------------------------------------------------------
 # Set-up, lane and tests
@@ -27,11 +27,22 @@ $(BUILD)/deps.stamp: requirements.txt
 lane: deps all
 	signoff sim signoff/rx.toml lane --corner tt
 
-# The eye plot is committed, so it is remade only on request, from the run
-# folder that make lane leaves.
+blocks: deps all
+	signoff sim signoff/rx.toml blocks --corner tt
+
+# Committed plots and the logic bench's parameter file are remade only on
+# request, from the run folders that make lane and make blocks leave.
 eye-plot:
 	$(PYTHON) benches/plot_eye.py $(BUILD)/signoff/rx.sim.lane/spec/lane/tt doc/lane_eye_tt.png \
 	  --title "Slicer-input eye, schematic lane at tt"
+
+training-plot:
+	$(PYTHON) benches/plot_training.py $(BUILD)/signoff/rx.sim.blocks/spec/blocks/tt/training.json \
+	  doc/training_tt.png --title "Training from 10% above, model at tt"
+
+model-params:
+	$(PYTHON) benches/logic_params.py $(BUILD)/signoff/rx.sim.blocks/spec/blocks/tt/params.json \
+	  tests/cases/model_params_tt.json
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +61,22 @@ $(BUILD)/cells/%.spice: cells/%.sch xschemrc $(wildcard cells/*.sym)
 	HOME=$(abspath $(BUILD)/xschem-home) $(XSCHEM) --rcfile xschemrc -n -s -q -x \
 	  -o $(abspath $(BUILD)/cells) $< > $(BUILD)/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+# The benches compile the RTL themselves; this lint stops a build that
+# carries a warning.
+
+RTL := $(wildcard rtl/*.sv)
+
+rtl: $(BUILD)/rtl/lint.stamp
+
+$(BUILD)/rtl/lint.stamp: $(RTL)
+	@mkdir -p $(BUILD)/rtl
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+	verilator --lint-only -Wall --top-module lane_loop $(RTL)
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Channel

@@ -16,7 +16,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import blocks_sims  # noqa: E402
 import measure  # noqa: E402
+import train  # noqa: E402
+from model import eye as eye_model  # noqa: E402
+from model.ring import RingModel  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Lane constants
@@ -29,29 +34,22 @@ TX_SWING = 0.4          # open-circuit volts per leg, 1.6 Vppd behind 50 ohm
 TX_EDGE = 25e-12        # 0-100% ramp, 15 ps 20-80%
 SEED = 0x7F             # starts on the run of seven ones
 STEP = "1p"
-MAX_STEP = "2p"       # 4 ps stalls the channel's first steps
+MAX_STEP = "2p"         # 4 ps stalls the channel's first steps
 OUTPUT_LOAD = "0.6f"    # logic input pin on every data, edge and clk1g output
+LOOP_DELAY = 40e-12     # clock to output of the logic's fine register
 
 BLOCKS = ["spice/frontend.sp", "spice/slicers.sp", "spice/clocking.sp",
           "spice/demux.sp", "spice/rx_analog.sp"]
 KIT = "build/kit/cells.sp"
 CHANNEL = "build/channel/channel.sp"
+RTL = "rtl"
 
-BAND_START = 8
-FINE_START = 256
-FINE_LOW, FINE_HIGH = 16, 1007
-FINE_GUESS = 0.0002     # design step of the fine DAC per LSB, for the first guess
-FINE_PROBE = 16         # least code distance of the slope measurement
-PEAK_CODE = 0b0110      # 11 dB of boost at tt for the 15 dB channel
-GAIN_CODE = 0b010
-
-SETTLE_A = 5e-9         # first ring run, from rest
-SETTLE_B = 5e-9         # later ring runs, from the previous state
-MAIN_STOP = 25e-9       # transistor lane, shortened after a band move
+SETTLE = 6e-9           # whole slice at the model's code, from rest
+MAIN_STOP = 25e-9       # transistor lane, 400 UI
 TX_LEAD = 0.4e-9        # earliest pattern start
 SKIP_SENT = 16          # bits sent before the comparison starts
 MIN_CHECKED = 254
-MAX_SIM_BITS = 600
+MAX_LANE_BITS = 400
 
 # differential start of the ring, volts on its stage outputs
 RING_START = {"p1": 0.0, "n1": 0.3, "p2": 0.3, "n2": 0.0,
@@ -139,6 +137,40 @@ class Deck:
         lines += [f"cw_{net} {net} 0 {{wire_cap}}" for net in ["rxp", "rxn"] + outputs + list(codes)]
         return lines + self.code_drivers(codes)
 
+    def loop(self, library, start_code):
+        """The logic's cdr_pd and cdr_filter in d_cosim on the transistor clk1g.
+
+        Bridges threshold at half the supply, so a slicer bit that is still
+        resolving reads 0 or 1. Bridge outputs stand at 0 through the
+        operating point and the loop's first output delay, so the logic drives
+        its fine code exclusive-or the trained code, and each bit reaches
+        ring_dac through one kit inverter where the trained bit is 1 and two
+        where it is 0. The DAC then sees the trained code from time zero.
+        """
+        half = self.vdd / 2
+        analog = ["clk1g"] + [f"data{i}" for i in range(15, -1, -1)] + \
+                 [f"edge{i}" for i in range(15, -1, -1)]
+        digital = ["lg_" + net for net in analog]
+        fine = [f"lg_fine_x{b}" for b in range(9, -1, -1)]
+        lines = [
+            f".model tologic adc_bridge in_low={half:.4f} in_high={half:.4f} "
+            "rise_delay=1e-12 fall_delay=1e-12",
+            f".model fromlogic dac_bridge out_low=0 out_high={self.vdd} t_rise=10e-12 t_fall=10e-12",
+            f'.model loop d_cosim simulation="{library}" delay={LOOP_DELAY:.3e}',
+            f"abr_in [{' '.join(analog)}] [{' '.join(digital)}] tologic",
+            f"aloop [{' '.join(digital)}] [{' '.join(fine)}] loop",
+            f"abr_out [{' '.join(fine)}] [{' '.join(f'in_fine{b}' for b in range(9, -1, -1))}] fromlogic",
+        ]
+        for bit in range(10):
+            if (start_code >> bit) & 1:
+                lines.append(f"xinv_fine{bit} 0 vdd_dig in_fine{bit} fine{bit} INVx1_ASAP7_75t_R")
+            else:
+                lines.append(f"xbuf_fine{bit} 0 vdd_dig in_fine{bit} mid_fine{bit} INVx1_ASAP7_75t_R")
+                lines.append(f"xinv_fine{bit} 0 vdd_dig mid_fine{bit} fine{bit} INVx1_ASAP7_75t_R")
+                lines.append(f"cw_mid_fine{bit} mid_fine{bit} 0 {{wire_cap}}")
+            lines.append(f"cw_fine{bit} fine{bit} 0 {{wire_cap}}")
+        return lines
+
     def write(self, name, body, stop, raw, ic=None, rest=False, shunt=False):
         lines = [f"* lane {name}"] + self.includes() + body
         for first in range(0, len(ic or []), 40):
@@ -160,12 +192,14 @@ class Deck:
         return path
 
 
-def codes_for(band, fine, peak=PEAK_CODE, gain=GAIN_CODE):
+def codes_for(band, fine, peak, gain):
+    """Static code levels; fine None leaves the fine bits to the loop."""
     codes = {}
     for bit in range(4):
         codes[f"band{bit}"] = (band >> bit) & 1
-    for bit in range(10):
-        codes[f"fine{bit}"] = (fine >> bit) & 1
+    if fine is not None:
+        for bit in range(10):
+            codes[f"fine{bit}"] = (fine >> bit) & 1
     for bit in range(4):
         codes[f"ctle_peak{bit}"] = (peak >> bit) & 1
     for bit in range(3):
@@ -239,113 +273,200 @@ def ring_frequency(waves, first):
 
 
 # ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+LOOP_TOP = """\
+// generated by benches/lane.py for one lane run: trained state of the loop
+module lane_top (
+    input  logic        clk1g,
+    input  logic [15:0] data16,
+    input  logic [15:0] edge16,
+    output logic [9:0]  fine_x
+);
+    logic [9:0] fine;
+
+    lane_loop #(.BAND_INIT({band}), .INTEG_INIT(18'd{integ})) u_loop (
+        .clk1g    (clk1g),
+        .data16   (data16),
+        .edge16   (edge16),
+        .fine_out (fine)
+    );
+
+    assign fine_x = fine ^ 10'd{start};
+endmodule
+"""
+LOOP_INPUTS = ["VL_DATA(8,clk1g,0,0)", "VL_DATA(16,data16,15,0)", "VL_DATA(16,edge16,15,0)"]
+LOOP_OUTPUTS = ["VL_DATA(16,fine_x,9,0)"]
+
+
+def build_loop(root, workdir, band, integ):
+    """Verilator library of the trained loop for d_cosim, ports in bridge order."""
+    folder = Path(workdir) / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lane_top.v").write_text(LOOP_TOP.format(band=band, integ=integ, start=integ >> 8))
+    sources = sorted(str(path) for path in (Path(root) / RTL).glob("*.sv"))
+    if not sources:
+        raise LaneError(f"no SystemVerilog under {Path(root) / RTL}")
+    with open(folder / "vlnggen.log", "w") as handle:
+        subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "lane_top",
+                        "lane_top.v", *sources], cwd=folder, stdout=handle,
+                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    library = folder / "lane_top.so"
+    if not library.is_file():
+        tail = (folder / "vlnggen.log").read_text(errors="replace")[-1500:]
+        raise LaneError(f"Verilator build of the loop failed: {tail}")
+
+    # vlnggen orders ports by its own header, so the bridge order is checked
+    objects = folder / "lane_top_obj_dir"
+    for name, expected in [("inputs.h", LOOP_INPUTS), ("outputs.h", LOOP_OUTPUTS)]:
+        found = [line.strip() for line in (objects / name).read_text().splitlines()
+                 if line.startswith("VL_DATA")]
+        if found != expected:
+            raise LaneError(f"loop ports in {name} are {found}, expected {expected}")
+    return library
+
+
+# ----------------------------------------------------------------------------
 # Lane
 # ----------------------------------------------------------------------------
 
-def ring_run(deck, workdir, name, band, fine, stop, ic, shunt=False):
-    body = deck.slice(codes_for(band, fine))
-    path = deck.write(name, body, stop, f"{name}.raw", ic=ic, shunt=shunt)
-    run_spice(path, workdir / f"{name}.log")
-    waves = measure.read_raw(workdir / f"{name}.raw")
+def settle_run(deck, workdir, codes, stop):
+    """Whole slice from rest at one code: settled ring frequency, edges and state."""
+    # The demux's single-phase flops have nodes with no DC path while the
+    # clocks are parked, so the operating point holds them at zero, found by
+    # name in a run of one step, and the ring starts from a differential state.
+    path = deck.write("names", deck.slice(codes), 2e-12, "names.raw", rest=True)
+    run_spice(path, workdir / "names.log")
+    rest = [f"v({node})=0" for node in nodes(measure.read_raw(workdir / "names.raw"), ["xrx.xdm."])]
+    rest += [f"v(xrx.xck.{node})={level}" for node, level in RING_START.items()]
+
+    # The ring supply settles with a time constant of about 2.5 ns, so the
+    # frequency is the settled value of a fitted trend.
+    path = deck.write("settle", deck.slice(codes), stop, "settle.raw", ic=rest, shunt=True)
+    run_spice(path, workdir / "settle.log")
+    waves = measure.read_raw(workdir / "settle.raw")
     frequency, edges = ring_frequency(waves, 0.3 * stop)
     return frequency, edges - waves["time"][-1], snapshot(waves, STATE)
 
 
-def lane(root, header, netlist, workdir, vdd):
+def corrected_params(params, measured, band, fine):
+    """Model parameters with the ring table scaled to a whole-slice measurement."""
+    ring = RingModel(params["ring"]).corrected(measured, band, fine)
+    result = json.loads(json.dumps(params))
+    result["ring"]["frequency_hz"] = np.asarray(ring.table).tolist()
+    return result
+
+
+def trained_codes(state):
+    integ = int(state["integ"])
+    if not 0 <= integ < 1 << 18:
+        raise LaneError(f"trained integrator {integ} out of range")
+    return int(state["band"]), integ, int(state["peak"]), int(state["gain"])
+
+
+def lane(root, header, netlist, workdir, vdd, corner):
     workdir = Path(workdir)
     spiceinit(workdir)
     deck = Deck(root, header, netlist, workdir, vdd)
     result = {}
 
-    # Start from rest. The demux's single-phase flops have nodes with no DC
-    # path while the clocks are parked, so the first operating point holds
-    # them at zero, found by name in a run of one step, and the ring starts
-    # from a differential state.
-    band, fine = BAND_START, FINE_START
-    path = deck.write("names", deck.slice(codes_for(band, fine)), 2e-12, "names.raw", rest=True)
-    run_spice(path, workdir / "names.log")
-    rest = [f"v({node})=0" for node in nodes(measure.read_raw(workdir / "names.raw"), ["xrx.xdm."])]
-    rest += [f"v(xrx.xck.{node})={level}" for node, level in RING_START.items()]
-    f_a, _, state = ring_run(deck, workdir, "ring_a", band, fine, SETTLE_A, rest, shunt=True)
-    simulated = SETTLE_A
+    # block runs and the model
+    params, figures = blocks_sims.run(root, header, netlist, workdir / "blocks", vdd, corner)
+    (workdir / "params.json").write_text(json.dumps(params) + "\n")
+    result.update(figures)
 
-    # A second code near the target gives the DAC's slope at the lane's
-    # loads, and the lane runs at the code that the slope gives from there.
-    # The ring supply settles with a time constant of about 2.5 ns, so each
-    # frequency is the settled value of a fitted trend.
-    for _ in range(4):
-        probe = int(round(fine + (RING_TARGET - f_a) / (RING_TARGET * FINE_GUESS)))
-        if abs(probe - fine) < FINE_PROBE:
-            probe = fine + (FINE_PROBE if fine < 512 else -FINE_PROBE)
-        if FINE_LOW <= probe <= FINE_HIGH:
-            break
-        band += 1 if probe > FINE_HIGH else -1
-        if not 0 <= band <= 15:
-            raise LaneError("no band reaches the target frequency")
-        f_a, _, state = ring_run(deck, workdir, "ring_a", band, fine, SETTLE_B, state)
-        simulated += SETTLE_B
-    else:
-        raise LaneError("band search did not converge")
-    f_b, edges, state_b = ring_run(deck, workdir, "ring_b", band, probe, SETTLE_B, state)
-    simulated += SETTLE_B
-    slope = (f_b - f_a) / (probe - fine)
-    if slope <= 0:
-        raise LaneError(f"ring frequency does not rise with the fine code ({slope:.3g} Hz/LSB)")
-    chosen = int(round(probe + (RING_TARGET - f_b) / slope))
-    if not 0 <= chosen <= 1023:
-        raise LaneError(f"fine code {chosen} for the target is out of range")
-    predicted = f_b + slope * (chosen - probe)
-    result.update(band=band, fine=chosen, ring_step_pct=100 * slope / RING_TARGET,
-                  ring_predicted_ghz=predicted / 1e9)
+    # first training, then the whole slice at its code
+    first = train.train(params, workdir / "train_model", start="measured", tx_ppm=0.0)
+    if first["train_fail"]:
+        raise LaneError(f"training on the block model failed, code {first['fail_code']}")
+    band, integ, peak, gain = trained_codes(first)
+    fine = integ >> 8
+    measured, edges, state = settle_run(deck, workdir, codes_for(band, fine, peak, gain), SETTLE)
+    model_hz = RingModel(params["ring"]).frequency(band, fine)
+    result["ring_settle_ghz"] = measured / 1e9
+    result["ring_block_model_error_pct"] = 100 * (model_hz / measured - 1)
 
-    # pattern start so that eye centres meet the data clocks
-    delay = frontend_delay(deck, workdir, vdd)
-    first_edge = edges[-1] + 1.0 / predicted
-    while first_edge < TX_LEAD + delay:
-        first_edge += 1.0 / predicted
-    start = first_edge - delay
-    stop = min(MAIN_STOP, (MAX_SIM_BITS - 1) * UNIT - simulated)
+    # corrected ring curve and the training that the lane starts from
+    params = corrected_params(params, measured, band, fine)
+    (workdir / "params_corrected.json").write_text(json.dumps(params) + "\n")
+    trained = train.train(params, workdir / "train_lane", start="measured", tx_ppm=0.0)
+    if trained["train_fail"]:
+        raise LaneError(f"training on the corrected model failed, code {trained['fail_code']}")
+    band_lane, integ, peak, gain = trained_codes(trained)
+    ring = RingModel(params["ring"])
+    result.update(band=band_lane, fine=integ / 256, ctle_peak=peak, ctle_gain=gain,
+                  band_moved=int(band_lane != band), trained_phase_ui=trained["phase_ui"],
+                  lock_us_lane_training=trained["lock_us"])
+
+    # pattern start: the trained sampling instant on the model's eye centre
+    pulse = eye_model.pulse_response(params, peak)
+    centre = eye_model.eye_centre(pulse, measure.prbs7(127, SEED))
+    sampling_delay = params["slicer"]["sampling_delay_s"]
+    predicted = ring.frequency(band_lane, integ >> 8)
+    instant = edges[-1] + sampling_delay
+    start = instant - centre - trained["phase_ui"] * UNIT
+    while start < TX_LEAD:
+        start += 1.0 / predicted
+    stop = MAIN_STOP
     count = int(np.ceil((stop - start) / UNIT))
     sent = measure.prbs7(count, SEED)
 
-    body = deck.transmitter(sent, start) + deck.slice(codes_for(band, chosen))
-    path = deck.write("lane", body, stop, "lane.raw", ic=state_b)
+    # transistor lane with its loop closed
+    library = build_loop(root, workdir, band_lane, integ)
+    codes = codes_for(band_lane, None, peak, gain)
+    body = deck.transmitter(sent, start) + deck.slice(codes) + deck.loop(library, integ >> 8)
+    path = deck.write("lane", body, stop, "lane.raw", ic=state)
     run_spice(path, workdir / "lane.log")
-    figures, window = judge(measure.read_raw(workdir / "lane.raw"), sent, start, vdd)
+    waves = measure.read_raw(workdir / "lane.raw")
+    figures, window = judge(waves, sent, start, vdd, sampling_delay)
     result.update(figures)
+
+    # ring against the corrected model over the compared bits
+    code_trace = fine_codes(waves, vdd)
+    inside = (waves["time"] >= window["first"]) & (waves["time"] <= window["last"])
+    visited = np.unique(code_trace[inside])
+    model_mean = measure.mean_over(waves["time"], np.array([ring.frequency(band_lane, int(c))
+                                                            for c in code_trace]),
+                                   window["first"], window["last"])
+    result["ring_error_pct"] = 100 * (figures["ring_ghz"] * 1e9 / model_mean - 1)
+    result.update(fine_min=visited.min(), fine_max=visited.max(), fine_codes_visited=len(visited))
+    result["loop_latency_updates"] = loop_latency(waves, code_trace, window, params, vdd)
+
+    # model eye for the same bits and codes
+    model_height, model_width = model_eye(pulse, sent, window)
+    result["model_eye_height_mv"] = 1e3 * model_height
+    result["model_eye_width_ui"] = model_width
+    result["model_eh_error_pct"] = 100 * abs(1e3 * model_height / figures["eye_height_mv"] - 1)
+    result["model_ew_error_pct"] = 100 * abs(model_width / figures["eye_width_ui"] - 1)
+
     (workdir / "lane.json").write_text(json.dumps(window, indent=1) + "\n")
     result["tx_start_ns"] = start * 1e9
-    result["simulated_bits"] = (simulated + stop) / UNIT
+    result["lane_bits"] = stop / UNIT
+    result["settle_bits"] = SETTLE / UNIT
     return result
 
 
-def frontend_delay(deck, workdir, vdd):
-    """TX launch to eye centre at the slicer input, from a front-end-only run."""
-    bits = measure.prbs7(128, 0x25)
-    codes = {f"ctle_peak{b}": (PEAK_CODE >> b) & 1 for b in range(4)}
-    codes.update({f"ctle_gain{b}": (GAIN_CODE >> b) & 1 for b in range(3)})
-    codes["ctle_en"] = 1
-    peak = " ".join(f"ctle_peak{i}" for i in range(3, -1, -1))
-    gain = " ".join(f"ctle_gain{i}" for i in range(2, -1, -1))
-    body = deck.transmitter(bits, 0.2e-9) + [
-        f"vrx vdd_rx 0 {vdd}",
-        f"vdig vdd_dig 0 {vdd}",
-        f"xfe rxp rxn slp sln {peak} {gain} ctle_en vdd_rx 0 frontend",
-        "vck ckh 0 0",
-        "xsl slp sln ckh ckh ckh ckh ckh ckh ckh ckh d0 d1 d2 d3 e0 e1 e2 e3 vdd_rx 0 slicers",
-        "cw_slp slp 0 {wire_cap}",
-        "cw_sln sln 0 {wire_cap}",
-    ] + deck.code_drivers(codes)
-    stop = 0.2e-9 + len(bits) * UNIT
-    path = deck.write("frontend", body, stop, "frontend.raw")
-    run_spice(path, workdir / "frontend.log")
-    waves = measure.read_raw(workdir / "frontend.raw")
-    value = vector(waves, "slp") - vector(waves, "sln")
-    centre = measure.bit_centres(waves["time"], value, 0.2e-9, UNIT, bits)
-    return centre - 0.2e-9
+def model_eye(pulse, sent, window):
+    """Model eye over the lane's compared bits, measured as the lane measures its own."""
+    time_axis = np.arange(0.0, (len(sent) + 48) * UNIT, UNIT / 32)
+    wave = eye_model.waveform(pulse, sent, time_axis)
+    first, count = window["first_bit"], len(window["bits"])
+    centre = measure.bit_centres(time_axis, wave, first * UNIT, UNIT, sent[first:], search=64)
+    phase, opening = measure.eye_opening(time_axis, wave, centre, UNIT, sent[first:first + count])
+    height, width, _ = measure.eye_height_width(phase, opening)
+    return height, width
 
 
-def judge(waves, sent, start, vdd):
+def fine_codes(waves, vdd):
+    """Fine code that the loop drives, from the kit inverter outputs."""
+    code = np.zeros(len(waves["time"]), dtype=int)
+    for bit in range(10):
+        code |= (vector(waves, f"fine{bit}") > vdd / 2).astype(int) << bit
+    return code
+
+
+def judge(waves, sent, start, vdd, sampling_delay):
     time_axis = waves["time"]
     threshold = vdd / 2
     outputs = [vector(waves, f"data{i}") for i in range(16)]
@@ -370,16 +491,18 @@ def judge(waves, sent, start, vdd):
                                          sent[first_bit:first_bit + count])
     height, width, best = measure.eye_height_width(phase, opening)
 
+    # sampling instants are the data clock's edges plus the slicer's delay
     ring = measure.crossings(time_axis, vector(waves, "xrx.ck0"), threshold)
-    ring = ring[(ring >= first_time + latency) & (ring <= last_time)]
-    drift = measure.phase_drift(ring, centre, UNIT)
-    offset = np.exp(2j * np.pi * (ring[:4] - centre) / UNIT)
-    sampling = float(np.angle(np.mean(offset)) / (2 * np.pi))
+    ring = ring[(ring >= first_time + latency) & (ring <= last_time)] + sampling_delay
+    eye_centre = centre + best * UNIT
+    drift = measure.phase_drift(ring, eye_centre, UNIT)
+    sampling = measure.grid_phase(ring[:4], eye_centre, UNIT)
 
     current = -vector(waves, "i(vrx)") if "i(vrx)" in waves else -waves["vrx#branch"]
     energy = measure.energy_per_bit(time_axis, current, vdd, first_time, last_time, BIT_RATE)
     mean_diff = measure.mean_over(time_axis, value, first_time + latency, last_time)
     window = {"centre": centre, "first": first_time + latency, "last": last_time, "unit": UNIT,
+              "first_bit": first_bit,
               "bits": sent[first_bit:first_bit + count].tolist()}
     return {
         "bit_errors": errors,
@@ -396,6 +519,25 @@ def judge(waves, sent, start, vdd):
     }, window
 
 
+def loop_latency(waves, code_trace, window, params, vdd):
+    """Updates from a word's sampling instants to the kick that its votes give."""
+    time_axis = waves["time"]
+    threshold = vdd / 2
+    clock = vector(waves, "clk1g")
+    data = [vector(waves, f"data{i}") for i in range(16)]
+    edge = [vector(waves, f"edge{i}") for i in range(16)]
+    first, last = window["first"], window["last"]
+    edges, data_bits = measure.word_stream(time_axis, clock, data, threshold, first, last)
+    _, edge_bits = measure.word_stream(time_axis, clock, edge, threshold, first, last)
+    after = np.searchsorted(time_axis, edges + LOOP_DELAY + 40e-12)
+    codes = code_trace[np.minimum(after, len(code_trace) - 1)]
+    cycles = measure.loop_delay_cycles(data_bits.reshape(-1, 16), edge_bits.reshape(-1, 16), codes)
+    # a word presented at a clk1g edge was sampled, on average, the demux's
+    # latency plus half a word earlier
+    age = params["demux"]["latency_cycles"] + 0.5
+    return (cycles + age) / 2.0
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
@@ -408,20 +550,22 @@ def main(argv=None):
         netlist = os.environ["SIGNOFF_NETLIST"]
         workdir = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
         print(f"lane: environment incomplete: {error}", file=sys.stderr)
         return 2
     try:
-        result = lane(Path.cwd(), header, netlist, workdir, vdd)
-    except (LaneError, measure.MeasureError) as error:
+        result = lane(Path.cwd(), header, netlist, workdir, vdd, corner)
+    except (LaneError, measure.MeasureError, train.harness.HarnessError, blocks_sims.BlockError,
+            ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_seconds"] = children.ru_utime + children.ru_stime + time.process_time() - started
-    if result["simulated_bits"] > MAX_SIM_BITS:
-        print(f"lane: {result['simulated_bits']:.0f} simulated bits exceed {MAX_SIM_BITS}",
-              file=sys.stderr)
+    if result["lane_bits"] > MAX_LANE_BITS:
+        print(f"lane: {result['lane_bits']:.0f} transient bits exceed {MAX_LANE_BITS}", file=sys.stderr)
         return 1
+    result["cpu_seconds_per_bit"] = result["cpu_seconds"] / (result["lane_bits"] + result["settle_bits"])
     for name, value in result.items():
         print(f"{name} = {float(value):.6g}")
     return 0

@@ -269,3 +269,79 @@ def settled(times, values, taus=None):
         if best is None or error < best[0]:
             best = (error, float(coefficients[0]), float(tau))
     return best[1], best[2]
+
+
+# ----------------------------------------------------------------------------
+# Clock recovery loop
+# ----------------------------------------------------------------------------
+
+def grid_phase(edges, reference, unit):
+    """Mean phase of edges against the grid reference + k*unit, in UI from -0.5 to 0.5."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) == 0:
+        raise MeasureError("grid phase needs an edge")
+    mean = np.mean(np.exp(2j * np.pi * (edges - reference) / unit))
+    if abs(mean) < 1e-6:
+        raise MeasureError("edges spread evenly over the unit interval")
+    return float(np.angle(mean) / (2 * np.pi))
+
+
+def word_votes(data, edge, previous=None):
+    """Late minus early votes of one word, bit 0 oldest.
+
+    Edge i lies between data i and i+1. A transition whose edge sample equals
+    the later bit is late, one that equals the earlier bit is early. The
+    previous word's last data and edge bits close the transition into bit 0.
+    """
+    data = np.asarray(data, dtype=int)
+    edge = np.asarray(edge, dtype=int)
+    before = data[:-1]
+    after = data[1:]
+    samples = edge[:-1]
+    if previous is not None:
+        before = np.concatenate(([previous[0]], before))
+        after = np.concatenate(([data[0]], after))
+        samples = np.concatenate(([previous[1]], samples))
+    moving = before != after
+    late = np.count_nonzero(moving & (samples == after))
+    early = np.count_nonzero(moving & (samples == before))
+    return late - early
+
+
+def loop_delay_cycles(data_words, edge_words, codes, longest=12):
+    """Clock cycles from the word whose votes kick the loop to the kicked code.
+
+    data_words and edge_words hold one word a clk1g cycle; codes is the fine
+    code after each cycle's edge. Votes of two consecutive words make one
+    update, with either pairing. The kick is the code less the median of its
+    five neighbours. Returns the delay in cycles, from the later word of the
+    pair, at which the vote signs and the kicks agree best.
+    """
+    data_words = np.asarray(data_words, dtype=int)
+    edge_words = np.asarray(edge_words, dtype=int)
+    codes = np.asarray(codes, dtype=float)
+    count = len(codes)
+    if data_words.shape != edge_words.shape or len(data_words) != count or count < longest + 6:
+        raise MeasureError("loop delay needs equal word and code counts over enough cycles")
+    votes = np.zeros(count)
+    for index in range(count):
+        previous = None
+        if index:
+            previous = (data_words[index - 1][-1], edge_words[index - 1][-1])
+        votes[index] = word_votes(data_words[index], edge_words[index], previous)
+    padded = np.pad(codes, 2, mode="edge")
+    kick = codes - np.median(np.lib.stride_tricks.sliding_window_view(padded, 5), axis=1)
+    if not np.any(kick):
+        raise MeasureError("the fine code shows no kick")
+    best = None
+    for pairing in (0, 1):
+        pair = np.zeros(count)
+        for index in range(1 + pairing, count, 2):
+            pair[index] = np.sign(votes[index - 1] + votes[index])
+        for delay in range(1, longest + 1):
+            score = float(np.dot(pair[:count - delay], np.sign(kick[delay:])))
+            if best is None or score > best[0]:
+                best = (score, delay)
+    if best[0] <= 0:
+        raise MeasureError("no delay at which the kicks follow the votes")
+    return best[1]

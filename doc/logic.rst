@@ -1,47 +1,635 @@
 =====================================
-Receiver Logic Requirements
+Receiver Logic
 =====================================
 
-The receiver logic `rx_logic` is not built yet. This page holds the rules that its design must
-follow, taken from the review of the acquisition plan. Each rule has a row in signoff/pending
-until the logic and its bench show it.
+The receiver logic `rx_logic` is synthesisable SystemVerilog in `rtl/`, one module a file. It
+pairs the 16-bit data and edge words of the analog slice into 32-bit words at 500 MHz, closes
+the clock recovery loop through the ring's fine DAC, searches the ring's band and fine code
+against the reference clock, searches the CTLE peaking code, checks PRBS7 and holds the
+registers. A sequencer on the reference clock brings the slice up in a fixed order with a
+time-out on every step.
 
-1 Acquisition
-=============
+1 Design
+========
 
-The sequencer runs on refclk and steps through reset, bias settle, band search, fine search,
-acquisition gear, tracking gear, CTLE search and run. Every step has a time-out counted in refclk
-cycles. The rules below apply on top of that order.
+The logic runs in three clock domains. refclk is the 500 MHz bench reference. clk1g is the
+ring divided by four and does not toggle until `ring_en` is high. clk500 is clk1g divided by
+two in a flop of `word_mux`, so clk1g and clk500 are synchronous. The modules and their
+clocks are listed below, with the instance names that benches use.
 
-The following table lists the rules and the pending key that tracks each.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 56
 
-+----------------------------------------------------------------+-----------------------+
-| Rule                                                           | Pending key           |
-+================================================================+=======================+
-| After the last fine-search window, the fine code is corrected  | logic_last_count      |
-| by the last count's signed error divided by the step size, and |                       |
-| counted again before the failure test. An early decision of a  |                       |
-| 256-cycle window can otherwise leave the code 8 LSB off.       |                       |
-+----------------------------------------------------------------+-----------------------+
-| Before the acquisition gear, the fine code is corrected from   | logic_fine_correction |
-| one 4096-cycle count, and the acquisition kick is about 6 LSB. |                       |
-| Loop latency is budgeted from the sampling instant, including  |                       |
-| the demux and word_mux, so that the phase step per update      |                       |
-| times the latency stays under 0.5 UI.                          |                       |
-+----------------------------------------------------------------+-----------------------+
-| The loop leaves the acquisition gear only after a lock test    | logic_idle_reacquire  |
-| passes: enough transitions in the window and early and late    |                       |
-| votes balanced. The same test runs in the run state. A failed  |                       |
-| test restores the searched fine code and reacquires, and the   |                       |
-| time-out sets train_fail. `locked` is asserted exactly while   |                       |
-| the test passes. With the far end idle, the slicers decide by  |                       |
-| their own offsets and the votes can all point one way, so the  |                       |
-| integrator must not run to its clamp unnoticed.                |                       |
-+----------------------------------------------------------------+-----------------------+
+   * - Module
+     - Instance
+     - Clock
+     - Function
+   * - word_mux
+     - u_word_mux
+     - clk1g, clk500
+     - divides clk1g, pairs two 16-bit words into `data32` and `edge32`, makes `update`
+   * - cdr_pd
+     - u_cdr_pd
+     - clk500
+     - early and late votes of each word, lock test over a window of updates
+   * - cdr_filter
+     - u_cdr_filter
+     - clk1g
+     - proportional and integral paths into `fine`, two gears, clamped
+   * - freq_acq
+     - u_freq_acq
+     - refclk, clk1g
+     - clk1g counts against refclk, band and fine code search, holds `band`
+   * - ctle_search
+     - u_ctle_search
+     - clk500
+     - peaking code search on run-length edge groups
+   * - prbs7_check
+     - u_prbs7_check
+     - clk500
+     - self-synchronising PRBS7 checker with a saturating error count
+   * - sequencer
+     - u_sequencer
+     - refclk
+     - bring-up order, time-outs, status and enables
+   * - regs
+     - u_regs
+     - refclk
+     - register block
 
-2 Lane Loop
+The shared cells are `reset_sync`, `sync_bit` (two flops), `sync_toggle` (toggle to pulse) and
+`sync_bus` (a bus mirrored through a toggle handshake).
+
+The ports of `rx_logic` are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 8 64
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - refclk
+     - in
+     - 1
+     - 500 MHz reference
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, low active, released on each domain's own clock
+   * - reg_addr, reg_wdata, reg_wen
+     - in
+     - 6, 16, 1
+     - register address, write data and write enable on refclk
+   * - reg_rdata
+     - out
+     - 16
+     - read data, combinational from `reg_addr`
+   * - word, word_clk
+     - out
+     - 32, 1
+     - received word (bit 0 oldest) and its clock, clk500
+   * - locked, train_fail
+     - out
+     - 1 each
+     - status on refclk
+   * - data16, edge16
+     - in
+     - 16 each
+     - slicer words, changing just after the clk1g rising edge, bit 0 oldest
+   * - clk1g
+     - in
+     - 1
+     - divided ring clock
+   * - band, fine
+     - out
+     - 4, 10
+     - ring codes, `band` on refclk and `fine` on clk1g
+   * - ctle_peak, ctle_gain
+     - out
+     - 4, 3
+     - CTLE codes on refclk
+   * - ring_en, ctle_en
+     - out
+     - 1 each
+     - enables on refclk
+
+Reset is asserted asynchronously in every domain and released by two flops of the domain's
+own clock. The clk500 reset is released from the clk1g reset. Every register has a reset
+value, so every output is 0 or 1 once rst_n has been low, even while clk1g is still. `fine`
+resets to 256 and `band` to 8. While clk1g is still, the clk1g and clk500 domains stay in
+reset and hold these values.
+
+2 Bring-Up Sequence
+===================
+
+The sequencer steps through the states below. `state` in `u_sequencer` holds the code, which
+STATUS also shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 42 40
+
+   * - Code
+     - State
+     - Action and exit
+     - Time-out (refclk cycles)
+   * - 0
+     - RESET
+     - ring and CTLE off, loop open. Leaves for BIAS while `train_en` is set.
+     - none
+   * - 1
+     - BIAS
+     - `ring_en` and `ctle_en` high. Starts `freq_acq` after the wait.
+     - 500 (fixed wait)
+   * - 2
+     - FREQ
+     - band and fine search. Leaves for ACQ on its result, for FAIL on its failure code.
+     - 7000
+   * - 3
+     - ACQ
+     - searched code loaded, acquisition gear. A passing lock window leads to TRACK. A failing
+       window reloads the searched code and reacquires.
+     - 4000
+   * - 4
+     - TRACK
+     - tracking gear. Leaves for CTLE, or for RUN when the search is off.
+     - 1000 (fixed wait)
+   * - 5
+     - CTLE
+     - peaking search. Leaves for RUN when the search reports, including its own time-out.
+     - 4000
+   * - 6
+     - RUN
+     - `locked` follows each lock window. A failing window, or no window for the time-out,
+       leads back to ACQ.
+     - 256 between windows
+   * - 7
+     - FAIL
+     - loop open, ring left at the last code sent, `train_fail` high. Held until a restart.
+       Entered on a `freq_acq` failure or a FREQ or CTLE time-out.
+     - none
+
+The first lock window after entering ACQ or RUN, and after each reload, is skipped, because it
+started before the code was loaded. A `freq_acq` failure or a FREQ or CTLE time-out sets
+`train_fail` and a failure code and ends in FAIL, which only reset or a restart (CTRL bit 2)
+leaves. An ACQ time-out also sets `train_fail` and code 5, but the sequencer stays in ACQ,
+reloads the searched code and keeps testing windows, so a far end that was idle at bring-up
+still locks when data arrives. `train_fail` falls when a window then passes, and the failure
+code stays as a record. A restart returns to RESET and clears `locked`, `train_fail` and the
+code. The failure codes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Code
+     - Failure
+   * - 1
+     - the computed fine code is within 16 of an end at band 0 or 15, or after three band moves
+   * - 2
+     - the count at fine 768 is not above the count at fine 256
+   * - 3
+     - the last count (2048-cycle window) is more than 4 counts off its target
+   * - 4
+     - FREQ time-out
+   * - 5
+     - ACQ time-out, no lock window passed; acquisition goes on
+   * - 6
+     - CTLE time-out, the search did not report
+
+3 Frequency Search
+==================
+
+A 16-bit Gray-coded count of clk1g cycles crosses into refclk through two flops. A window of N
+refclk cycles counts clk1g from the synchronised value at its start to the value at its end, and
+its target is 2N counts, so one count is 1/(2N) of the frequency. Before every window the band
+or code is changed, the code is sent to `cdr_filter` one refclk cycle later and 16 refclk
+cycles are allowed for settling. The frequency rises with band and with fine.
+
+1. Band search. The band is searched MSB first over four 256-cycle windows with fine at 256. A
+   trial bit is kept when the count is at or below its target.
+2. Fine slope. Counts c256 and c768 at fine 256 and 768 over 256-cycle windows give the code
+   256 + (512 - c256) x 512 / (c768 - c256), rounded. A code below 16 moves the band down and
+   a code above 1007 moves it up, and the slope is measured again, at most three times.
+3. Refinement. One 1024-cycle and one 2048-cycle count each correct the code by
+   e x 512 / (N/256 x (c768 - c256)), rounded, where e is the target less the count. The
+   corrected code is clamped to 0 to 1023. Before the last correction, a count more than 4
+   off its target ends the search with failure code 3.
+
+The division is a 21-step restoring divider. Without a band move the search takes 4822
+refclk cycles (9.64 µs), and every band move adds 571 cycles (1.14 µs).
+
+4 Phase Loop
+============
+
+`word_mux` captures the older 16-bit word on the clk1g edge that raises clk500 and forms the
+pair on the next edge, and clk500 registers it as `data32` and `edge32`, with bits 0 to 15
+from the older word. `update` is high in the first clk1g cycle of each clk500 period.
+
+`cdr_pd` counts, over the 32 transition positions of a word, a transition between data bits i
+and i+1 as late when edge bit i equals data bit i+1, and as early when it equals data bit i.
+Position 0 pairs the previous word's last data and edge bits with data bit 0. The vote is +1
+when late exceeds early (the ring must speed up, fine up), -1 in the opposite case and 0 on
+a tie. The vote leaves `cdr_pd` unregistered, so the counts of a word reach the filter at the
+next update.
+
+`cdr_filter` holds the integrator `integ` of 18 bits, 10 integer and 8 fraction bits of the
+fine code. It takes the vote on the clock edge that ends the `update` cycle. The fraction
+reaches the DAC through a first-order sigma-delta that adds a carry of one LSB, so the ring
+runs at the integrator's mean code. The integrator is clamped at 0 and at 1023 + 255/256, and
+`fine` = integ[17:8] + carry + kick is clamped at 0 and 1023, so neither wraps. The gears are
+given in the table below, in fine LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 12 28 22
+
+   * - Gear
+     - States
+     - Kick
+     - Kick held for
+     - Integral gain per update
+   * - acquisition
+     - ACQ
+     - 6
+     - both clk1g cycles of the update
+     - 64/256
+   * - tracking
+     - TRACK, CTLE, RUN
+     - 1
+     - the first clk1g cycle, at every second update
+     - 1/256
+   * - open
+     - RESET, BIAS, FREQ, FAIL
+     - 0
+     - none, fine = integ[17:8]
+     - 0
+
+A load from `freq_acq` sets the integrator to the searched code plus 128/256 and clears the
+kick. The kick reaches `fine` on the edge that takes the vote, and the integral step one clk1g
+cycle later.
+
+The latency is counted on clk1g rising edges. The older word of a pair is captured on edge n,
+the newer on n+1 and the 32-bit word on n+2, and `fine` moves on n+3 with the unregistered
+vote. The proportional path therefore moves `fine` 1.5 updates after the older word enters
+`word_mux` and 1 update after the newer word. The demux latency, the sampling instants and the
+ring's own supply lag (about 2.5 ns) come on top of this.
+
+Without the carry, the integer code sat up to a whole LSB off the transmitter and the tracking
+kicks ran one way for several updates to hold the phase, which gave 0.06 to 0.09 UIpp of
+dither on the model. With the carry and a kick at every update, the ring's supply lag and the
+demux still left 0.037 UIpp at a 0.025 % step, above the 0.032 UIpp budget, so the tracking
+kick is given at every second update. The logic bench prints the dither of every lock case.
+
+5 Lock Test
 ===========
 
-The transistor lane runs the ring open loop at one fine code until the logic exists. It prints
-the phase drift over the compared bits. The closed loop, with the real `cdr_pd` and `cdr_filter`
-in d_cosim on the transistor clk1g, waits for the logic (pending key closed_loop_lane).
+`cdr_pd` evaluates windows of 64 updates (2048 data bits). A window passes when all three
+conditions below hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Rule
+   * - transitions
+     - 512 or more in the window
+   * - balance
+     - the difference of early and late counts is at most a quarter of the transitions
+   * - slicers
+     - each of the eight slicers has shown both 0 and 1 in the window. Data slicer p owns bits
+       k of `data32` with k mod 4 = p, and edge slicer p the same bits of `edge32`.
+
+`lock_pass` is renewed at each window end and `window_toggle` changes there. With the far end
+idle, offsets can give as many transitions as PRBS7 with balanced votes, but each slicer then
+holds one value, so the slicer condition fails the window.
+
+6 CTLE Search
+=============
+
+`ctle_search` searches `ctle_peak` MSB first from code 8. After each code change it waits 64
+updates, then accumulates late less early over two groups of transitions. The long group holds
+transitions that follow two or more equal bits, and the short group those that follow a single
+bit. It accumulates until each group holds 256 transitions. With D = (late - early) of the long
+group less (late - early) of the short group, D < 0 means under-equalized and keeps the trial
+bit. After the last bit the result is held for 64 updates before the search reports. A result
+of 0 or 15 sets `flag_end`.
+
+A time-out of 3800 updates (7.6 µs) from the start keeps the code in use, sets `flag_timeout`
+and reports. Neither flag sets `train_fail`. The sequencer drives `ctle_peak` from the search
+while it runs and holds the result afterwards. With the search off (CTRL bit 1 clear),
+`ctle_peak` is PEAK_SET. `ctle_gain` is always the CTLE register's gain field.
+
+7 PRBS7 Checker
+===============
+
+`prbs7_check` predicts every bit of `data32` as the sum of the received bits 6 and 7 before it
+(x^7 + x^6 + 1, the sequence of the benches' PRBS7). It counts only while the sequencer is in
+RUN. After 4 words without an error it is `synced`, and from then on it adds the wrong
+predictions to a 16-bit count that saturates at 65535. A single wrong bit is counted three
+times, at its own position and at the positions 6 and 7 bits later. Leaving RUN clears
+`synced` and holds the count.
+
+8 Time Budget
+=============
+
+The time from reset release to `locked` is given per step below. Fixed steps are exact in the
+logic. Acquisition and the CTLE search depend on the link and are given at their time-outs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 14 13 13
+
+   * - Step
+     - Window or wait (refclk cycles)
+     - Logic (µs)
+     - Plan (µs)
+     - At most (µs)
+   * - reset release and RESET
+     - 3
+     - 0.006
+     -
+     - 0.006
+   * - bias settle
+     - 500
+     - 1.00
+     - 1.0
+     - 1.00
+   * - band search
+     - 4 x (256 + 18)
+     - 2.19
+     - 2.1
+     - 2.19
+   * - fine slope, each band move again
+     - 2 x (256 + 18) + 23
+     - 1.14
+     - 1.0
+     - 4.57
+   * - fine refinement
+     - 1024 + 2048 + 2 x 41 + 1
+     - 6.31
+     - 6.2
+     - 6.31
+   * - acquisition gear and lock test
+     - windows of 64 updates
+     - link
+     - 4.0
+     - 8.00
+   * - tracking gear
+     - 1000
+     - 2.00
+     - 2.0
+     - 2.00
+   * - CTLE search
+     - up to 3800 updates
+     - link
+     - 8.0
+     - 7.60
+   * - run, one skipped and one judged window
+     - 2 x 64
+     - 0.26
+     -
+     - 0.26
+   * - total
+     -
+     -
+     - 24.3
+     - 31.9
+
+Without a band move the fixed steps take 12.9 µs, and the worst case with no band move is
+28.5 µs. The total must stay at 32 µs or less.
+
+9 Clock Domain Crossings
+========================
+
+Every crossing between refclk and the ring clocks uses one of the cells below. The code buses
+that are captured on a load pulse or a handshake need a maximum delay of one destination
+period in timing, and the two-flop inputs are false paths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - Signal
+     - Direction
+     - Method
+   * - rst_n
+     - into every domain
+     - `reset_sync`, asserted asynchronously, released by two flops (u_reset_ref, u_reset_1g,
+       u_word_mux.u_reset_500)
+   * - searched code and its load
+     - refclk to clk1g
+     - toggle synchroniser u_load_sync. The code changes one refclk cycle before the toggle and
+       holds through the settle time.
+   * - loop_en, track
+     - refclk to clk1g
+     - two flops, u_gear_sync
+   * - clk1g cycle count
+     - clk1g to refclk
+     - 16-bit Gray count through two flops, u_freq_acq.u_count_sync
+   * - CTLE search start
+     - refclk to clk500
+     - toggle synchroniser u_ctle_start_sync
+   * - checker enable (RUN)
+     - refclk to clk500
+     - two flops, u_run_sync
+   * - window toggle and lock_pass
+     - clk500 to refclk
+     - handshake mirror u_lock_bus
+   * - CTLE done toggle, busy, flags, trial code
+     - clk500 to refclk
+     - handshake mirror u_ctle_bus
+   * - PRBS7 error count
+     - clk500 to refclk
+     - handshake mirror u_prbs_bus
+   * - data pair, votes
+     - clk1g and clk500
+     - synchronous. The pair changes only on clk1g edges that lower clk500.
+
+A handshake mirror loads its source register only after the previous snapshot was
+acknowledged, so the destination always takes a complete snapshot, and an event is a change of
+the toggle inside that snapshot.
+
+10 Registers
+============
+
+The register map is given below. Addresses not listed read 0 and ignore writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 70
+
+   * - Addr
+     - Name
+     - Access
+     - Bits
+   * - 0x00
+     - CTRL
+     - RW
+     - [0] train_en (reset 1), [1] ctle_search_en (reset 1), [2] restart (write 1, reads 0)
+   * - 0x01
+     - STATUS
+     - RO
+     - [0] locked, [1] train_fail, [4:2] failure code, [5] CTLE flag_end, [6] CTLE
+       flag_timeout, [11:8] state
+   * - 0x02
+     - BAND
+     - RO
+     - [3:0] band
+   * - 0x03
+     - FINE
+     - RO
+     - [9:0] searched fine code
+   * - 0x04
+     - CTLE
+     - RW
+     - [3:0] peak in use (RO), [6:4] gain (reset 010)
+   * - 0x05
+     - PRBS_ERR
+     - RO
+     - [15:0] PRBS7 error count
+   * - 0x06
+     - LOCK_TIME
+     - RO
+     - [15:0] refclk cycles from reset release to the first `locked`, in units of 8,
+       saturating. A restart does not clear it.
+   * - 0x07
+     - PEAK_SET
+     - RW
+     - [3:0] peak used while the search is off (reset 0110)
+   * - 0x08
+     - SCRATCH
+     - RW
+     - [15:0], reset 0
+   * - 0x3F
+     - ID
+     - RO
+     - 0x5258
+
+11 Parameters and Probes
+========================
+
+The top-level parameters below are passed to the modules, which carry the same defaults. A
+bench can read them in the hierarchy (for example `u_cdr_filter.KICK_ACQ`) or set them at the
+build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - KICK_ACQ, KICK_TRACK
+     - 6, 1
+     - proportional kick in fine LSB
+   * - KI_ACQ, KI_TRACK
+     - 64, 4
+     - integral gain in 1/256 LSB per update
+   * - LOCK_WINDOW, LOCK_TRANS_MIN
+     - 64, 512
+     - lock window in updates, least transitions in it
+   * - BAND_WINDOW, SLOPE_WINDOW
+     - 256, 256
+     - count windows in refclk cycles
+   * - SHORT_WINDOW, LONG_WINDOW
+     - 1024, 2048
+     - refinement windows in refclk cycles
+   * - FREQ_SETTLE, COUNT_LIMIT
+     - 16, 4
+     - settle after a code change in refclk cycles, last count limit in counts
+   * - CTLE_SETTLE, CTLE_GROUP_MIN
+     - 64, 256
+     - settle in updates, transitions needed in each group
+   * - CTLE_TIMEOUT_UPDATES
+     - 3800
+     - CTLE search time-out in updates
+   * - BIAS_CYCLES, TRACK_CYCLES
+     - 500, 1000
+     - fixed waits in refclk cycles
+   * - FREQ_TIMEOUT, ACQ_TIMEOUT
+     - 7000, 4000
+     - step time-outs in refclk cycles
+   * - CTLE_TIMEOUT, RUN_TIMEOUT
+     - 4000, 256
+     - CTLE step time-out, and RUN time without a window, in refclk cycles
+
+Benches read the signals below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Signal
+     - Meaning
+   * - u_cdr_filter.integ
+     - integrator, 18 bits, fine code x 256
+   * - u_sequencer.state
+     - state code of section 2
+   * - u_freq_acq.code, u_freq_acq.band
+     - searched code and band
+   * - u_cdr_pd.vote, u_cdr_pd.lock_pass
+     - last vote (+1, 0, -1) and the last window's result
+   * - u_word_mux.update
+     - high in the first clk1g cycle of each update
+   * - u_prbs7_check.errors, u_prbs7_check.synced
+     - error count and sync on clk500
+   * - u_ctle_search.peak
+     - trial or result code on clk500
+
+12 Lane Loop
+============
+
+`lane_loop` is a separate top for the transistor lane, compiled by Verilator for ngspice's
+d_cosim. It holds `word_mux`, `cdr_pd` and `cdr_filter` with the loop closed and has one input
+and one output vector, because vlnggen reorders ports. Its ports are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 72
+
+   * - Port
+     - Dir
+     - Bits
+   * - in_bits[32:0]
+     - in
+     - [0] clk1g, [16:1] data16, [32:17] edge16
+   * - fine_out[9:0]
+     - out
+     - fine code, not inverted
+
+The trained state is set by the parameters INTEG_INIT (integrator, default 65664, code 256.5),
+TRACK (1 for the tracking gear) and BAND_INIT (read by the lane bench, which drives `band`
+from it). They are plain integers so that `-GINTEG_INIT=<decimal>` works. There is no reset
+pin. A power-on reset falls on the first clk1g edge and rises four clk1g cycles later, and
+`fine_out` shows the code of INTEG_INIT until then and from time zero.
+
+vlnggen names its library after the first argument ending in `.v`, so the top is given through
+a link named `lane_loop.v` to `rtl/lane_loop.sv`, for example
+`ngspice -- vlnggen --top-module lane_loop -GINTEG_INIT=127808 lane_loop.v rtl/word_mux.sv
+rtl/cdr_pd.sv rtl/cdr_filter.sv rtl/reset_sync.sv`, which builds `lane_loop.so`. d_cosim lists
+the bits of each vector MSB first, so the input list runs from edge16[15] to clk1g and the
+output list from fine_out[9] to fine_out[0].
+
+13 Checks
+=========
+
+The logic passes `verilator --lint-only -Wall` with `rx_logic` and with `lane_loop` as top. The
+waivers in the source are an output left open, an unused parameter of `lane_loop` and the
+initial values of its power-on reset, each with its reason. Icarus compiles it with `-g2012`.
+`yosys -p "read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; stat"` gives 6072 cells,
+834 of them flip-flops, and no latch.
+
+The tests in `tests/rtl` run each module in Icarus through cocotb with known answers. They
+cover the PRBS7 checker (no error on the benches' sequence, three counts for each wrong bit,
+saturation), the phase detector (all late, all early, 10 and 4 in both orders, the lock test on
+PRBS7, on idle offsets, on stuck slicers, one-sided votes and too few transitions), the filter
+(both clamps, the one-cycle tracking kick, the acquisition kick and gains, the open loop), the
+frequency search (starts 10% above and below, a band edge, a band move, a bent DAC, the last
+refinement and the three failure codes), the CTLE search (two balance codes, both end codes
+and the time-out), the registers, the top's outputs after reset with clk1g still, and the lane
+loop's start value and latency. The closed loop with the slice model is run by the logic bench.

@@ -240,3 +240,65 @@ def test_settled_final_value_either_direction(amplitude):
 def test_settled_needs_points():
     with pytest.raises(measure.MeasureError):
         measure.settled([0, 1, 2], [1, 2, 3])
+
+
+# ----------------------------------------------------------------------------
+# Clock recovery loop
+# ----------------------------------------------------------------------------
+
+def test_grid_phase_known_offset_and_sign():
+    unit = 62.5e-12
+    edges = 1e-9 + 0.2 * unit + np.arange(8) * 4 * unit
+    assert measure.grid_phase(edges, 1e-9, unit) == pytest.approx(0.2, abs=1e-9)
+    assert measure.grid_phase(edges - 0.4 * unit, 1e-9, unit) == pytest.approx(-0.2, abs=1e-9)
+    assert measure.grid_phase(edges + 0.4 * unit, 1e-9, unit) == pytest.approx(-0.4, abs=1e-9)
+
+
+def test_grid_phase_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.grid_phase([], 0.0, 1.0)
+
+
+def test_word_votes_late_and_early():
+    data = [0, 1, 1, 0, 0, 1]
+    assert measure.word_votes(data, [1, 1, 0, 0, 1, 0]) == 3
+    assert measure.word_votes(data, [0, 1, 1, 0, 0, 0]) == -3
+    assert measure.word_votes(data, [1, 1, 1, 0, 1, 0]) == 1
+    assert measure.word_votes(data, [0, 1, 0, 0, 0, 0]) == -1
+    # the previous word's last bits close the transition into bit 0
+    assert measure.word_votes(data, [1, 1, 0, 0, 1, 0], previous=(1, 0)) == 4
+    assert measure.word_votes(data, [1, 1, 0, 0, 1, 0], previous=(1, 1)) == 2
+
+
+def synthetic_loop(delay, count=40, seed=3):
+    rng = np.random.default_rng(seed)
+    data = rng.integers(0, 2, size=(count, 16))
+    signs = rng.choice([-1, 1], size=count // 2)
+    edge = np.empty_like(data)
+    codes = np.full(count, 300)
+    for update, sign in enumerate(signs):
+        for index in (2 * update, 2 * update + 1):
+            later = np.concatenate((data[index][1:], [0]))
+            edge[index] = later if sign > 0 else data[index]
+        kicked = 2 * update + 1 + delay
+        if kicked < count:
+            codes[kicked] += sign
+    return data, edge, codes
+
+
+@pytest.mark.parametrize("delay", [2, 5])
+def test_loop_delay_known(delay):
+    data, edge, codes = synthetic_loop(delay)
+    assert measure.loop_delay_cycles(data, edge, codes) == delay
+
+
+def test_loop_delay_without_kicks_fails():
+    data, edge, _ = synthetic_loop(3)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_delay_cycles(data, edge, np.full(len(data), 300))
+
+
+def test_loop_delay_unequal_lengths_fail():
+    data, edge, codes = synthetic_loop(3)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_delay_cycles(data, edge[:-1], codes)

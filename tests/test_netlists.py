@@ -104,7 +104,7 @@ def project_texts():
 def lane_deck():
     deck = lane.Deck.__new__(lane.Deck)
     deck.vdd = 0.7
-    codes = lane.codes_for(8, 256)
+    codes = lane.codes_for(8, 256, 0b0110, 0b010)
     return "\n".join(deck.transmitter([1, 0, 1], 1e-9) + deck.slice(codes))
 
 

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+# ============================================================================
+# train.py  training of rx_logic on the slice model
+# ============================================================================
+
+import argparse
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import harness  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Training constants
+# ----------------------------------------------------------------------------
+
+STOP_US = 60.0          # from reset release
+RUN_US = 2.0            # kept after locked rises, for the averages
+FAIL_US = 1.0           # kept after train_fail rises
+
+FIGURES = ["band", "fine", "integ", "frac", "peak", "gain", "phase_ui", "lock_us",
+           "freq_error_pct", "freq_offset_pct", "dither_uipp", "train_fail", "fail_code",
+           "flag_end", "flag_timeout", "fine_searched", "lock_losses", "ring_scale", "end_us"]
+
+
+# ----------------------------------------------------------------------------
+# Training
+# ----------------------------------------------------------------------------
+
+def params_file(params, workdir):
+    """A path for the case: None keeps the typed-in set, a dict is written out."""
+    if params is None or isinstance(params, (str, Path)):
+        return None if params is None else str(Path(params).resolve())
+    path = Path(workdir) / "params.json"
+    path.write_text(json.dumps(params))
+    return str(path.resolve())
+
+
+def summary(result):
+    """The training figures of a harness result; unmeasured times are inf."""
+    locked = result.get("lock_us") is not None
+    frequency = result.get("freq_error_pct")
+    if frequency is None or not math.isfinite(frequency):
+        frequency = math.inf
+    figures = {
+        "band":            result.get("band"),
+        "fine":            result.get("fine"),
+        "integ":           result.get("integ"),
+        "frac":            result.get("frac"),
+        "peak":            result.get("peak"),
+        "gain":            result.get("gain"),
+        "phase_ui":        result.get("phase_ui"),
+        "lock_us":         result["lock_us"] if locked else math.inf,
+        "freq_error_pct":  frequency,
+        "freq_offset_pct": result.get("freq_offset_pct"),
+        "dither_uipp":     result.get("dither_uipp"),
+        "train_fail":      result.get("train_fail"),
+        "fail_code":       result.get("fail_code"),
+        "flag_end":        result.get("flag_end"),
+        "flag_timeout":    result.get("flag_timeout"),
+        "fine_searched":   result.get("fine_searched"),
+        "ring_scale":      result.get("ring_scale"),
+        "end_us":          result.get("end_us"),
+        "locked":          result.get("locked"),
+        "lock_losses":     len([time for time in result.get("lock_falls_us", [])
+                                if locked and time > result["lock_rises_us"][0]]),
+        "trace":           result.get("trace", []),
+    }
+    return figures
+
+
+def train(params, workdir, *, start="above", tx_ppm=300.0, stop_us=STOP_US, run_us=RUN_US,
+          anchor=None, fine_step_pct=None, trace_length_scale=None, offsets_mv=None,
+          noise_mv=1.0, seed=1, rtl=None):
+    """One training of rx_logic on the model, from 10% above or below the target.
+
+    start "measured" keeps the ring table as measured, which is how the lane
+    trains.
+    params is a parameter file, a parameter dict or None for model.params.synthetic().
+    lock_us and freq_error_pct are inf when locked never rose or the ring never ran.
+    """
+    if start not in harness.START_ANCHOR and start != "measured" and anchor is None:
+        raise ValueError(f"start must be 'above', 'below' or 'measured', not {start!r}")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    model = {"start": start, "tx_ppm": tx_ppm, "noise_mv": noise_mv, "seed": seed}
+    if anchor is not None:
+        model["anchor"] = anchor
+    if fine_step_pct is not None:
+        model["fine_step_pct"] = fine_step_pct
+    if trace_length_scale is not None:
+        model["trace_length_scale"] = trace_length_scale
+    if offsets_mv is not None:
+        model["offsets_mv"] = list(offsets_mv)
+    case = {"name": f"train_{start}", "params": params_file(params, workdir), "model": model,
+            "stop": {"max_us": stop_us, "after_lock_us": run_us, "after_fail_us": FAIL_US}}
+
+    began = time.monotonic()
+    result = harness.simulate(case, workdir, rtl=rtl)
+    figures = summary(result)
+    figures["wall_s"] = time.monotonic() - began
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="train rx_logic on the slice model")
+    parser.add_argument("params", help="params.json of a corner, or 'synthetic'")
+    parser.add_argument("workdir")
+    parser.add_argument("--start", choices=sorted(harness.START_ANCHOR), default="above")
+    parser.add_argument("--tx-ppm", type=float, default=300.0)
+    parser.add_argument("--trace", help="write the trace as JSON to this file")
+    args = parser.parse_args(argv)
+
+    params = None if args.params == "synthetic" else args.params
+    try:
+        result = train(params, args.workdir, start=args.start, tx_ppm=args.tx_ppm)
+    except harness.HarnessError as error:
+        print(f"training could not run: {error}", file=sys.stderr)
+        return 1
+    for name in FIGURES + ["wall_s"]:
+        print(f"{name} = {harness.figure_text(result[name])}")
+    if args.trace:
+        Path(args.trace).write_text(json.dumps(result["trace"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,415 @@
+# ============================================================================
+# eye.py  pulse response, eye and BER from transmitter to slicer
+# ============================================================================
+
+import functools
+import sys
+from pathlib import Path
+
+import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+from scipy.special import ndtr, ndtri
+
+from . import channel
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+UNIT = 62.5e-12
+
+# bench transmitter, differential
+TX_OPEN = 1.6            # V open circuit, a +1 bit over a -1 background
+TX_RESISTANCE = 100.0    # ohm, 50 per leg
+TX_EDGE = 25e-12         # 0-100 % linear ramp, 15 ps 20-80 %
+TX_PAD = 200e-15 / 2     # F, 200 fF per leg to ground, in series across the pair
+DC_BLOCK = 100e-9 / 2    # F, 100 nF per leg in series across the pair
+
+# FFT grid
+STEPS_PER_UNIT = 64
+SPAN_UNITS = 512         # 32 ns; the skin-effect tail that wraps round is 0.03 mV
+LEAD = 1e-9              # time kept before the launch for any acausal ripple
+ROLLOFF_DB_PER_DECADE = 40.0
+
+# statistical eye
+LUMP_FRACTION = 0.2      # cursors under this fraction of the noise join the noise
+BINS_PER_SIGMA = 16
+EXACT_CURSORS = 48       # largest cursors per phase convolved exactly
+RJ_REACH = 6.0           # sigma
+RJ_CELLS = 96
+SJ_NODES = 256
+BER_FLOOR_LOG10 = -40.0
+
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+def grid(unit=UNIT):
+    """Time (0 at the launch) and frequency of the FFT grid."""
+    step = unit / STEPS_PER_UNIT
+    points = SPAN_UNITS * STEPS_PER_UNIT
+    return np.arange(points) * step - LEAD, np.fft.rfftfreq(points, step)
+
+
+def bit_spectrum(time, unit=UNIT):
+    """Spectrum of one bit of the open-circuit source, ramp from 0 to TX_EDGE after the launch."""
+    bit = TX_OPEN * channel.trapezoid(time, TX_EDGE / 2, unit, TX_EDGE)
+    return np.fft.rfft(bit)
+
+
+# ----------------------------------------------------------------------------
+# Measured AC data
+# ----------------------------------------------------------------------------
+# The AC points are log spaced, so a delay of a few tens of ps turns the phase
+# by more than pi between the top points. Each point is therefore unwrapped
+# nearest the line through the two before it, which follows a delay exactly.
+
+def wrap(angle):
+    return (angle + np.pi) % (2 * np.pi) - np.pi
+
+
+def unwrap_phase(frequency, phase):
+    unwrapped = np.array(phase, dtype=float)
+    if unwrapped.size > 1:
+        unwrapped[1] = unwrapped[0] + wrap(unwrapped[1] - unwrapped[0])
+    for index in range(2, unwrapped.size):
+        slope = ((unwrapped[index - 1] - unwrapped[index - 2])
+                 / (frequency[index - 1] - frequency[index - 2]))
+        guess = unwrapped[index - 1] + slope * (frequency[index] - frequency[index - 1])
+        unwrapped[index] = guess + wrap(phase[index] - guess)
+    return unwrapped
+
+
+def resample(frequency, values, target, rolloff):
+    """Complex AC data on target frequencies, dB and phase linear in frequency.
+
+    Above the last point the magnitude falls at 40 dB/decade when rolloff is
+    set, or holds, and the phase keeps its last slope. The DC point is real.
+    """
+    frequency = np.asarray(frequency, float)
+    values = np.asarray(values, complex)
+    magnitude = 20 * np.log10(np.maximum(np.abs(values), 1e-30))
+    phase = unwrap_phase(frequency, np.angle(values))
+
+    level = np.interp(target, frequency, magnitude)
+    angle = np.interp(target, frequency, phase)
+    above = target > frequency[-1]
+    slope = (phase[-1] - phase[-2]) / (frequency[-1] - frequency[-2])
+    angle[above] = phase[-1] + slope * (target[above] - frequency[-1])
+    if rolloff:
+        level[above] -= ROLLOFF_DB_PER_DECADE * np.log10(target[above] / frequency[-1])
+
+    result = 10 ** (level / 20) * np.exp(1j * angle)
+    dc = target == 0
+    result[dc] = np.abs(values[0]) * np.sign(values[0].real)
+    return result
+
+
+def pairs(points):
+    points = np.asarray(points, float)
+    return points[:, 0] + 1j * points[:, 1]
+
+
+def frontend_transfer(params, peak_code, frequency):
+    """Pad-to-slicer transfer of one peaking code."""
+    frontend = params["frontend"]
+    return resample(frontend["frequency_hz"], pairs(frontend["transfer"][str(int(peak_code))]),
+                    frequency, rolloff=True)
+
+
+def input_impedance(params, frequency):
+    frontend = params["frontend"]
+    return resample(frontend["frequency_hz"], pairs(frontend["zin_ohm"]), frequency, rolloff=False)
+
+
+# ----------------------------------------------------------------------------
+# ABCD chain
+# ----------------------------------------------------------------------------
+# Differential quantities throughout: V = Vp - Vn, I = Ip = -In. Two
+# uncoupled legs with leg matrix [[A, B], [C, D]] make the differential
+# matrix [[A, 2B], [C/2, D]].
+
+def series(impedance):
+    impedance = np.asarray(impedance, complex)
+    matrix = np.zeros(impedance.shape + (2, 2), complex)
+    matrix[..., 0, 0] = matrix[..., 1, 1] = 1
+    matrix[..., 0, 1] = impedance
+    return matrix
+
+
+def shunt(admittance):
+    admittance = np.asarray(admittance, complex)
+    matrix = np.zeros(admittance.shape + (2, 2), complex)
+    matrix[..., 0, 0] = matrix[..., 1, 1] = 1
+    matrix[..., 1, 0] = admittance
+    return matrix
+
+
+@functools.lru_cache(maxsize=4)
+def channel_matrix(trace, unit=UNIT):
+    """Differential ABCD of the trace on the FFT grid; the DC point is R_dc alone."""
+    _, frequency = grid(unit)
+    leg = np.empty((frequency.size, 2, 2), complex)
+    leg[0] = series(trace.dc_resistance * trace.length)
+    leg[1:] = channel.leg(trace, frequency[1:]).a
+    differential = leg.copy()
+    differential[:, 0, 1] *= 2
+    differential[:, 1, 0] /= 2
+    differential.setflags(write=False)
+    return differential
+
+
+def pad_transfer(params, trace=None, unit=UNIT):
+    """RX pad voltage over the open-circuit source voltage, on the FFT grid.
+
+    The DC blocks form a 10 us time constant, far below the grid's first
+    bin, so at the DC bin they are taken as shorts. Left open there, the one
+    bit's settling tail would wrap into a few mV of offset over the span.
+    """
+    trace = channel.default_trace() if trace is None else trace
+    _, frequency = grid(unit)
+    omega = 2 * np.pi * frequency
+    block = np.zeros(frequency.shape, complex)
+    block[1:] = 1 / (1j * omega[1:] * DC_BLOCK)
+
+    chain = (series(np.full(frequency.shape, TX_RESISTANCE))
+             @ shunt(1j * omega * TX_PAD)
+             @ series(block)
+             @ channel_matrix(trace, unit))
+    load = input_impedance(params, frequency)
+
+    # V_source = (A + B / Z_load) V_pad
+    return 1 / (chain[:, 0, 0] + chain[:, 0, 1] / load)
+
+
+# ----------------------------------------------------------------------------
+# Pulse response and waveform
+# ----------------------------------------------------------------------------
+# A pulse is (time_s, volts) for a +1 bit over a -1 background (TX_OPEN of
+# open-circuit swing), so it peaks at 0.8 V through an ideal matched channel.
+# A bit stream is sum a_n p(t - n UI) with a_n = +1/2 for a one and -1/2 for
+# a zero, and a long run of ones settles at +0.4 V into a matched 100 ohm.
+
+def pulse_response(params, peak_code, trace=None, pad=None):
+    """Slicer-input pulse of one bit launched at time 0, through the given or default trace.
+
+    pad is a precomputed pad_transfer, for callers that sweep the peaking code.
+    """
+    unit = params["unit_s"]
+    time, frequency = grid(unit)
+    if pad is None:
+        pad = pad_transfer(params, trace, unit)
+    spectrum = bit_spectrum(time, unit) * pad * frontend_transfer(params, peak_code, frequency)
+    return time, np.fft.irfft(spectrum, time.size)
+
+
+def cursor(pulse):
+    """Time of the main cursor (the pulse's peak), refined by a parabola."""
+    time, volts = pulse
+    index = int(np.clip(np.argmax(volts), 1, len(volts) - 2))
+    before, at, after = volts[index - 1:index + 2]
+    curvature = before - 2 * at + after
+    shift = 0.5 * (before - after) / curvature if curvature < 0 else 0.0
+    return float(time[index] + shift * (time[1] - time[0]))
+
+
+def pulse_centre(pulse):
+    """Middle of the span where the pulse stands above half its peak.
+
+    A flat-topped pulse peaks at the end of its top, so this, not the
+    cursor, is where the eye is first looked for.
+    """
+    time, volts = pulse
+    peak = int(np.argmax(volts))
+    above = measure.run_around(volts > 0.5 * volts[peak], peak)
+    return float(0.5 * (time[above[0]] + time[above[-1]]))
+
+
+def symbols(bits):
+    bits = np.asarray(bits)
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be 0 or 1")
+    return bits - 0.5
+
+
+def waveform(pulse, bits, times, unit=UNIT):
+    """Superposition of the pulse for bit n launched at n * unit; 0 V before bit 0."""
+    time, volts = pulse
+    times = np.asarray(times, float)
+    wave = np.zeros(times.shape)
+    for index, symbol in enumerate(symbols(bits)):
+        wave += symbol * np.interp(times - index * unit, time, volts, left=0.0, right=0.0)
+    return wave
+
+
+# ----------------------------------------------------------------------------
+# Eye
+# ----------------------------------------------------------------------------
+# The bits are one period of a repeating pattern, so every bit sees the whole
+# pulse. Phase and opening follow the lane's eye measurement: phase in UI
+# from -0.5 to 0.5 around each bit's centre, opening min(ones) - max(zeros).
+
+eye_height_width = measure.eye_height_width
+
+
+def phase_axis(phases):
+    return (np.arange(phases) + 0.5) / phases - 0.5
+
+
+def cursor_span(pulse, centre, unit):
+    """Cursor offsets m for which centre + m * unit lies within the pulse, with one spare."""
+    time = pulse[0]
+    low = int(np.floor((time[0] - centre) / unit)) - 1
+    high = int(np.ceil((time[-1] - centre) / unit)) + 1
+    return np.arange(low, high + 1)
+
+
+def cursors(pulse, centre, phase, unit=UNIT):
+    """c[phase, m] = p(centre + (phase + m) UI) over the pulse's span, and the offsets m."""
+    offsets = cursor_span(pulse, centre, unit)
+    instants = centre + (phase[:, None] + offsets[None, :]) * unit
+    return np.interp(instants, *pulse, left=0.0, right=0.0), offsets
+
+
+def eye(pulse, bits, phases=64, centre=None, unit=UNIT):
+    """(phase, opening) of the repeating pattern bits, phase 0 at centre (default pulse_centre)."""
+    bits = np.asarray(bits)
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise ValueError("the eye needs both ones and zeros")
+    centre = pulse_centre(pulse) if centre is None else centre
+    phase = phase_axis(phases)
+    values, offsets = cursors(pulse, centre, phase, unit)
+
+    # fold the cursors onto one period, then circular convolution
+    #   v_k = sum_m a_(k-m mod L) c_m
+    length = len(bits)
+    folded = np.zeros((phases, length))
+    np.add.at(folded.T, offsets % length, values.T)
+    levels = np.fft.irfft(np.fft.rfft(folded, axis=1) * np.fft.rfft(symbols(bits)), length, axis=1)
+
+    opening = levels[:, bits == 1].min(axis=1) - levels[:, bits == 0].max(axis=1)
+    return phase, opening
+
+
+def eye_centre(pulse, bits, unit=UNIT):
+    """Time of the eye centre of the bit launched at time 0."""
+    rough = pulse_centre(pulse)
+    phase, opening = eye(pulse, bits, centre=rough, unit=unit)
+    _, _, best = eye_height_width(phase, opening)
+    return rough + best * unit
+
+
+# ----------------------------------------------------------------------------
+# Statistical eye
+# ----------------------------------------------------------------------------
+# Random equiprobable bits. The ISI of each phase is the convolution of the
+# two-point distributions (+-c_m / 2) of its 48 largest cursors, on a voltage
+# grid of sigma / 16. The other cursors, and every cursor under 20 % of the
+# noise, add their variance c^2 / 4 to the noise instead; a sum of such
+# terms has tails no heavier than that Gaussian, so the lumping errs on the
+# high side of the BER. Noise is Gaussian and white at the slicer input
+# (noise_mv rms, differential). Jitter moves the sampling instant: Gaussian
+# RJ (rj_ui rms) and sinusoidal SJ (sj_ui peak to peak, arcsine density)
+# that the clock recovery is taken not to track, so its frequency does not
+# enter. The BER is averaged over the jitter density along the phase axis.
+# A sample moved past the bit's edge reads a neighbour and errs half the
+# time, so the axis is extended as far as the jitter reaches.
+
+def spread(density, shift):
+    """(D shifted by +shift + D shifted by -shift) / 2, each row by its own shift in bins.
+
+    A shift that falls between bins is split linearly over the two, which
+    keeps the mean and adds at most step^2 / 4 of variance per cursor.
+    """
+    rows, width = density.shape
+    reach = int(np.ceil(np.max(shift))) + 1
+    windows = sliding_window_view(np.pad(density, ((0, 0), (reach, reach))), width, axis=1)
+    index = np.arange(rows)
+
+    #   out[i] = D[i - s] is window reach - s
+    def moved(by):
+        whole = np.floor(by).astype(int)
+        part = (by - whole)[:, None]
+        return ((1 - part) * windows[index, reach - whole]
+                + part * windows[index, reach - whole - 1])
+
+    return 0.5 * (moved(shift) + moved(-shift))
+
+
+def isi_density(values, sigma):
+    """ISI grid (V), probabilities per phase, and each phase's noise with small cursors lumped in.
+
+    values holds the cursors other than the main one, one row per phase.
+    """
+    order = np.argsort(-np.abs(values), axis=1)
+    ranked = np.take_along_axis(np.abs(values), order, axis=1)
+    small = (ranked < LUMP_FRACTION * sigma) | (np.arange(ranked.shape[1]) >= EXACT_CURSORS)
+    sigmas = np.sqrt(sigma ** 2 + np.sum(np.where(small, ranked, 0.0) ** 2, axis=1) / 4)
+    large = np.where(small, 0.0, ranked)
+    large = large[:, np.any(large > 0, axis=0)]
+    step = sigma / BINS_PER_SIGMA
+    half = int(np.ceil(np.max(np.sum(large, axis=1), initial=0.0) / 2 / step)) + 2
+
+    density = np.zeros((values.shape[0], 2 * half + 1))
+    density[:, half] = 1.0
+    for column in large.T:
+        density = spread(density, column / 2 / step)
+    return (np.arange(2 * half + 1) - half) * step, density, sigmas
+
+
+def bit_error_rate(values, offsets, sigma):
+    """BER per phase (rows of values): a one read as zero or a zero read as one, threshold 0."""
+    main = values[:, offsets == 0]
+    level, density, sigmas = isi_density(values[:, offsets != 0], sigma)
+    ones = np.sum(density * ndtr(-(main / 2 + level) / sigmas[:, None]), axis=1)
+    zeros = np.sum(density * ndtr(-(main / 2 - level) / sigmas[:, None]), axis=1)
+    return 0.5 * (ones + zeros)
+
+
+def jitter_offsets(rj_ui, sj_ui):
+    """Phase offsets (UI) and weights of the RJ and SJ densities combined.
+
+    RJ is taken in cells of 1/8 sigma out to 6 sigma, each weighted by its
+    probability, and SJ at equally spaced angles of the sinusoid.
+    """
+    if rj_ui > 0:
+        edges = np.linspace(-RJ_REACH, RJ_REACH, RJ_CELLS + 1)
+        rj = rj_ui * 0.5 * (edges[1:] + edges[:-1])
+        rj_weight = np.diff(ndtr(edges))
+        rj_weight /= rj_weight.sum()
+    else:
+        rj, rj_weight = np.zeros(1), np.ones(1)
+    if sj_ui > 0:
+        angle = 2 * np.pi * (np.arange(SJ_NODES) + 0.5) / SJ_NODES
+        sj, sj_weight = sj_ui / 2 * np.sin(angle), np.full(SJ_NODES, 1 / SJ_NODES)
+    else:
+        sj, sj_weight = np.zeros(1), np.ones(1)
+    return (rj[:, None] + sj[None, :]).ravel(), (rj_weight[:, None] * sj_weight[None, :]).ravel()
+
+
+def statistical_eye(pulse, noise_mv, rj_ui=0.0, sj_ui=0.0, phases=64, centre=None, unit=UNIT):
+    """(phase, ber) with phase in UI from the centre (default pulse_centre)."""
+    if not noise_mv > 0:
+        raise ValueError(f"the statistical eye needs noise above 0 mV, not {noise_mv!r}")
+    if rj_ui < 0 or sj_ui < 0:
+        raise ValueError("jitter must not be negative")
+    centre = pulse_centre(pulse) if centre is None else centre
+    phase = phase_axis(phases)
+    shift, weight = jitter_offsets(rj_ui, sj_ui)
+
+    # BER without jitter, on an axis that the jitter can reach
+    reach = int(np.ceil(np.max(np.abs(shift)) * phases)) + 1
+    extended = phase[0] + np.arange(-reach, phases + reach) / phases
+    values, offsets = cursors(pulse, centre, extended, unit)
+    clean = bit_error_rate(values, offsets, noise_mv * 1e-3)
+
+    # jitter average, interpolated on the Q scale where noise edges are straight
+    q_scale = -ndtri(np.clip(clean, 1e-300, 1 - 1e-16))
+    moved = np.interp(phase[:, None] + shift[None, :], extended, q_scale)
+    return phase, ndtr(-moved) @ weight
+
+
+def ber_log10(pulse, noise_mv, rj_ui=0.0, sj_ui=0.0, phases=64, centre=None, unit=UNIT):
+    """log10 of the BER at the best phase, not below -40."""
+    _, ber = statistical_eye(pulse, noise_mv, rj_ui, sj_ui, phases, centre, unit)
+    return float(max(np.log10(max(ber.min(), 1e-300)), BER_FLOOR_LOG10))

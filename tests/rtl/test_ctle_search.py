@@ -1,0 +1,90 @@
+# ============================================================================
+# test_ctle_search.py  peaking search against a typed-in edge response
+# ============================================================================
+
+import numpy as np
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge
+
+from rtl_sim import pack, run
+import measure  # noqa: E402  (benches folder added by rtl_sim)
+
+TIMEOUT_UPDATES = 3800
+
+
+async def start(dut):
+    dut.rst_500_n.value = 0
+    dut.start.value = 0
+    dut.data32.value = 0
+    dut.edge32.value = 0
+    Clock(dut.clk500, 2, "ns").start(start_high=False)
+    await RisingEdge(dut.clk500)
+    await FallingEdge(dut.clk500)
+    dut.rst_500_n.value = 1
+    await FallingEdge(dut.clk500)
+    dut.start.value = 1
+    await FallingEdge(dut.clk500)
+    dut.start.value = 0
+
+
+async def search(dut, balance_code, limit=3000):
+    """PRBS7 whose transitions after a run are early below balance_code and
+    late from it on, and the other way after a single bit; returns updates."""
+    await start(dut)
+    bits = measure.prbs7(127 * 32 + 2)
+    toggle = int(dut.done_toggle.value)
+    for update in range(limit):
+        under = int(dut.peak.value) < balance_code
+        first = 32 * (update % 127) + 1
+        data = bits[first:first + 33]
+        edges = np.empty(32, dtype=np.int8)
+        for index in range(32):
+            after_run = bits[first + index - 1] == data[index]
+            late = after_run != under
+            edges[index] = data[index + 1] if late else data[index]
+        dut.data32.value = pack(data[:32])
+        dut.edge32.value = pack(edges)
+        await FallingEdge(dut.clk500)
+        if int(dut.done_toggle.value) != toggle:
+            return update
+    raise AssertionError(f"no result in {limit} updates")
+
+
+# ----------------------------------------------------------------------------
+# cocotb tests
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def balance_inside(dut):
+    for balance_code, expected in ((6, 5), (11, 10)):
+        await search(dut, balance_code)
+        assert int(dut.peak.value) == expected
+        assert (int(dut.flag_end.value), int(dut.flag_timeout.value)) == (0, 0)
+
+
+@cocotb.test()
+async def end_codes_flagged(dut):
+    for balance_code, expected in ((16, 15), (0, 0)):
+        await search(dut, balance_code)
+        assert int(dut.peak.value) == expected
+        assert (int(dut.flag_end.value), int(dut.flag_timeout.value)) == (1, 0)
+
+
+@cocotb.test()
+async def timeout_keeps_code(dut):
+    # no transitions: the first trial code stays
+    await start(dut)
+    toggle = int(dut.done_toggle.value)
+    for update in range(TIMEOUT_UPDATES + 10):
+        await FallingEdge(dut.clk500)
+        if int(dut.done_toggle.value) != toggle:
+            break
+    assert abs(update - TIMEOUT_UPDATES) <= 2
+    assert int(dut.peak.value) == 0b1000
+    assert (int(dut.flag_end.value), int(dut.flag_timeout.value)) == (0, 1)
+
+
+def test_ctle_search():
+    run("ctle_search", "ctle_search", ["ctle_search"], "test_ctle_search", tests=3)

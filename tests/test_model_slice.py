@@ -1,0 +1,236 @@
+# ============================================================================
+# test_model_slice.py  cycle model of the slice and its parameter sets
+# ============================================================================
+
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import eye, params  # noqa: E402
+from model.slice import SliceModel  # noqa: E402
+
+UNIT = 62.5e-12
+BAND, FINE, PEAK, GAIN = 8, 256, 6, 2     # 4 GHz exactly in the synthetic set
+
+
+@pytest.fixture(scope="module")
+def synthetic():
+    return params.synthetic()
+
+
+def run(model, cycles, **codes):
+    codes = {"band": BAND, "fine": FINE, "peak": PEAK, "gain": GAIN} | codes
+    results = [model.cycle(**codes) for _ in range(cycles)]
+    return results
+
+
+def phase_track(model, cycles):
+    track = []
+    for _ in range(cycles):
+        model.cycle(BAND, FINE, PEAK, GAIN)
+        track.append(model.phase_ui)
+    return np.unwrap(2 * np.pi * np.array(track)) / (2 * np.pi)
+
+
+# ----------------------------------------------------------------------------
+# Phase against the transmitter
+# ----------------------------------------------------------------------------
+
+def test_ring_at_the_transmitter_rate_holds_phase(synthetic):
+    model = SliceModel(synthetic)
+    track = phase_track(model, 100)
+    assert np.ptp(track) < 1e-9
+    assert -0.5 <= model.phase_ui < 0.5
+    assert model.frequency_error_pct() == pytest.approx(0.0, abs=1e-9)
+
+
+def test_faster_transmitter_moves_the_samples_late(synthetic):
+    # 16 bits a cycle at 300 ppm: 16 * 300e-6 = 0.0048 UI a cycle, 0.24 UI in 50
+    model = SliceModel(synthetic, tx_ppm=300.0)
+    track = phase_track(model, 51)
+    assert track[-1] - track[0] == pytest.approx(0.24, abs=1e-4)
+    assert model.frequency_error_pct() == pytest.approx(100 * (1 / 1.0003 - 1), rel=1e-6)
+
+
+def test_faster_ring_moves_the_samples_early(synthetic):
+    # a 1 ns / 1.001 cycle holds 16 / 1.001 bits: -0.01598 UI a cycle, -0.3197 UI in 20
+    model = SliceModel(synthetic, ring_scale=1.001)
+    track = phase_track(model, 21)
+    assert track[-1] - track[0] == pytest.approx(20 * (16 / 1.001 - 16), abs=1e-4)
+
+
+def test_code_step_settles_with_the_ring_time_constant(synthetic):
+    # 64 LSB of 0.02 %: 1.28 %; after 5 tau of 2.5 ns the rest is exp(-5)
+    model = SliceModel(synthetic)
+    run(model, 2)
+    run(model, 5, fine=FINE + 64)
+    assert model.ring_hz == pytest.approx(4e9 * (1.0128 - 0.0128 * math.exp(-5 * 1e-9 / 2.5e-9)),
+                                          rel=2e-4)
+    run(model, 40, fine=FINE + 64)
+    assert model.ring_hz == pytest.approx(4e9 * 1.0128, rel=1e-9)
+
+
+def test_trained_phase_is_the_recent_mean(synthetic):
+    model = SliceModel(synthetic, tx_ppm=300.0)
+    track = phase_track(model, 101)
+    # the last 11 cycles end within 10.5 ns; the track passes 0.5 UI there
+    expected = (np.mean(track[-11:]) + 0.5) % 1.0 - 0.5
+    assert model.trained_phase(window_s=10.5e-9) == pytest.approx(expected, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Data
+# ----------------------------------------------------------------------------
+
+def test_words_carry_the_prbs7(synthetic):
+    model = SliceModel(synthetic, noise_mv=1.0, rj_ui=0.01, sj_ui=0.02)
+    words = [data for _, data, _ in run(model, 120)]
+    bits = np.array([(word >> bit) & 1 for word in words for bit in range(16)], dtype=np.int8)
+    sent = eye.measure.prbs7(len(bits))
+    delay, errors, checked = eye.measure.align_and_compare(bits, sent, first_sent=16,
+                                                           min_bits=1500)
+    assert errors == 0
+    # two cycles of demux latency and about 1.7 ns of flight: 32 + 27 bits
+    assert 55 <= delay <= 62
+
+
+def test_edges_vote_late_when_the_phase_is_late(synthetic):
+    # late: the edge sample between d[i] and d[i+1] already equals d[i+1]
+    model = SliceModel(synthetic, tx_ppm=3000.0)
+    phases, votes = [], []
+    for _ in range(300):
+        _, data, edge = model.cycle(BAND, FINE, PEAK, GAIN)
+        phases.append(model.phase_ui)
+        d = [(data >> bit) & 1 for bit in range(16)]
+        e = [(edge >> bit) & 1 for bit in range(16)]
+        late = sum(d[i] != d[i + 1] and e[i] == d[i + 1] for i in range(15))
+        early = sum(d[i] != d[i + 1] and e[i] == d[i] for i in range(15))
+        votes.append(np.sign(late - early))
+    phases = np.array(phases[:-2])     # words lag their samples by two cycles
+    votes = np.array(votes[2:])
+    assert np.all(votes[(phases > 0.1) & (phases < 0.4)] == 1)
+    assert np.all(votes[(phases < -0.1) & (phases > -0.4)] == -1)
+
+
+def test_slicer_input_follows_the_superposition(synthetic):
+    model = SliceModel(synthetic)
+    code = model.equalised(PEAK)
+    for start in (5e-9, 120e-9):
+        instants = start + np.arange(32) * UNIT / 2
+        bits = eye.measure.prbs7(int(start / UNIT) + 40)
+        expected = eye.waveform(code.pulse, bits, instants, unit=model.bit_period)
+        assert np.allclose(model.slicer_input(instants, code), expected, atol=2e-4)
+
+
+def test_idle_words_follow_the_offsets(synthetic):
+    # data offsets +,-,+,- give 0101 per nibble; edge offsets -,-,+,+ give 1100
+    offsets = (10.0, -10.0, 10.0, -10.0, -10.0, -10.0, 10.0, 10.0)
+    model = SliceModel(synthetic, idle=True, offsets_mv=offsets, noise_mv=1.0)
+    results = run(model, 40)
+    assert results[0][1:] == (0, 0) and results[1][1:] == (0, 0)
+    assert {result[1:] for result in results[2:]} == {(0x5555, 0xCCCC)}
+
+
+def test_idle_mutes_the_transmitter(synthetic):
+    model = SliceModel(synthetic)
+    run(model, 60)
+    model.idle = True
+    run(model, 40)
+    code = model.equalised(PEAK)
+    assert np.all(model.slicer_input(model.time_s + np.arange(32) * UNIT, code) == 0)
+    model.idle = False
+    run(model, 40)
+    assert np.ptp(model.slicer_input(model.time_s + np.arange(32) * UNIT, code)) > 0.2
+
+
+def test_stopped_ring(synthetic):
+    model = SliceModel(synthetic)
+    run(model, 3)
+    assert model.cycle(BAND, FINE, PEAK, GAIN, ring_en=0) == (100e-9, 0, 0)
+    assert model.ring_hz == 0.0
+    period, data, edge = model.cycle(BAND, FINE, PEAK, GAIN)
+    assert period == pytest.approx(1e-9, rel=1e-12) and (data, edge) == (0, 0)
+
+
+def test_codes_out_of_range(synthetic):
+    model = SliceModel(synthetic)
+    for codes in ((16, 0, 6, 2), (8, 1024, 6, 2), (8, 256, 16, 2), (8, 256, 6, 8)):
+        with pytest.raises(ValueError):
+            model.cycle(*codes)
+
+
+def test_cycle_time(synthetic):
+    model = SliceModel(synthetic, rj_ui=0.01, sj_ui=0.02)
+    run(model, 40)
+    started = time.perf_counter()
+    run(model, 1000)
+    assert (time.perf_counter() - started) / 1000 < 1e-3
+
+
+# ----------------------------------------------------------------------------
+# Parameter sets
+# ----------------------------------------------------------------------------
+
+def write(path, content):
+    path.write_text(json.dumps(content))
+    return path
+
+
+def test_load_reads_a_good_set(tmp_path, synthetic):
+    loaded = params.load(write(tmp_path / "params.json", synthetic))
+    assert loaded["demux"]["latency_cycles"] == 2
+    assert np.asarray(loaded["ring"]["frequency_hz"]).shape == (16, 1024)
+
+
+def test_load_rejects_a_missing_key(tmp_path, synthetic):
+    broken = json.loads(json.dumps(synthetic))
+    del broken["ring"]["tau_s"]
+    with pytest.raises(ValueError, match="ring.tau_s is missing"):
+        params.load(write(tmp_path / "params.json", broken))
+
+
+def test_load_rejects_a_missing_code(tmp_path, synthetic):
+    broken = json.loads(json.dumps(synthetic))
+    del broken["frontend"]["transfer"]["15"]
+    with pytest.raises(ValueError, match="frontend.transfer.15 is missing"):
+        params.load(write(tmp_path / "params.json", broken))
+
+
+def test_load_rejects_a_wrong_shape(tmp_path, synthetic):
+    broken = json.loads(json.dumps(synthetic))
+    broken["ring"]["frequency_hz"] = broken["ring"]["frequency_hz"][:15]
+    with pytest.raises(ValueError, match="ring.frequency_hz has shape"):
+        params.load(write(tmp_path / "params.json", broken))
+    broken = json.loads(json.dumps(synthetic))
+    broken["frontend"]["transfer"]["4"] = broken["frontend"]["transfer"]["4"][:-1]
+    with pytest.raises(ValueError, match="frontend.transfer.4 has shape"):
+        params.load(write(tmp_path / "params.json", broken))
+
+
+def test_load_rejects_a_nan(tmp_path, synthetic):
+    broken = json.loads(json.dumps(synthetic))
+    broken["frontend"]["zin_ohm"][40][1] = float("nan")
+    with pytest.raises(ValueError, match="frontend.zin_ohm holds a value that is not finite"):
+        params.load(write(tmp_path / "params.json", broken))
+    broken = json.loads(json.dumps(synthetic))
+    broken["slicer"]["sampling_delay_s"] = float("nan")
+    with pytest.raises(ValueError, match="slicer.sampling_delay_s"):
+        params.load(write(tmp_path / "params.json", broken))
+
+
+def test_load_rejects_garbled_files(tmp_path, synthetic):
+    with pytest.raises(ValueError):
+        params.load(tmp_path / "absent.json")
+    (tmp_path / "text.json").write_text("{not json")
+    with pytest.raises(ValueError):
+        params.load(tmp_path / "text.json")
+    broken = json.loads(json.dumps(synthetic))
+    broken["demux"]["latency_cycles"] = 1.5
+    with pytest.raises(ValueError, match="demux.latency_cycles"):
+        params.load(write(tmp_path / "params.json", broken))
