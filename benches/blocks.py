@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import math
 import os
 import resource
 import sys
@@ -52,7 +53,9 @@ def acquisition(params, workdir):
         figures[f"fine_{start}"] = run["integ"] / 256
         figures[f"ctle_peak_{start}"] = run["peak"]
         figures[f"dither_uipp_{start}"] = run.get("dither_uipp", float("nan"))
-    figures["lock_us"] = max(run["lock_us"] for run in runs)
+    # A start that never locks reports the length of its run, past the limit.
+    figures["lock_us"] = max(min(run["lock_us"], run["end_us"]) for run in runs)
+    figures["locked_both"] = int(all(math.isfinite(run["lock_us"]) for run in runs))
     figures["freq_error_pct"] = max(abs(run["freq_error_pct"]) for run in runs)
     return figures, runs
 

@@ -286,7 +286,7 @@ module lane_top (
 );
     logic [9:0] fine;
 
-    lane_loop #(.BAND_INIT({band}), .INTEG_INIT(18'd{integ})) u_loop (
+    lane_loop #(.BAND_INIT({band}), .INTEG_INIT({integ})) u_loop (
         .clk1g    (clk1g),
         .data16   (data16),
         .edge16   (edge16),

@@ -1,0 +1,430 @@
+# ============================================================================
+# test_blocks_sims.py  known answers for the block-run measurements
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import blocks_sims  # noqa: E402
+import measure  # noqa: E402
+
+BlockError = blocks_sims.BlockError
+UNIT = 62.5e-12
+
+
+def raw_file(path, names, rows):
+    """Binary ngspice raw file of real vectors."""
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    blob = ("\n".join(header) + "\nBinary:\n").encode()
+    path.write_bytes(blob + np.asarray(rows, dtype="<f8").tobytes())
+
+
+# ----------------------------------------------------------------------------
+# Runs and files
+# ----------------------------------------------------------------------------
+
+def test_log_without_completion_line_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: test\nNo. of Data Rows : 100\n")
+    with pytest.raises(BlockError, match="no completion line"):
+        blocks_sims.check_log(log)
+
+
+def test_log_with_error_or_abort_fails(tmp_path):
+    log = tmp_path / "run.log"
+    for line in ["Error: no such vector v(ck0)",
+                 "doAnalyses: TRAN:  Timestep too small; initial timepoint",
+                 "run simulation(s) aborted"]:
+        log.write_text(f"{line}\n{blocks_sims.FINISHED}\n")
+        with pytest.raises(BlockError):
+            blocks_sims.check_log(log)
+
+
+def test_log_missing_or_nonzero_exit_fails(tmp_path):
+    with pytest.raises(BlockError):
+        blocks_sims.check_log(tmp_path / "absent.log")
+    log = tmp_path / "run.log"
+    log.write_text(f"{blocks_sims.FINISHED}\n")
+    assert blocks_sims.FINISHED in blocks_sims.check_log(log)
+    with pytest.raises(BlockError, match="exit 1"):
+        blocks_sims.check_log(log, 1)
+
+
+def bare_bench(folder):
+    bench = blocks_sims.Bench.__new__(blocks_sims.Bench)
+    bench.workdir = Path(folder)
+    bench.vdd = 0.7
+    return bench
+
+
+def test_missing_or_garbled_raw_fails(tmp_path):
+    bench = bare_bench(tmp_path)
+    with pytest.raises(BlockError):
+        blocks_sims.waves_of(bench, "absent")
+    (tmp_path / "garbled.raw").write_bytes(b"Title: x\nNo. Variables: 2\nValues:\n0 1\n")
+    with pytest.raises(BlockError):
+        blocks_sims.waves_of(bench, "garbled")
+    raw_file(tmp_path / "short.raw", ["time", "v(ck0)"], [[0.0, 0.0], [1e-12, 0.7]])
+    blob = (tmp_path / "short.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(blob[:-8])
+    with pytest.raises(BlockError):
+        blocks_sims.waves_of(bench, "short")
+
+
+def test_missing_vector_fails():
+    with pytest.raises(BlockError, match="no vector ck3"):
+        blocks_sims.vector({"time": np.zeros(2), "v(ck0)": np.zeros(2)}, "ck3")
+
+
+def test_missing_inputs_fail(tmp_path):
+    with pytest.raises(BlockError, match="missing input"):
+        blocks_sims.Bench(tmp_path, tmp_path / "header.sp", tmp_path / "cells.spice",
+                          tmp_path / "run", 0.7)
+
+
+def test_table_reads_and_rejects_garbage(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" v-sweep i(vh_off) i(vh_bit0)\n 0.28 1e-4 1.1e-4\n 0.34 0.9e-4 1.0e-4\n")
+    table = blocks_sims.read_table(good, ["i(vh_off)", "i(vh_bit0)"])
+    assert table["i(vh_bit0)"].tolist() == [1.1e-4, 1.0e-4]
+    with pytest.raises(BlockError, match="missing"):
+        blocks_sims.read_table(good, ["i(vh_bit1)"])
+    bad = tmp_path / "bad.dat"
+    bad.write_text(" v-sweep i(vh_off)\n 0.28 nan\n")
+    with pytest.raises(BlockError):
+        blocks_sims.read_table(bad, ["i(vh_off)"])
+    bad.write_text(" v-sweep i(vh_off)\n 0.28 1e-4 7\n")
+    with pytest.raises(BlockError):
+        blocks_sims.read_table(bad, ["i(vh_off)"])
+    bad.write_text(" v-sweep i(vh_off)\n 0.28 abc\n")
+    with pytest.raises(BlockError):
+        blocks_sims.read_table(bad, ["i(vh_off)"])
+    with pytest.raises(BlockError):
+        blocks_sims.read_table(tmp_path / "absent.dat", ["i(vh_off)"])
+
+
+def test_temperature_from_environment_or_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=0.665\n.temp 125\n")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert blocks_sims.temperature(header) == 125.0
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert blocks_sims.temperature(header) == -40.0
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    header.write_text(".param vdd=0.7\n")
+    with pytest.raises(BlockError):
+        blocks_sims.temperature(header)
+
+
+def test_cpu_groups_add_up_and_catch_strays():
+    cpu = {"frontend": 6.0, "slicer_coarse": 2.0, "slicer_fine": 3.0, "ring_alone": 12.0,
+           "ring_shape_b0_f0": 7.0, "ring_shape_b15_f1023": 8.0, "ring_names": 1.0,
+           "ring_loaded": 60.0, "dac_b0": 0.3, "dac_b1": 0.2, "demux_names": 1.0, "demux": 90.0}
+    figures = blocks_sims.cpu_figures(cpu)
+    assert figures["cpu_slicer_s"] == pytest.approx(5.0)
+    assert figures["cpu_ring_shapes_s"] == pytest.approx(15.0)
+    assert figures["cpu_ring_loaded_s"] == pytest.approx(61.0)
+    assert figures["cpu_dac_s"] == pytest.approx(0.5)
+    assert figures["cpu_demux_s"] == pytest.approx(91.0)
+    assert figures["cpu_blocks_s"] == pytest.approx(sum(cpu.values()))
+    with pytest.raises(BlockError):
+        blocks_sims.cpu_figures({"frontend": 1.0, "other": 2.0})
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def test_digital_pwl_ramps_centred_on_changes():
+    points = blocks_sims.digital_pwl([(100e-12, 1), (300e-12, 1), (400e-12, 0)], 0, 20e-12)
+    times, levels = zip(*points)
+    assert times == pytest.approx([0.0, 90e-12, 110e-12, 390e-12, 410e-12], abs=1e-18)
+    assert levels == (0, 0, 1, 1, 0)
+    with pytest.raises(BlockError):
+        blocks_sims.digital_pwl([(100e-12, 1), (110e-12, 0)], 0, 20e-12)
+
+
+def test_kit_inverter_sources_hold_the_complement():
+    bench = bare_bench(".")
+    lines = bench.static_drivers({"band3": 1, "fine0": 0})
+    assert "vin_band3 in_band3 0 dc 0" in lines
+    assert "vin_fine0 in_fine0 0 dc 0.7" in lines
+    assert "xinv_band3 0 vdd_dig in_band3 band3 INVx1_ASAP7_75t_R" in lines
+    lines = bench.pwl_driver("ck", [(100e-12, 1)], 0, count=2)
+    assert lines[0].startswith("vpw_ck pin_ck 0 pwl(0.00000e+00 0.7000")
+    assert lines[0].endswith("1.10000e-10 0.0000)")
+    assert len([line for line in lines if line.startswith("xdrv_ck_")]) == 2
+
+
+def test_code_levels_bit_order():
+    levels = blocks_sims.code_levels(0b1000, 0b1000000001)
+    assert [levels[f"band{bit}"] for bit in range(4)] == [0, 0, 0, 1]
+    assert levels["fine0"] == 1 and levels["fine9"] == 1 and levels["fine4"] == 0
+    assert levels["ring_en"] == 1
+
+
+def test_nearest_within_tolerance():
+    found = blocks_sims.nearest([1.0, 2.0, 3.1], [2.05, 3.0], 0.2, "test")
+    assert found.tolist() == [2.0, 3.1]
+    with pytest.raises(BlockError):
+        blocks_sims.nearest([1.0, 2.0], [2.5], 0.2, "test")
+
+
+# ----------------------------------------------------------------------------
+# Front end
+# ----------------------------------------------------------------------------
+
+def pole_zero(freq, zero, poles):
+    s = 2j * np.pi * np.asarray(freq)
+    response = 1 + s / (2 * np.pi * zero) if zero else np.ones_like(s)
+    for pole in poles:
+        response = response / (1 + s / (2 * np.pi * pole))
+    return 0.8 * response
+
+
+def test_boost_of_pole_zero_responses():
+    freq = np.logspace(6, 11, 201)
+    flat = pole_zero(freq, None, [40e9])
+    peaking = pole_zero(freq, 1e9, [10e9, 20e9])
+    frontend = {"frequency_hz": freq.tolist(),
+                "transfer": {"0": np.column_stack([flat.real, flat.imag]).tolist(),
+                             "15": np.column_stack([peaking.real, peaking.imag]).tolist()}}
+    figures = blocks_sims.boost_figures(frontend)
+    expected_flat = 20 * np.log10(abs(pole_zero(8e9, None, [40e9]) / pole_zero(10e6, None, [40e9])))
+    expected_peak = 20 * np.log10(abs(pole_zero(8e9, 1e9, [10e9, 20e9])
+                                      / pole_zero(10e6, 1e9, [10e9, 20e9])))
+    assert figures["boost_code0_db"] == pytest.approx(expected_flat, abs=0.01)
+    assert figures["boost_code15_db"] == pytest.approx(expected_peak, abs=0.05)
+
+
+def test_boost_needs_both_codes_and_the_band():
+    freq = np.logspace(6, 9, 61)
+    flat = np.column_stack([np.ones(61), np.zeros(61)]).tolist()
+    with pytest.raises(BlockError):
+        blocks_sims.boost_figures({"frequency_hz": freq.tolist(),
+                                   "transfer": {"0": flat, "15": flat}})
+
+
+# ----------------------------------------------------------------------------
+# Slicer
+# ----------------------------------------------------------------------------
+
+def test_sampling_instant_from_a_decision_table():
+    offsets = np.array([-20, -10, 0, 5, 10, 20]) * 1e-12
+    decisions = [1, 1, 1, 0, 0, 0]
+    instant, low, high = blocks_sims.sampling_instant(offsets, decisions)
+    assert instant == pytest.approx(2.5e-12)
+    assert (low, high) == (0.0, 5e-12)
+    order = [3, 0, 5, 2, 4, 1]
+    again = blocks_sims.sampling_instant(offsets[order], np.array(decisions)[order])
+    assert again[0] == pytest.approx(2.5e-12)
+
+
+def test_sampling_instant_one_stray_decision():
+    offsets = np.arange(8) * 1e-12
+    instant, low, high = blocks_sims.sampling_instant(offsets, [1, 1, 0, 1, 0, 0, 0, 0])
+    assert instant == pytest.approx(2.5e-12)
+    assert (low, high) == (pytest.approx(1e-12), pytest.approx(4e-12))
+    with pytest.raises(BlockError):
+        blocks_sims.sampling_instant(offsets, [1, 0, 1, 0, 1, 0, 0, 0])
+
+
+def test_sampling_instant_needs_both_decisions():
+    with pytest.raises(BlockError):
+        blocks_sims.sampling_instant([0.0, 1e-12, 2e-12], [1, 1, 1])
+    with pytest.raises(BlockError):
+        blocks_sims.sampling_instant([0.0, 1e-12], [1, 0, 0])
+
+
+# ----------------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------------
+
+def ring_waves(f_rest, slope, kick, tau, stop=5e-9, step=0.25e-12):
+    """ck0, vbp and vring of a ring whose frequency follows a relaxing vbp kick."""
+    time_axis = np.arange(0, stop, step)
+    rest = 0.49
+    bias = rest + kick * np.exp(-time_axis / tau)
+    bias[0] = rest
+    frequency = f_rest + slope * (bias - rest)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * step)])
+    clock = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+    vring = 0.29 + 2.0 * (bias - rest)
+    return {"time": time_axis, "v(ck0)": clock, "v(xck.xdac.vbp)": bias, "v(xck.vring)": vring}
+
+
+def test_ring_trend_takes_the_frequency_at_rest_bias():
+    waves = ring_waves(4e9, -1e14, -1e-3, 2.5e-9)
+    run = blocks_sims.ring_trend(waves, 0.7, 1e-9)
+    assert run["frequency"] == pytest.approx(4e9, rel=2e-4)
+    assert run["vring"] == pytest.approx(0.29, abs=2e-5)
+    assert run["slopes"][0] == pytest.approx(-1e14, rel=0.05)
+    assert run["tau"] == pytest.approx(2.5e-9, rel=0.1)
+
+
+def test_ring_trend_with_given_slopes():
+    waves = ring_waves(3.9e9, -50e9, 2e-5, 2.5e-9, stop=2e-9)
+    run = blocks_sims.ring_trend(waves, 0.7, 0.4e-9, (-50e9, 2.0))
+    assert run["frequency"] == pytest.approx(3.9e9, rel=2e-4)
+    assert run["vring"] == pytest.approx(0.29, abs=1e-6)
+
+
+def test_at_rest_bias_known_line():
+    deviation = np.array([-3e-4, -2e-4, -1e-4])
+    intercept, slope = blocks_sims.at_rest_bias(deviation, 4e9 - 1e14 * deviation)
+    assert intercept == pytest.approx(4e9)
+    assert slope == pytest.approx(-1e14)
+    with pytest.raises(BlockError):
+        blocks_sims.at_rest_bias(np.zeros(4), np.ones(4))
+    with pytest.raises(BlockError):
+        blocks_sims.at_rest_bias(deviation[:2], np.ones(2))
+
+
+def test_phase_errors_of_known_offsets():
+    period = 250e-12
+    shifts = np.array([0.0, 1.0, -0.5, 0.0, 2.0, 0.0, -1.5, 0.5]) * 1e-12
+    starts = 1e-9 + period * np.arange(6)
+    edges = [starts + phase * period / 8 + shifts[phase] for phase in range(8)]
+    errors = blocks_sims.phase_errors(edges)
+    assert errors == pytest.approx(shifts - shifts.mean(), abs=1e-15)
+    edges[3] = edges[3][:-2]
+    with pytest.raises(BlockError):
+        blocks_sims.phase_errors(edges)
+
+
+def test_dac_currents_by_superposition():
+    off = [100e-6, 200e-6]
+    increments = [[(1 << bit) * 30e-9 for bit in range(10)],
+                  [(1 << bit) * 60e-9 for bit in range(10)]]
+    currents = blocks_sims.dac_currents(off, increments)
+    assert currents.shape == (2, 1024)
+    assert currents[0, 0] == pytest.approx(100e-6)
+    assert currents[0, 5] == pytest.approx(100e-6 + 5 * 30e-9)
+    assert currents[1, 1023] == pytest.approx(200e-6 + 1023 * 60e-9)
+    with pytest.raises(BlockError):
+        blocks_sims.dac_currents(off, increments[:1])
+
+
+def table_with_dnl(low_extra, high_extra):
+    """Ring frequency of one band, proportional to a DAC current with two heavy bits."""
+    lsb = 25e-9
+    increments = [(1 << bit) * lsb for bit in range(10)]
+    increments[1] += low_extra * lsb        # steps 1 -> 2 and every 4 codes after
+    increments[9] += high_extra * lsb       # step 511 -> 512
+    currents = blocks_sims.dac_currents([100e-6], [increments])
+    return 4e9 * currents / 100e-6
+
+
+def test_largest_step_taken_in_both_orders():
+    low_first, _ = blocks_sims.largest_step_pct(table_with_dnl(1.0, 0.5))
+    high_first, _ = blocks_sims.largest_step_pct(table_with_dnl(0.5, 3.0))
+    assert low_first == pytest.approx(100 * 2.0 * 25e-9 / (100e-6 + 25e-9), rel=1e-9)
+    assert high_first == pytest.approx(100 * 3.5 * 25e-9 / (100e-6 + 511.5 * 25e-9), rel=1e-9)
+    assert high_first > low_first
+
+
+def test_largest_step_over_bands_and_least_step_sign():
+    table = np.vstack([table_with_dnl(0.0, 0.0), table_with_dnl(0.0, -2.0)])
+    step, least = blocks_sims.largest_step_pct(table)
+    assert step == pytest.approx(100 * 25e-9 / 100e-6, rel=1e-9)
+    assert least < 0
+
+
+def test_operating_current_meets_the_load_line():
+    # DAC: I = I0 - g V (two levels); ring: V = a I
+    levels = (0.25, 0.35)
+    start, conductance, resistance = 100e-6, 1e-4, 3000.0
+    currents = np.array([start - conductance * levels[0], start - conductance * levels[1]])
+    amps = blocks_sims.operating_current(currents, levels, lambda current: resistance * current)
+    assert amps == pytest.approx(start / (1 + conductance * resistance), rel=1e-12)
+
+
+def test_ring_curves_reproduce_power_laws():
+    points = [{"current": amps, "vring": 0.05 * amps ** 0.2, "frequency": 5e12 * amps ** 0.9}
+              for amps in (70e-6, 90e-6, 120e-6, 170e-6)]
+    voltage_of, frequency_of = blocks_sims.ring_curves(points)
+    assert voltage_of(100e-6) == pytest.approx(0.05 * 100e-6 ** 0.2, rel=1e-9)
+    assert frequency_of(100e-6) == pytest.approx(5e12 * 100e-6 ** 0.9, rel=1e-9)
+    with pytest.raises(BlockError):
+        blocks_sims.ring_curves(points[:2])
+
+
+def test_at_level_interpolates_in_vring():
+    values = np.array([[1.0, 3.0], [2.0, 2.0]])
+    assert blocks_sims.at_level(values, (0.2, 0.4), 0.3) == pytest.approx([2.0, 2.0])
+    assert blocks_sims.at_level(values, (0.2, 0.4), 0.45) == pytest.approx([3.5, 2.0])
+
+
+# ----------------------------------------------------------------------------
+# Demux
+# ----------------------------------------------------------------------------
+
+def test_demux_stimulus_flips_every_sixteen_but_the_marker():
+    data, edge = blocks_sims.demux_stimulus(80)
+    for stream in (data, edge):
+        flips = stream[16:] != stream[:-16]
+        for index in range(64):
+            marked = index in blocks_sims.MARKER or index + 16 in blocks_sims.MARKER
+            assert flips[index] == (not marked)
+    assert not np.array_equal(data, edge)
+
+
+def edge_wave(times, levels, vdd=0.7, step=1e-12, ramp=20e-12, stop=3e-9):
+    time_axis = np.arange(0, stop, step)
+    points_t, points_v = [0.0], [vdd * levels[0]]
+    for at, level in zip(times, levels[1:]):
+        points_t += [at, at + ramp]
+        points_v += [points_v[-1], vdd * level]
+    points_t.append(stop)
+    points_v.append(points_v[-1])
+    return time_axis, np.interp(time_axis, points_t, points_v)
+
+
+def test_transitions_start_and_end():
+    time_axis, value = edge_wave([1e-9, 2e-9], [0, 1, 0])
+    found = blocks_sims.transitions(time_axis, value, 0.7)
+    assert len(found) == 2
+    assert found[0][0] == pytest.approx(1e-9 + 2e-12, abs=1e-14)
+    assert found[0][1] == pytest.approx(1e-9 + 18e-12, abs=1e-14)
+    assert found[1][0] == pytest.approx(2e-9 + 2e-12, abs=1e-14)
+
+
+def test_setup_hold_worst_in_both_orders():
+    clock = np.array([0.6, 1.6, 2.6, 3.6]) * 1e-9
+    early = [(1.9e-9, 1.92e-9)]          # hold 300 ps, setup 680 ps
+    late = [(2.2e-9, 2.25e-9)]           # hold 600 ps, setup 350 ps
+    setup, hold = blocks_sims.setup_hold(clock, {"a": early, "b": late}, 1.6e-9, 3.6e-9)
+    assert setup == pytest.approx(350e-12)
+    assert hold == pytest.approx(300e-12)
+    setup, hold = blocks_sims.setup_hold(clock, {"a": late, "b": early}, 1.6e-9, 3.6e-9)
+    assert (setup, hold) == (pytest.approx(350e-12), pytest.approx(300e-12))
+    with pytest.raises(BlockError, match="does not toggle"):
+        blocks_sims.setup_hold(clock, {"a": early, "b": [(0.9e-9, 0.95e-9)]}, 1.6e-9, 3.6e-9)
+
+
+def test_demux_latency_counts_clock_edges():
+    clock = 0.61e-9 + 1e-9 * np.arange(6)
+    samples = 0.8e-9 + UNIT * np.arange(64)
+    # word k read at clock[k + 2] holds sent bits 16k .. 16k+15
+    counts = blocks_sims.demux_latency(samples, clock, clock[2:5], 0)
+    newest_after = samples[15] > clock[1]
+    assert counts[0] == 1
+    assert counts[15] == (0 if newest_after else 1)
+    assert np.all(np.diff(counts) <= 0)
+    # read one clk1g cycle later, every bit counts one edge more
+    later = blocks_sims.demux_latency(samples, clock, clock[3:5], 0)
+    assert np.array_equal(later, counts + 1)
+
+
+def test_demux_latency_rejects_drifting_words():
+    clock = np.array([0.6, 1.6, 2.6, 3.0, 4.6]) * 1e-9
+    samples = 0.8e-9 + UNIT * np.arange(64)
+    with pytest.raises(BlockError):
+        blocks_sims.demux_latency(samples, clock, clock[2:5], 0)
+
