@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -104,7 +105,24 @@ def register_actions():
     return actions
 
 
-def case_list(params):
+def typed_front_end(params, folder):
+    """The model's parameters with the typed-in CTLE of model.params.synthetic().
+
+    The measured CTLE rolls off enough at its least peaking code that even a
+    tenth of the trace wants peaking, so no channel can end the search on
+    code 0 with it. The typed-in CTLE over-equalizes a short channel at
+    every code and shows that end of the search.
+    """
+    from model import params as model_params
+
+    typed = model_params.synthetic() if params is None else model_params.load(params)
+    typed["frontend"] = model_params.synthetic()["frontend"]
+    path = Path(folder) / "params_typed_ctle.json"
+    path.write_text(json.dumps(typed))
+    return str(path)
+
+
+def case_list(params, typed):
     """Every case; band_edge_low puts band 8's search frequency 0.2 % under the target."""
     data_start = {"do": "data", "after": "release", "at_us": IDLE_US}
     rerun = {"do": "reset", "after": "lock", "at_us": RESET_IN_RUN_US,
@@ -128,6 +146,7 @@ def case_list(params):
                    band_gap={"band": 9, "ratio": 1.002}),
         model_case("channel_long", params, trace_length_scale=2.0),
         model_case("channel_short", params, trace_length_scale=0.1),
+        model_case("channel_short_typed", typed, trace_length_scale=0.1),
         model_case("unreachable", params, anchor={"band": None, "fine": None, "ratio": 0.7}),
         model_case("reset_in_run", params, actions=[rerun]),
         model_case("registers", params, stop={"max_us": 2.0}, actions=register_actions()),
@@ -251,7 +270,7 @@ def judge(name, result):
         checks.expect("band_moved", result.get("band") == 9)
         lock_checks(checks, result, release)
 
-    elif name in ("channel_long", "channel_short"):
+    elif name in ("channel_long", "channel_short", "channel_short_typed"):
         end_code = 15 if name == "channel_long" else 0
         checks.figure("peak_expected", end_code)
         checks.expect("end_code", result.get("peak") == end_code)
@@ -363,7 +382,7 @@ def main(argv=None):
     measured = MEASURED_PARAMS.is_file()
     params = str(MEASURED_PARAMS) if measured else None
     print(f"params_measured = {int(measured)}")
-    cases = case_list(params)
+    cases = case_list(params, typed_front_end(params, folder))
     if args.only:
         unknown = sorted(set(args.only) - {case["name"] for case in cases})
         if unknown:

@@ -188,7 +188,7 @@ code. The failure codes are listed below.
    * - Code
      - Failure
    * - 1
-     - the computed fine code is within 16 of an end at band 0 or 15, or after three band moves
+     - the refined fine code is within 16 of an end and the band can't move
    * - 2
      - the count at fine 768 is not above the count at fine 256
    * - 3
@@ -213,14 +213,21 @@ cycles are allowed for settling. The frequency rises with band and with fine.
    trial bit is kept when the count is at or below its target.
 2. Fine slope. Counts c256 and c768 at fine 256 and 768 over 256-cycle windows give the code
    256 + (512 - c256) x 512 / (c768 - c256), rounded. A code below 16 moves the band down and
-   a code above 1007 moves it up, and the slope is measured again, at most three times.
+   a code above 1007 moves it up, and the slope is measured again, at most three times in the
+   whole search. Where the band can't move (band 0 or 15, or no move left), the code is held
+   at 16 or 1007 and left to the refinement.
 3. Refinement. One 1024-cycle and one 2048-cycle count each correct the code by
    e x 512 / (N/256 x (c768 - c256)), rounded, where e is the target less the count. The
    corrected code is clamped to 0 to 1023. Before the last correction, a count more than 4
-   off its target ends the search with failure code 3.
+   off its target ends the search with failure code 3. The measured ring's fine curve bends
+   over its 21 to 25 % span, so a slope taken at 256 and 768 can leave the refined code near
+   an end. A refined code within 16 of an end therefore moves the band and repeats steps 2
+   and 3 while moves are left, and ends the search with failure code 1 where none is.
 
 The division is a 21-step restoring divider. Without a band move the search takes 4822
-refclk cycles (9.64 µs), and every band move adds 571 cycles (1.14 µs).
+refclk cycles (9.64 µs). A band move at the slope step adds 571 cycles (1.14 µs), and one after
+the refinement adds about 3,730 cycles (7.45 µs). FREQ_TIMEOUT covers the longest search, a
+band search and four slope and refinement passes (about 32 µs).
 
 4 Phase Loop
 ============
@@ -552,7 +559,7 @@ build.
      - 500, 1000
      - fixed waits in refclk cycles
    * - FREQ_TIMEOUT, ACQ_TIMEOUT
-     - 7000, 4000
+     - 17000, 4000
      - step time-outs in refclk cycles
    * - CTLE_TIMEOUT, RUN_TIMEOUT
      - 4000, 256

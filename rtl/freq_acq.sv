@@ -143,6 +143,18 @@ module freq_acq #(
                         : (code_sum > 14'sd1023)      ? 10'd1023
                         :                               code_sum[9:0];
 
+    // A code that can't move the band is held inside the end margins and
+    // left to the refinement, whose last count decides.
+    function automatic logic [9:0] margin_code(input logic signed [13:0] value);
+        if (value < 14'(END_MARGIN))             return 10'(END_MARGIN);
+        else if (value > 14'(1023 - END_MARGIN)) return 10'(1023 - END_MARGIN);
+        else                                     return value[9:0];
+    endfunction
+
+    function automatic logic at_end(input logic [9:0] value);
+        return value < 10'(END_MARGIN) || value > 10'(1023 - END_MARGIN);
+    endfunction
+
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
@@ -280,30 +292,20 @@ module freq_acq #(
                     state <= LOAD;
                     case (phase)
                         SLOPE_HIGH: begin
-                            if (code_calc < 14'(END_MARGIN)) begin
-                                if (band == 4'd0 || moves == 2'(MAX_MOVES)) begin
-                                    fail      <= 1'b1;
-                                    fail_code <= FAIL_BAND;
-                                    state     <= IDLE;
-                                end else begin
-                                    band  <= band - 1'b1;
-                                    moves <= moves + 1'b1;
-                                    code  <= 10'(FINE_LOW);
-                                    phase <= SLOPE_LOW;
-                                end
-                            end else if (code_calc > 14'(1023 - END_MARGIN)) begin
-                                if (band == 4'd15 || moves == 2'(MAX_MOVES)) begin
-                                    fail      <= 1'b1;
-                                    fail_code <= FAIL_BAND;
-                                    state     <= IDLE;
-                                end else begin
-                                    band  <= band + 1'b1;
-                                    moves <= moves + 1'b1;
-                                    code  <= 10'(FINE_LOW);
-                                    phase <= SLOPE_LOW;
-                                end
+                            if (code_calc < 14'(END_MARGIN) && band != 4'd0
+                                && moves != 2'(MAX_MOVES)) begin
+                                band  <= band - 1'b1;
+                                moves <= moves + 1'b1;
+                                code  <= 10'(FINE_LOW);
+                                phase <= SLOPE_LOW;
+                            end else if (code_calc > 14'(1023 - END_MARGIN) && band != 4'd15
+                                         && moves != 2'(MAX_MOVES)) begin
+                                band  <= band + 1'b1;
+                                moves <= moves + 1'b1;
+                                code  <= 10'(FINE_LOW);
+                                phase <= SLOPE_LOW;
                             end else begin
-                                code  <= code_calc[9:0];
+                                code  <= margin_code(code_calc);
                                 phase <= REFINE_SHORT;
                             end
                         end
@@ -311,9 +313,32 @@ module freq_acq #(
                             code  <= code_clamped;
                             phase <= REFINE_LONG;
                         end
+                        // A slope measured far from the target can leave the
+                        // refined code near an end, so the margin is checked again.
                         default: begin
                             code  <= code_clamped;
                             state <= FINISH;
+                            if (at_end(code_clamped)) begin
+                                if (code_clamped < 10'(END_MARGIN) && band != 4'd0
+                                    && moves != 2'(MAX_MOVES)) begin
+                                    band  <= band - 1'b1;
+                                    moves <= moves + 1'b1;
+                                    code  <= 10'(FINE_LOW);
+                                    phase <= SLOPE_LOW;
+                                    state <= LOAD;
+                                end else if (code_clamped > 10'(1023 - END_MARGIN) && band != 4'd15
+                                             && moves != 2'(MAX_MOVES)) begin
+                                    band  <= band + 1'b1;
+                                    moves <= moves + 1'b1;
+                                    code  <= 10'(FINE_LOW);
+                                    phase <= SLOPE_LOW;
+                                    state <= LOAD;
+                                end else begin
+                                    fail      <= 1'b1;
+                                    fail_code <= FAIL_BAND;
+                                    state     <= IDLE;
+                                end
+                            end
                         end
                     endcase
                 end

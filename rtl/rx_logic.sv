@@ -19,7 +19,7 @@ module rx_logic #(
     parameter int CTLE_GROUP_MIN       = 256,
     parameter int CTLE_TIMEOUT_UPDATES = 3800,
     parameter int BIAS_CYCLES          = 500,
-    parameter int FREQ_TIMEOUT         = 7000,
+    parameter int FREQ_TIMEOUT         = 17000,
     parameter int ACQ_TIMEOUT          = 4000,
     parameter int TRACK_CYCLES         = 1000,
     parameter int CTLE_TIMEOUT         = 4000,

@@ -4,7 +4,7 @@
 
 module sequencer #(
     parameter int BIAS_CYCLES  = 500,
-    parameter int FREQ_TIMEOUT = 7000,
+    parameter int FREQ_TIMEOUT = 17000,
     parameter int ACQ_TIMEOUT  = 4000,
     parameter int TRACK_CYCLES = 1000,
     parameter int CTLE_TIMEOUT = 4000,

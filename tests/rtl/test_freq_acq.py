@@ -169,8 +169,9 @@ async def band_move(dut):
 
 @cocotb.test()
 async def fail_out_of_range(dut):
+    # held inside the end margin in band 15, the last count is far off
     await search(dut, linear_ring(0.5))
-    assert int(dut.fail.value) == 1 and int(dut.fail_code.value) == FAIL_BAND
+    assert int(dut.fail.value) == 1 and int(dut.fail_code.value) == FAIL_COUNT
     assert int(dut.band.value) == 15
 
 
