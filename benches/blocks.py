@@ -6,16 +6,14 @@
 import argparse
 import json
 import math
-import os
-import resource
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import blocks_sims  # noqa: E402
+import command  # noqa: E402
 import measure  # noqa: E402
 import train  # noqa: E402
 from model import eye as eye_model  # noqa: E402
@@ -32,10 +30,6 @@ RJ_UI = 0.01            # random jitter, rms
 SJ_UI = 0.2             # sinusoidal jitter, peak to peak
 SJ_HZ = 20e6
 EYE_BITS = 127
-
-
-class BlocksError(RuntimeError):
-    pass
 
 
 def acquisition(params, workdir):
@@ -91,26 +85,20 @@ def blocks(root, header, netlist, workdir, vdd, corner):
 
 def main(argv=None):
     argparse.ArgumentParser(description="block runs, model and training").parse_args(argv)
-    started = time.process_time()
+    clock = command.CpuClock()
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except (KeyError, ValueError) as error:
-        print(f"blocks: environment incomplete: {error}", file=sys.stderr)
+        env = command.environment()
+        result = blocks(Path.cwd(), env["header"], env["netlist"], env["workdir"], env["vdd"],
+                        env["corner"])
+    except command.CommandError as error:
+        print(f"blocks: {error}", file=sys.stderr)
         return 2
-    try:
-        result = blocks(Path.cwd(), header, netlist, workdir, vdd, corner)
-    except (BlocksError, blocks_sims.BlockError, train.harness.HarnessError, measure.MeasureError,
+    except (blocks_sims.BlockError, train.harness.HarnessError, measure.MeasureError,
             ValueError, KeyError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_seconds"] = children.ru_utime + children.ru_stime + time.process_time() - started
-    for name, value in result.items():
-        print(f"{name} = {float(value):.6g}")
+    result["cpu_seconds"] = clock.seconds()
+    command.print_figures(result)
     return 0
 
 

@@ -7,10 +7,8 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import blocks_sims  # noqa: E402
+import command  # noqa: E402
 import measure  # noqa: E402
 import train  # noqa: E402
 from model import eye as eye_model  # noqa: E402
@@ -44,7 +43,8 @@ KIT = "build/kit/cells.sp"
 CHANNEL = "build/channel/channel.sp"
 RTL = "rtl"
 
-SETTLE = 6e-9           # whole slice at the model's code, from rest
+PRERUN = 20e-9          # clocking block alone at the model's code, from rest
+SETTLE = 4e-9           # whole slice from the clocking block's state
 MAIN_STOP = 25e-9       # transistor lane, 400 UI
 TX_LEAD = 0.4e-9        # earliest pattern start
 SKIP_SENT = 16          # bits sent before the comparison starts
@@ -119,6 +119,19 @@ class Deck:
             "cdcn txn chn 100n",
             "xch chp chn rxp rxn channel",
         ]
+
+    def clocking(self, codes):
+        """The clocking block alone with its code drivers and wire loads."""
+        band = " ".join(f"band{i}" for i in range(3, -1, -1))
+        fine = " ".join(f"fine{i}" for i in range(9, -1, -1))
+        clocks = [f"ck{i}" for i in range(8)]
+        lines = [
+            f"vrx vdd_rx 0 {self.vdd}",
+            f"vdig vdd_dig 0 {self.vdd}",
+            f"xck {band} {fine} ring_en {' '.join(clocks)} vdd_rx 0 clocking",
+        ]
+        lines += [f"cw_{net} {net} 0 {{wire_cap}}" for net in clocks + list(codes)]
+        return lines + self.code_drivers(codes)
 
     def slice(self, codes):
         data = " ".join(f"data{i}" for i in range(16))
@@ -221,7 +234,8 @@ def spiceinit(workdir):
 
 
 def run_spice(deck, log):
-    """One ngspice run; ASAP7 can abort with exit code 0, so the log is read."""
+    """One ngspice run and its CPU seconds; ASAP7 can abort with exit code 0, so the log is read."""
+    clock = command.CpuClock()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=deck.parent,
                                 stdout=handle, stderr=subprocess.STDOUT)
@@ -232,6 +246,7 @@ def run_spice(deck, log):
     if result.returncode != 0 or problems or "lane_run_finished" not in text:
         detail = "; ".join(problems[:5]) or f"exit {result.returncode}, no completion line"
         raise LaneError(f"ngspice run {deck.name} failed: {detail}")
+    return clock.seconds()
 
 
 def vector(waves, name):
@@ -261,10 +276,10 @@ def snapshot(waves, prefixes, free=STATE_FREE):
             if not any(node.startswith(prefix) for prefix in free)]
 
 
-def ring_frequency(waves, first):
+def ring_frequency(waves, first, clock="xrx.ck0"):
     """Settled ring frequency, from the trend of its periods after first."""
     time_axis = waves["time"]
-    clock = vector(waves, "xrx.ck0")
+    clock = vector(waves, clock)
     edges = measure.crossings(time_axis, clock, 0.5 * (clock.min() + clock.max()))
     middle = 0.5 * (edges[1:] + edges[:-1])
     keep = middle >= first
@@ -332,22 +347,33 @@ def build_loop(root, workdir, band, integ):
 # ----------------------------------------------------------------------------
 
 def settle_run(deck, workdir, codes, stop):
-    """Whole slice from rest at one code: settled ring frequency, edges and state."""
+    """Whole slice at one code: ring frequency, edges and state at the end.
+
+    The ring supply settles with a time constant of about 2.5 ns, and the
+    whole slice costs about 2 CPU seconds a UI, so the ring first settles
+    alone from a differential state, and the whole slice starts from its
+    state with the demux at rest.
+    """
+    ring = {f"xck.{node}": level for node, level in RING_START.items()}
+    rest = [f"v({node})={level}" for node, level in ring.items()]
+    path = deck.write("prerun", deck.clocking(codes), PRERUN, "prerun.raw", ic=rest, shunt=True)
+    run_spice(path, workdir / "prerun.log")
+    waves = measure.read_raw(workdir / "prerun.raw")
+    alone, _ = ring_frequency(waves, 0.5 * PRERUN, clock="ck0")
+    state = ["v(xrx." + entry[2:] for entry in snapshot(waves, ["xck."], free=["xck.xb"])]
+
     # The demux's single-phase flops have nodes with no DC path while the
     # clocks are parked, so the operating point holds them at zero, found by
-    # name in a run of one step, and the ring starts from a differential state.
+    # name in a run of one step.
     path = deck.write("names", deck.slice(codes), 2e-12, "names.raw", rest=True)
     run_spice(path, workdir / "names.log")
     rest = [f"v({node})=0" for node in nodes(measure.read_raw(workdir / "names.raw"), ["xrx.xdm."])]
-    rest += [f"v(xrx.xck.{node})={level}" for node, level in RING_START.items()]
 
-    # The ring supply settles with a time constant of about 2.5 ns, so the
-    # frequency is the settled value of a fitted trend.
-    path = deck.write("settle", deck.slice(codes), stop, "settle.raw", ic=rest, shunt=True)
-    run_spice(path, workdir / "settle.log")
+    path = deck.write("settle", deck.slice(codes), stop, "settle.raw", ic=rest + state, shunt=True)
+    cpu = run_spice(path, workdir / "settle.log")
     waves = measure.read_raw(workdir / "settle.raw")
-    frequency, edges = ring_frequency(waves, 0.3 * stop)
-    return frequency, edges - waves["time"][-1], snapshot(waves, STATE)
+    frequency, edges = ring_frequency(waves, 0.4 * stop)
+    return frequency, alone, edges - waves["time"][-1], snapshot(waves, STATE), cpu
 
 
 def corrected_params(params, measured, band, fine):
@@ -382,9 +408,11 @@ def lane(root, header, netlist, workdir, vdd, corner):
         raise LaneError(f"training on the block model failed, code {first['fail_code']}")
     band, integ, peak, gain = trained_codes(first)
     fine = integ >> 8
-    measured, edges, state = settle_run(deck, workdir, codes_for(band, fine, peak, gain), SETTLE)
+    measured, alone, edges, state, settle_cpu = settle_run(deck, workdir,
+                                                           codes_for(band, fine, peak, gain), SETTLE)
     model_hz = RingModel(params["ring"]).frequency(band, fine)
     result["ring_settle_ghz"] = measured / 1e9
+    result["ring_alone_ghz"] = alone / 1e9
     result["ring_block_model_error_pct"] = 100 * (model_hz / measured - 1)
 
     # corrected ring curve and the training that the lane starts from
@@ -417,10 +445,11 @@ def lane(root, header, netlist, workdir, vdd, corner):
     codes = codes_for(band_lane, None, peak, gain)
     body = deck.transmitter(sent, start) + deck.slice(codes) + deck.loop(library, integ >> 8)
     path = deck.write("lane", body, stop, "lane.raw", ic=state)
-    run_spice(path, workdir / "lane.log")
+    lane_cpu = run_spice(path, workdir / "lane.log")
     waves = measure.read_raw(workdir / "lane.raw")
     figures, window = judge(waves, sent, start, vdd, sampling_delay)
     result.update(figures)
+    result["start_phase_error_ui"] = measure.wrap_ui(figures["sampling_phase_ui"] - trained["phase_ui"])
 
     # ring against the corrected model over the compared bits
     code_trace = fine_codes(waves, vdd)
@@ -444,6 +473,8 @@ def lane(root, header, netlist, workdir, vdd, corner):
     result["tx_start_ns"] = start * 1e9
     result["lane_bits"] = stop / UNIT
     result["settle_bits"] = SETTLE / UNIT
+    result["slice_cpu_seconds"] = settle_cpu + lane_cpu
+    result["cpu_seconds_per_bit"] = (settle_cpu + lane_cpu) / ((SETTLE + stop) / UNIT)
     return result
 
 
@@ -544,30 +575,23 @@ def loop_latency(waves, code_trace, window, params, vdd):
 
 def main(argv=None):
     argparse.ArgumentParser(description="transistor lane bench").parse_args(argv)
-    started = time.process_time()
+    clock = command.CpuClock()
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except (KeyError, ValueError) as error:
-        print(f"lane: environment incomplete: {error}", file=sys.stderr)
+        env = command.environment()
+        result = lane(Path.cwd(), env["header"], env["netlist"], env["workdir"], env["vdd"],
+                      env["corner"])
+    except command.CommandError as error:
+        print(f"lane: {error}", file=sys.stderr)
         return 2
-    try:
-        result = lane(Path.cwd(), header, netlist, workdir, vdd, corner)
     except (LaneError, measure.MeasureError, train.harness.HarnessError, blocks_sims.BlockError,
             ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_seconds"] = children.ru_utime + children.ru_stime + time.process_time() - started
+    result["cpu_seconds"] = clock.seconds()
     if result["lane_bits"] > MAX_LANE_BITS:
         print(f"lane: {result['lane_bits']:.0f} transient bits exceed {MAX_LANE_BITS}", file=sys.stderr)
         return 1
-    result["cpu_seconds_per_bit"] = result["cpu_seconds"] / (result["lane_bits"] + result["settle_bits"])
-    for name, value in result.items():
-        print(f"{name} = {float(value):.6g}")
+    command.print_figures(result)
     return 0
 
 

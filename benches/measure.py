@@ -96,7 +96,10 @@ def align_and_compare(received, sent, first_sent=0, min_bits=1):
 # Eye at the slicer input
 # ----------------------------------------------------------------------------
 
-def eye_opening(time, value, start, unit, bits, phases=64):
+EYE_PHASES = 256        # 0.004 UI, fine enough for the start phase of a lane run
+
+
+def eye_opening(time, value, start, unit, bits, phases=EYE_PHASES):
     """Inner eye opening against phase, for bit k centred near start + k*unit.
 
     Returns (phase, opening): phase in UI from -0.5 to 0.5 around each bit's
@@ -156,7 +159,7 @@ def bit_centres(time, value, launch, unit, sent, search=64, phases=32):
         raise MeasureError("no latency at which the node follows the bits sent")
     top = run_around(scores >= scores[best] - 1e-6 * abs(scores[best]), best)
     rough = launch + float(np.mean(lags[top])) * unit
-    phase, opening = eye_opening(time, value, rough, unit, sent[:span])
+    phase, opening = eye_opening(time, value, rough, unit, sent[:span], phases=EYE_PHASES)
     _, _, centre = eye_height_width(phase, opening)
     return rough + centre * unit
 
@@ -284,6 +287,11 @@ def grid_phase(edges, reference, unit):
     if abs(mean) < 1e-6:
         raise MeasureError("edges spread evenly over the unit interval")
     return float(np.angle(mean) / (2 * np.pi))
+
+
+def wrap_ui(phase):
+    """A phase in UI wrapped to -0.5 up to 0.5."""
+    return float((phase + 0.5) % 1.0 - 0.5)
 
 
 def word_votes(data, edge, previous=None):

@@ -294,7 +294,7 @@ def eye(pulse, bits, phases=64, centre=None, unit=UNIT):
 def eye_centre(pulse, bits, unit=UNIT):
     """Time of the eye centre of the bit launched at time 0."""
     rough = pulse_centre(pulse)
-    phase, opening = eye(pulse, bits, centre=rough, unit=unit)
+    phase, opening = eye(pulse, bits, phases=measure.EYE_PHASES, centre=rough, unit=unit)
     _, _, best = eye_height_width(phase, opening)
     return rough + best * unit
 

@@ -302,3 +302,8 @@ def test_loop_delay_unequal_lengths_fail():
     data, edge, codes = synthetic_loop(3)
     with pytest.raises(measure.MeasureError):
         measure.loop_delay_cycles(data, edge[:-1], codes)
+
+
+@pytest.mark.parametrize("phase, wrapped", [(0.2, 0.2), (-0.2, -0.2), (0.7, -0.3), (-0.7, 0.3)])
+def test_wrap_ui(phase, wrapped):
+    assert measure.wrap_ui(phase) == pytest.approx(wrapped)

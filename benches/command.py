@@ -1,0 +1,47 @@
+# ============================================================================
+# command.py  environment and figures of signoff command benches
+# ============================================================================
+
+import os
+import resource
+import time
+
+KEYS = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+
+
+class CommandError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header, netlist, run folder, supply and corner that signoff gives a command bench."""
+    missing = [key for key in KEYS if not os.environ.get(key)]
+    if missing:
+        raise CommandError("environment incomplete: " + " ".join(missing))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise CommandError(f"SIGNOFF_VDD is not a number: {error}") from error
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "workdir": os.environ["SIGNOFF_DIR"], "vdd": vdd,
+            "corner": os.environ["SIGNOFF_CORNER"]}
+
+
+class CpuClock:
+    """CPU seconds of this process and its finished children since it was made."""
+
+    def __init__(self):
+        self.start = self.now()
+
+    @staticmethod
+    def now():
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return children.ru_utime + children.ru_stime + time.process_time()
+
+    def seconds(self):
+        return self.now() - self.start
+
+
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {float(value):.6g}")

@@ -1,0 +1,39 @@
+# ============================================================================
+# test_command.py  command bench environment
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import command  # noqa: E402
+
+FULL = {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_DIR": "/tmp/run",
+        "SIGNOFF_VDD": "0.665", "SIGNOFF_CORNER": "ss"}
+
+
+def test_environment_read(monkeypatch):
+    for key, value in FULL.items():
+        monkeypatch.setenv(key, value)
+    env = command.environment()
+    assert env["vdd"] == pytest.approx(0.665)
+    assert env["corner"] == "ss" and env["workdir"] == "/tmp/run"
+
+
+@pytest.mark.parametrize("key", sorted(FULL))
+def test_environment_missing_key_fails(monkeypatch, key):
+    for name, value in FULL.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(key)
+    with pytest.raises(command.CommandError, match=key):
+        command.environment()
+
+
+def test_environment_garbled_supply_fails(monkeypatch):
+    for key, value in FULL.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7V")
+    with pytest.raises(command.CommandError):
+        command.environment()

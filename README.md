@@ -66,17 +66,22 @@ The limits in `signoff/rx.limits.toml` are a locked copy and are never edited he
 
 ## 3 Set-up and Use
 
-On a fresh machine with the ASAP7 kit under `PDK_ROOT`, ngspice, xschem and `signoff`, two
-commands do all the set-up.
+On a fresh machine with the ASAP7 kit under `PDK_ROOT`, ngspice, xschem, Icarus Verilog,
+Verilator and `signoff`, two commands do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, builds the cells, kit inverters and channel, and runs the lane at tt, printing its figures |
+| `make lane` | installs the Python packages, builds the cells, kit inverters, channel and logic lint, and runs the lane at tt, printing its figures |
 | `make test` | the same build, then the pytest tests and `signoff run signoff/rx.toml` |
+
+`make lane` prints every lane figure and then exits non-zero, because `signoff sim` counts the
+rows `ami_eye_height` and `ami_eye_width` as not measured: the IBIS-AMI model that prints them is
+not built yet. Every other lane row is measured by that command.
 
 `.ci/run` installs the system packages it uses and runs `make test`. The Python packages are
 pinned in `requirements.txt`. scikit-rf is served and is used as the specification names it.
-pyibis-ami is served (10.1.0 was listed) but not installed yet, because the IBIS-AMI model is not built.
+cocotb 2.1 runs the logic in Icarus. pyibis-ami is served (10.1.0 was listed) but not installed
+yet, because the IBIS-AMI model is not built.
 
 ## 4 Layout of the Repository
 
@@ -86,8 +91,9 @@ The folders below hold the sources.
 |---|---|
 | `cells/` | xschem schematics of the leaf cells, netlisted by make into `build/cells/` |
 | `spice/` | hand-written SPICE of the levels above the leaf cells |
-| `benches/` | the frontend, lane and ringstart benches, their measurement code and plots |
-| `model/` | the channel model (scikit-rf RLGC trace and its SPICE writer) |
+| `rtl/` | the receiver logic `rx_logic` in SystemVerilog, and `lane_loop`, its phase loop for the lane |
+| `benches/` | the frontend, blocks, lane, logic and ringstart benches, the block runs, the training harness, measurement code and plots |
+| `model/` | the channel model, and the NumPy model of the slice (eye, statistical eye, ring, cycle model) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, logic requirements, design notes and plots |
-| `tests/` | pytest tests and the inputs that they use |
+| `doc/` | design review, logic description, design notes and plots |
+| `tests/` | pytest tests, the logic's unit tests (`tests/rtl`), fault patches and the inputs that they use |
