@@ -4,11 +4,12 @@ Design Review of the Receiver Slice
 
 The plan was reviewed against the specification before design work, by reading and arithmetic
 with small behavioural calculations, and was fixed before any block was drawn. A second reading of
-the plan added four cases (SR1 to SR4). This table keeps each fault, its failing case, its
-severity, the fix and the test or run that covers it. A fix that waits for a part not built yet
-says so and has a row in signoff/pending. Figures in the failing cases come from that
-arithmetic. Figures in the last column come from schematic simulations, run by
-`signoff run signoff/rx.toml` in CI on a clean clone.
+the plan added four cases (SR1 to SR4), and a review of the training chain against the built
+lane added five (TR1 to TR5). This table keeps each fault, its failing case, its severity, the
+fix and the test or run that covers it. A fix that waits for a part not built yet says so and has
+a row in signoff/pending. Figures in the failing cases come from that arithmetic. Figures in the
+last column name the run that made them: `signoff sim signoff/rx.toml BENCH --corner tt,ss,ff`
+on this machine (schematic, and model or logic where stated), or the logic bench on the model.
 
 1 Review Table
 ==============
@@ -32,18 +33,19 @@ The table below lists every fault and its present cover.
      - The lane closes the loop with the real `cdr_pd` and `cdr_filter` in d_cosim from the
        trained integrator. The ring table is measured with the lane's loads, and the ring starts
        from a recorded steady state.
-     - Partly. The lane bench measures the ring with its own loads in two short runs, picks the
-       fine code nearest 4 GHz, starts from the recorded state and prints `phase_drift_ui`
-       (0.05, 0.32 and -0.02 UI at tt, ss and ff, schematic). The closed loop waits for the
-       logic (pending closed_loop_lane).
+     - The lane bench runs `lane_loop` (word_mux, cdr_pd, cdr_filter) in d_cosim on the
+       transistor clk1g and prints `phase_drift_ui`, held within ±0.1 UI by the row
+       `lane_phase_drift`: -0.009, 0.003 and 0.006 UI at tt, ss and ff (lane bench, schematic). The recorded run at
+       ss with `fine` one LSB off and the transmitter 300 ppm off was not made.
    * - DR2
      - With a 0.04% step and four updates of latency the dither exceeds 0.1 UI, and a residual of
        0.17% after the fine search is four times the one-LSB kick, so the loop does not pull in.
      - high
      - A 10-bit fine DAC at 0.02% (0.025% at most), the proportional path within two updates,
-       and a 16-LSB acquisition gear before the one-LSB tracking gear.
-     - Not yet. The DAC is built. Its step is printed by the blocks bench, and the loop cases by
-       the logic bench. Both wait (pending blocks, logic).
+       and an acquisition gear (6 LSB) before the tracking gear (1 LSB).
+     - The blocks bench prints `dac_step_pct` (0.027, 0.024 and 0.028 % at tt, ss and ff, schematic; above the
+       plan's 0.025 % at the lowest bands, within the specification's 0.1 %). The logic bench
+       locks at fine steps of 0.015 and 0.025 % with tracking dither of 0.022 (both) UIpp.
    * - DR3
      - With the transmitter at a bit level through the operating point, the DC blocks store half
        the swing and no block value both holds droop and settles in the lane's time.
@@ -51,7 +53,7 @@ The table below lists every fault and its present cover.
      - The bench transmitter holds 0 V differential through the operating point until the
        pattern starts, and the blocks are 100 nF per leg.
      - The lane bench starts the PRBS7 on its run of seven ones and prints
-       `slicer_mean_diff_mv` over the compared bits (-1.4, 0.1 and -1.4 mV at tt, ss and ff, schematic).
+       `slicer_mean_diff_mv` over the compared bits (-2.0, -1.3 and -1.3 mV at tt, ss and ff, schematic).
    * - DR4
      - Split-tail mismatch reaches the input as dI times RS/2, 8 mV for two stages with 64-fin
        tails, above the whole offset row.
@@ -74,23 +76,32 @@ The table below lists every fault and its present cover.
      - medium
      - The greatest peaking code gives 13 dB or more at the fast corner too, and a search whose
        difference keeps one sign takes the end code and sets a flag.
-     - Partly. The frontend bench prints boost at all three corners. The search cases wait for
-       the logic (pending logic).
+     - The frontend bench prints boost at tt, ss and ff, and the row `boost_high_fast` holds the
+       greatest code at 13 dB or more at ff (15.5 dB, schematic). The logic bench's
+       channel_long case ends on code 15 with the flag and no time-out. Its channel_short case
+       on the measured front end balances at code 5, because the CTLE rolls off at its least
+       code, so it fails its end-code check and is listed as a miss (pending
+       rx:spec:logic_failures); channel_short_typed ends on code 0 with the flag on the typed-in
+       CTLE.
    * - DR7
      - A band search at mid code can keep a band whose fine range stops short of the target, and
        the fine sum can wrap.
      - medium
      - Band search at a quarter of the fine range, a band move when the fine code ends near an
        end, a clamped fine sum, and a failure code for a far last count.
-     - Not yet. Waits for the logic and its cases (pending logic).
+     - The logic bench's band_edge_low, band_edge_high, fine_end_low, fine_end_high and
+       band_move cases lock on the measured ring model, and the unreachable case ends in
+       `train_fail` with code 3. The band move is also checked after the refinement, because the
+       measured fine curve bends (doc/notes/logic-band-move-after-refinement.md). The fine sum
+       clamps in the cdr_filter unit test.
    * - DR8
      - Mismatch runs, the lane and faults at every corner exceeded the CI time.
      - medium
      - Compact demux flops, a 450-device mismatch deck, minutes set on each bench, and faults
        aimed at the short benches.
-     - Partly. The lane bench prints its `cpu_seconds`: 1,133 to 1,470 a corner, above the
-       900 budgeted (pending lane_cpu_budget). The demux flops have 11 devices and the slice
-       1,081 transistors. The mismatch deck waits (pending mismatch).
+     - Partly. The lane bench prints `cpu_seconds` and `cpu_seconds_per_bit`: 1,500, 1,408 and 1,501 CPU
+       seconds at tt, ss and ff, above the plan's 25 minutes a corner (pending lane_cpu_budget).
+       The faults aim at the blocks and logic benches. The mismatch deck waits (pending mismatch).
    * - SR1
      - The far end is idle at bring-up. The slicers decide by their own offsets, every update
        votes one way, the integrator runs to its clamp, and nothing restarts the search.
@@ -98,29 +109,69 @@ The table below lists every fault and its present cover.
      - A lock test before leaving the acquisition gear and during run, reacquisition from the
        searched code when it fails, `train_fail` at the time-out, and `locked` defined by the
        test.
-     - Not built. The rule is in the logic requirements, and the case is pending
-       (logic_idle_reacquire).
+     - The logic bench's idle_then_data case: no `locked` during 20 µs of idle far end, then
+       lock 3.2 µs after the data start. An acquisition time-out sets `train_fail` and
+       keeps reacquiring (doc/notes/logic-idle-acquisition.md).
    * - SR2
      - With a 0.17% residual and a fast ring, a 16-LSB kick and 3.5 updates of real latency
        overshoot the phase by 0.55 UI, and the loop slips.
      - high
-     - A fine-code correction from one 4096-cycle count, then a kick of about 6 LSB, with the
-       latency budgeted from the sampling instant.
-     - Not built. The rule is in the logic requirements, and the case is pending
-       (logic_fine_correction).
+     - Replaced by TR2: the fine code is computed from a measured slope and refined, and the
+       acquisition kick is 6 LSB.
+     - See TR2.
    * - SR3
      - An equal count in an early 256-cycle window keeps a fine bit that later trials can't
        undo, leaving the code 8 LSB off and failing a good ring.
      - medium
-     - Correct the fine code by the last count's signed error divided by the step size, and
-       count again before the failure test.
-     - Not built. The rule is in the logic requirements, and the case is pending
-       (logic_last_count).
+     - Replaced by TR2: no binary fine search is left.
+     - See TR2.
    * - SR4
      - A current-fed ring of cross-coupled inverter pairs can latch with both outputs of each
        stage equal, and the lane starts it already running, so no row sees it.
      - high
      - ring_en low forces a differential state in the ring.
-     - The ringstart bench starts the ring from the equal-output state at every corner, with
-       14 fF on each phase in place of the slicer and demux clocks, and the project's row
-       `ring_start` requires four full-swing cycles within 1000 ns.
+     - The ringstart bench starts the ring from the equal-output state at every corner, with the
+       real slicer, demux and divider clocks on its phases, and the project's row `ring_start`
+       requires four full-swing cycles within 1000 ns: 1.62, 1.63 and 1.55 ns at tt, ss and ff.
+   * - TR1
+     - The lane's loop moves the phase at most about 0.06 UI in 400 bits, and a ring curve from
+       block runs put the open-loop ring 0.12 % off at ss (0.32 UI of drift).
+     - high
+     - The lane settles the whole slice at the model's code, measures the ring there with every
+       clock load, corrects the model's ring curve and trains again on it.
+     - The lane bench prints `ring_error_pct` (row `lane_ring_error`, ±0.03 %): 0.013, 0.007 and 0.009 %
+       at tt, ss and ff, and `start_phase_error_ui` (row `lane_start_phase`, ±0.05 UI):
+       -0.047 and -0.049 UI at tt and ss, and -0.152 UI at ff, where the slicers' kickback moves the eye centre (pending rx:spec:lane_start_phase, doc/notes/lane-start-phase-kickback.md) (schematic against the corrected model).
+   * - TR2
+     - A binary fine search with 1024-cycle windows, plus two 4096-cycle counts, took 36.9 µs
+       before the lock test and the CTLE search.
+     - high
+     - A fine code computed from a slope of two 256-cycle counts, refined by one 1024-cycle and
+       one 2048-cycle count. The planned budget is 24.3 µs against a 32 µs ceiling.
+     - The blocks bench trains from 10 % above and below with the transmitter 300 ppm off and
+       prints `lock_us` (13.9, 14.0 and 13.9 µs at tt, ss and ff) and `freq_error_pct` (0.00001 to 0.00002 %).
+       The logic bench's lock cases print their lock time against the 32 µs budget.
+   * - TR3
+     - With the far end idle and data slicer offsets of +5, -4, -7 and +3 mV, the votes balance
+       and the lock test passed with no data.
+     - high
+     - The lock test also needs both values from each of the eight slicers within its window,
+       and the CTLE search has a time-out that keeps its code and sets a flag.
+     - The logic bench's idle_then_data case with those offsets (see SR1), and the cdr_pd unit
+       test of the idle pattern.
+   * - TR4
+     - The lane was priced at one CPU second a bit, against 1.4 to 2.6 measured.
+     - medium
+     - The lane's transient holds 400 bits or fewer, and the bench prints its CPU seconds a bit.
+     - The lane bench's transient is 400 UI with 320, 332 and 332 bits compared at tt, ss and ff,
+       and it prints `cpu_seconds_per_bit`: 2.37, 2.14 and 2.32 CPU seconds a UI of the whole-slice runs (pending lane_cpu_budget).
+   * - TR5
+     - With 3.5 updates of latency, the one-LSB tracking kicks gave 0.051 UIpp of dither, and
+       0.064 UIpp at the 0.025 % step.
+     - medium
+     - The tracking kick lasts one clk1g cycle of each update, and the latency is measured.
+     - The ring's supply lag and the demux added about two updates, so the kick is also given
+       at every second update only, and the fraction reaches the DAC through a sigma-delta
+       (doc/notes/logic-tracking-dither.md). The logic bench's dither case gives
+       0.028 UIpp at 0.025 % against 0.032, and the lane prints
+       `loop_latency_updates`: 3.75, 1.25 and 1.75 updates, a coarse figure from the kicks' delay over about twenty clk1g cycles at tt, ss and ff.

@@ -592,8 +592,8 @@ Benches read the signals below.
 ============
 
 `lane_loop` is a separate top for the transistor lane, compiled by Verilator for ngspice's
-d_cosim. It holds `word_mux`, `cdr_pd` and `cdr_filter` with the loop closed and has one input
-and one output vector, because vlnggen reorders ports. Its ports are given below.
+d_cosim. It holds `word_mux`, `cdr_pd` and `cdr_filter` with the loop closed. Its ports are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -602,25 +602,28 @@ and one output vector, because vlnggen reorders ports. Its ports are given below
    * - Port
      - Dir
      - Bits
-   * - in_bits[32:0]
+   * - clk1g
      - in
-     - [0] clk1g, [16:1] data16, [32:17] edge16
+     - divided ring clock
+   * - data16[15:0], edge16[15:0]
+     - in
+     - demux words
    * - fine_out[9:0]
      - out
      - fine code, not inverted
 
 The trained state is set by the parameters INTEG_INIT (integrator, default 65664, code 256.5),
 TRACK (1 for the tracking gear) and BAND_INIT (read by the lane bench, which drives `band`
-from it). They are plain integers so that `-GINTEG_INIT=<decimal>` works. There is no reset
-pin. A power-on reset falls on the first clk1g edge and rises four clk1g cycles later, and
-`fine_out` shows the code of INTEG_INIT until then and from time zero.
+from it). They are plain integers. There is no reset pin. A power-on reset falls on the first
+clk1g edge and rises four clk1g cycles later, and `fine_out` shows the code of INTEG_INIT until
+then and from time zero.
 
-vlnggen names its library after the first argument ending in `.v`, so the top is given through
-a link named `lane_loop.v` to `rtl/lane_loop.sv`, for example
-`ngspice -- vlnggen --top-module lane_loop -GINTEG_INIT=127808 lane_loop.v rtl/word_mux.sv
-rtl/cdr_pd.sv rtl/cdr_filter.sv rtl/reset_sync.sv`, which builds `lane_loop.so`. d_cosim lists
-the bits of each vector MSB first, so the input list runs from edge16[15] to clk1g and the
-output list from fine_out[9] to fine_out[0].
+The lane bench wraps `lane_loop` in a generated top, `lane_top.v`, which sets the trained
+parameters and drives the fine code exclusive-or the trained code (see the lane bench), and
+builds it with `ngspice vlnggen`. vlnggen names its library after the first `.v` argument and
+orders ports by Verilator's header, so the bench checks that header for the order clk1g,
+data16, edge16. d_cosim passes a vector of more than 31 bits wrongly (its shim shifts an int),
+so no port is wider than 16 bits, and it lists the bits of each vector MSB first.
 
 13 Checks
 =========
@@ -628,15 +631,116 @@ output list from fine_out[9] to fine_out[0].
 The logic passes `verilator --lint-only -Wall` with `rx_logic` and with `lane_loop` as top. The
 waivers in the source are an output left open, an unused parameter of `lane_loop` and the
 initial values of its power-on reset, each with its reason. Icarus compiles it with `-g2012`.
-`yosys -p "read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; stat"` gives 6072 cells,
-834 of them flip-flops, and no latch.
+`yosys -p "read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; stat"` gives 6189 cells,
+843 of them flip-flops, and no latch (`select -assert-none` on the latch cells passes).
 
 The tests in `tests/rtl` run each module in Icarus through cocotb with known answers. They
 cover the PRBS7 checker (no error on the benches' sequence, three counts for each wrong bit,
 saturation), the phase detector (all late, all early, 10 and 4 in both orders, the lock test on
 PRBS7, on idle offsets, on stuck slicers, one-sided votes and too few transitions), the filter
-(both clamps, the one-cycle tracking kick, the acquisition kick and gains, the open loop), the
-frequency search (starts 10% above and below, a band edge, a band move, a bent DAC, the last
-refinement and the three failure codes), the CTLE search (two balance codes, both end codes
+(both clamps, the one-cycle tracking kick at every second update, the acquisition kick and
+gains, the sigma-delta carry, the open loop), the frequency search (starts 10% above and below,
+a band edge, a band move, a bent DAC, the last refinement and the failure codes), the CTLE search (two balance codes, both end codes
 and the time-out), the registers, the top's outputs after reset with clk1g still, and the lane
 loop's start value and latency. The closed loop with the slice model is run by the logic bench.
+
+14 Logic Bench
+==============
+
+The logic bench (`benches/logic.py`, bench `logic` of signoff/rx.toml) runs `rx_logic` in
+Icarus through cocotb, with its loops closed around the slice model built from the blocks runs
+at tt (tests/cases/model_params_tt.json, made by `make model-params`). The transmitter runs
+300 ppm above the reference unless a case says otherwise, the model adds 1 mVrms of input
+noise, and each case checks its own figures. The results below come from one run of the bench
+on the logic of this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 14 12 10
+
+   * - Case
+     - Condition
+     - Lock (µs)
+     - Dither (UIpp)
+     - Result
+   * - lock_above, lock_below
+     - ring 10 % above and below the target at the reset code
+     - 13.9, 13.9
+     - 0.025, 0.024
+     - pass
+   * - ppm_minus
+     - 10 % above, transmitter 300 ppm below
+     - 13.9
+     - 0.028
+     - pass
+   * - step_fine_015, step_fine_025
+     - fine steps of 0.015 and 0.025 %
+     - 13.9, 13.9
+     - 0.022, 0.022
+     - pass
+   * - dither
+     - tracking dither at 0.025 %, at most 0.032 UIpp
+     - 13.9
+     - 0.028
+     - pass
+   * - idle_then_data
+     - far end idle for 20 µs with slicer offsets +5, -4, -7, +3 mV (data) and +6, -6, +6,
+       -6 mV (edge), then data; no `locked` while idle
+     - 3.2 after data
+     - 0.022
+     - pass
+   * - band_edge_low, band_edge_high
+     - band 8 at fine 256 0.2 % below and above the target
+     - 13.9, 13.9
+     - 0.028, 0.024
+     - pass
+   * - fine_end_low, fine_end_high
+     - target at fine 24 of band 0 and 1000 of band 15
+     - 13.9, 13.9
+     - 0.031, 0.020
+     - pass
+   * - band_move
+     - target at fine 1015 of band 8, which must move to band 9
+     - 21.4
+     - 0.027
+     - pass
+   * - channel_long
+     - twice the trace's length; search ends on code 15 with the flag, no time-out
+     - 13.9
+     - 0.030
+     - pass
+   * - channel_short
+     - a tenth of the trace; search must end on code 0 with the flag
+     - 13.9
+     - 0.017
+     - fail: ends on code 5
+   * - channel_short_typed
+     - a tenth of the trace, typed-in CTLE; code 0 with the flag
+     - 13.9
+     - 0.016
+     - pass
+   * - unreachable
+     - ring at 0.7 of the target at every code; `train_fail`, code 3
+     - none
+     -
+     - pass
+   * - reset_in_run
+     - `rst_n` low for 100 ns, 5 µs into run; lock again
+     - 13.9
+     - 0.023
+     - pass
+   * - registers
+     - reset values, writes, read-backs, read-only registers
+     -
+     -
+     - pass
+   * - reset_unknown
+     - outputs X or Z after reset, clk1g held and running: 0
+     -
+     -
+     - pass
+
+channel_short fails and stays in the bench as a listed miss. On the measured front end the CTLE
+rolls off at its least peaking code, so even a tenth of the trace balances the search at code 5
+and no channel can end it on code 0. channel_short_typed shows that end of the search with the
+typed-in CTLE of `model.params.synthetic()`.

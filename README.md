@@ -4,56 +4,83 @@ selfclock-receiver is a 16 Gb/s NRZ receiver slice on the ASAP7 predictive FinFE
 50 Ω termination feeds a two-stage CML CTLE with source-degenerated peaking, whose peaking and
 low-frequency gain are set by code. Eight StrongARM slicers sample at quarter rate from an
 eight-phase ring oscillator, one set for data and one for edges, and transistor demultiplexers
-deliver 16 data and 16 edge bits at 1 GHz. The slice is pre-layout: every block is a transistor
-schematic with ideal resistors and capacitors and estimated wire loads.
+deliver 16 data and 16 edge bits at 1 GHz. The SystemVerilog logic `rx_logic` makes the 32-bit
+word at 500 MHz, acquires the ring's frequency against a 500 MHz reference, closes the bang-bang
+phase loop and searches the CTLE's peaking code. A NumPy model of the slice, fed by block
+simulations at each corner, trains the logic, and the transistor lane starts from what the logic
+found. The slice is pre-layout: every block is a transistor schematic with ideal resistors and
+capacitors and estimated wire loads.
 
 ```
  bench TX ─ TX pad ─ channel ─┬─ term (RX pad, 50 Ω) ─ ctle_stage ─ ctle_stage ─┬─ 4 data slicers ─ SR ─ demux ─ data16
  0.8 Vppd   200 fF   15 dB    └─ vcm_bias          ctle_bias                   └─ 4 edge slicers ─ SR ─ demux ─ edge16
                      at 8 GHz                                                          ▲ 8 phases            clk1g
                                                              ring_dac ─► ring ─► clk_buf ┘      divider ─┘
-                                                                ▲ band, fine (from the logic, not built yet)
+                                                                ▲ band, fine        rx_logic ◄─ refclk 500 MHz
 ```
 
 ## 1 Results
 
-The table below gives the figures of the slice as built. Every figure comes from a schematic
-simulation in ngspice, made by `signoff run signoff/rx.toml` in `.ci/run` on a clean clone. No
-layout exists and no model figure is reported yet.
+The table below gives the figures of the slice as built. Every figure comes from one run of
+`signoff sim signoff/rx.toml frontend blocks lane --corner tt,ss,ff` on this machine, made from
+the sources of this commit, and the ring start from `signoff sim signoff/rx.toml ringstart` at
+each corner. Lane, frontend and ringstart figures are schematic simulations in ngspice. No
+layout exists.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors through pads and channel (lane) | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | 332 | 328 | 292 | 254 or more |
-| Eye height at the slicer input, slicers loading it (lane) | 204 mV | 223 mV | 118 mV | 70 mVppd or more at ss |
-| Eye width at the slicer input (lane) | 0.86 UI | 0.88 UI | 0.75 UI | 0.45 UI or more at ss |
-| Energy, termination to 16-bit outputs (lane) | 0.204 pJ/bit | 0.160 pJ/bit | 0.277 pJ/bit | 1.0 pJ/bit at tt |
-| CTLE boost at 8 GHz, least peaking code (frontend) | 0.24 dB | 0.29 dB | not run | 3 dB or less at ss |
-| CTLE boost at 8 GHz, greatest peaking code (frontend) | 16.8 dB | 15.8 dB | not run | 12 dB or more at ss |
-| Input return loss, worst up to 8 GHz (frontend) | 11.7 dB | 9.4 dB | not run | 9 dB or more at tt |
-| Ring start from the equal-output state (ringstart) | 1.64 ns | 1.66 ns | 1.56 ns | 1000 ns |
+| PRBS7 bit errors through pads and channel (lane, schematic) | 0 | 0 | 0 | 0 |
+| Bits compared (lane, schematic) | 320 | 332 | 332 | 254 or more |
+| Eye height at the slicer input, slicers loading it (lane, schematic) | 176 mV | 168 mV | 197 mV | 70 mVppd or more at ss |
+| Eye width at the slicer input (lane, schematic) | 0.81 UI | 0.81 UI | 0.86 UI | 0.45 UI or more at ss |
+| Energy, termination to 16-bit outputs (lane, schematic) | 0.204 pJ/bit | 0.160 pJ/bit | 0.277 pJ/bit | 1.0 pJ/bit at tt |
+| CTLE boost at 8 GHz, least peaking code (frontend, schematic) | 0.24 dB | 0.29 dB | 0.19 dB | 3 dB or less at ss |
+| CTLE boost at 8 GHz, greatest peaking code (frontend, schematic) | 16.8 dB | 15.8 dB | 15.5 dB | 12 dB or more at ss, 13 dB or more at ff |
+| Input return loss, worst up to 8 GHz (frontend, schematic) | 11.7 dB | 9.4 dB | 13.2 dB | 9 dB or more at tt |
+| Ring start from the equal-output state, real clock loads (ringstart, schematic) | 1.62 ns | 1.63 ns | 1.55 ns | 1000 ns |
+| Largest fine DAC step (blocks, schematic) | 0.027 % | 0.024 % | 0.028 % | 0.1 % |
+| Frequency error after lock, worse of 10 % above and below, 300 ppm (blocks, model and logic) | 0.00001 % | 0.00002 % | 0.00002 % | 0.05 % |
+| Time to lock, worse of the two starts (blocks, model and logic) | 13.9 µs | 14.0 µs | 13.9 µs | 40 µs |
+| Model eye height against the transistors (lane) | 2.0 % | 8.5 % | 0.1 % | 20 % |
+| Model eye width against the transistors (lane) | 5.3 % | 8.2 % | 4.5 % | 20 % |
+| BER estimate, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise (blocks, model) | below 1e-40 | below 1e-40 | below 1e-40 | 1e-12 (stretch) |
 
-The lane runs its ring open loop at one fine code, because the clock recovery logic is not built
-yet. It measures the ring with its own loads, picks the band and fine code nearest 4 GHz, and
-starts from the recorded state. The same runs gave the figures below.
+A transient of 400 UI cannot show a low error rate, so the bit counts above prove only that
+those bits were right. The BER figure is the model's statistical estimate with the noise and
+jitter named in its row, clipped at 1e-40. The AMI rows are not built yet.
 
-| Lane figure | tt | ss | ff |
-|---|---|---|---|
-| Band and fine code | 8, 289 | 8, 341 | 7, 109 |
-| Ring frequency over the compared bits | 3.9993 GHz | 3.9952 GHz | 4.0000 GHz |
-| Phase drift over the compared bits | 0.05 UI | 0.32 UI | -0.02 UI |
-| Sampling phase from the eye centre at the first compared bit | -0.04 UI | -0.23 UI | -0.30 UI |
-| Mean slicer-input differential | -1.4 mV | 0.1 mV | -1.4 mV |
-| Simulated bits, all runs of the bench | 560 | 560 | 599 |
-| CPU seconds | 1385 | 1133 | 1470 |
+The lane is trained before its transient. The blocks runs feed the model, the real `rx_logic`
+trains on it in Icarus, the whole slice settles at the trained code, the model's ring curve is
+corrected from that settled frequency, and the logic trains again. The transistor lane then
+starts from the trained band, fine code with its fraction and CTLE code, with `cdr_pd` and
+`cdr_filter` of `lane_loop` running in d_cosim on the transistor clk1g. The same runs gave the
+figures below. The last three rows are held by rows of the project's own.
 
-The CTLE runs at peaking code 0110 and gain code 010 in the lane. The slice holds 1,081
-transistors by netlist count (front end 36, slicers 152, clocking 140, demux 753), and the lane
-bench adds 23 kit inverters that drive the codes. The lane's CPU time is above the 900 s a corner
-that the plan budgets, and this is listed in `signoff/pending`. Rows of the specification that
-are not met or not built yet are listed there too, with their reasons, and CI prints the list.
+| Lane figure (schematic, with the model and logic) | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Trained band, fine code and peaking code | 8, 289.31, 5 | 8, 348.64, 4 | 6, 265.94, 9 | |
+| Fine codes the loop visited over the compared bits | 288 to 291 | 345 to 351 | 264 to 267 | |
+| Loop latency from the sampling instant, from the kicks' delay | 3.75 updates | 1.25 updates | 1.75 updates | |
+| Mean slicer-input differential | -2.0 mV | -1.3 mV | -1.3 mV | |
+| CPU seconds of the bench, and of the whole-slice runs a UI | 1500, 2.37 | 1408, 2.14 | 1501, 2.32 | |
+| Ring frequency against the corrected model | 0.013 % | 0.007 % | 0.009 % | ±0.03 % |
+| Phase drift over the compared bits | -0.009 UI | 0.003 UI | 0.006 UI | ±0.1 UI |
+| Sampling phase less the trained phase, first compared bit | -0.047 UI | -0.049 UI | -0.152 UI | ±0.05 UI |
+
+The start phase misses its row at ff. The clocked slicers' kickback dents the slicer-input eye
+at the sampling instant, which the model does not carry (doc/notes/lane-start-phase-kickback.md),
+and the row is listed in `signoff/pending`. The loop latency is taken from the delay at which
+the loop's kicks follow the votes of about twenty clk1g cycles, so it is a coarse figure.
+
+The logic bench closes `rx_logic`'s loops around the model made from the blocks runs at tt
+(tests/cases/model_params_tt.json). Its cases and their results are given in doc/logic.rst.
+Every case passes but channel_short, which is listed in `signoff/pending` with its reason.
+The slice holds 1,081 transistors by netlist count, and the lane bench adds the kit inverters
+that drive the codes.
 
 ![Slicer-input eye at tt](doc/lane_eye_tt.png)
+
+![Training from 10 % above at tt](doc/training_tt.png)
 
 ![Channel insertion loss](doc/channel_loss.png)
 
