@@ -61,6 +61,7 @@ SHAPE_STOP = 3e-9
 LOADED_STOP = 2.2e-9
 TREND_START = 1e-9          # ring runs measured after the start-up swing
 LOADED_SKIP = 0.4e-9        # demux and phase buffers settle from their start
+LOADED_PERIODS = 7          # ring periods after the skip, for a ring slower than planned
 SLICER_DIFF = 0.01          # slicer input held 10 mV off so that each slicer decides
 SUPPLY_STEP = 0.01
 LEVEL_MARGIN = 0.005        # vring levels of the DAC table beyond the runs' own
@@ -599,7 +600,8 @@ def ring_loaded(bench, start, input_cm):
     bench.run("ring_names", names)
     rest = [f"v({node})=0" for node in nodes_under(waves_of(bench, "ring_names"), ["xdm."])]
     ic = start["state"] + code_state(levels, bench.vdd) + rest
-    bench.run("ring_loaded", body + bench.transient(LOADED_STOP, "ring_loaded.raw", ic=ic))
+    stop = max(LOADED_STOP, LOADED_SKIP + LOADED_PERIODS / start["frequency"])
+    bench.run("ring_loaded", body + bench.transient(stop, "ring_loaded.raw", ic=ic))
 
     # vbp hardly moves from its start, so the slopes come from the run alone
     waves = waves_of(bench, "ring_loaded")

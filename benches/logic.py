@@ -32,6 +32,7 @@ IDLE_US = 20.0              # far end idle before data
 FAIL_STEPS = ("BIAS_CYCLES", "FREQ_TIMEOUT")
 SYNC_MARGIN_US = 0.1        # synchronisers between the search and train_fail
 RESET_IN_RUN_US = 5.0
+PHASE_UI = 0.25             # data instants from the eye centre at the end of a lock case
 RESET_WIDTH_NS = 100.0
 
 # Idle slicer offsets, data phases 0..3 then edge phases 0..3 (mV). The data
@@ -206,6 +207,12 @@ def lock_checks(checks, result, start_us, budget=False):
     checks.expect("frequency", finite(result.get("freq_error_pct"))
                   and result["freq_error_pct"] <= FREQUENCY_PCT)
     checks.expect("no_train_fail", result.get("train_fail") == 0)
+
+    # A loop of the wrong sign also holds the frequency, on the crossings,
+    # so the data instants must sit in the eye as well.
+    phase = result.get("phase_ui")
+    checks.figure("phase_limit_ui", PHASE_UI)
+    checks.expect("phase_in_eye", finite(phase) and abs(phase) <= PHASE_UI)
     return lock_us
 
 
@@ -371,6 +378,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench of rx_logic on the model")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--only", nargs="*", help="run these cases alone")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit 1 when a case fails, for a check outside signoff's rows")
     args = parser.parse_args(argv)
     if not args.folder:
         print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
@@ -424,6 +433,9 @@ def main(argv=None):
     print(f"cases = {len(cases) - len(broken)}")
     print(f"failures = {failures}")
     print(f"wall_s = {time.monotonic() - began:.1f}")
+    if args.strict and failures:
+        print(f"logic: {failures} failing case(s)")
+        return 1
     return 1 if broken else 0
 
 

@@ -651,8 +651,10 @@ The logic bench (`benches/logic.py`, bench `logic` of signoff/rx.toml) runs `rx_
 Icarus through cocotb, with its loops closed around the slice model built from the blocks runs
 at tt (tests/cases/model_params_tt.json, made by `make model-params`). The transmitter runs
 300 ppm above the reference unless a case says otherwise, the model adds 1 mVrms of input
-noise, and each case checks its own figures. The results below come from one run of the bench
-on the logic of this commit.
+noise, and each case checks its own figures. Every case that must lock also checks that the
+data instants end within 0.25 UI of the eye centre, because a loop of the wrong sign holds the
+frequency too, on the crossings. The results below come from one run of the bench on the logic
+of this commit.
 
 .. list-table::
    :header-rows: 1
