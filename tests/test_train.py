@@ -179,11 +179,11 @@ def test_params_dict_written_for_the_case(tmp_path):
 # Logic bench checks
 # ----------------------------------------------------------------------------
 
-def locked_result(lock_us, freq=0.001, locked=1, fail=0):
+def locked_result(lock_us, freq=0.001, locked=1, fail=0, phase=-0.05):
     return {"releases_us": [0.1], "resets_us": [0.0], "lock_rises_us": [0.1 + lock_us],
             "lock_falls_us": [], "fail_rises_us": [], "data_starts_us": [],
             "locked": locked, "train_fail": fail, "freq_error_pct": freq,
-            "unknown_code_cycles": 0, "dither_uipp": 0.02}
+            "unknown_code_cycles": 0, "dither_uipp": 0.02, "phase_ui": phase}
 
 
 def test_lock_case_budget_and_row():
@@ -192,6 +192,11 @@ def test_lock_case_budget_and_row():
     assert "lock_time" in logic.judge("lock_below", locked_result(41.0)).failed
     assert logic.judge("lock_above", locked_result(25.0, freq=0.06)).failed == ["frequency"]
     assert "locked_at_end" in logic.judge("ppm_minus", locked_result(20.0, locked=0)).failed
+
+
+@pytest.mark.parametrize("phase", [0.3, -0.3, float("nan")])
+def test_lock_case_data_instants_off_the_eye_fail(phase):
+    assert logic.judge("lock_above", locked_result(20.0, phase=phase)).failed == ["phase_in_eye"]
 
 
 def test_dither_limit():
