@@ -100,7 +100,8 @@ The table below lists every fault and its present cover.
      - Compact demux flops, a 450-device mismatch deck, minutes set on each bench, and faults
        aimed at the short benches.
      - Partly. The lane bench prints `cpu_seconds` and `cpu_seconds_per_bit`: 1,500, 1,408 and 1,501 CPU
-       seconds at tt, ss and ff, above the plan's 25 minutes a corner (pending lane_cpu_budget).
+       seconds at tt, ss and ff in one run and 1,188, 1,079 and 1,201 in the CI run, against the
+       plan's 25 minutes a corner (pending lane_cpu_budget).
        The faults aim at the blocks and logic benches. The mismatch deck waits (pending mismatch).
    * - SR1
      - The far end is idle at bring-up. The slicers decide by their own offsets, every update

@@ -67,7 +67,8 @@ figures below. The last three rows are held by rows of the project's own.
 | Phase drift over the compared bits | -0.009 UI | 0.003 UI | 0.006 UI | ±0.1 UI |
 | Sampling phase less the trained phase, first compared bit | -0.047 UI | -0.049 UI | -0.152 UI | ±0.05 UI |
 
-The start phase misses its row at ff. The clocked slicers' kickback dents the slicer-input eye
+The CI run of `.ci/run` on a clean clone gave the same figures, with the lane bench at 1,188,
+1,079 and 1,201 CPU seconds at tt, ss and ff. The start phase misses its row at ff. The clocked slicers' kickback dents the slicer-input eye
 at the sampling instant, which the model does not carry (doc/notes/lane-start-phase-kickback.md),
 and the row is listed in `signoff/pending`. The loop latency is taken from the delay at which
 the loop's kicks follow the votes of about twenty clk1g cycles, so it is a coarse figure.
