@@ -90,6 +90,79 @@ cw_outp_hi  outp_hi  0 {wire_cap}
 cw_outn_hi  outn_hi  0 {wire_cap}
 
 * ----------------------------------------------------------------------------
+* Middle peaking codes 0111 and 1000, gain 010
+* ----------------------------------------------------------------------------
+* The boost must rise across the code's largest step, where a slip in the
+* bank's bit order would show first.
+vsp_c7  src_p_c7  0 dc 0 ac 0.5
+vsn_c7  src_n_c7  0 dc 0 ac 0.5 180
+rsp_c7  src_p_c7  blk_p_c7 50
+rsn_c7  src_n_c7  blk_n_c7 50
+cbp_c7  blk_p_c7  rxp_c7 100n
+cbn_c7  blk_n_c7  rxn_c7 100n
+
+xi_p3_c7  0 vdd hi  peak3_c7  INVx1_ASAP7_75t_R
+xi_p2_c7  0 vdd lo  peak2_c7  INVx1_ASAP7_75t_R
+xi_p1_c7  0 vdd lo  peak1_c7  INVx1_ASAP7_75t_R
+xi_p0_c7  0 vdd lo  peak0_c7  INVx1_ASAP7_75t_R
+xi_g2_c7  0 vdd hi  gain2_c7  INVx1_ASAP7_75t_R
+xi_g1_c7  0 vdd lo  gain1_c7  INVx1_ASAP7_75t_R
+xi_g0_c7  0 vdd hi  gain0_c7  INVx1_ASAP7_75t_R
+xi_en_c7  0 vdd lo  en_c7     INVx1_ASAP7_75t_R
+xi_ck_c7  0 vdd hi  clk_c7    INVx1_ASAP7_75t_R
+
+xfe_c7 rxp_c7 rxn_c7 outp_c7 outn_c7 peak3_c7 peak2_c7 peak1_c7 peak0_c7
++ gain2_c7 gain1_c7 gain0_c7 en_c7 vdd 0 frontend
+
+xsa0_c7 clk_c7 outp_c7 outn_c7 qp0_c7 qn0_c7 vdd 0 strongarm
+xsa1_c7 clk_c7 outp_c7 outn_c7 qp1_c7 qn1_c7 vdd 0 strongarm
+xsa2_c7 clk_c7 outp_c7 outn_c7 qp2_c7 qn2_c7 vdd 0 strongarm
+xsa3_c7 clk_c7 outp_c7 outn_c7 qp3_c7 qn3_c7 vdd 0 strongarm
+xsa4_c7 clk_c7 outp_c7 outn_c7 qp4_c7 qn4_c7 vdd 0 strongarm
+xsa5_c7 clk_c7 outp_c7 outn_c7 qp5_c7 qn5_c7 vdd 0 strongarm
+xsa6_c7 clk_c7 outp_c7 outn_c7 qp6_c7 qn6_c7 vdd 0 strongarm
+xsa7_c7 clk_c7 outp_c7 outn_c7 qp7_c7 qn7_c7 vdd 0 strongarm
+
+cw_rxp_c7   rxp_c7   0 {wire_cap}
+cw_rxn_c7   rxn_c7   0 {wire_cap}
+cw_outp_c7  outp_c7  0 {wire_cap}
+cw_outn_c7  outn_c7  0 {wire_cap}
+
+vsp_c8  src_p_c8  0 dc 0 ac 0.5
+vsn_c8  src_n_c8  0 dc 0 ac 0.5 180
+rsp_c8  src_p_c8  blk_p_c8 50
+rsn_c8  src_n_c8  blk_n_c8 50
+cbp_c8  blk_p_c8  rxp_c8 100n
+cbn_c8  blk_n_c8  rxn_c8 100n
+
+xi_p3_c8  0 vdd lo  peak3_c8  INVx1_ASAP7_75t_R
+xi_p2_c8  0 vdd hi  peak2_c8  INVx1_ASAP7_75t_R
+xi_p1_c8  0 vdd hi  peak1_c8  INVx1_ASAP7_75t_R
+xi_p0_c8  0 vdd hi  peak0_c8  INVx1_ASAP7_75t_R
+xi_g2_c8  0 vdd hi  gain2_c8  INVx1_ASAP7_75t_R
+xi_g1_c8  0 vdd lo  gain1_c8  INVx1_ASAP7_75t_R
+xi_g0_c8  0 vdd hi  gain0_c8  INVx1_ASAP7_75t_R
+xi_en_c8  0 vdd lo  en_c8     INVx1_ASAP7_75t_R
+xi_ck_c8  0 vdd hi  clk_c8    INVx1_ASAP7_75t_R
+
+xfe_c8 rxp_c8 rxn_c8 outp_c8 outn_c8 peak3_c8 peak2_c8 peak1_c8 peak0_c8
++ gain2_c8 gain1_c8 gain0_c8 en_c8 vdd 0 frontend
+
+xsa0_c8 clk_c8 outp_c8 outn_c8 qp0_c8 qn0_c8 vdd 0 strongarm
+xsa1_c8 clk_c8 outp_c8 outn_c8 qp1_c8 qn1_c8 vdd 0 strongarm
+xsa2_c8 clk_c8 outp_c8 outn_c8 qp2_c8 qn2_c8 vdd 0 strongarm
+xsa3_c8 clk_c8 outp_c8 outn_c8 qp3_c8 qn3_c8 vdd 0 strongarm
+xsa4_c8 clk_c8 outp_c8 outn_c8 qp4_c8 qn4_c8 vdd 0 strongarm
+xsa5_c8 clk_c8 outp_c8 outn_c8 qp5_c8 qn5_c8 vdd 0 strongarm
+xsa6_c8 clk_c8 outp_c8 outn_c8 qp6_c8 qn6_c8 vdd 0 strongarm
+xsa7_c8 clk_c8 outp_c8 outn_c8 qp7_c8 qn7_c8 vdd 0 strongarm
+
+cw_rxp_c8   rxp_c8   0 {wire_cap}
+cw_rxn_c8   rxn_c8   0 {wire_cap}
+cw_outp_c8  outp_c8  0 {wire_cap}
+cw_outn_c8  outn_c8  0 {wire_cap}
+
+* ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 .control
@@ -104,6 +177,14 @@ let pad = v(rxp_hi) - v(rxn_hi)
 let out = v(outp_hi) - v(outn_hi)
 let current = (i(vsn_hi) - i(vsp_hi)) / 2
 wrdata frontend_high.dat pad out current
+let pad = v(rxp_c7) - v(rxn_c7)
+let out = v(outp_c7) - v(outn_c7)
+let current = (i(vsn_c7) - i(vsp_c7)) / 2
+wrdata frontend_code7.dat pad out current
+let pad = v(rxp_c8) - v(rxn_c8)
+let out = v(outp_c8) - v(outn_c8)
+let current = (i(vsn_c8) - i(vsp_c8)) / 2
+wrdata frontend_code8.dat pad out current
 .endc
 
 .end

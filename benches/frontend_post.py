@@ -86,19 +86,29 @@ def return_loss_db(freq, zdiff, z0=100.0, f_max=8e9):
     return -20 * np.log10(reflection)
 
 
+RUNS = {"low": "frontend_low.dat", "high": "frontend_high.dat",
+        "code7": "frontend_code7.dat", "code8": "frontend_code8.dat"}
+
+
 def frontend_figures(folder):
-    freq_low, low = read_ac(os.path.join(folder, "frontend_low.dat"))
-    freq_high, high = read_ac(os.path.join(folder, "frontend_high.dat"))
-    for vectors in (low, high):
+    runs = {}
+    for name, filename in RUNS.items():
+        freq, vectors = read_ac(os.path.join(folder, filename))
         missing = {"pad", "out", "current"} - set(vectors)
         if missing:
-            raise PostError("missing vectors: " + " ".join(sorted(missing)))
+            raise PostError(f"{filename}: missing vectors: " + " ".join(sorted(missing)))
+        runs[name] = (freq, vectors)
 
+    boost = {name: boost_db(freq, vectors["out"] / vectors["pad"])
+             for name, (freq, vectors) in runs.items()}
     return {
-        "boost_min_db": boost_db(freq_low, low["out"] / low["pad"]),
-        "boost_max_db": boost_db(freq_high, high["out"] / high["pad"]),
-        "return_loss_db": min(return_loss_db(freq_low, low["pad"] / low["current"]),
-                              return_loss_db(freq_high, high["pad"] / high["current"])),
+        "boost_min_db": boost["low"],
+        "boost_max_db": boost["high"],
+        "return_loss_db": min(return_loss_db(freq, vectors["pad"] / vectors["current"])
+                              for freq, vectors in runs.values()),
+        "boost_code7_db": boost["code7"],
+        "boost_code8_db": boost["code8"],
+        "boost_msb_step_db": boost["code8"] - boost["code7"],
     }
 
 

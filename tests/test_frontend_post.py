@@ -103,14 +103,38 @@ def test_case_files():
     assert figures["boost_min_db"] == pytest.approx(10 * np.log10(1 + 0.5 ** 2), abs=0.05)
     assert figures["boost_max_db"] == pytest.approx(10 * np.log10(65 / 5), abs=0.05)
     assert figures["return_loss_db"] == pytest.approx(9.542, abs=0.01)
+    assert figures["boost_code7_db"] == pytest.approx(10 * np.log10(5), abs=0.05)
+    assert figures["boost_code8_db"] == pytest.approx(10 * np.log10(17), abs=0.05)
+    assert figures["boost_msb_step_db"] == pytest.approx(10 * np.log10(17 / 5), abs=0.05)
 
 
-def test_script_prints_three_lines():
+def test_step_falls_when_codes_swap(tmp_path):
+    for name in ("frontend_low.dat", "frontend_high.dat"):
+        (tmp_path / name).write_text(open(os.path.join(CASES, name)).read())
+    for code, other in ((7, 8), (8, 7)):
+        text = open(os.path.join(CASES, f"frontend_code{other}.dat")).read()
+        (tmp_path / f"frontend_code{code}.dat").write_text(text)
+    figures = post.frontend_figures(str(tmp_path))
+    assert figures["boost_msb_step_db"] == pytest.approx(-10 * np.log10(17 / 5), abs=0.05)
+
+
+def test_return_loss_worst_of_every_run(tmp_path):
+    for name in post.RUNS.values():
+        (tmp_path / name).write_text(open(os.path.join(CASES, name)).read())
+    freq, vectors = post.read_ac(os.path.join(CASES, "frontend_code8.dat"))
+    vectors["current"] = vectors["current"] * 2
+    write_ac(tmp_path / "frontend_code8.dat", freq, vectors)
+    figures = post.frontend_figures(str(tmp_path))
+    assert figures["return_loss_db"] == pytest.approx(-20 * np.log10(abs((100 - 200) / (100 + 200))), abs=0.01)
+
+
+def test_script_prints_every_figure():
     script = os.path.join(os.path.dirname(__file__), "..", "benches", "frontend_post.py")
     result = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=CASES),
                             capture_output=True, text=True, check=True)
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["boost_min_db", "boost_max_db", "return_loss_db"]
+    assert names == ["boost_min_db", "boost_max_db", "return_loss_db",
+                     "boost_code7_db", "boost_code8_db", "boost_msb_step_db"]
 
 
 def test_missing_file_raises(tmp_path):
@@ -140,7 +164,14 @@ def test_garbled_file_raises(tmp_path, text):
 
 
 def test_missing_vector_raises(tmp_path):
-    for name in ("frontend_low.dat", "frontend_high.dat"):
+    for name in post.RUNS.values():
         write_ac(tmp_path / name, FREQ, {"pad": np.ones(FREQ.size, complex), "out": np.ones(FREQ.size, complex)})
+    with pytest.raises(post.PostError):
+        post.frontend_figures(str(tmp_path))
+
+
+def test_missing_middle_code_raises(tmp_path):
+    for name in ("frontend_low.dat", "frontend_high.dat", "frontend_code7.dat"):
+        (tmp_path / name).write_text(open(os.path.join(CASES, name)).read())
     with pytest.raises(post.PostError):
         post.frontend_figures(str(tmp_path))
