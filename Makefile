@@ -9,7 +9,8 @@ BUILD  := build
 CELLS  := $(basename $(notdir $(wildcard cells/*.sch)))
 NETS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all deps cells kit channel channel-plot rtl lane blocks eye-plot training-plot model-params test clean
+.PHONY: all deps cells kit channel channel-plot rtl lane blocks eye-plot training-plot model-params test \
+        wire-load-study clean
 
 all: cells kit channel rtl
 
@@ -43,6 +44,25 @@ training-plot:
 model-params:
 	$(PYTHON) benches/logic_params.py $(BUILD)/signoff/rx.sim.blocks/spec/blocks/tt/params.json \
 	  tests/cases/model_params_tt.json
+
+# ----------------------------------------------------------------------------
+# Wire-load study
+# ----------------------------------------------------------------------------
+# Every margin at 0.15 fF and at 0.3 fF on every local net, three corners.
+# A missed row stops no run, so each sim goes on to the table, which fails
+# only where a figure is missing.
+
+WIRE_LOADS   := 0.15 0.3
+WIRE_BENCHES := frontend blocks mismatch lane
+
+wire-load-study: deps all
+	@mkdir -p $(BUILD)/wire
+	@for load in $(WIRE_LOADS); do for bench in $(WIRE_BENCHES); do \
+	  signoff sim signoff/rx.toml $$bench --corner tt,ss,ff -j 3 \
+	    --out $(BUILD)/wire/$$load/$$bench --at wire_cap=$${load}e-15 \
+	    > $(BUILD)/wire/$$load-$$bench.log 2>&1 || echo "$$bench at $$load fF: rows missed or run failed"; \
+	done; done
+	$(PYTHON) benches/wire_load.py $(BUILD)/wire/0.15 $(BUILD)/wire/0.3 > doc/wire_load_table.rst
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
