@@ -18,5 +18,5 @@ B 5 17.5 -32.5 22.5 -27.5 {name=d dir=inout}
 B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
 B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
-T {@name @model} 25 -15 0 0 0.15 0.15 {}
-T {nfin=@nfin m=@m} 25 5 0 0 0.15 0.15 {}
+T {@name @model} 25 -36 0 0 0.15 0.15 {}
+T {nfin=@nfin m=@m} 25 24 0 0 0.15 0.15 {}

@@ -12,11 +12,12 @@ L 4 20 -30 20 -20 {}
 L 4 5 20 20 20 {}
 L 4 20 20 20 30 {}
 L 4 -5 -15 -5 15 {}
-L 4 -20 0 -5 0 {}
+L 4 -20 0 -12.5 0 {}
+A 4 -8.75 0 3.75 0 360 {}
 L 4 10 0 20 0 {}
 B 5 17.5 -32.5 22.5 -27.5 {name=d dir=inout}
 B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
 B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
-T {@name @model} 25 -15 0 0 0.15 0.15 {}
-T {nfin=@nfin m=@m} 25 5 0 0 0.15 0.15 {}
+T {@name @model} 25 -36 0 0 0.15 0.15 {}
+T {nfin=@nfin m=@m} 25 24 0 0 0.15 0.15 {}

@@ -4,68 +4,86 @@ K {}
 V {}
 S {}
 E {}
-T {sr_latch  NAND SR latch for the slicer outputs} -340 -520 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -300 -440 0 0 {name=p1 lab=sb}
-C {devices/ipin.sym} -300 -400 0 0 {name=p2 lab=rb}
-C {devices/opin.sym} -300 -360 0 0 {name=p3 lab=q}
-C {devices/opin.sym} -300 -320 0 0 {name=p4 lab=qb}
-C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -300 -240 0 0 {name=p6 lab=vss}
-T {sb and rb each drive one small PMOS and the lower NMOS of a stack, so both slicer outputs see the same load.} -340 -150 0 0 0.2 0.2 {}
-T {The PMOS gate load depends on the held state, which shifts the next decision, so it is kept at 2 fins.} -340 -125 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -340 0 0 {name=Nqs model=pmos_lvt l=20n nfin=2 m=1}
-C {devices/lab_pin.sym} 20 -370 2 0 {name=l7 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} -20 -340 0 0 {name=l8 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 20 -310 2 0 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 -340 2 0 {name=l10 sig_type=std_logic lab=vdd}
-T {2 fins: sets q, small state-dependent load on sb} -40 -295 0 0 0.2 0.2 {}
-C {pfet.sym} 200 -340 0 0 {name=Nqf model=pmos_lvt l=20n nfin=2 m=1}
-C {devices/lab_pin.sym} 220 -370 2 0 {name=l11 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 180 -340 0 0 {name=l12 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 220 -310 2 0 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 -340 2 0 {name=l14 sig_type=std_logic lab=vdd}
-T {2 fins: holds q} 160 -295 0 0 0.2 0.2 {}
-C {nfet.sym} 200 -180 0 0 {name=Nqa model=nmos_lvt l=20n nfin=6 m=1}
-C {devices/lab_pin.sym} 220 -210 2 0 {name=l15 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 180 -180 0 0 {name=l16 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 220 -150 2 0 {name=l17 sig_type=std_logic lab=sq}
-C {devices/lab_pin.sym} 220 -180 2 0 {name=l18 sig_type=std_logic lab=vss}
-T {6 fins: clears q one gate after qb rises} 160 -135 0 0 0.2 0.2 {}
-C {nfet.sym} 200 -20 0 0 {name=Nqb model=nmos_lvt l=20n nfin=6 m=1}
-C {devices/lab_pin.sym} 220 -50 2 0 {name=l19 sig_type=std_logic lab=sq}
-C {devices/lab_pin.sym} 180 -20 0 0 {name=l20 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 220 10 2 0 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -20 2 0 {name=l22 sig_type=std_logic lab=vss}
-T {6 fins: sb input, same load in either state} 160 25 0 0 0.2 0.2 {}
-C {pfet.sym} 500 -340 0 0 {name=Nrs model=pmos_lvt l=20n nfin=2 m=1}
-C {devices/lab_pin.sym} 520 -370 2 0 {name=l23 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 480 -340 0 0 {name=l24 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 520 -310 2 0 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 -340 2 0 {name=l26 sig_type=std_logic lab=vdd}
-T {2 fins: sets qb, matches Nqs} 460 -295 0 0 0.2 0.2 {}
-C {pfet.sym} 700 -340 0 0 {name=Nrf model=pmos_lvt l=20n nfin=2 m=1}
-C {devices/lab_pin.sym} 720 -370 2 0 {name=l27 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 680 -340 0 0 {name=l28 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 720 -310 2 0 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 -340 2 0 {name=l30 sig_type=std_logic lab=vdd}
-T {2 fins: holds qb} 660 -295 0 0 0.2 0.2 {}
-C {nfet.sym} 700 -180 0 0 {name=Nra model=nmos_lvt l=20n nfin=6 m=1}
-C {devices/lab_pin.sym} 720 -210 2 0 {name=l31 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 680 -180 0 0 {name=l32 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 720 -150 2 0 {name=l33 sig_type=std_logic lab=sr}
-C {devices/lab_pin.sym} 720 -180 2 0 {name=l34 sig_type=std_logic lab=vss}
-T {6 fins: matches Nqa} 660 -135 0 0 0.2 0.2 {}
-C {nfet.sym} 700 -20 0 0 {name=Nrb model=nmos_lvt l=20n nfin=6 m=1}
-C {devices/lab_pin.sym} 720 -50 2 0 {name=l35 sig_type=std_logic lab=sr}
-C {devices/lab_pin.sym} 680 -20 0 0 {name=l36 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 720 10 2 0 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 -20 2 0 {name=l38 sig_type=std_logic lab=vss}
-T {6 fins: rb input, matches Nqb} 660 25 0 0 0.2 0.2 {}
-C {devices/capa.sym} 950 -120 0 0 {name=Csq m=1 value=\{wire_cap\} footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 950 -150 2 0 {name=l39 sig_type=std_logic lab=sq}
-C {devices/lab_pin.sym} 950 -90 2 0 {name=l40 sig_type=std_logic lab=vss}
-T {wire load} 970 -125 0 0 0.2 0.2 {}
-C {devices/capa.sym} 950 0 0 0 {name=Csr m=1 value=\{wire_cap\} footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 950 -30 2 0 {name=l41 sig_type=std_logic lab=sr}
-C {devices/lab_pin.sym} 950 30 2 0 {name=l42 sig_type=std_logic lab=vss}
-T {wire load} 970 -5 0 0 0.2 0.2 {}
+T {sr_latch  NAND SR latch for the slicer outputs} -680 -470 0 0 0.4 0.4 {}
+T {sb and rb each drive one small PMOS and the lower NMOS of a stack, so both slicer outputs see the same load.} -680 -420 0 0 0.2 0.2 {}
+T {The PMOS gate load depends on the held state, which shifts the next decision, so it is kept at 2 fins.} -680 -400 0 0 0.2 0.2 {}
+T {2 fins: sets q, small} -370 -95 0 1 0.2 0.2 {}
+T {state-dependent load on sb} -370 -80 0 1 0.2 0.2 {}
+T {2 fins: sets qb, matches Nqs} 370 -95 0 0 0.2 0.2 {}
+T {2 fins: holds q} -140 -245 0 0 0.2 0.2 {}
+T {2 fins: holds qb} 140 -245 0 1 0.2 0.2 {}
+T {6 fins: clears q one} -140 -115 0 0 0.2 0.2 {}
+T {gate after qb rises} -140 -100 0 0 0.2 0.2 {}
+T {6 fins: matches Nqa} 140 -115 0 1 0.2 0.2 {}
+T {6 fins: sb input, same} -130 -10 0 0 0.2 0.2 {}
+T {load in either state} -130 5 0 0 0.2 0.2 {}
+T {6 fins: rb input,} 130 -10 0 1 0.2 0.2 {}
+T {matches Nqb} 130 5 0 1 0.2 0.2 {}
+T {wire loads, one wire_cap on every local net} -680 180 0 0 0.2 0.2 {}
+N -680 -320 -360 -320 {lab=vdd}
+N -360 -320 -200 -320 {lab=vdd}
+N -200 -320 200 -320 {lab=vdd}
+N 200 -320 360 -320 {lab=vdd}
+N -680 100 -200 100 {lab=vss}
+N -200 100 200 100 {lab=vss}
+N -360 -240 -360 -270 {lab=vdd}
+N -360 -270 -360 -320 {lab=vdd}
+N -200 -240 -200 -270 {lab=vdd}
+N -200 -270 -200 -320 {lab=vdd}
+N -200 0 -200 30 {lab=vss}
+N -200 30 -200 100 {lab=vss}
+N -200 -210 -200 -170 {lab=q}
+N -200 -170 -200 -130 {lab=q}
+N -360 -210 -360 -170 {lab=q}
+N -360 -170 -200 -170 {lab=q}
+N -200 -170 160 -170 {lab=q}
+N -360 -170 -360 -120 {lab=q}
+N -160 -240 -160 -100 {lab=qb}
+N -200 -70 -200 -30 {lab=sq}
+N -400 -240 -560 -240 {lab=sb}
+N -560 -240 -620 -240 {lab=sb}
+N -560 -240 -560 0 {lab=sb}
+N -560 0 -240 0 {lab=sb}
+N 360 -240 360 -270 {lab=vdd}
+N 360 -270 360 -320 {lab=vdd}
+N 200 -240 200 -270 {lab=vdd}
+N 200 -270 200 -320 {lab=vdd}
+N 200 0 200 30 {lab=vss}
+N 200 30 200 100 {lab=vss}
+N 200 -210 200 -150 {lab=qb}
+N 200 -150 200 -130 {lab=qb}
+N 360 -210 360 -150 {lab=qb}
+N 360 -150 200 -150 {lab=qb}
+N 200 -150 -160 -150 {lab=qb}
+N 360 -150 360 -120 {lab=qb}
+N 160 -240 160 -100 {lab=q}
+N 200 -70 200 -30 {lab=sr}
+N 400 -240 560 -240 {lab=rb}
+N 560 -240 620 -240 {lab=rb}
+N 560 -240 560 0 {lab=rb}
+N 560 0 240 0 {lab=rb}
+N -580 290 -480 290 {lab=vss}
+N -580 290 -620 290 {lab=vss}
+C {devices/ipin.sym} -620 -240 0 0 {name=p1 lab=sb}
+C {devices/ipin.sym} 620 -240 0 1 {name=p2 lab=rb}
+C {devices/opin.sym} -360 -120 0 1 {name=p3 lab=q}
+C {devices/opin.sym} 360 -120 0 0 {name=p4 lab=qb}
+C {devices/iopin.sym} -680 -320 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} -680 100 0 1 {name=p6 lab=vss}
+C {pfet.sym} -380 -240 2 1 {name=Nqs model=pmos_lvt l=20n nfin=2 m=1}
+C {pfet.sym} -180 -240 2 0 {name=Nqf model=pmos_lvt l=20n nfin=2 m=1}
+C {nfet.sym} -180 -100 0 1 {name=Nqa model=nmos_lvt l=20n nfin=6 m=1}
+C {nfet.sym} -220 0 0 0 {name=Nqb model=nmos_lvt l=20n nfin=6 m=1}
+C {pfet.sym} 380 -240 2 0 {name=Nrs model=pmos_lvt l=20n nfin=2 m=1}
+C {pfet.sym} 180 -240 2 1 {name=Nrf model=pmos_lvt l=20n nfin=2 m=1}
+C {nfet.sym} 180 -100 0 0 {name=Nra model=nmos_lvt l=20n nfin=6 m=1}
+C {nfet.sym} 220 0 0 1 {name=Nrb model=nmos_lvt l=20n nfin=6 m=1}
+C {devices/capa.sym} -580 260 0 0 {name=Csq m=1 value=\{wire_cap\} footprint=1206 device="wire load"}
+C {devices/capa.sym} -480 260 0 0 {name=Csr m=1 value=\{wire_cap\} footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -200 -100 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -200 -30 0 0 {name=l2 sig_type=std_logic lab=sq}
+C {devices/lab_pin.sym} 200 -100 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 200 -30 0 1 {name=l4 sig_type=std_logic lab=sr}
+C {devices/lab_pin.sym} -580 230 0 0 {name=l5 sig_type=std_logic lab=sq}
+C {devices/lab_pin.sym} -480 230 0 0 {name=l6 sig_type=std_logic lab=sr}
+C {devices/lab_pin.sym} -620 290 0 0 {name=l7 sig_type=std_logic lab=vss}
