@@ -444,7 +444,7 @@ def lane(root, header, netlist, workdir, vdd, corner):
     library = build_loop(root, workdir, band_lane, integ)
     codes = codes_for(band_lane, None, peak, gain)
     body = deck.transmitter(sent, start) + deck.slice(codes) + deck.loop(library, integ >> 8)
-    path = deck.write("lane", body, stop, "lane.raw", ic=state)
+    path = deck.write("lane", body, stop, "lane.raw", ic=state, shunt=True)
     lane_cpu = run_spice(path, workdir / "lane.log")
     waves = measure.read_raw(workdir / "lane.raw")
     figures, window = judge(waves, sent, start, vdd, sampling_delay)
