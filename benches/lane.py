@@ -33,7 +33,7 @@ TX_SWING = 0.4          # open-circuit volts per leg, 1.6 Vppd behind 50 ohm
 TX_EDGE = 25e-12        # 0-100% ramp, 15 ps 20-80%
 SEED = 0x7F             # starts on the run of seven ones
 STEP = "1p"
-MAX_STEP = "2p"         # 4 ps stalls the channel's first steps
+MAX_STEP = "2p"         # the ring runs 0.06 % slower at 3 ps, 0.15 % at 4 ps
 OUTPUT_LOAD = "0.6f"    # logic input pin on every data, edge and clk1g output
 LOOP_DELAY = 40e-12     # clock to output of the logic's fine register
 
@@ -190,6 +190,10 @@ class Deck:
             lines.append(".ic " + " ".join(ic[first:first + 40]))
         if shunt:
             lines.append(".option rshunt=1e12")
+
+        # KLU, not this build's default Sparse 1.3: same waveforms, and the
+        # whole slice's operating point drops from about 45 s to 8 s.
+        lines.append(".option klu")
         lines += [
             f".tran {STEP} {stop:.4e} 0 {MAX_STEP}" + (" uic" if rest else ""),
             ".control",
@@ -350,7 +354,7 @@ def settle_run(deck, workdir, codes, stop):
     """Whole slice at one code: ring frequency, edges and state at the end.
 
     The ring supply settles with a time constant of about 2.5 ns, and the
-    whole slice costs about 2 CPU seconds a UI, so the ring first settles
+    whole slice costs about 1.6 CPU seconds a UI, so the ring first settles
     alone from a differential state, and the whole slice starts from its
     state with the demux at rest.
     """

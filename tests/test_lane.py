@@ -97,6 +97,18 @@ def test_nodes_missing_prefix_fails():
         lane.nodes({"time": np.zeros(2), "v(a)": np.zeros(2)}, ["xrx.xdm."])
 
 
+def test_every_deck_selects_klu_before_its_transient(tmp_path):
+    deck = bare_deck()
+    deck.workdir = tmp_path
+    deck.includes = lambda: []
+    for name, shunt in [("prerun", True), ("names", False), ("lane", True)]:
+        path = deck.write(name, ["r1 a 0 1k"], 1e-9, f"{name}.raw", shunt=shunt)
+        lines = path.read_text().splitlines()
+        transient = next(index for index, line in enumerate(lines) if line.startswith(".tran"))
+        assert lines.index(".option klu") < transient
+        assert lines[transient].endswith(f"0 {lane.MAX_STEP}")
+
+
 def test_run_spice_reads_log_for_abort(tmp_path):
     deck = tmp_path / "bad.sp"
     deck.write_text("* bad\nv1 a 0 1\nr1 a 0 1k\n.tran 1p 1n\n.control\nrun\n.endc\n.end\n")
