@@ -67,6 +67,7 @@ wire-load-study: deps all
 test: deps all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/rx.toml
+	signoff run signoff/rx_crossed.toml
 
 # ----------------------------------------------------------------------------
 # Leaf cells

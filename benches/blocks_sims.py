@@ -54,17 +54,19 @@ RETURN_AT = 110e-12         # step input back to the low level, after the decisi
 DECIDE_AT = 200e-12         # SR output read after each clock edge
 
 # ring
-CODE_NEAR_TARGET = (8, 256)
+CODE_NEAR_TARGET = (11, 256)   # about 4 GHz at tt, ss and ff
 SHAPE_CODES = [(0, 0), (5, 512), (10, 512), (15, 1023)]
 ALONE_STOP = 5e-9
 SHAPE_STOP = 3e-9
 LOADED_STOP = 2.2e-9
 TREND_START = 1e-9          # ring runs measured after the start-up swing
+TREND_EDGES = 6             # ck0 edges after TREND_START that a trend needs
 LOADED_SKIP = 0.4e-9        # demux and phase buffers settle from their start
 LOADED_PERIODS = 7          # ring periods after the skip, for a ring slower than planned
 SLICER_DIFF = 0.01          # slicer input held 10 mV off so that each slicer decides
 SUPPLY_STEP = 0.01
 LEVEL_MARGIN = 0.005        # vring levels of the DAC table beyond the runs' own
+REACH = {"3g6": 3.6e9, "4g4": 4.4e9}    # acquisition starts 10 % either side of 4 GHz
 RING_START = {"p1": 0.0, "n1": 0.3, "p2": 0.3, "n2": 0.0,
               "p3": 0.0, "n3": 0.3, "p4": 0.3, "n4": 0.0}
 
@@ -397,6 +399,11 @@ def slicer_run(bench, name, input_cm, offsets):
                                                        "q", "qb", "shift"]]
     body += bench.pwl_driver("ck", clock, 0, CLOCK_DRIVERS)
     body += bench.static_drivers({"parked": 0})
+
+    # The parked load flop's inner nodes see only leakage, which at ss and
+    # -40 C is too small for the operating point to converge. A 1e-12 S shunt
+    # on every node holds them and is far below any current of the run.
+    body.append(".option rshunt=1e12")
     stop = edges[-1] + RING_PERIOD
     bench.run(name, body + bench.transient(stop, f"{name}.raw"))
 
@@ -499,8 +506,8 @@ def ring_trend(waves, vdd, first, slopes=None):
     time_axis = waves["time"]
     edges = measure.crossings(time_axis, vector(waves, "ck0"), vdd / 2)
     edges = edges[edges >= first]
-    if len(edges) < 6:
-        raise BlockError("the ring made fewer than five periods")
+    if len(edges) < TREND_EDGES:
+        raise BlockError(f"the ring made fewer than {TREND_EDGES - 1} periods")
     middle = 0.5 * (edges[1:] + edges[:-1])
     frequency = 1.0 / np.diff(edges)
     bias = vector(waves, "xck.xdac.vbp")
@@ -524,6 +531,20 @@ def code_state(levels, vdd):
     return [f"v({net})={vdd if level else 0}" for net, level in levels.items()]
 
 
+def longer_stop(edges):
+    """Stop time that gives the trend its edges, or None where the run has them.
+
+    A run with fewer than two edges after the start-up swing is left to fail
+    in the trend, since its period is unknown.
+    """
+    edges = np.asarray(edges, dtype=float)
+    after = edges[edges >= TREND_START]
+    if len(after) >= TREND_EDGES or len(after) < 2:
+        return None
+    period = float(np.max(np.diff(after)))
+    return TREND_START + (TREND_EDGES + 1) * period
+
+
 def ring_alone(bench, name, band, fine, stop):
     """The clocking block alone from a differential start."""
     levels = code_levels(band, fine)
@@ -532,9 +553,16 @@ def ring_alone(bench, name, band, fine, stop):
     body += bench.static_drivers(levels)
     body += [f"cw_{net} {net} 0 {{wire_cap}}" for net in levels]
     start = [f"v(xck.{node})={level}" for node, level in RING_START.items()]
-    body += bench.transient(stop, f"{name}.raw", ic=start, nodeset=code_state(levels, bench.vdd))
-    bench.run(name, body)
+    nodeset = code_state(levels, bench.vdd)
+    bench.run(name, body + bench.transient(stop, f"{name}.raw", ic=start, nodeset=nodeset))
     waves = waves_of(bench, name)
+
+    # A ring slower than planned runs again, long enough for the trend
+    stop = longer_stop(measure.crossings(waves["time"], vector(waves, "ck0"), bench.vdd / 2))
+    if stop is not None:
+        name = f"{name}_long"
+        bench.run(name, body + bench.transient(stop, f"{name}.raw", ic=start, nodeset=nodeset))
+        waves = waves_of(bench, name)
     run = ring_trend(waves, bench.vdd, TREND_START)
     bias = {"xck.xdac.vbp": vector(waves, "xck.xdac.vbp")[0]}
     run.update(band=band, fine=fine, state=state_of(waves, bias))
@@ -657,6 +685,17 @@ def dac_run(bench, levels, code):
     return np.array(off), np.array(increments), supply
 
 
+def two_level_sweep(low, high):
+    """DC sweep of vlevel that lands on both levels.
+
+    The step falls 1 nV short of the span, because a step rounded up past
+    it leaves the sweep with the low level alone.
+    """
+    if not high - low > 1e-6:
+        raise BlockError(f"vring levels {low:.6f} and {high:.6f} V make no sweep")
+    return f"dc vlevel {low:.6f} {high:.6f} {high - low - 1e-9:.9f}"
+
+
 def dac_deck(bench, name, levels, supplies, configurations):
     """One deck of ring_dac instances at the two vring levels; currents by configuration."""
     low, high = levels
@@ -689,8 +728,7 @@ def dac_deck(bench, name, levels, supplies, configurations):
     body += [".nodeset " + " ".join(nodeset[first:first + 40])
              for first in range(0, len(nodeset), 40)]
     currents = [f"i(vh_{label})" for label in configurations]
-    body += [".control", "set wr_singlescale", "set wr_vecnames",
-             f"dc vlevel {low:.6f} {high:.6f} {high - low:.6f}",
+    body += [".control", "set wr_singlescale", "set wr_vecnames", two_level_sweep(low, high),
              f"wrdata {name}.dat " + " ".join(currents),
              f"echo {FINISHED}", ".endc"]
     bench.run(name, body)
@@ -751,6 +789,53 @@ def largest_step_pct(table):
     return float(np.max(np.abs(steps))), float(np.min(steps))
 
 
+def code_for_frequency(table, target):
+    """Band and fine code that put the ring at a target frequency.
+
+    Of the bands whose fine range holds the target, the one that needs the
+    fine code nearest mid-scale is taken, which leaves the loop the most
+    room either way; within it, the code nearest the target.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] < 2 or not np.all(np.isfinite(table)):
+        raise BlockError("the ring table is not a finite band by fine code table")
+    middle = (table.shape[1] - 1) / 2
+    best = None
+    for band, row in enumerate(table):
+        if not min(row[0], row[-1]) <= target <= max(row[0], row[-1]):
+            continue
+        fine = int(np.argmin(np.abs(row - target)))
+        if best is None or abs(fine - middle) < abs(best[1] - middle):
+            best = (band, fine)
+    if best is None:
+        raise BlockError(f"no band reaches {target / 1e9:g} GHz: the ring spans "
+                         f"{table.min() / 1e9:.3f} to {table.max() / 1e9:.3f} GHz")
+    return best
+
+
+def reach_figures(table, amps, voltage_of, vdd, targets=REACH):
+    """Band, fine code and vring at each target, and the DAC source's headroom.
+
+    The headroom is vdd less the highest vring that a target needs, which is
+    what the DAC's main mirror keeps across it.
+    """
+    figures = {}
+    needed = []
+    for label, target in targets.items():
+        band, fine = code_for_frequency(table, target)
+        vring = float(voltage_of(np.asarray(amps, dtype=float)[band, fine]))
+        if not np.isfinite(vring) or not 0 < vring < vdd:
+            raise BlockError(f"vring of {vring:.4g} V at {target / 1e9:g} GHz is outside "
+                             f"0 to {vdd:g} V")
+        needed.append(vring)
+        figures.update({f"ring_band_{label}": band, f"ring_fine_{label}": fine,
+                        f"ring_vring_{label}_v": vring})
+    if not needed:
+        raise BlockError("no reach target")
+    figures["ring_headroom_mv"] = 1e3 * (vdd - max(needed))
+    return figures
+
+
 def ring_runs(bench, input_cm):
     """Ring table from DAC currents and a few transients, and the ring's figures.
 
@@ -767,8 +852,8 @@ def ring_runs(bench, input_cm):
     loaded = ring_loaded(bench, near, input_cm)
 
     # DAC currents at two vring levels that span every run
-    levels = (min(run["vring"] for run in runs) - LEVEL_MARGIN,
-              max(run["vring"] for run in runs) + LEVEL_MARGIN)
+    levels = (round(min(run["vring"] for run in runs) - LEVEL_MARGIN, 6),
+              round(max(run["vring"] for run in runs) + LEVEL_MARGIN, 6))
     off, increments, supply = dac_run(bench, levels, CODE_NEAR_TARGET)
     currents = np.moveaxis(np.array([dac_currents(off[:, level], increments[:, :, level])
                                      for level in range(2)]), 0, -1)
@@ -813,6 +898,7 @@ def ring_runs(bench, input_cm):
         "fine_span_least_pct": 100 * float(np.min(table[:, -1] / table[:, 0] - 1)),
         "band_step_most_pct": 100 * float(np.max(table[1:, 0] / table[:-1, 0] - 1)),
     }
+    figures.update(reach_figures(table, amps, voltage_of, bench.vdd))
     return ring, figures
 
 

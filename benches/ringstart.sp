@@ -142,9 +142,10 @@ cw_clk1g   clk1g   0 {wire_cap}
 .ic v(xrx.xck.p1)=0   v(xrx.xck.n1)=0   v(xrx.xck.p2)=0.3 v(xrx.xck.n2)=0.3
 +   v(xrx.xck.p3)=0   v(xrx.xck.n3)=0   v(xrx.xck.p4)=0.3 v(xrx.xck.n4)=0.3
 
-* The operating point of a held ring can fail at ff. A node shunt of 1e-14 S
-* guards it and is far below any current in the block.
-.option rshunt=1e14
+* The operating point of a held ring can fail at ff, and the parked demux
+* flops hold only leakage at ss and -40 C. A node shunt of 1e-12 S guards
+* both and is far below any current in the block.
+.option rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Cleared slicer latches, shift registers and divider

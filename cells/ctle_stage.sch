@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ctle_stage  CTLE stage with split tails, RS and CS banks} -1160 -740 0 0 0.4 0.4 {}
-T {The halves are mirrored about the centre line. RS branches join srcp and srcn, and each peaking bit switches one CS pair.} -1160 -690 0 0 0.2 0.2 {}
+T {The halves are mirrored about the centre line. RS branches join srcp and srcn, and each peaking bit switches one CS pair. The CS bank gives 12 dB of boost with slow devices and passives at 0.8.} -1160 -690 0 0 0.2 0.2 {}
 T {160 ohm: 0.15 V drop, CM near 0.55 V} -850 -550 0 0 0.2 0.2 {}
 T {160 ohm: 0.15 V drop, CM near 0.55 V} 850 -550 0 1 0.2 0.2 {}
 T {256 fins slvt: gm/Id near 16, 1.3 mV sigma} -850 -430 0 0 0.2 0.2 {}
@@ -18,20 +18,20 @@ T {gain1 branch, 350 ohm per half} 150 -350 0 0 0.2 0.2 {hcenter=true}
 T {256 fins: on-resistance near 5% of the branch} 150 -335 0 0 0.2 0.2 {hcenter=true}
 T {gain2 branch, 175 ohm per half} 450 -350 0 0 0.2 0.2 {hcenter=true}
 T {512 fins: on-resistance near 5% of the branch} 450 -335 0 0 0.2 0.2 {hcenter=true}
-T {weight 1, 40 fF per side} -745 92 0 0 0.2 0.2 {}
-T {48 fins: switch zero near 35 GHz} -750 215 0 0 0.2 0.2 {}
+T {weight 1, 60 fF per side} -745 92 0 0 0.2 0.2 {}
+T {72 fins: switch zero near 35 GHz} -750 215 0 0 0.2 0.2 {}
 T {matches C1} 745 92 0 1 0.2 0.2 {}
 T {matches N8} 750 215 0 1 0.2 0.2 {}
-T {weight 2, 80 fF per side} -555 92 0 0 0.2 0.2 {}
-T {96 fins: switch zero near 35 GHz} -560 215 0 0 0.2 0.2 {}
+T {weight 2, 120 fF per side} -555 92 0 0 0.2 0.2 {}
+T {144 fins: switch zero near 35 GHz} -560 215 0 0 0.2 0.2 {}
 T {matches C3} 555 92 0 1 0.2 0.2 {}
 T {matches N10} 560 215 0 1 0.2 0.2 {}
-T {weight 4, 160 fF per side} -365 92 0 0 0.2 0.2 {}
-T {192 fins: switch zero near 35 GHz} -370 215 0 0 0.2 0.2 {}
+T {weight 4, 240 fF per side} -365 92 0 0 0.2 0.2 {}
+T {288 fins: switch zero near 35 GHz} -370 215 0 0 0.2 0.2 {}
 T {matches C5} 365 92 0 1 0.2 0.2 {}
 T {matches N12} 370 215 0 1 0.2 0.2 {}
-T {weight 8, 320 fF per side} -175 92 0 0 0.2 0.2 {}
-T {384 fins: switch zero near 35 GHz} -180 215 0 0 0.2 0.2 {}
+T {weight 8, 480 fF per side} -175 92 0 0 0.2 0.2 {}
+T {576 fins: switch zero near 35 GHz} -180 215 0 0 0.2 0.2 {}
 T {matches C7} 175 92 0 1 0.2 0.2 {}
 T {matches N14} 180 215 0 1 0.2 0.2 {}
 T {1024 fins: tail mismatch} -1020 368 0 1 0.2 0.2 {}
@@ -192,22 +192,22 @@ C {devices/res.sym} 150 -100 0 0 {name=R9 value="\{350*res_scale\}" m=1}
 C {devices/res.sym} 450 -270 0 0 {name=R10 value="\{175*res_scale\}" m=1}
 C {nfet.sym} 430 -190 0 0 {name=N7 model=nmos_lvt l=20n nfin=512 m=1}
 C {devices/res.sym} 450 -100 0 0 {name=R11 value="\{175*res_scale\}" m=1}
-C {devices/capa.sym} -760 70 0 0 {name=C1 value="\{40f*cap_scale\}" m=1}
-C {nfet.sym} -780 170 0 0 {name=N8 model=nmos_lvt l=20n nfin=48 m=1}
-C {devices/capa.sym} 760 70 0 1 {name=C2 value="\{40f*cap_scale\}" m=1}
-C {nfet.sym} 780 170 0 1 {name=N9 model=nmos_lvt l=20n nfin=48 m=1}
-C {devices/capa.sym} -570 70 0 0 {name=C3 value="\{80f*cap_scale\}" m=1}
-C {nfet.sym} -590 170 0 0 {name=N10 model=nmos_lvt l=20n nfin=96 m=1}
-C {devices/capa.sym} 570 70 0 1 {name=C4 value="\{80f*cap_scale\}" m=1}
-C {nfet.sym} 590 170 0 1 {name=N11 model=nmos_lvt l=20n nfin=96 m=1}
-C {devices/capa.sym} -380 70 0 0 {name=C5 value="\{160f*cap_scale\}" m=1}
-C {nfet.sym} -400 170 0 0 {name=N12 model=nmos_lvt l=20n nfin=192 m=1}
-C {devices/capa.sym} 380 70 0 1 {name=C6 value="\{160f*cap_scale\}" m=1}
-C {nfet.sym} 400 170 0 1 {name=N13 model=nmos_lvt l=20n nfin=192 m=1}
-C {devices/capa.sym} -190 70 0 0 {name=C7 value="\{320f*cap_scale\}" m=1}
-C {nfet.sym} -210 170 0 0 {name=N14 model=nmos_lvt l=20n nfin=384 m=1}
-C {devices/capa.sym} 190 70 0 1 {name=C8 value="\{320f*cap_scale\}" m=1}
-C {nfet.sym} 210 170 0 1 {name=N15 model=nmos_lvt l=20n nfin=384 m=1}
+C {devices/capa.sym} -760 70 0 0 {name=C1 value="\{60f*cap_scale\}" m=1}
+C {nfet.sym} -780 170 0 0 {name=N8 model=nmos_lvt l=20n nfin=72 m=1}
+C {devices/capa.sym} 760 70 0 1 {name=C2 value="\{60f*cap_scale\}" m=1}
+C {nfet.sym} 780 170 0 1 {name=N9 model=nmos_lvt l=20n nfin=72 m=1}
+C {devices/capa.sym} -570 70 0 0 {name=C3 value="\{120f*cap_scale\}" m=1}
+C {nfet.sym} -590 170 0 0 {name=N10 model=nmos_lvt l=20n nfin=144 m=1}
+C {devices/capa.sym} 570 70 0 1 {name=C4 value="\{120f*cap_scale\}" m=1}
+C {nfet.sym} 590 170 0 1 {name=N11 model=nmos_lvt l=20n nfin=144 m=1}
+C {devices/capa.sym} -380 70 0 0 {name=C5 value="\{240f*cap_scale\}" m=1}
+C {nfet.sym} -400 170 0 0 {name=N12 model=nmos_lvt l=20n nfin=288 m=1}
+C {devices/capa.sym} 380 70 0 1 {name=C6 value="\{240f*cap_scale\}" m=1}
+C {nfet.sym} 400 170 0 1 {name=N13 model=nmos_lvt l=20n nfin=288 m=1}
+C {devices/capa.sym} -190 70 0 0 {name=C7 value="\{480f*cap_scale\}" m=1}
+C {nfet.sym} -210 170 0 0 {name=N14 model=nmos_lvt l=20n nfin=576 m=1}
+C {devices/capa.sym} 190 70 0 1 {name=C8 value="\{480f*cap_scale\}" m=1}
+C {nfet.sym} 210 170 0 1 {name=N15 model=nmos_lvt l=20n nfin=576 m=1}
 C {nfet.sym} -980 350 0 0 {name=N3 model=nmos_lvt l=20n nfin=1024 m=1}
 C {devices/res.sym} -960 470 0 0 {name=R3 value="\{40*res_scale\}" m=1}
 C {nfet.sym} 980 350 0 1 {name=N4 model=nmos_lvt l=20n nfin=1024 m=1}

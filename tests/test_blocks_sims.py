@@ -286,6 +286,15 @@ def test_at_rest_bias_known_line():
         blocks_sims.at_rest_bias(deviation[:2], np.ones(2))
 
 
+def test_longer_stop_for_a_slow_ring():
+    slow = 0.2e-9 + 0.43e-9 * np.arange(7)          # five edges after 1 ns
+    assert blocks_sims.longer_stop(slow) == pytest.approx(1e-9 + 7 * 0.43e-9)
+    fast = 0.2e-9 + 0.25e-9 * np.arange(12)         # eight edges after 1 ns
+    assert blocks_sims.longer_stop(fast) is None
+    assert blocks_sims.longer_stop([0.2e-9, 1.5e-9]) is None
+    assert blocks_sims.longer_stop([]) is None
+
+
 def test_phase_errors_of_known_offsets():
     period = 250e-12
     shifts = np.array([0.0, 1.0, -0.5, 0.0, 2.0, 0.0, -1.5, 0.5]) * 1e-12
@@ -309,6 +318,22 @@ def test_dac_currents_by_superposition():
     assert currents[1, 1023] == pytest.approx(200e-6 + 1023 * 60e-9)
     with pytest.raises(BlockError):
         blocks_sims.dac_currents(off, increments[:1])
+
+
+def test_two_level_sweep_lands_on_both_levels():
+    # a span whose step, rounded to 1 uV, once overshot the high level
+    for low, high in [(0.223289, 0.298008), (0.25, 0.33), (0.2, 0.200002)]:
+        words = blocks_sims.two_level_sweep(low, high).split()
+        assert words[:2] == ["dc", "vlevel"]
+        start, stop, step = (float(word) for word in words[2:])
+        assert (start, stop) == (low, high)
+        points = [start + index * step for index in range(3) if start + index * step <= stop]
+        assert len(points) == 2
+        assert points[1] == pytest.approx(high, abs=2e-9)
+    with pytest.raises(BlockError):
+        blocks_sims.two_level_sweep(0.3, 0.3)
+    with pytest.raises(BlockError):
+        blocks_sims.two_level_sweep(0.3, 0.25)
 
 
 def table_with_dnl(low_extra, high_extra):
@@ -359,6 +384,77 @@ def test_at_level_interpolates_in_vring():
     values = np.array([[1.0, 3.0], [2.0, 2.0]])
     assert blocks_sims.at_level(values, (0.2, 0.4), 0.3) == pytest.approx([2.0, 2.0])
     assert blocks_sims.at_level(values, (0.2, 0.4), 0.45) == pytest.approx([3.5, 2.0])
+
+
+def band_rows(*bands):
+    """Ring table with one linear fine range a band, from (lowest, step) pairs."""
+    return np.array([low + step * np.arange(1024) for low, step in bands])
+
+
+def test_code_for_frequency_takes_the_band_nearest_mid_scale():
+    # 3.6 GHz at code 512 of the first band and code 100 of the second
+    table = band_rows((3.088e9, 1e6), (3.5e9, 1e6))
+    assert blocks_sims.code_for_frequency(table, 3.6e9) == (0, 512)
+    # at code 857 of the first band and code 500 of the second
+    table = band_rows((3.0e9, 0.7e6), (3.3e9, 0.6e6))
+    assert blocks_sims.code_for_frequency(table, 3.6e9) == (1, 500)
+
+
+def test_code_for_frequency_nearest_code():
+    table = band_rows((4.0e9, 1e6))
+    assert blocks_sims.code_for_frequency(table, 4.4e9) == (0, 400)
+    assert blocks_sims.code_for_frequency(table, 4.4004e9) == (0, 400)
+    assert blocks_sims.code_for_frequency(table, 4.4006e9) == (0, 401)
+
+
+def test_code_for_frequency_out_of_reach_or_garbled_fails():
+    table = band_rows((3.0e9, 0.5e6), (3.4e9, 0.8e6))
+    with pytest.raises(BlockError, match="no band reaches 4.4 GHz"):
+        blocks_sims.code_for_frequency(table, 4.4e9)
+    with pytest.raises(BlockError, match="no band reaches 2.9 GHz"):
+        blocks_sims.code_for_frequency(table, 2.9e9)
+    table[1, 7] = np.nan
+    with pytest.raises(BlockError):
+        blocks_sims.code_for_frequency(table, 3.6e9)
+    with pytest.raises(BlockError):
+        blocks_sims.code_for_frequency(table[0], 3.2e9)
+
+
+def reach_case(order):
+    """3.6 and 4.4 GHz at code 512 of two bands; 100 uA at 4 GHz, in proportion."""
+    table = band_rows((3.088e9, 1e6), (3.888e9, 1e6))[list(order)]
+    return table, table / 4e9 * 100e-6
+
+
+def test_reach_figures_known_answer():
+    table, amps = reach_case((0, 1))
+    figures = blocks_sims.reach_figures(table, amps, lambda current: 2500.0 * current, 0.665)
+    assert (figures["ring_band_3g6"], figures["ring_fine_3g6"]) == (0, 512)
+    assert (figures["ring_band_4g4"], figures["ring_fine_4g4"]) == (1, 512)
+    assert figures["ring_vring_3g6_v"] == pytest.approx(0.225, rel=1e-9)
+    assert figures["ring_vring_4g4_v"] == pytest.approx(0.275, rel=1e-9)
+    assert figures["ring_headroom_mv"] == pytest.approx(390.0, rel=1e-9)
+
+
+def test_reach_headroom_from_the_highest_vring_in_both_orders():
+    table, amps = reach_case((1, 0))
+    rising = blocks_sims.reach_figures(table, amps, lambda current: 2500.0 * current, 0.7)
+    assert (rising["ring_band_3g6"], rising["ring_band_4g4"]) == (1, 0)
+    assert rising["ring_headroom_mv"] == pytest.approx(425.0, rel=1e-9)
+    falling = blocks_sims.reach_figures(table, amps, lambda current: 0.5 - 2500.0 * current, 0.7)
+    assert falling["ring_vring_3g6_v"] == pytest.approx(0.275, rel=1e-9)
+    assert falling["ring_headroom_mv"] == pytest.approx(425.0, rel=1e-9)
+
+
+def test_reach_figures_fail_out_of_reach_or_without_supply_room():
+    table, amps = reach_case((0, 1))
+    with pytest.raises(BlockError, match="no band reaches"):
+        blocks_sims.reach_figures(table, amps, lambda current: 2500.0 * current, 0.7,
+                                  {"5g": 5e9})
+    with pytest.raises(BlockError, match="outside"):
+        blocks_sims.reach_figures(table, amps, lambda current: 2500.0 * current, 0.25)
+    with pytest.raises(BlockError):
+        blocks_sims.reach_figures(table, amps, lambda current: 2500.0 * current, 0.7, {})
 
 
 # ----------------------------------------------------------------------------
