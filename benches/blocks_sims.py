@@ -54,7 +54,7 @@ RETURN_AT = 110e-12         # step input back to the low level, after the decisi
 DECIDE_AT = 200e-12         # SR output read after each clock edge
 
 # ring
-CODE_NEAR_TARGET = (11, 256)   # about 4 GHz at tt, ss and ff
+CODE_NEAR_TARGET = (11, 256)   # 3.6 to 4.0 GHz at tt, ss and ff
 SHAPE_CODES = [(0, 0), (5, 512), (10, 512), (15, 1023)]
 ALONE_STOP = 5e-9
 SHAPE_STOP = 3e-9

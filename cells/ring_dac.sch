@@ -14,24 +14,24 @@ T {about 3.9 uA at tt} 215 55 0 0 0.2 0.2 {}
 T {1 fin x 80: fixed part of the} 680 -250 0 0 0.2 0.2 {}
 T {reference diode, sets the top} 680 -235 0 0 0.2 0.2 {}
 T {band} 680 -220 0 0 0.2 0.2 {}
-T {1 fin x 16: band 0 segment} 1080 -250 0 0 0.2 0.2 {}
+T {1 fin x 20: band 0 segment} 1080 -250 0 0 0.2 0.2 {}
 T {of the reference diode} 1080 -235 0 0 0.2 0.2 {}
-T {1 fin x 16: joins the} 1080 -130 0 0 0.2 0.2 {}
+T {1 fin x 20: joins the} 1080 -130 0 0 0.2 0.2 {}
 T {segment while band0 is} 1080 -115 0 0 0.2 0.2 {}
 T {low, rvt for low leakage} 1080 -100 0 0 0.2 0.2 {}
-T {1 fin x 32: band 1 segment} 1480 -250 0 0 0.2 0.2 {}
+T {1 fin x 40: band 1 segment} 1480 -250 0 0 0.2 0.2 {}
 T {of the reference diode} 1480 -235 0 0 0.2 0.2 {}
-T {1 fin x 32: joins the} 1480 -130 0 0 0.2 0.2 {}
+T {1 fin x 40: joins the} 1480 -130 0 0 0.2 0.2 {}
 T {segment while band1 is} 1480 -115 0 0 0.2 0.2 {}
 T {low, rvt for low leakage} 1480 -100 0 0 0.2 0.2 {}
-T {1 fin x 64: band 2 segment} 1880 -250 0 0 0.2 0.2 {}
+T {1 fin x 80: band 2 segment} 1880 -250 0 0 0.2 0.2 {}
 T {of the reference diode} 1880 -235 0 0 0.2 0.2 {}
-T {1 fin x 64: joins the} 1880 -130 0 0 0.2 0.2 {}
+T {1 fin x 80: joins the} 1880 -130 0 0 0.2 0.2 {}
 T {segment while band2 is} 1880 -115 0 0 0.2 0.2 {}
 T {low, rvt for low leakage} 1880 -100 0 0 0.2 0.2 {}
-T {1 fin x 128: band 3 segment} 2280 -250 0 0 0.2 0.2 {}
+T {1 fin x 160: band 3 segment} 2280 -250 0 0 0.2 0.2 {}
 T {of the reference diode} 2280 -235 0 0 0.2 0.2 {}
-T {1 fin x 128: joins the} 2280 -130 0 0 0.2 0.2 {}
+T {1 fin x 160: joins the} 2280 -130 0 0 0.2 0.2 {}
 T {segment while band3 is} 2280 -115 0 0 0.2 0.2 {}
 T {low, rvt for low leakage} 2280 -100 0 0 0.2 0.2 {}
 T {ring current, fine bits 0 to 4} -300 360 0 0 0.3 0.3 {}
@@ -427,14 +427,14 @@ C {devices/iopin.sym} -300 270 0 1 {name=p19 lab=vss}
 C {devices/capa.sym} 0 -200 2 0 {name=CBP m=1 value=\{200f*cap_scale\} footprint=1206 device="ceramic capacitor"}
 C {devices/res.sym} 200 0 0 0 {name=RREF value=\{125k*res_scale\} footprint=1206 device=resistor m=1}
 C {pfet.sym} 580 -240 2 1 {name=NREF0 model=pmos_rvt l=20n nfin=1 m=80}
-C {pfet.sym} 980 -240 2 1 {name=NREFB0 model=pmos_rvt l=20n nfin=1 m=16}
-C {pfet.sym} 980 -120 2 1 {name=NSWB0 model=pmos_rvt l=20n nfin=1 m=16}
-C {pfet.sym} 1380 -240 2 1 {name=NREFB1 model=pmos_rvt l=20n nfin=1 m=32}
-C {pfet.sym} 1380 -120 2 1 {name=NSWB1 model=pmos_rvt l=20n nfin=1 m=32}
-C {pfet.sym} 1780 -240 2 1 {name=NREFB2 model=pmos_rvt l=20n nfin=1 m=64}
-C {pfet.sym} 1780 -120 2 1 {name=NSWB2 model=pmos_rvt l=20n nfin=1 m=64}
-C {pfet.sym} 2180 -240 2 1 {name=NREFB3 model=pmos_rvt l=20n nfin=1 m=128}
-C {pfet.sym} 2180 -120 2 1 {name=NSWB3 model=pmos_rvt l=20n nfin=1 m=128}
+C {pfet.sym} 980 -240 2 1 {name=NREFB0 model=pmos_rvt l=20n nfin=1 m=20}
+C {pfet.sym} 980 -120 2 1 {name=NSWB0 model=pmos_rvt l=20n nfin=1 m=20}
+C {pfet.sym} 1380 -240 2 1 {name=NREFB1 model=pmos_rvt l=20n nfin=1 m=40}
+C {pfet.sym} 1380 -120 2 1 {name=NSWB1 model=pmos_rvt l=20n nfin=1 m=40}
+C {pfet.sym} 1780 -240 2 1 {name=NREFB2 model=pmos_rvt l=20n nfin=1 m=80}
+C {pfet.sym} 1780 -120 2 1 {name=NSWB2 model=pmos_rvt l=20n nfin=1 m=80}
+C {pfet.sym} 2180 -240 2 1 {name=NREFB3 model=pmos_rvt l=20n nfin=1 m=160}
+C {pfet.sym} 2180 -120 2 1 {name=NSWB3 model=pmos_rvt l=20n nfin=1 m=160}
 C {devices/capa.sym} 0 780 0 0 {name=CVR m=1 value=\{100f*cap_scale\} footprint=1206 device="ceramic capacitor"}
 C {pfet.sym} 180 560 2 1 {name=NMAIN model=pmos_rvt l=20n nfin=1 m=3100}
 C {pfet.sym} 580 560 2 1 {name=NFINE0 model=pmos_rvt l=20n nfin=1 m=1}
