@@ -43,7 +43,7 @@ KIT = "build/kit/cells.sp"
 CHANNEL = "build/channel/channel.sp"
 RTL = "rtl"
 
-PRERUN = 20e-9          # clocking block alone at the model's code, from rest
+PRERUN = 40e-9          # clocking block alone at the model's code, from rest, 9 tau at ss
 SETTLE = 4e-9           # whole slice from the clocking block's state
 MAIN_STOP = 25e-9       # transistor lane, 400 UI
 TX_LEAD = 0.4e-9        # earliest pattern start
@@ -281,14 +281,16 @@ def snapshot(waves, prefixes, free=STATE_FREE):
 
 
 def ring_frequency(waves, first, clock="xrx.ck0"):
-    """Settled ring frequency, from the trend of its periods after first."""
+    """Ring frequency over whole clk1g cycles after first, and every edge.
+
+    An exponential fit through the last few periods of the short whole-slice
+    run took the divider's four-period pattern for settling and was off by
+    up to 0.06 %, so the ring is settled alone first and then averaged.
+    """
     time_axis = waves["time"]
     clock = vector(waves, clock)
     edges = measure.crossings(time_axis, clock, 0.5 * (clock.min() + clock.max()))
-    middle = 0.5 * (edges[1:] + edges[:-1])
-    keep = middle >= first
-    frequency, _ = measure.settled(middle[keep], 1.0 / np.diff(edges)[keep])
-    return frequency, edges
+    return measure.cycle_frequency(edges[edges >= first]), edges
 
 
 # ----------------------------------------------------------------------------

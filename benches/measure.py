@@ -186,6 +186,21 @@ def frequency(edges):
     return 1.0 / slope
 
 
+def cycle_frequency(edges, group=4):
+    """Mean frequency over the most whole groups of periods that end at the last edge.
+
+    The ring's periods repeat with the divider's loads every four, so a mean
+    over whole groups carries none of that pattern.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges do not rise")
+    periods = (len(edges) - 1) // group * group
+    if periods < group:
+        raise MeasureError(f"a cycle frequency needs {group + 1} edges or more")
+    return periods / (edges[-1] - edges[-1 - periods])
+
+
 def mean_over(time, value, first, last):
     """Time average of a waveform over [first, last], trapezoidal."""
     if not last > first:

@@ -307,3 +307,31 @@ def test_loop_delay_unequal_lengths_fail():
 @pytest.mark.parametrize("phase, wrapped", [(0.2, 0.2), (-0.2, -0.2), (0.7, -0.3), (-0.7, 0.3)])
 def test_wrap_ui(phase, wrapped):
     assert measure.wrap_ui(phase) == pytest.approx(wrapped)
+
+
+# ----------------------------------------------------------------------------
+# Cycle frequency
+# ----------------------------------------------------------------------------
+
+def test_cycle_frequency_ignores_a_pattern_of_four():
+    pattern = np.array([0.0, 3e-12, -1e-12, -2e-12])
+    periods = 250e-12 + np.tile(pattern, 5)
+    edges = np.concatenate(([1e-9], 1e-9 + np.cumsum(periods)))
+    assert measure.cycle_frequency(edges) == pytest.approx(4e9, rel=1e-9)
+    assert measure.frequency(edges) != pytest.approx(4e9, rel=1e-6)
+
+
+def test_cycle_frequency_takes_the_last_whole_groups():
+    early = np.arange(3) * 200e-12
+    late = early[-1] + np.arange(1, 9) * 250e-12
+    assert measure.cycle_frequency(np.concatenate((early, late))) == pytest.approx(4e9)
+
+
+def test_cycle_frequency_needs_a_group():
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_frequency(np.arange(4) * 250e-12)
+
+
+def test_cycle_frequency_rejects_falling_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_frequency(np.arange(9)[::-1] * 250e-12)
