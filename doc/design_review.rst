@@ -5,7 +5,9 @@ Design Review of the Receiver Slice
 The plan was reviewed against the specification before design work, by reading and arithmetic
 with small behavioural calculations, and was fixed before any block was drawn. A second reading of
 the plan added four cases (SR1 to SR4), and a review of the training chain against the built
-lane added five (TR1 to TR5). This table keeps each fault, its failing case, its severity, the
+lane added five (TR1 to TR5). Runs at crossed corners found that the ring's reach and the
+CTLE's boost failed there (CR1, CR4), and a review of the fixes from the specification and the
+changed plan alone added a faster crossing to CR1 and found CR2 and CR3. This table keeps each fault, its failing case, its severity, the
 fix and the test or run that covers it. A fix that waits for a part not built yet says so and has
 a row in signoff/pending. Figures in the failing cases come from that arithmetic. Figures in the
 last column name the run that made them: `signoff sim signoff/rx.toml BENCH --corner tt,ss,ff`
@@ -176,3 +178,38 @@ The table below lists every fault and its present cover.
        (doc/notes/logic-tracking-dither.md). The logic bench's dither case gives
        0.028 UIpp at 0.025 % against 0.032, and the lane prints
        `loop_latency_updates`: 3.75, 1.25 and 1.75 updates, a coarse figure from the kicks' delay over about twenty clk1g cycles at tt, ss and ff.
+   * - CR1
+     - The ring's reference current spreads with temperature, supply and RREF. With the first
+       band sizes band 0, fine 0 ran at 4.26 GHz at ff, 0.665 V, 125 °C with passives at 0.8.
+       The first doubling of the band segments was checked at four crossings only, and ff at
+       0.735 V, 125 °C with passives at 0.8 then put band 0, fine 0 at 3.64 GHz, above the
+       3.6 GHz start.
+     - high
+     - Band segments of 20, 40, 80 and 160 fins, and that crossing added to the crossed
+       configuration (doc/crossed_corners.rst, section 5.1).
+     - Rows `ring_reach_low` and `ring_reach_high` in both configurations. The blocks bench
+       gives 3.25 GHz at band 0, fine 0 at ff_hot_high and 4.62 GHz at the top of slow_cold
+       (schematic, `signoff sim signoff/rx_crossed.toml blocks`).
+   * - CR2
+     - The largest fine step is 0.024 to 0.039 % over the crossings against the plan's 0.025 %,
+       so the half dither reaches about 0.023 UI at slow_cold against 0.016 UI in the eye's
+       timing budget. The budget still closes, 0.023 + 0.02 + 0.05 + 0.1 = 0.193 UI against
+       0.225 UI.
+     - medium
+     - None yet. The specification's 0.1 % row holds at every corner, and the steps are uneven
+       where the fine curve bends, not on average (18 to 23.5 % over 1,023 codes).
+     - The row `dac_step` and the blocks bench's `dac_step_pct`. The logic bench's dither case
+       runs at 0.025 % only.
+   * - CR3
+     - Where the fine code lands within 16 of an end in band 0 or band 15, no band is left to
+       move to.
+     - low
+     - The acquisition keeps the clamped code after the slope, and after refinement it ends
+       with `train_fail` and fail code 1 (band).
+     - The logic bench's band_edge_low and band_edge_high cases.
+   * - CR4
+     - The CS bank gave 11.5 dB of boost at 8 GHz with ss devices and passives at 0.8.
+     - high
+     - The CS bank is 1.5 times larger (doc/crossed_corners.rst, section 5.2).
+     - Row `boost_high_crossed` of the crossed configuration, 13.2 dB at ss_passives_low
+       (frontend bench, schematic).

@@ -10,3 +10,10 @@ The ring alone had also not settled in its 20 ns prerun at ss (still 0.05 % off 
 
 The prerun is now 40 ns, and both runs give the mean frequency over whole clk1g cycles (groups of
 four ring periods) that end at their last edge, with no extrapolation.
+
+With the mean in place the lane meets its ring row at tt and ff (0.013 and 0.006 %) but not at
+ss (0.036 %), and its drift at ss is -0.099 UI against the row's 0.1 UI. At ss the ring supply's
+time constant is 4.3 ns, so the whole-slice settling run of 4 ns ends while the ring still moves
+after the clock loads join it. A longer settling run costs 1.7 CPU seconds a UI, and a faster
+ring supply needs a smaller vbp hold capacitor in `ring_dac`. Neither is done yet, and the row is
+listed in signoff/pending.
