@@ -4,9 +4,9 @@
 # ============================================================================
 
 import argparse
-import csv
 import math
 import os
+import re
 import sys
 import tomllib
 
@@ -42,31 +42,54 @@ def read_rows(paths):
     return rows
 
 
-def read_values(folder):
-    """{(row, corner): value} from every bench's values.csv under one load's folder."""
-    values = {}
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+LOGS = ("command.log", "post.log", "run.log")
+
+
+def read_figures(folder):
+    """{(bench, corner, figure): value} from every run log under one load's folder.
+
+    A run folder is spec/BENCH/CORNER or spec/BENCH/CORNER_PARAMETER_VALUE, as
+    signoff sim names it. The logs are read because signoff's own table
+    leaves out every corner of a row that one corner could not measure.
+    """
+    figures = {}
     found = False
     for bench in BENCHES:
-        path = os.path.join(folder, bench, "spec", "values.csv")
-        if not os.path.exists(path):
+        base = os.path.join(folder, bench, "spec", bench)
+        if not os.path.isdir(base):
             continue
-        found = True
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise StudyError(f"{path}: no row, where and value columns")
-            for record in reader:
-                try:
-                    value = float(record["value"])
-                except (TypeError, ValueError) as error:
-                    raise StudyError(f"{path}: value {record['value']!r} of {record['row']}") from error
-                # a sim run with --at names the corner and then the parameter
-                where = (record["where"] or "").split()
-                if not where:
-                    raise StudyError(f"{path}: {record['row']} has no corner")
-                values[(record["row"], where[0])] = value
+        for run in sorted(os.listdir(base)):
+            corner = run.split("_")[0]
+            for log in LOGS:
+                path = os.path.join(base, run, log)
+                if not os.path.exists(path):
+                    continue
+                found = True
+                with open(path, errors="replace") as handle:
+                    for line in handle:
+                        match = FIGURE_LINE.match(line.strip())
+                        if not match:
+                            continue
+                        try:
+                            value = float(match.group(2))
+                        except ValueError:
+                            continue
+                        figures[(bench, corner, match.group(1))] = value
     if not found:
         raise StudyError(f"{folder}: no bench results")
+    return figures
+
+
+def read_values(folder, rows):
+    """{(row, corner): value} for the rows, from the run logs."""
+    figures = read_figures(folder)
+    values = {}
+    for row in rows:
+        bench, name = row["figure"].split(".", 1)
+        for corner in CORNERS:
+            if (bench, corner, name) in figures:
+                values[(row["name"], corner)] = figures[(bench, corner, name)]
     return values
 
 
@@ -101,12 +124,20 @@ def study(rows, base, doubled):
 
 
 def largest_move(entries):
-    """Entry whose margin moved most against its own base margin, in %."""
+    """Entry whose figure moved most against the size of its nearer limit, as a fraction.
+
+    Rows whose limit is zero (bit errors) are judged by their margin alone
+    and take no part.
+    """
     best = None
     for entry in entries:
-        if entry["moved"] is None or not entry["base_margin"]:
+        row = entry["row"]
+        if entry["moved"] is None:
             continue
-        change = abs(entry["doubled_margin"] - entry["base_margin"]) / abs(entry["base_margin"])
+        limits = [abs(value) for value in (row["min"], row["max"]) if value is not None]
+        if not limits or min(limits) == 0:
+            continue
+        change = abs(entry["moved"]) / min(limits)
         if best is None or change > best[0]:
             best = (change, entry)
     return best
@@ -151,8 +182,8 @@ def table(entries, command):
     best = largest_move(entries)
     if best is not None:
         change, entry = best
-        lines += ["", f"Largest margin move: {entry['row']['name']} at {entry['corner']}, "
-                      f"{100 * change:.0f} % of its margin at 0.15 fF."]
+        lines += ["", f"Largest move: {entry['row']['name']} at {entry['corner']}, "
+                      f"{100 * change:.0f} % of its limit."]
     return "\n".join(lines) + "\n"
 
 
@@ -164,7 +195,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     rows = read_rows([os.path.join(args.root, path) for path in CONFIGS])
-    entries = study(rows, read_values(args.base), read_values(args.doubled))
+    entries = study(rows, read_values(args.base, rows), read_values(args.doubled, rows))
     command = "python3 benches/wire_load.py " + " ".join([args.base, args.doubled])
     sys.stdout.write(table(entries, command))
     missing = [entry for entry in entries if entry["base"] is None or entry["doubled"] is None]

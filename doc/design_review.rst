@@ -62,8 +62,9 @@ The table below lists every fault and its present cover.
      - high
      - CTLE tails of 500 fins or more, or resistor tails. The CTLE gets 4 mV of the 6 mV
        target.
-     - Not yet. The CTLE is built with the tails of its rule. The mismatch bench that prints the
-       two shares waits (pending mismatch).
+     - The mismatch bench (20 seeds, 220 devices, schematic) gives 4.89, 4.83 and 4.80 mV of
+       offset sigma at tt, ss and ff, of which the CTLE's share is 1.49, 1.29 and 1.66 mV and
+       the slicers' 4.44, 4.46 and 4.26 mV (runs of `make wire-load-study` at 0.15 fF).
    * - DR5
      - The RX pad capacitance stood in both the channel and `term`, about 480 fF per leg and
        5.7 dB of return loss in the lane.
@@ -101,10 +102,11 @@ The table below lists every fault and its present cover.
      - medium
      - Compact demux flops, a 450-device mismatch deck, minutes set on each bench, and faults
        aimed at the short benches.
-     - Partly. The lane bench prints `cpu_seconds` and `cpu_seconds_per_bit`: 1,500, 1,408 and 1,501 CPU
-       seconds at tt, ss and ff in one run and 1,188, 1,079 and 1,201 in the CI run, against the
-       plan's 25 minutes a corner (pending lane_cpu_budget).
-       The faults aim at the blocks and logic benches. The mismatch deck waits (pending mismatch).
+     - The lane bench solves the whole slice with KLU (doc/notes/lane-cpu.md) and prints
+       `cpu_seconds` and `cpu_seconds_per_bit`: 1,301, 1,325 and 1,421 CPU seconds at tt, ss and
+       ff, 1.72 to 1.88 a UI, in runs made beside four other simulations on 8 cores, against
+       the plan's 1,500. The mismatch bench took 791 to 874 CPU seconds a corner in those runs,
+       against the plan's 600. The faults aim at the frontend, blocks and logic benches.
    * - SR1
      - The far end is idle at bring-up. The slicers decide by their own offsets, every update
        votes one way, the integrator runs to its clamp, and nothing restarts the search.
@@ -167,7 +169,8 @@ The table below lists every fault and its present cover.
      - medium
      - The lane's transient holds 400 bits or fewer, and the bench prints its CPU seconds a bit.
      - The lane bench's transient is 400 UI with 320, 332 and 332 bits compared at tt, ss and ff,
-       and it prints `cpu_seconds_per_bit`: 2.37, 2.14 and 2.32 CPU seconds a UI of the whole-slice runs (pending lane_cpu_budget).
+       and it prints `cpu_seconds_per_bit`: 1.72, 1.76 and 1.88 CPU seconds a UI of the
+       whole-slice runs under KLU, against 2.37, 2.14 and 2.32 before.
    * - TR5
      - With 3.5 updates of latency, the one-LSB tracking kicks gave 0.051 UIpp of dither, and
        0.064 UIpp at the 0.025 % step.

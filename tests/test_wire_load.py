@@ -17,10 +17,10 @@ HIGH = {"name": "energy", "figure": "lane.energy_pj_per_bit", "unit": "pJ", "min
 BAND = {"name": "phase", "figure": "lane.start_phase_error_ui", "unit": "UI", "min": -0.05, "max": 0.05}
 
 
-def write_values(folder, bench, lines):
-    path = folder / bench / "spec"
+def write_log(folder, bench, run, lines, log="command.log"):
+    path = folder / bench / "spec" / bench / run
     path.mkdir(parents=True)
-    (path / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    (path / log).write_text("".join(line + "\n" for line in lines))
 
 
 # ----------------------------------------------------------------------------
@@ -55,7 +55,22 @@ def test_study_moves_and_largest_in_both_orders():
         assert eye["moved"] == pytest.approx(-26)
         change, entry = wire_load.largest_move(entries)
         assert entry["row"] is LOW
-        assert change == pytest.approx(26 / 106)
+        assert change == pytest.approx(26 / 70)
+
+
+def test_largest_move_against_the_nearer_limit():
+    base = {("phase", "ff"): -0.16, ("eye", "ff"): 197.0}
+    doubled = {("phase", "ff"): -0.13, ("eye", "ff"): 190.0}
+    for rows in ([BAND, LOW], [LOW, BAND]):
+        change, entry = wire_load.largest_move(wire_load.study(rows, base, doubled))
+        assert entry["row"] is BAND and entry["corner"] == "ff"
+        assert change == pytest.approx(0.6)
+
+
+def test_zero_limits_take_no_part():
+    zero = {"name": "errors", "figure": "lane.bit_errors", "unit": "bits", "min": None, "max": 0}
+    entries = wire_load.study([zero], {("errors", "tt"): 0.0}, {("errors", "tt"): 1.0})
+    assert wire_load.largest_move(entries) is None
 
 
 # ----------------------------------------------------------------------------
@@ -69,32 +84,39 @@ def test_rows_from_the_configuration():
     assert "logic_failures" not in names and "ber_estimate" not in names
 
 
+EYE = {"name": "eye_height_slow", "figure": "lane.eye_height_mv", "unit": "mV", "min": 70, "max": None}
+
+
 def test_values_read(tmp_path):
-    write_values(tmp_path, "lane", ["eye_height_slow,ss,168.0,mV,schematic"])
-    assert wire_load.read_values(str(tmp_path)) == {("eye_height_slow", "ss"): 168.0}
+    write_log(tmp_path, "lane", "ss", ["eye_height_mv = 168.0", "eye_width_ui = 0.8"])
+    assert wire_load.read_values(str(tmp_path), [EYE]) == {("eye_height_slow", "ss"): 168.0}
 
 
 def test_values_of_a_run_with_a_parameter(tmp_path):
-    write_values(tmp_path, "frontend", ["return_loss,ss wire_cap=3e-16,9.398,dB,schematic"])
-    assert wire_load.read_values(str(tmp_path)) == {("return_loss", "ss"): 9.398}
+    write_log(tmp_path, "lane", "ss_wire_cap_3e-16", ["eye_height_mv = 150.5"])
+    assert wire_load.read_values(str(tmp_path), [EYE]) == {("eye_height_slow", "ss"): 150.5}
+
+
+def test_deck_figures_from_the_post_log(tmp_path):
+    row = {"name": "return_loss", "figure": "frontend.return_loss_db", "unit": "dB", "min": 9, "max": None}
+    write_log(tmp_path, "frontend", "tt", ["return_loss_db = 11.7"], log="post.log")
+    assert wire_load.read_values(str(tmp_path), [row]) == {("return_loss", "tt"): 11.7}
 
 
 def test_no_results_fails(tmp_path):
     with pytest.raises(wire_load.StudyError):
-        wire_load.read_values(str(tmp_path))
+        wire_load.read_values(str(tmp_path), [EYE])
 
 
-@pytest.mark.parametrize("line", ["eye_height_slow,ss,open,mV,schematic", "eye_height_slow,ss,,mV,schematic",
-                                  "eye_height_slow,,168.0,mV,schematic"])
-def test_garbled_value_fails(tmp_path, line):
-    write_values(tmp_path, "lane", [line])
-    with pytest.raises(wire_load.StudyError):
-        wire_load.read_values(str(tmp_path))
+@pytest.mark.parametrize("line", ["eye_height_mv = open", "eye_height_mv=", "eye_height_mv 168"])
+def test_garbled_figure_is_no_figure(tmp_path, line):
+    write_log(tmp_path, "lane", "ss", [line])
+    assert wire_load.read_values(str(tmp_path), [EYE]) == {}
 
 
 def test_missing_figure_fails_the_script(tmp_path, capsys):
-    write_values(tmp_path / "base", "lane", ["eye_height_slow,ss,168.0,mV,schematic"])
-    write_values(tmp_path / "doubled", "lane", ["eye_height_slow,ss,150.0,mV,schematic"])
+    write_log(tmp_path / "base", "lane", "ss", ["eye_height_mv = 168.0"])
+    write_log(tmp_path / "doubled", "lane", "ss", ["eye_height_mv = 150.0"])
     status = wire_load.main([str(tmp_path / "base"), str(tmp_path / "doubled"), "--root", ROOT])
     output = capsys.readouterr()
     assert status == 1
