@@ -104,9 +104,11 @@ The table below lists every fault and its present cover.
        aimed at the short benches.
      - The lane bench solves the whole slice with KLU (doc/notes/lane-cpu.md) and prints
        `cpu_seconds` and `cpu_seconds_per_bit`: 1,301, 1,325 and 1,421 CPU seconds at tt, ss and
-       ff, 1.72 to 1.88 a UI, in runs made beside four other simulations on 8 cores, against
-       the plan's 1,500. The mismatch bench took 791 to 874 CPU seconds a corner in those runs,
-       against the plan's 600. The faults aim at the frontend, blocks and logic benches.
+       ff, 1.72 to 1.88 a UI, in runs made beside four other simulations on 8 cores, and 1,528,
+       1,481 and 1,586 in the CI run beside the mismatch runs, against the plan's 1,500 (pending
+       lane_cpu_budget). The mismatch bench took 791 to 896 CPU seconds a corner in those runs,
+       against the plan's 600 (pending mismatch_cpu_budget). The faults aim at the frontend,
+       blocks and logic benches.
    * - SR1
      - The far end is idle at bring-up. The slicers decide by their own offsets, every update
        votes one way, the integrator runs to its clamp, and nothing restarts the search.

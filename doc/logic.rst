@@ -654,7 +654,11 @@ at tt (tests/cases/model_params_tt.json, made by `make model-params`). The trans
 noise, and each case checks its own figures. Every case that must lock also checks that the
 data instants end within 0.25 UI of the eye centre, because a loop of the wrong sign holds the
 frequency too, on the crossings. The results below come from one run of the bench on the logic
-of this commit.
+of this commit. The model file was made before the ring's band segments were widened for the
+crossed corners (doc/crossed_corners.rst, section 5.1), so its bands step about 6 % apart
+against 12 to 17 % now. The logic's acquisition on the wider bands is run by the blocks bench
+at tt, ss, ff and five crossings, which locks within 14 µs at each, and the logic bench was not
+run again on a model of the wider bands.
 
 .. list-table::
    :header-rows: 1

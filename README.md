@@ -75,8 +75,10 @@ figures below. The last three rows are held by rows of the project's own.
 | Phase drift over the compared bits | -0.028 UI | -0.099 UI | 0.018 UI | ±0.1 UI |
 | Sampling phase less the trained phase, first compared bit | -0.055 UI | -0.063 UI | -0.165 UI | ±0.05 UI |
 
-The lane runs were made three at a time beside four other simulations on 8 cores, so their CPU
-seconds are high against a quiet machine, and stay within the budget of 1,500 a corner. The
+The lane runs were made three at a time beside four other simulations on 8 cores. In the CI
+run of `.ci/run`, beside the mismatch runs, the lane bench took 1,528, 1,481 and 1,586 CPU
+seconds at tt, ss and ff, 2.0 to 2.2 a UI, above the plan's 1,500 at tt and ff, and this is
+listed in `signoff/pending`. The
 start phase misses its row at every corner. The clocked slicers' kickback dents the
 slicer-input eye at the sampling instant, which the model does not carry
 (doc/notes/lane-start-phase-kickback.md). The ring misses its row at ss, where the ring supply
