@@ -7,3 +7,5 @@ points of the locked ss and ff corners meet. The CS bank of `ctle_stage` is now 
 (60 to 480 fF per side) with its switches scaled to keep their RC, which gives 13.2 dB there.
 The step from code 7 to code 8 stays above 0.48 dB at every corner. The crossed configuration's
 row `boost_high_crossed` holds both slow crossings.
+
+Figures from `signoff sim signoff/rx_crossed.toml frontend` (schematic), runs F and CB of doc/crossed_corners.rst.

@@ -13,3 +13,5 @@ passives at 0.8, where band 0 still ran at 3.64 GHz. The segments are now 20, 40
 fins, band 0 runs at 3.25 GHz there and the top band at 4.62 GHz at ss, 0.665 V, -40 °C. The
 band steps grow to 12 to 17 %, inside a fine span of 17.5 % or more. Both reach rows now stand in
 `signoff/rx.toml` and `signoff/rx_crossed.toml` (doc/crossed_corners.rst).
+
+Figures from `signoff sim signoff/rx_crossed.toml blocks` and `signoff sim signoff/rx.toml blocks --corner tt,ss,ff` (schematic), runs CB, V2 and B of doc/crossed_corners.rst.

@@ -17,3 +17,5 @@ time constant is 4.3 ns, so the whole-slice settling run of 4 ns ends while the 
 after the clock loads join it. A longer settling run costs 1.7 CPU seconds a UI, and a faster
 ring supply needs a smaller vbp hold capacitor in `ring_dac`. Neither is done yet, and the row is
 listed in signoff/pending.
+
+Figures from the lane runs of `make wire-load-study` at 0.15 fF (`signoff sim signoff/rx.toml lane --corner tt,ss,ff --at wire_cap=0.15e-15`, schematic with the model and logic), before and after the change.
