@@ -9,10 +9,10 @@ BUILD  := build
 CELLS  := $(basename $(notdir $(wildcard cells/*.sch)))
 NETS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all deps cells kit channel channel-plot rtl lane blocks eye-plot training-plot model-params test \
-        wire-load-study clean
+.PHONY: all deps cells kit channel channel-plot rtl ami ami-example lane blocks eye-plot training-plot \
+        model-params test wire-load-study clean
 
-all: cells kit channel rtl
+all: cells kit channel rtl ami
 
 # ----------------------------------------------------------------------------
 # Set-up, lane and tests
@@ -44,6 +44,15 @@ training-plot:
 model-params:
 	$(PYTHON) benches/logic_params.py $(BUILD)/signoff/rx.sim.blocks/spec/blocks/tt/params.json \
 	  tests/cases/model_params_tt.json
+
+# The board team's example model, from the lane runs of
+# 'signoff sim signoff/rx.toml lane --corner tt,ss,ff' at the trained tt code.
+LANE_RUNS := $(BUILD)/signoff/rx.sim.lane/spec/lane
+
+ami-example:
+	$(PYTHON) benches/ami_model.py $(LANE_RUNS)/tt/params_corrected.json \
+	  $(LANE_RUNS)/ss/params_corrected.json $(LANE_RUNS)/ff/params_corrected.json \
+	  --peak $$(sed -n 's/^ctle_peak = //p' $(LANE_RUNS)/tt/command.log | tail -1) --out ami
 
 # ----------------------------------------------------------------------------
 # Wire-load study
@@ -113,6 +122,15 @@ $(BUILD)/channel/channel.sp: model/channel.py
 
 channel-plot:
 	$(PYTHON) model/channel.py --spice $(BUILD)/channel/channel.sp --png doc/channel_loss.png
+
+# ----------------------------------------------------------------------------
+# IBIS-AMI library
+# ----------------------------------------------------------------------------
+
+ami: $(BUILD)/ami/librx_ami.so
+
+$(BUILD)/ami/librx_ami.so: ami/rx_ami.cpp ami/rx_ami.map ami/Makefile
+	$(MAKE) -C ami BUILD=$(abspath $(BUILD)/ami)
 
 # ----------------------------------------------------------------------------
 # Kit cells for benches
