@@ -10,7 +10,7 @@ CELLS  := $(basename $(notdir $(wildcard cells/*.sch)))
 NETS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 
 .PHONY: all deps cells kit channel channel-plot rtl ami ami-example lane blocks eye-plot training-plot \
-        model-params test wire-load-study clean
+        bathtub-plot model-params test wire-load-study clean
 
 all: cells kit channel rtl ami
 
@@ -33,6 +33,8 @@ blocks: deps all
 
 # Committed plots and the logic bench's parameter file are remade only on
 # request, from the run folders that make lane and make blocks leave.
+LANE_RUNS := $(BUILD)/signoff/rx.sim.lane/spec/lane
+
 eye-plot:
 	$(PYTHON) benches/plot_eye.py $(BUILD)/signoff/rx.sim.lane/spec/lane/tt doc/lane_eye_tt.png \
 	  --title "Slicer-input eye, schematic lane at tt"
@@ -45,9 +47,13 @@ model-params:
 	$(PYTHON) benches/logic_params.py $(BUILD)/signoff/rx.sim.blocks/spec/blocks/tt/params.json \
 	  tests/cases/model_params_tt.json
 
+bathtub-plot:
+	$(PYTHON) benches/plot_bathtub.py $(LANE_RUNS)/tt/params_corrected.json doc/bathtub_tt.png \
+	  --peak $$(sed -n 's/^ctle_peak = //p' $(LANE_RUNS)/tt/command.log | tail -1) \
+	  --title "Bathtub at tt, model estimate at the trained code"
+
 # The board team's example model, from the lane runs of
 # 'signoff sim signoff/rx.toml lane --corner tt,ss,ff' at the trained tt code.
-LANE_RUNS := $(BUILD)/signoff/rx.sim.lane/spec/lane
 
 ami-example:
 	$(PYTHON) benches/ami_model.py $(LANE_RUNS)/tt/params_corrected.json \

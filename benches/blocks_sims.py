@@ -205,6 +205,18 @@ def vector(waves, name):
     return waves[key]
 
 
+def supply_power(waves, vdd, first, last):
+    """Mean power drawn from vrx over [first, last], W."""
+    names = [name for name in ("i(vrx)", "vrx#branch") if name in waves]
+    if not names:
+        raise BlockError("no vrx current in the run")
+    current = -waves[names[0]]
+    power = vdd * measure.mean_over(waves["time"], current, first, last)
+    if not power > 0:
+        raise BlockError(f"supply power {power!r} W over the window is not positive")
+    return power
+
+
 def nodes_under(waves, prefixes):
     """Circuit nodes of a run under the given prefixes, device-internal nodes left out."""
     found = [key[2:-1] for key in waves
@@ -287,7 +299,8 @@ def frontend_run(bench):
     # The operating point at the lane's peaking code gives the slicers' common
     # mode, then each code is one AC sweep.
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op",
-               "let input_cm = (v(slp) + v(sln)) / 2", "echo blocks_input_cm $&input_cm"]
+               "let input_cm = (v(slp) + v(sln)) / 2", "echo blocks_input_cm $&input_cm",
+               "let supply_current = -i(vrx)", "echo blocks_supply_current $&supply_current"]
     for code in range(16):
         for bit in range(4):
             control.append(f"alter vin_ctle_peak{bit} dc = {0 if (code >> bit) & 1 else bench.vdd}")
@@ -303,6 +316,10 @@ def frontend_run(bench):
     if not found:
         raise BlockError("frontend: no common mode in the log")
     input_cm = float(found.group(1))
+    found = re.search(r"^blocks_supply_current\s+(\S+)", text, re.M)
+    if not found or not float(found.group(1)) > 0:
+        raise BlockError("frontend: no supply current in the log")
+    power = bench.vdd * float(found.group(1))
 
     transfer = {}
     freq = None
@@ -325,7 +342,7 @@ def frontend_run(bench):
         raise BlockError("frontend: sweep does not span 1 MHz to 100 GHz")
     frontend = {"gain_code": GAIN_CODE, "frequency_hz": freq.tolist(), "transfer": transfer,
                 "zin_ohm": np.column_stack([impedance.real, impedance.imag]).tolist()}
-    return frontend, input_cm
+    return frontend, input_cm, power
 
 
 # ----------------------------------------------------------------------------
@@ -565,7 +582,8 @@ def ring_alone(bench, name, band, fine, stop):
         waves = waves_of(bench, name)
     run = ring_trend(waves, bench.vdd, TREND_START)
     bias = {"xck.xdac.vbp": vector(waves, "xck.xdac.vbp")[0]}
-    run.update(band=band, fine=fine, state=state_of(waves, bias))
+    run.update(band=band, fine=fine, state=state_of(waves, bias),
+               power=supply_power(waves, bench.vdd, TREND_START, waves["time"][-1]))
     return run
 
 
@@ -887,6 +905,8 @@ def ring_runs(bench, input_cm):
         "ring_min_ghz": table[0, 0] / 1e9,
         "ring_max_ghz": table[15, 1023] / 1e9,
         "ring_loaded_ghz": loaded["frequency"] / 1e9,
+        "power_clocking_mw": 1e3 * near["power"],
+        "power_clocking_ghz": near["frequency"] / 1e9,
         "ring_load_shift_pct": 100 * (loaded["frequency"] / near["frequency"] - 1),
         "ring_tau_ns": tau * 1e9,
         "ring_supply_pct_per_mv": supply_pct_per_mv,
@@ -1082,6 +1102,7 @@ def demux_run(bench):
     found = {net: transitions(time_axis, vector(waves, net), bench.vdd) for net in outputs[:32]}
     setup, hold = setup_hold(clock, found, read[1], clock[-1])
     demux = {"latency_cycles": int(every.max()), "setup_s": setup, "hold_s": hold}
+    figures["power_demux_mw"] = 1e3 * supply_power(waves, bench.vdd, read[1], clock[-1])
     figures.update(demux_latency_cycles=int(every.max()),
                    demux_bits_after_edge=int(np.count_nonzero(latency["data"] < every.max())),
                    demux_setup_ps=1e12 * setup, demux_hold_ps=1e12 * hold)
@@ -1129,7 +1150,7 @@ def run(root, header, netlist, workdir, vdd, corner):
     started = time.monotonic()
     bench = Bench(root, header, netlist, workdir, vdd)
     try:
-        frontend, input_cm = frontend_run(bench)
+        frontend, input_cm, frontend_power = frontend_run(bench)
 
         # The ring's runs go alongside the slicer and demux runs, two at a time.
         with ThreadPoolExecutor(max_workers=1) as pool:
@@ -1144,6 +1165,7 @@ def run(root, header, netlist, workdir, vdd, corner):
               "source": "schematic, blocks bench", "unit_s": UNIT, "frontend": frontend,
               "slicer": slicer, "ring": ring, "demux": demux}
     figures = boost_figures(frontend)
+    figures["power_frontend_mw"] = 1e3 * frontend_power
     figures.update(slicer_figures)
     figures.update(ring_figures)
     figures.update(demux_figures)

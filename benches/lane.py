@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import ami_eye  # noqa: E402
 import blocks_sims  # noqa: E402
 import command  # noqa: E402
 import measure  # noqa: E402
@@ -43,8 +44,14 @@ KIT = "build/kit/cells.sp"
 CHANNEL = "build/channel/channel.sp"
 RTL = "rtl"
 
-PRERUN = 40e-9          # clocking block alone at the model's code, from rest, 9 tau at ss
+PRERUN_MIN = 20e-9      # clocking block alone at the model's code, from rest
+PRERUN_TAU = 9          # ring supply time constants in the prerun, 4.5 % start error
 SETTLE = 4e-9           # whole slice from the clocking block's state
+FINE_STEP = 16          # fine codes of the slope run's step, about 0.4 %
+SLOPE_SKIP = 2.5e-9     # the ring settles within 0.005 % in 2.5 ns at a new static code
+SLOPE_RUN = 4.5e-9      # two clk1g cycles measured
+PROBE = 1.5e-9          # restart probe, ending before the pattern reaches the slicers
+PROBE_SKIP = 0.3e-9     # the first ring edge after a restart is a part cycle
 MAIN_STOP = 25e-9       # transistor lane, 400 UI
 TX_LEAD = 0.4e-9        # earliest pattern start
 SKIP_SENT = 16          # bits sent before the comparison starts
@@ -352,21 +359,40 @@ def build_loop(root, workdir, band, integ):
 # Lane
 # ----------------------------------------------------------------------------
 
-def settle_run(deck, workdir, codes, stop):
+def step_code(fine):
+    """Fine code of the prerun's slope step, FINE_STEP away and inside the range."""
+    other = fine + FINE_STEP
+    return other if other < 1024 else fine - FINE_STEP
+
+
+def settle_run(deck, workdir, codes, prerun, stop):
     """Whole slice at one code: ring frequency, edges and state at the end.
 
-    The ring supply settles with a time constant of about 2.5 ns, and the
-    whole slice costs about 1.6 CPU seconds a UI, so the ring first settles
+    The ring supply settles with a time constant of 2.4 to 4.3 ns, and the
+    whole slice costs about 1.7 CPU seconds a UI, so the ring first settles
     alone from a differential state, and the whole slice starts from its
     state with the demux at rest.
     """
     ring = {f"xck.{node}": level for node, level in RING_START.items()}
     rest = [f"v({node})={level}" for node, level in ring.items()]
-    path = deck.write("prerun", deck.clocking(codes), PRERUN, "prerun.raw", ic=rest, shunt=True)
-    run_spice(path, workdir / "prerun.log")
+    path = deck.write("prerun", deck.clocking(codes), prerun, "prerun.raw", ic=rest, shunt=True)
+    prerun_cpu = run_spice(path, workdir / "prerun.log")
     waves = measure.read_raw(workdir / "prerun.raw")
-    alone, _ = ring_frequency(waves, 0.5 * PRERUN, clock="ck0")
-    state = ["v(xrx." + entry[2:] for entry in snapshot(waves, ["xck."], free=["xck.xb"])]
+    alone, _ = ring_frequency(waves, 0.5 * prerun, clock="ck0")
+    alone_state = snapshot(waves, ["xck."], free=["xck.xb"])
+    state = ["v(xrx." + entry[2:] for entry in alone_state]
+
+    # Slope of the ring curve where the lane will run: the clocking block
+    # alone from the same state at a fine code FINE_STEP away. The code is
+    # static from the start, because switching it in a run kicks vbp, which
+    # then takes the supply's time constant to recover.
+    fine = sum(codes[f"fine{bit}"] << bit for bit in range(10))
+    other = step_code(fine)
+    stepped_codes = dict(codes, **{f"fine{bit}": (other >> bit) & 1 for bit in range(10)})
+    path = deck.write("slope", deck.clocking(stepped_codes), SLOPE_RUN, "slope.raw",
+                      ic=alone_state, shunt=True)
+    prerun_cpu += run_spice(path, workdir / "slope.log")
+    stepped, _ = ring_frequency(measure.read_raw(workdir / "slope.raw"), SLOPE_SKIP, clock="ck0")
 
     # The demux's single-phase flops have nodes with no DC path while the
     # clocks are parked, so the operating point holds them at zero, found by
@@ -379,15 +405,44 @@ def settle_run(deck, workdir, codes, stop):
     cpu = run_spice(path, workdir / "settle.log")
     waves = measure.read_raw(workdir / "settle.raw")
     frequency, edges = ring_frequency(waves, 0.4 * stop)
+    alone = {"frequency": alone, "fine": fine, "other": other, "stepped": stepped, "cpu": prerun_cpu}
     return frequency, alone, edges - waves["time"][-1], snapshot(waves, STATE), cpu
 
 
-def corrected_params(params, measured, band, fine):
-    """Model parameters with the ring table scaled to a whole-slice measurement."""
-    ring = RingModel(params["ring"]).corrected(measured, band, fine)
+def prerun_time(tau):
+    """Prerun of the clocking block alone for a ring supply time constant."""
+    if not (np.isfinite(tau) and tau > 0):
+        raise LaneError(f"ring supply time constant {tau!r} is not positive")
+    return max(PRERUN_MIN, PRERUN_TAU * tau)
+
+
+def restart_probe(deck, workdir, codes, state):
+    """ck0 edges of the whole slice from the recorded state at a static code, and CPU seconds."""
+    path = deck.write("probe", deck.slice(codes), PROBE, "probe.raw", ic=state, shunt=True)
+    cpu = run_spice(path, workdir / "probe.log")
+    waves = measure.read_raw(workdir / "probe.raw")
+    edges = measure.crossings(waves["time"], vector(waves, "xrx.ck0"), deck.vdd / 2)
+    edges = edges[edges >= PROBE_SKIP]
+    if len(edges) < 2:
+        raise LaneError("the restart probe has fewer than two ring edges after its start")
+    return edges, cpu
+
+
+def restart_offset(settled, probe, frequency):
+    """Probe's last edge less the settled run's edges carried on at frequency, s."""
+    carried = settled[-1] + np.ceil((probe[-1] - settled[-1]) * frequency - 0.5) / frequency
+    return float(probe[-1] - carried)
+
+
+def corrected_params(params, measured, band, alone):
+    """Model parameters with the band's slope from the prerun's step and the
+    ring table scaled to the whole-slice measurement; and the slope factor."""
+    ring, factor = RingModel(params["ring"]).with_slope(band, alone["fine"], alone["other"],
+                                                        alone["stepped"] / alone["frequency"])
+    ring = ring.corrected(measured, band, alone["fine"])
     result = json.loads(json.dumps(params))
     result["ring"]["frequency_hz"] = np.asarray(ring.table).tolist()
-    return result
+    return result, factor
 
 
 def trained_codes(state):
@@ -409,22 +464,32 @@ def lane(root, header, netlist, workdir, vdd, corner):
     result.update(figures)
 
     # first training, then the whole slice at its code
+    training_clock = command.CpuClock()
     first = train.train(params, workdir / "train_model", start="measured", tx_ppm=0.0)
+    training_cpu = training_clock.seconds()
     if first["train_fail"]:
         raise LaneError(f"training on the block model failed, code {first['fail_code']}")
     band, integ, peak, gain = trained_codes(first)
     fine = integ >> 8
+    prerun = prerun_time(params["ring"]["tau_s"])
+    settle = SETTLE
     measured, alone, edges, state, settle_cpu = settle_run(deck, workdir,
-                                                           codes_for(band, fine, peak, gain), SETTLE)
+                                                           codes_for(band, fine, peak, gain),
+                                                           prerun, settle)
     model_hz = RingModel(params["ring"]).frequency(band, fine)
     result["ring_settle_ghz"] = measured / 1e9
-    result["ring_alone_ghz"] = alone / 1e9
+    result["ring_alone_ghz"] = alone["frequency"] / 1e9
+    result["ring_alone_step_ghz"] = alone["stepped"] / 1e9
     result["ring_block_model_error_pct"] = 100 * (model_hz / measured - 1)
+    result.update(prerun_ns=prerun * 1e9, settle_ns=settle * 1e9)
 
     # corrected ring curve and the training that the lane starts from
-    params = corrected_params(params, measured, band, fine)
+    params, slope = corrected_params(params, measured, band, alone)
+    result["ring_slope_factor"] = slope
     (workdir / "params_corrected.json").write_text(json.dumps(params) + "\n")
+    training_clock = command.CpuClock()
     trained = train.train(params, workdir / "train_lane", start="measured", tx_ppm=0.0)
+    training_cpu += training_clock.seconds()
     if trained["train_fail"]:
         raise LaneError(f"training on the corrected model failed, code {trained['fail_code']}")
     band_lane, integ, peak, gain = trained_codes(trained)
@@ -434,11 +499,18 @@ def lane(root, header, netlist, workdir, vdd, corner):
                   lock_us_lane_training=trained["lock_us"])
 
     # pattern start: the trained sampling instant on the model's eye centre
+    # The ring's first cycles after the restart from the recorded state run
+    # up to 4 ps off the settled edges, so a short run of the slice at the
+    # trained code, from the same state, gives the edges that the lane will
+    # have before its data arrives.
     pulse = eye_model.pulse_response(params, peak)
     centre = eye_model.eye_centre(pulse, measure.prbs7(127, SEED))
     sampling_delay = params["slicer"]["sampling_delay_s"]
     predicted = ring.frequency(band_lane, integ >> 8)
-    instant = edges[-1] + sampling_delay
+    probe_edges, probe_cpu = restart_probe(deck, workdir, codes_for(band_lane, integ >> 8, peak, gain),
+                                           state)
+    result["restart_offset_ps"] = 1e12 * restart_offset(edges, probe_edges, predicted)
+    instant = probe_edges[-1] + sampling_delay
     start = instant - centre - trained["phase_ui"] * UNIT
     while start < TX_LEAD:
         start += 1.0 / predicted
@@ -447,7 +519,9 @@ def lane(root, header, netlist, workdir, vdd, corner):
     sent = measure.prbs7(count, SEED)
 
     # transistor lane with its loop closed
+    loop_clock = command.CpuClock()
     library = build_loop(root, workdir, band_lane, integ)
+    loop_cpu = loop_clock.seconds()
     codes = codes_for(band_lane, None, peak, gain)
     body = deck.transmitter(sent, start) + deck.slice(codes) + deck.loop(library, integ >> 8)
     path = deck.write("lane", body, stop, "lane.raw", ic=state, shunt=True)
@@ -455,7 +529,15 @@ def lane(root, header, netlist, workdir, vdd, corner):
     waves = measure.read_raw(workdir / "lane.raw")
     figures, window = judge(waves, sent, start, vdd, sampling_delay)
     result.update(figures)
-    result["start_phase_error_ui"] = measure.wrap_ui(figures["sampling_phase_ui"] - trained["phase_ui"])
+    # The start phase is judged against the middle of each eye's open span.
+    # The slicers' kickback dents the eye at the sampling instant, and its
+    # best height then jumps between the two humps on a change of 1 mV.
+    model_phase, model_opening = eye_model.eye(pulse, measure.prbs7(127, SEED),
+                                               phases=measure.EYE_PHASES, centre=centre)
+    model_middle = measure.eye_middle(model_phase, model_opening)
+    result["trained_phase_middle_ui"] = measure.wrap_ui(trained["phase_ui"] - model_middle)
+    result["start_phase_error_ui"] = measure.wrap_ui(figures["sampling_phase_middle_ui"]
+                                                     - result["trained_phase_middle_ui"])
 
     # ring against the corrected model over the compared bits
     code_trace = fine_codes(waves, vdd)
@@ -475,12 +557,22 @@ def lane(root, header, netlist, workdir, vdd, corner):
     result["model_eh_error_pct"] = 100 * abs(1e3 * model_height / figures["eye_height_mv"] - 1)
     result["model_ew_error_pct"] = 100 * abs(model_width / figures["eye_width_ui"] - 1)
 
+    # AMI eye for the same bits and codes, through pyibis-ami
+    ami_height, ami_width, ami_extra = ami_eye.ami_eye(params, peak, sent, window, workdir / "ami")
+    result["ami_eye_height_mv"] = 1e3 * ami_height
+    result["ami_eye_width_ui"] = ami_width
+    result["ami_eh_error_pct"] = 100 * abs(1e3 * ami_height / figures["eye_height_mv"] - 1)
+    result["ami_ew_error_pct"] = 100 * abs(ami_width / figures["eye_width_ui"] - 1)
+    result.update(ami_extra)
+
     (workdir / "lane.json").write_text(json.dumps(window, indent=1) + "\n")
     result["tx_start_ns"] = start * 1e9
     result["lane_bits"] = stop / UNIT
-    result["settle_bits"] = SETTLE / UNIT
-    result["slice_cpu_seconds"] = settle_cpu + lane_cpu
-    result["cpu_seconds_per_bit"] = (settle_cpu + lane_cpu) / ((SETTLE + stop) / UNIT)
+    result["settle_bits"] = settle / UNIT
+    result.update(cpu_probe_s=probe_cpu, cpu_prerun_s=alone["cpu"], cpu_settle_s=settle_cpu, cpu_training_s=training_cpu,
+                  cpu_loop_build_s=loop_cpu, cpu_lane_s=lane_cpu)
+    result["slice_cpu_seconds"] = settle_cpu + probe_cpu + lane_cpu
+    result["cpu_seconds_per_bit"] = (settle_cpu + probe_cpu + lane_cpu) / ((settle + PROBE + stop) / UNIT)
     return result
 
 
@@ -527,6 +619,7 @@ def judge(waves, sent, start, vdd, sampling_delay):
     phase, opening = measure.eye_opening(time_axis, value, centre, UNIT,
                                          sent[first_bit:first_bit + count])
     height, width, best = measure.eye_height_width(phase, opening)
+    middle = measure.eye_middle(phase, opening)
 
     # sampling instants are the data clock's edges plus the slicer's delay
     ring = measure.crossings(time_axis, vector(waves, "xrx.ck0"), threshold)
@@ -534,6 +627,7 @@ def judge(waves, sent, start, vdd, sampling_delay):
     eye_centre = centre + best * UNIT
     drift = measure.phase_drift(ring, eye_centre, UNIT)
     sampling = measure.grid_phase(ring[:4], eye_centre, UNIT)
+    sampling_middle = measure.grid_phase(ring[:4], centre + middle * UNIT, UNIT)
 
     current = -vector(waves, "i(vrx)") if "i(vrx)" in waves else -waves["vrx#branch"]
     energy = measure.energy_per_bit(time_axis, current, vdd, first_time, last_time, BIT_RATE)
@@ -549,6 +643,8 @@ def judge(waves, sent, start, vdd, sampling_delay):
         "eye_width_ui": width,
         "eye_best_phase_ui": best,
         "sampling_phase_ui": sampling,
+        "eye_middle_phase_ui": middle,
+        "sampling_phase_middle_ui": sampling_middle,
         "phase_drift_ui": drift,
         "ring_ghz": measure.frequency(ring) / 1e9,
         "energy_pj_per_bit": energy,

@@ -130,6 +130,28 @@ def eye_height_width(phase, opening):
     return height, len(span) * step, float(np.mean(phase[top]))
 
 
+def eye_middle(phase, opening):
+    """Middle of the open span around the best phase, edges interpolated, in the phase's unit.
+
+    Unlike the best phase, it does not jump between two humps of nearly
+    equal height.
+    """
+    phase = np.asarray(phase, dtype=float)
+    opening = np.asarray(opening, dtype=float)
+    best = int(np.argmax(opening))
+    if not opening[best] > 0:
+        raise MeasureError("the eye is closed, so it has no middle")
+    span = run_around(opening > 0, best)
+
+    def edge(inside, outside):
+        if outside < 0 or outside >= len(phase):
+            return float(phase[inside])
+        weight = opening[inside] / (opening[inside] - opening[outside])
+        return float(phase[inside] + weight * (phase[outside] - phase[inside]))
+
+    return 0.5 * (edge(span[0], span[0] - 1) + edge(span[-1], span[-1] + 1))
+
+
 def run_around(mask, index):
     """Indices of the run of True in mask that holds index."""
     low = high = index

@@ -55,6 +55,25 @@ class RingModel:
         fine = int(np.argmin(np.abs(scaled[band] - frequency)))
         return band, fine
 
+    def with_slope(self, band, fine, other, ratio):
+        """New model whose band has the measured log slope between two fine codes.
+
+        Each code's log distance from (band, fine) is scaled by one factor,
+        so the band's frequency at fine is kept and other gets ratio times it.
+        """
+        if not (np.isfinite(ratio) and ratio > 0):
+            raise ValueError(f"measured frequency ratio {ratio!r} is not positive")
+        if fine == other:
+            raise ValueError("a slope needs two fine codes")
+        logs = np.log(self.table[band])
+        factor = np.log(ratio) / (logs[other] - logs[fine])
+        if not (np.isfinite(factor) and factor > 0):
+            raise ValueError(f"measured slope has the wrong sign: ratio {ratio:.6g} from fine "
+                             f"{fine} to {other}")
+        table = self.table.copy()
+        table[band] = np.exp(logs[fine] + factor * (logs - logs[fine]))
+        return RingModel(dict(self.ring_params, frequency_hz=table), self.scale), float(factor)
+
     def corrected(self, measured_hz, band, fine):
         """New model whose table is scaled so that it gives measured_hz at (band, fine)."""
         if not (np.isfinite(measured_hz) and measured_hz > 0):

@@ -524,3 +524,18 @@ def test_demux_latency_rejects_drifting_words():
     with pytest.raises(BlockError):
         blocks_sims.demux_latency(samples, clock, clock[2:5], 0)
 
+
+
+def test_supply_power_of_a_known_current():
+    time_axis = np.linspace(0.0, 1e-9, 101)
+    waves = {"time": time_axis, "i(vrx)": np.where(time_axis < 0.5e-9, -1e-3, -3e-3)}
+    assert blocks_sims.supply_power(waves, 0.7, 0.0, 1e-9) == pytest.approx(0.7 * 2e-3, rel=1e-2)
+    assert blocks_sims.supply_power(waves, 0.7, 0.6e-9, 1e-9) == pytest.approx(2.1e-3, rel=1e-6)
+
+
+def test_supply_power_must_be_drawn():
+    waves = {"time": np.linspace(0.0, 1e-9, 11), "i(vrx)": np.full(11, 1e-3)}
+    with pytest.raises(blocks_sims.BlockError):
+        blocks_sims.supply_power(waves, 0.7, 0.0, 1e-9)
+    with pytest.raises(blocks_sims.BlockError):
+        blocks_sims.supply_power({"time": waves["time"]}, 0.7, 0.0, 1e-9)

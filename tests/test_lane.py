@@ -114,3 +114,48 @@ def test_run_spice_reads_log_for_abort(tmp_path):
     deck.write_text("* bad\nv1 a 0 1\nr1 a 0 1k\n.tran 1p 1n\n.control\nrun\n.endc\n.end\n")
     with pytest.raises(lane.LaneError):
         lane.run_spice(deck, tmp_path / "bad.log")
+
+
+# ----------------------------------------------------------------------------
+# Settling times and the prerun's step
+# ----------------------------------------------------------------------------
+
+def test_prerun_scales_with_the_ring_supply():
+    assert lane.prerun_time(4.3e-9) == pytest.approx(9 * 4.3e-9)
+    assert lane.prerun_time(0.5e-9) == pytest.approx(20e-9)
+
+
+@pytest.mark.parametrize("tau", [0.0, -1e-9, float("nan"), float("inf")])
+def test_prerun_rejects_a_bad_time_constant(tau):
+    with pytest.raises(lane.LaneError):
+        lane.prerun_time(tau)
+
+
+def test_step_code_stays_in_range():
+    assert lane.step_code(400) == 416
+    assert lane.step_code(1015) == 999
+
+
+def test_corrected_params_meet_level_and_slope():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from model import params as model_params
+    from model.ring import RingModel
+
+    params = model_params.synthetic()
+    ring = RingModel(params["ring"])
+    base = ring.frequency(8, 400)
+    ratio = (ring.frequency(8, 416) / base) ** 1.25
+    alone = {"frequency": 1.001 * base, "fine": 400, "other": 416, "stepped": 1.001 * base * ratio}
+    corrected, factor = lane.corrected_params(params, 4.01e9, 8, alone)
+    fixed = RingModel(corrected["ring"])
+    assert factor == pytest.approx(1.25, rel=1e-9)
+    assert fixed.frequency(8, 400) == pytest.approx(4.01e9, rel=1e-12)
+    assert fixed.frequency(8, 416) / fixed.frequency(8, 400) == pytest.approx(ratio, rel=1e-12)
+    assert params["ring"]["frequency_hz"] is not corrected["ring"]["frequency_hz"]
+
+
+def test_restart_offset_of_a_shifted_edge():
+    settled = np.array([-0.5e-9, -0.25e-9])
+    probe = np.array([0.5e-9, 0.75e-9 - 3e-12, 1.0e-9 - 3e-12])
+    assert lane.restart_offset(settled, probe, 4e9) == pytest.approx(-3e-12, abs=1e-15)
+    assert lane.restart_offset(settled, probe + 6e-12, 4e9) == pytest.approx(3e-12, abs=1e-15)

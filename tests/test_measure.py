@@ -335,3 +335,28 @@ def test_cycle_frequency_needs_a_group():
 def test_cycle_frequency_rejects_falling_edges():
     with pytest.raises(measure.MeasureError):
         measure.cycle_frequency(np.arange(9)[::-1] * 250e-12)
+
+
+# ----------------------------------------------------------------------------
+# Eye middle
+# ----------------------------------------------------------------------------
+
+def test_eye_middle_of_a_shifted_triangle():
+    phase = np.linspace(-0.5, 0.5, 65)
+    opening = 0.2 - np.abs(phase - 0.1)
+    assert measure.eye_middle(phase, opening) == pytest.approx(0.1, abs=1e-9)
+
+
+def test_eye_middle_ignores_which_hump_is_taller():
+    phase = np.linspace(-0.5, 0.5, 129)
+    base = 0.3 - np.abs(phase - 0.05) * 0.8
+    dent = 0.02 * np.exp(-((phase - 0.05) / 0.05) ** 2)
+    left = base - dent + 0.003 * (phase < 0.05)
+    right = base - dent + 0.003 * (phase > 0.05)
+    assert measure.eye_height_width(phase, left)[2] < 0.05 < measure.eye_height_width(phase, right)[2]
+    assert measure.eye_middle(phase, left) == pytest.approx(measure.eye_middle(phase, right), abs=0.005)
+
+
+def test_eye_middle_of_a_closed_eye_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.eye_middle(np.linspace(-0.5, 0.5, 11), -np.ones(11))

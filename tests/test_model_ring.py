@@ -119,3 +119,31 @@ def test_corrected_rejects_a_bad_measurement(synthetic):
     for measured in (0.0, -4e9, float("nan")):
         with pytest.raises(ValueError):
             synthetic.corrected(measured, 8, 256)
+
+
+def test_with_slope_meets_the_measured_ratio(synthetic):
+    before = synthetic.frequency(8, 416) / synthetic.frequency(8, 400)
+    sloped, factor = synthetic.with_slope(8, 400, 416, before ** 1.3)
+    assert factor == pytest.approx(1.3, rel=1e-9)
+    assert sloped.frequency(8, 400) == pytest.approx(synthetic.frequency(8, 400), rel=1e-12)
+    assert sloped.frequency(8, 416) / sloped.frequency(8, 400) == pytest.approx(before ** 1.3,
+                                                                              rel=1e-12)
+    assert sloped.frequency(8, 380) < synthetic.frequency(8, 380)
+    assert sloped.frequency(9, 400) == synthetic.frequency(9, 400)
+
+
+def test_with_slope_downward_step(synthetic):
+    before = synthetic.frequency(8, 384) / synthetic.frequency(8, 400)
+    _, factor = synthetic.with_slope(8, 400, 384, before ** 0.8)
+    assert factor == pytest.approx(0.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan"), 0.999])
+def test_with_slope_rejects_a_bad_ratio(synthetic, ratio):
+    with pytest.raises(ValueError):
+        synthetic.with_slope(8, 400, 416, ratio)
+
+
+def test_with_slope_needs_two_codes(synthetic):
+    with pytest.raises(ValueError):
+        synthetic.with_slope(8, 400, 400, 1.001)

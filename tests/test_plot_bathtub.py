@@ -1,0 +1,37 @@
+# ============================================================================
+# test_plot_bathtub.py  bathtub of the model
+# ============================================================================
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import plot_bathtub  # noqa: E402
+from model import params as model_params  # noqa: E402
+
+
+def test_jitter_narrows_the_bathtub():
+    params = model_params.synthetic()
+    phase, clean = plot_bathtub.bathtub(params, 8, rj_ui=0.0, sj_ui=0.0)
+    _, jittered = plot_bathtub.bathtub(params, 8)
+    assert len(phase) == plot_bathtub.PHASES
+    assert np.count_nonzero(jittered < -12) < np.count_nonzero(clean < -12)
+
+
+def test_missing_or_garbled_params_fail(tmp_path):
+    assert plot_bathtub.main([str(tmp_path / "none.json"), str(tmp_path / "a.png"),
+                              "--peak", "3"]) == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps({"corner": "tt"}))
+    assert plot_bathtub.main([str(garbled), str(tmp_path / "b.png"), "--peak", "3"]) == 1
+    assert not (tmp_path / "b.png").exists()
+
+
+def test_peak_out_of_range_fails(tmp_path):
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps(model_params.synthetic()))
+    assert plot_bathtub.main([str(good), str(tmp_path / "c.png"), "--peak", "16"]) == 1
