@@ -40,9 +40,17 @@ KIT_INVERTER = blocks_sims.KIT_INVERTER
 # 30 % of the CPU time.
 CLOCK_DRIVERS = 1
 CLOCK_RAMP = blocks_sims.CLOCK_RAMP
+# Behavioural sources drive the clock drivers, because a PWL source sets a
+# breakpoint at each of its 32 corners a period and ngspice restarts at a
+# tenth of the step after each, which took a quarter of the time points.
+# A resistor ties each static code to its rail; the kit inverters that drove
+# them added 16 devices to every Newton iteration.
+CODE_TIE = "1k"
 PIN_LOAD = "0.09f"          # demux flop's D pin, from an AC run of dff_c at tt
 STEP = "1p"
-MAX_STEP = "2p"             # 3 ps stalls some seeds at ff on the CTLE's input node
+# At ff a 3 ps limit stalls 19 of 20 sweeps, most in their first 0.35 ns,
+# and 2.75 ps runs all of them.
+MAX_STEP = "2.5p"
 DC_GAIN_HZ = 1e6
 LAG_HZ = 100e6              # CTLE delay that a ramp of a few ns sees, flat from 50 to 100 MHz
 
@@ -324,17 +332,19 @@ class Deck:
 
         # static codes
         levels = code_levels()
-        for net, level in levels.items():
-            lines += [f"vin_{net} in_{net} 0 dc {0 if level else vdd}",
-                      f"xinv_{net} 0 vdd_dig in_{net} {net} {KIT_INVERTER}"]
+        lines += [f"rtie_{net} {net} {'vdd_dig' if level else 0} {CODE_TIE}"
+                  for net, level in levels.items()]
 
         # eight clock phases
         for phase in range(PHASES):
             rise = nominal_edges(phase, stop)
             changes = [(at, 1) for at in rise] + [(at + PERIOD / 2, 0) for at in rise]
             points = blocks_sims.digital_pwl(changes, 0, CLOCK_RAMP)
-            text = " ".join(f"{at:.5e} {vdd * (1 - level):.4f}" for at, level in points)
-            lines.append(f"vpw_ck{phase} pin_ck{phase} 0 pwl({text})")
+
+            # pwl() needs two points, and a phase can have no edge in a short run
+            points.append((points[-1][0] + PERIOD, points[-1][1]))
+            text = ", ".join(f"{at:.5e}, {vdd * (1 - level):.4f}" for at, level in points)
+            lines.append(f"bpw_ck{phase} pin_ck{phase} 0 v=pwl(time, {text})")
             lines += [f"xdrv_ck{phase}_{index} 0 vdd_dig pin_ck{phase} ck{phase} {KIT_INVERTER}"
                       for index in range(CLOCK_DRIVERS)]
 
@@ -342,7 +352,7 @@ class Deck:
         nets = ["src_p", "src_n", "blk_p", "blk_n", "rxp", "rxn", "slp", "sln", *OUTPUTS]
         nets += [f"ck{phase}" for phase in range(PHASES)]
         nets += [f"pin_ck{phase}" for phase in range(PHASES)]
-        nets += list(levels) + [f"in_{net}" for net in levels]
+        nets += list(levels)
         lines += [f"cw_{net} {net} 0 {{wire_cap}}" for net in nets]
         return lines
 

@@ -230,6 +230,61 @@ def test_shown_draws_reject_a_garbled_listing():
 
 
 # ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck_lines(stop, vdd=0.7):
+    deck = object.__new__(mismatch.Deck)
+    deck.vdd = vdd
+    return deck.circuit(stop)
+
+
+def clock_points(lines, phase):
+    """Times and levels of one clock driver's input, from its behavioural source."""
+    found = [line for line in lines if line.startswith(f"bpw_ck{phase} ")]
+    assert len(found) == 1
+    inside = found[0].split("v=pwl(time,", 1)[1]
+    assert inside.endswith(")")
+    values = [float(word) for word in inside[:-1].split(",")]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_clock_drivers_see_inverted_ramps_centred_on_each_edge():
+    stop = 6 * mismatch.PERIOD
+    lines = deck_lines(stop)
+    ramp, half = mismatch.CLOCK_RAMP, mismatch.PERIOD / 2
+    for phase in range(8):
+        times, levels = clock_points(lines, phase)
+        assert np.all(np.diff(times) > 0) and times[-1] >= stop
+        edges = mismatch.nominal_edges(phase, stop)
+        assert len(edges) >= 5
+        for edge in edges:
+            around = np.array([-ramp, 0, ramp]) / 2
+            assert np.interp(edge + around, times, levels) == pytest.approx([0.7, 0.35, 0.0])
+            assert np.interp(edge + half + around, times, levels) == \
+                pytest.approx([0.0, 0.35, 0.7])
+
+
+def test_a_phase_without_an_edge_holds_its_clock_low():
+    times, levels = clock_points(deck_lines(mismatch.PERIOD), 7)
+    assert len(times) == 2 and times[-1] == pytest.approx(mismatch.PERIOD)
+    assert levels == pytest.approx([0.7, 0.7])
+
+
+def test_only_the_input_sets_breakpoints_and_codes_tie_to_their_rails():
+    lines = deck_lines(4 * mismatch.PERIOD)
+    assert [line.split()[0] for line in lines if "pwl(" in line and "pwl(time" not in line] \
+        == ["vsp", "vsn"]
+    ties = {words[1]: words[2] for words in (line.split() for line in lines)
+            if words[0].startswith("rtie_")}
+    assert ties == {"ctle_peak0": "vdd_dig", "ctle_peak1": "0", "ctle_peak2": "vdd_dig",
+                    "ctle_peak3": "0", "ctle_gain0": "0", "ctle_gain1": "vdd_dig",
+                    "ctle_gain2": "0", "ctle_en": "vdd_dig"}
+    kit = [line.split()[0] for line in lines if mismatch.KIT_INVERTER in line]
+    assert sorted(kit) == [f"xdrv_ck{phase}_0" for phase in range(8)]
+
+
+# ----------------------------------------------------------------------------
 # Logs and input schedules
 # ----------------------------------------------------------------------------
 
