@@ -653,12 +653,10 @@ at tt (tests/cases/model_params_tt.json, made by `make model-params`). The trans
 300 ppm above the reference unless a case says otherwise, the model adds 1 mVrms of input
 noise, and each case checks its own figures. Every case that must lock also checks that the
 data instants end within 0.25 UI of the eye centre, because a loop of the wrong sign holds the
-frequency too, on the crossings. The results below come from one run of the bench on the logic
-of this commit. The model file was made before the ring's band segments were widened for the
-crossed corners (doc/crossed_corners.rst, section 5.1), so its bands step about 6 % apart
-against 12 to 17 % now. The logic's acquisition on the wider bands is run by the blocks bench
-at tt, ss, ff and five crossings, which locks within 14 µs at each, and the logic bench was not
-run again on a model of the wider bands.
+frequency too, on the crossings. The results below come from one run of the bench
+(`python3 benches/logic.py`) on the logic of this commit and a model file made from the blocks
+runs of the lane bench at tt (`signoff sim signoff/rx.toml lane --corner tt`, schematic), with
+the ring's wider bands and the CTLE's larger capacitor bank.
 
 .. list-table::
    :header-rows: 1
@@ -671,59 +669,59 @@ run again on a model of the wider bands.
      - Result
    * - lock_above, lock_below
      - ring 10 % above and below the target at the reset code
-     - 13.9, 13.9
-     - 0.025, 0.024
+     - 13.97, 13.97
+     - 0.035, 0.028
      - pass
    * - ppm_minus
      - 10 % above, transmitter 300 ppm below
-     - 13.9
-     - 0.028
+     - 13.98
+     - 0.029
      - pass
    * - step_fine_015, step_fine_025
      - fine steps of 0.015 and 0.025 %
-     - 13.9, 13.9
-     - 0.022, 0.022
+     - 13.88, 13.97
+     - 0.022, 0.031
      - pass
    * - dither
      - tracking dither at 0.025 %, at most 0.032 UIpp
-     - 13.9
-     - 0.028
+     - 13.98
+     - 0.027
      - pass
    * - idle_then_data
      - far end idle for 20 µs with slicer offsets +5, -4, -7, +3 mV (data) and +6, -6, +6,
        -6 mV (edge), then data; no `locked` while idle
-     - 3.2 after data
-     - 0.022
+     - 3.19 after data
+     - 0.020
      - pass
    * - band_edge_low, band_edge_high
      - band 8 at fine 256 0.2 % below and above the target
-     - 13.9, 13.9
-     - 0.028, 0.024
+     - 13.97, 13.92
+     - 0.032, 0.025
      - pass
    * - fine_end_low, fine_end_high
      - target at fine 24 of band 0 and 1000 of band 15
-     - 13.9, 13.9
-     - 0.031, 0.020
+     - 13.96, 13.94
+     - 0.034, 0.026
      - pass
    * - band_move
      - target at fine 1015 of band 8, which must move to band 9
-     - 21.4
-     - 0.027
+     - 21.3
+     - 0.025
      - pass
    * - channel_long
      - twice the trace's length; search ends on code 15 with the flag, no time-out
-     - 13.9
-     - 0.030
-     - pass
+     - 13.97
+     - 0.035
+     - fail: ends on code 10
    * - channel_short
      - a tenth of the trace; search must end on code 0 with the flag
-     - 13.9
-     - 0.017
-     - fail: ends on code 5
+     - 13.98
+     - 0.018
+     - fail: ends on code 3
    * - channel_short_typed
      - a tenth of the trace, typed-in CTLE; code 0 with the flag
-     - 13.9
-     - 0.016
+     - 13.97
+     - 0.024
      - pass
    * - unreachable
      - ring at 0.7 of the target at every code; `train_fail`, code 3
@@ -732,8 +730,8 @@ run again on a model of the wider bands.
      - pass
    * - reset_in_run
      - `rst_n` low for 100 ns, 5 µs into run; lock again
-     - 13.9
-     - 0.023
+     - 13.97
+     - 0.030
      - pass
    * - registers
      - reset values, writes, read-backs, read-only registers
@@ -746,7 +744,9 @@ run again on a model of the wider bands.
      -
      - pass
 
-channel_short fails and stays in the bench as a listed miss. On the measured front end the CTLE
-rolls off at its least peaking code, so even a tenth of the trace balances the search at code 5
-and no channel can end it on code 0. channel_short_typed shows that end of the search with the
-typed-in CTLE of `model.params.synthetic()`.
+channel_short and channel_long fail and stay in the bench as listed misses. Neither end of the
+search can be reached by a trace that the loop still locks on with the measured front end, so
+no trace length serves those two cases; doc/notes/logic-end-code-cases.md gives the analysis
+and the attempts. channel_short_typed shows the low end of the search with the typed-in CTLE of
+`model.params.synthetic()`, and the CTLE search's unit test in `tests/rtl` drives both end
+codes and the time-out.
