@@ -32,11 +32,12 @@ blocks: deps all
 	signoff sim signoff/rx.toml blocks --corner tt
 
 # Committed plots and the logic bench's parameter file are remade only on
-# request, from the run folders that make lane and make blocks leave.
-LANE_RUNS := $(BUILD)/signoff/rx.sim.lane/spec/lane
+# request, from the run folders that make lane and make blocks leave, or
+# from lane runs at tt, ss and ff named by LANE_RUNS.
+LANE_RUNS ?= $(BUILD)/signoff/rx.sim.lane/spec/lane
 
 eye-plot:
-	$(PYTHON) benches/plot_eye.py $(BUILD)/signoff/rx.sim.lane/spec/lane/tt doc/lane_eye_tt.png \
+	$(PYTHON) benches/plot_eye.py $(LANE_RUNS)/tt doc/lane_eye_tt.png \
 	  --title "Slicer-input eye, schematic lane at tt"
 
 training-plot:
@@ -58,7 +59,8 @@ bathtub-plot:
 ami-example:
 	$(PYTHON) benches/ami_model.py $(LANE_RUNS)/tt/params_corrected.json \
 	  $(LANE_RUNS)/ss/params_corrected.json $(LANE_RUNS)/ff/params_corrected.json \
-	  --peak $$(sed -n 's/^ctle_peak = //p' $(LANE_RUNS)/tt/command.log | tail -1) --out ami
+	  --peak $$(sed -n 's/^ctle_peak = //p' $(LANE_RUNS)/tt/command.log | tail -1) --out ami \
+	  --remade-by "make ami-example, from the lane runs of signoff sim signoff/rx.toml lane --corner tt,ss,ff"
 
 # ----------------------------------------------------------------------------
 # Wire-load study
