@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import eye  # noqa: E402
+from model import params as model_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -264,12 +265,10 @@ REQUIRED = ["corner", "source", "vdd", "temp", "unit_s", "frontend.frequency_hz"
 
 
 def field(params, path):
-    node = params
-    for key in path.split("."):
-        if not isinstance(node, dict) or key not in node:
-            raise FitError(f"params: {path} is missing")
-        node = node[key]
-    return node
+    try:
+        return model_params.field(params, path)
+    except ValueError as error:
+        raise FitError(str(error)) from None
 
 
 def check(params):

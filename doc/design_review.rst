@@ -80,12 +80,13 @@ The table below lists every fault and its present cover.
      - The greatest peaking code gives 13 dB or more at the fast corner too, and a search whose
        difference keeps one sign takes the end code and sets a flag.
      - The frontend bench prints boost at tt, ss and ff, and the row `boost_high_fast` holds the
-       greatest code at 13 dB or more at ff (15.5 dB, schematic). The logic bench's
-       channel_long case ends on code 15 with the flag and no time-out. Its channel_short case
-       on the measured front end balances at code 5, because the CTLE rolls off at its least
-       code, so it fails its end-code check and is listed as a miss (pending
-       rx:spec:logic_failures); channel_short_typed ends on code 0 with the flag on the typed-in
-       CTLE.
+       greatest code at 13 dB or more at ff (18.2 dB, schematic). On the measured front end the
+       logic bench's channel_long case ends on code 10 and its channel_short case on code 3,
+       because the least code is flat and the greatest code equalises twice the trace, so both
+       fail their end-code checks and are listed as out of reach (pending
+       rx:spec:logic_failures, doc/notes/logic-end-code-cases.md). channel_short_typed ends on
+       code 0 with the flag on the typed-in CTLE, and the CTLE search's unit test drives both
+       end codes and the time-out.
    * - DR7
      - A band search at mid code can keep a band whose fine range stops short of the target, and
        the fine sum can wrap.
@@ -102,13 +103,13 @@ The table below lists every fault and its present cover.
      - medium
      - Compact demux flops, a 450-device mismatch deck, minutes set on each bench, and faults
        aimed at the short benches.
-     - The lane bench solves the whole slice with KLU (doc/notes/lane-cpu.md) and prints
-       `cpu_seconds` and `cpu_seconds_per_bit`: 1,301, 1,325 and 1,421 CPU seconds at tt, ss and
-       ff, 1.72 to 1.88 a UI, in runs made beside four other simulations on 8 cores, and 1,528,
-       1,481 and 1,586 in the CI run beside the mismatch runs, against the plan's 1,500 (pending
-       lane_cpu_budget). The mismatch bench took 791 to 896 CPU seconds a corner in those runs,
-       against the plan's 600 (pending mismatch_cpu_budget). The faults aim at the frontend,
-       blocks and logic benches.
+     - The lane bench solves the whole slice with KLU (doc/notes/lane-cpu.md), scales its prerun
+       by the ring supply's time constant and prints `cpu_seconds`: 1,283, 1,307 and 1,355 CPU
+       seconds at tt, ss and ff in the lane runs of `signoff sim signoff/rx.toml lane --corner
+       tt,ss,ff`, made three at a time beside other work on 8 cores, against the plan's 1,500.
+       The mismatch bench runs on behavioural clock sources and takes 379 to 466 CPU seconds a
+       corner (doc/notes/mismatch-cpu.md), against the plan's 600. The faults aim at the
+       frontend, blocks, logic and flow benches.
    * - SR1
      - The far end is idle at bring-up. The slicers decide by their own offsets, every update
        votes one way, the integrator runs to its clamp, and nothing restarts the search.
@@ -146,9 +147,13 @@ The table below lists every fault and its present cover.
      - high
      - The lane settles the whole slice at the model's code, measures the ring there with every
        clock load, corrects the model's ring curve and trains again on it.
-     - The lane bench prints `ring_error_pct` (row `lane_ring_error`, ±0.03 %): 0.013, 0.007 and 0.009 %
-       at tt, ss and ff, and `start_phase_error_ui` (row `lane_start_phase`, ±0.05 UI):
-       -0.047 and -0.049 UI at tt and ss, and -0.152 UI at ff, where the slicers' kickback moves the eye centre (pending rx:spec:lane_start_phase, doc/notes/lane-start-phase-kickback.md) (schematic against the corrected model).
+     - The lane bench also corrects the ring curve's slope from a short run at a second code
+       (doc/notes/lane-ring-slope.md) and prints `ring_error_pct` (row `lane_ring_error`,
+       ±0.03 %): -0.002, 0.022 and -0.002 % at tt, ss and ff, and `start_phase_error_ui` (row
+       `lane_start_phase`, ±0.05 UI, against each eye's middle): -0.037, -0.051 and -0.043 UI,
+       where the slicers' kickback moves the lane's eye 0.04 UI from the model's (pending
+       rx:spec:lane_start_phase, out of reach, doc/notes/lane-start-phase-kickback.md)
+       (schematic against the corrected model).
    * - TR2
      - A binary fine search with 1024-cycle windows, plus two 4096-cycle counts, took 36.9 µs
        before the lock test and the CTLE search.
@@ -156,7 +161,7 @@ The table below lists every fault and its present cover.
      - A fine code computed from a slope of two 256-cycle counts, refined by one 1024-cycle and
        one 2048-cycle count. The planned budget is 24.3 µs against a 32 µs ceiling.
      - The blocks bench trains from 10 % above and below with the transmitter 300 ppm off and
-       prints `lock_us` (13.9, 14.0 and 13.9 µs at tt, ss and ff) and `freq_error_pct` (0.00001 to 0.00002 %).
+       prints `lock_us` (13.97, 13.93 and 13.94 µs at tt, ss and ff) and `freq_error_pct` (0.00001 to 0.00002 %).
        The logic bench's lock cases print their lock time against the 32 µs budget.
    * - TR3
      - With the far end idle and data slicer offsets of +5, -4, -7 and +3 mV, the votes balance
@@ -170,9 +175,9 @@ The table below lists every fault and its present cover.
      - The lane was priced at one CPU second a bit, against 1.4 to 2.6 measured.
      - medium
      - The lane's transient holds 400 bits or fewer, and the bench prints its CPU seconds a bit.
-     - The lane bench's transient is 400 UI with 320, 332 and 332 bits compared at tt, ss and ff,
-       and it prints `cpu_seconds_per_bit`: 1.72, 1.76 and 1.88 CPU seconds a UI of the
-       whole-slice runs under KLU, against 2.37, 2.14 and 2.32 before.
+     - The lane bench's transient is 400 UI with 336, 320 and 328 bits compared at tt, ss and ff,
+       and it prints `cpu_seconds_per_bit` of the whole-slice runs under KLU (1.72 to 1.88 CPU
+       seconds a UI in the runs of doc/notes/lane-cpu.md, against 2.37, 2.14 and 2.32 before).
    * - TR5
      - With 3.5 updates of latency, the one-LSB tracking kicks gave 0.051 UIpp of dither, and
        0.064 UIpp at the 0.025 % step.

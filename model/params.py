@@ -88,7 +88,7 @@ def synthetic():
 # Checks
 # ----------------------------------------------------------------------------
 
-def _field(tree, path):
+def field(tree, path):
     node = tree
     for key in path.split("."):
         if not isinstance(node, dict) or key not in node:
@@ -98,7 +98,7 @@ def _field(tree, path):
 
 
 def _number(tree, path, positive=False):
-    value = _field(tree, path)
+    value = field(tree, path)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ValueError(f"params: {path} is not a finite number: {value!r}")
     if positive and value <= 0:
@@ -107,14 +107,14 @@ def _number(tree, path, positive=False):
 
 
 def _integer(tree, path, low, high):
-    value = _field(tree, path)
+    value = field(tree, path)
     if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
         raise ValueError(f"params: {path} is not an integer from {low} to {high}: {value!r}")
     return value
 
 
 def _text(tree, path):
-    value = _field(tree, path)
+    value = field(tree, path)
     if not isinstance(value, str):
         raise ValueError(f"params: {path} is not text: {value!r}")
     return value
@@ -122,7 +122,7 @@ def _text(tree, path):
 
 def _array(tree, path, shape):
     """Numeric array of the given shape (None matches any length), every value finite."""
-    value = _field(tree, path)
+    value = field(tree, path)
     try:
         array = np.asarray(value, dtype=float)
     except (TypeError, ValueError):
@@ -156,7 +156,7 @@ def check(params):
     if frequency[0] > 1.01e6 or frequency[-1] < 0.99 * 100e9:
         raise ValueError("params: frontend.frequency_hz must span 1 MHz to 100 GHz")
     points = frequency.size
-    transfer = _field(params, "frontend.transfer")
+    transfer = field(params, "frontend.transfer")
     if not isinstance(transfer, dict):
         raise ValueError("params: frontend.transfer is not an object")
     extra = sorted(set(transfer) - {str(code) for code in range(PEAK_CODES)})
