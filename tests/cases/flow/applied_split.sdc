@@ -1,0 +1,5 @@
+create_clock -name clk1g -period 1000.0000 [get_ports {clk1g}]
+set_timing_derate -early -cell_delay 0.9500
+set_timing_derate -early -net_delay 0.9700
+set_timing_derate -late -cell_delay 1.0500
+set_timing_derate -late -net_delay 1.0800
