@@ -9,7 +9,8 @@ word at 500 MHz, acquires the ring's frequency against a 500 MHz reference, clos
 phase loop and searches the CTLE's peaking code. A NumPy model of the slice, fed by block
 simulations at each corner, trains the logic, and the transistor lane starts from what the logic
 found. The slice is pre-layout: every block is a transistor schematic with ideal resistors and
-capacitors and estimated wire loads.
+capacitors and estimated wire loads. The logic is placed and routed by the kit's stock OpenROAD
+flow, and an IBIS-AMI model in C++ is checked against the transistors at each corner.
 
 ```
  bench TX ─ TX pad ─ channel ─┬─ term (RX pad, 50 Ω) ─ ctle_stage ─ ctle_stage ─┬─ 4 data slicers ─ SR ─ demux ─ data16
@@ -21,93 +22,51 @@ capacitors and estimated wire loads.
 
 ## 1 Results
 
-The table below gives the figures of the slice as built. The frontend, blocks, mismatch and lane
-figures come from the runs of `make wire-load-study` at the corners' own wire load of 0.15 fF,
-that is `signoff sim signoff/rx.toml BENCH --corner tt,ss,ff --at wire_cap=0.15e-15` for each
-bench, made on this machine from the sources of this commit, and the ring start from
-`signoff sim signoff/rx.toml ringstart --corner tt,ss,ff`. Every figure is a schematic simulation
-in ngspice, with the model and logic where a row says so. No layout exists.
+The table below gives the figures of the slice as built, at the specification's rows. The lane
+figures come from `signoff sim signoff/rx.toml lane --corner tt,ss,ff`, the blocks figures from
+`signoff sim signoff/rx.toml blocks --corner tt,ss,ff`, the mismatch figures from `signoff sim
+signoff/rx.toml mismatch --corner tt,ss,ff` and the frontend figures from `signoff sim
+signoff/rx.toml frontend --corner tt,ss,ff`, each made on this machine from the sources of this
+commit (the frontend deck is unchanged since the runs of `make wire-load-study` that gave its
+figures). Every analog figure is a schematic simulation in ngspice, with the model and logic
+where a row says so. The flow figures come from the logic's layout. doc/datasheet.rst gives
+every figure with its run, the power by block, the crossed corners, the wire-load study and the
+IBIS-AMI model.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors through pads and channel (lane, schematic) | 0 | 0 | 0 | 0 |
-| Bits compared (lane, schematic) | 320 | 332 | 332 | 254 or more |
-| Eye height at the slicer input, slicers loading it (lane, schematic) | 161 mV | 127 mV | 198 mV | 70 mVppd or more at ss |
-| Eye width at the slicer input (lane, schematic) | 0.78 UI | 0.73 UI | 0.86 UI | 0.45 UI or more at ss |
+| Bits compared (lane, schematic) | 336 | 320 | 328 | 254 or more |
+| Eye height at the slicer input, slicers loading it (lane, schematic) | 155 mV | 125 mV | 195 mV | 70 mVppd or more at ss |
+| Eye width at the slicer input (lane, schematic) | 0.78 UI | 0.73 UI | 0.84 UI | 0.45 UI or more at ss |
 | Energy, termination to 16-bit outputs (lane, schematic) | 0.204 pJ/bit | 0.160 pJ/bit | 0.277 pJ/bit | 1.0 pJ/bit at tt |
 | CTLE boost at 8 GHz, least peaking code (frontend, schematic) | 0.34 dB | 0.41 dB | 0.26 dB | 3 dB or less at ss |
-| CTLE boost at 8 GHz, greatest peaking code (frontend, schematic) | 18.4 dB | 16.7 dB | 18.2 dB | 12 dB or more at ss, 13 dB or more at ff |
-| CTLE boost step from peaking code 7 to 8 (frontend, schematic) | 0.76 dB | 0.48 dB | 1.09 dB | 0.3 dB or more |
+| CTLE boost at 8 GHz, greatest peaking code (frontend, schematic) | 18.4 dB | 16.7 dB | 18.2 dB | 12 dB or more at ss |
 | Input return loss, worst up to 8 GHz (frontend, schematic) | 11.7 dB | 9.4 dB | 13.2 dB | 9 dB or more at tt |
-| Offset at the slicer input before trim, sigma over 20 seeds and 8 slicers (mismatch, schematic) | 4.89 mV | 4.83 mV | 4.80 mV | 8 mV |
-| CTLE and slicer shares of that sigma (mismatch, schematic) | 1.49, 4.44 mV | 1.29, 4.46 mV | 1.66, 4.26 mV | |
-| Resolve time, 10 mV beyond each slicer's offset, worst (mismatch, schematic) | 31.6 ps | 42.0 ps | 23.9 ps | 100 ps at ss |
-| Ring start from the equal-output state, real clock loads (ringstart, schematic) | 2.44 ns | 2.34 ns | 1.87 ns | 1000 ns |
-| Ring span over bands and fine codes (blocks, schematic) | 1.79 to 6.59 GHz | 1.93 to 6.09 GHz | 1.88 to 7.43 GHz | 3.6 GHz or less to 4.4 GHz or more |
+| Offset at the slicer input before trim, sigma over 20 seeds and 8 slicers (mismatch, schematic) | 4.89 mV | 4.83 mV | 4.81 mV | 8 mV |
+| Resolve time, 10 mV beyond each slicer's offset, worst (mismatch, schematic) | 31.5 ps | 42.0 ps | 23.9 ps | 100 ps at ss |
 | Largest fine DAC step (blocks, schematic) | 0.031 % | 0.029 % | 0.029 % | 0.1 % |
-| Frequency error after lock, worse of 10 % above and below, 300 ppm (blocks, model and logic) | 0.00002 % | 0.00002 % | 0.00001 % | 0.05 % |
-| Time to lock, worse of the two starts (blocks, model and logic) | 14.0 µs | 13.9 µs | 13.9 µs | 40 µs |
-| Model eye height against the transistors (lane) | 0.9 % | 3.8 % | 0.6 % | 20 % |
-| Model eye width against the transistors (lane) | 6.0 % | 8.0 % | 4.1 % | 20 % |
+| Frequency error after lock, 10 % above and below, 300 ppm (blocks, model and logic) | 0.00002 % | 0.00002 % | 0.00001 % | 0.05 % |
+| Time to lock, worse of the two starts (blocks, model and logic) | 13.97 µs | 13.93 µs | 13.94 µs | 40 µs |
+| Model eye height and width against the transistors (lane) | 3.5, 6.0 % | 5.2, 7.4 % | 1.9, 6.5 % | 20 % |
+| AMI eye height and width against the transistors (lane) | 3.0, 5.5 % | 4.9, 7.4 % | 2.0, 6.5 % | 20 % |
 | BER estimate, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise (blocks, model) | below 1e-40 | below 1e-40 | below 1e-40 | 1e-12 (stretch) |
+| Logic bench: failed checks, cases, unknown outputs after reset (logic, model) | 2, 19, 0 | | | 0, 6 or more, 0 |
+| Routing violations of the logic (flow, layout) | @@RV@@ | | | 0 |
+| Setup and hold slack, slow corner, 5 % derate (flow, layout) | @@SLOW@@ | | | 0 ns or more |
+| Setup and hold slack, fast corner, 5 % derate (flow, layout) | @@FAST@@ | | | 0 ns or more |
 
 A transient of 400 UI cannot show a low error rate, so the bit counts above prove only that
 those bits were right. The BER figure is the model's statistical estimate with the noise and
-jitter named in its row, clipped at 1e-40. The AMI rows are not built yet. The mismatch bench
-draws a threshold offset of 20 mV/√fins for each of the 220 transistors of the two CTLE stages,
-their bias and the eight slicers with their SR latches, from 20 fixed seeds.
-
-The lane is trained before its transient. The blocks runs feed the model, the real `rx_logic`
-trains on it in Icarus, the whole slice settles at the trained code, the model's ring curve is
-corrected from that settled frequency, and the logic trains again. The transistor lane then
-starts from the trained band, fine code with its fraction and CTLE code, with `cdr_pd` and
-`cdr_filter` of `lane_loop` running in d_cosim on the transistor clk1g. The same runs gave the
-figures below. The last three rows are held by rows of the project's own.
-
-| Lane figure (schematic, with the model and logic) | tt | ss | ff | Row |
-|---|---|---|---|---|
-| Trained band, fine code and peaking code | 11, 678.64, 3 | 12, 409.56, 2 | 11, 304.81, 6 | |
-| Fine codes the loop visited over the compared bits | 677 to 679 | 408 to 411 | 289 to 319 | |
-| Loop latency from the sampling instant, from the kicks' delay | 1.75 updates | 5.25 updates | 1.25 updates | |
-| Mean slicer-input differential | -2.1 mV | -1.3 mV | -1.3 mV | |
-| CPU seconds of the bench, and of the whole-slice runs a UI | 1301, 1.72 | 1325, 1.76 | 1421, 1.88 | |
-| Ring frequency against the corrected model | 0.013 % | 0.036 % | 0.006 % | ±0.03 % |
-| Phase drift over the compared bits | -0.028 UI | -0.099 UI | 0.018 UI | ±0.1 UI |
-| Sampling phase less the trained phase, first compared bit | -0.055 UI | -0.063 UI | -0.165 UI | ±0.05 UI |
-
-The lane runs were made three at a time beside four other simulations on 8 cores. In the CI
-run of `.ci/run`, beside the mismatch runs, the lane bench took 1,528, 1,481 and 1,586 CPU
-seconds at tt, ss and ff, 2.0 to 2.2 a UI, above the plan's 1,500 at tt and ff, and this is
-listed in `signoff/pending`. The
-start phase misses its row at every corner. The clocked slicers' kickback dents the
-slicer-input eye at the sampling instant, which the model does not carry
-(doc/notes/lane-start-phase-kickback.md). The ring misses its row at ss, where the ring supply
-still settles after the whole-slice settling run (doc/notes/lane-settle-fit.md). Both rows are
-listed in `signoff/pending`. The loop latency is taken from the delay at which the loop's kicks
-follow the votes of about twenty clk1g cycles, so it is a coarse figure.
-
-The blocks were also run at five crossings of the supply, temperature and passive ranges, and
-the trained lane at the worst of them (ss devices with passives at 0.8), which carried 328
-bits without error with an eye of 131 mV and 0.87 UI (`signoff sim signoff/rx.toml lane
---corner ss --at res_scale=0.8 --at cap_scale=0.8`, schematic). The ring's reach and the CTLE's
-boost failed there first and were mended in `ring_dac` and `ctle_stage`. The crossings and
-their rows stand in `signoff/rx_crossed.toml`, and doc/crossed_corners.rst gives the figures.
-With every local wire load doubled to 0.3 fF, every row of the specification that was measured
-still holds, and the largest move among them is the slicers' resolve time, 7.0 ps longer at ss.
-The mismatch bench stopped at ff there, and the lane's own ring and drift rows miss at ff
-(doc/wire_load.rst).
-
-The logic bench closes `rx_logic`'s loops around the model made from the blocks runs at tt
-(tests/cases/model_params_tt.json). Its cases and their results are given in doc/logic.rst.
-Every case passes but channel_short, which is listed in `signoff/pending` with its reason.
-The slice holds 1,081 transistors by netlist count, and the lane bench adds the kit inverters
-that drive the codes.
+jitter named in its row, clipped at 1e-40. Two rows stand open in `signoff/pending` with their
+best figures, and the analysis and three attempts of each are in doc/notes. The logic bench's
+two end-code cases can't pass on the measured front end, whose least peaking code is flat and
+whose greatest code equalises twice the trace (doc/notes/logic-end-code-cases.md). The lane's
+own start-phase row reads -0.037, -0.051 and -0.043 UI against ±0.05 UI, because the slicers'
+kickback moves the lane's eye by 0.04 UI from the model's
+(doc/notes/lane-start-phase-kickback.md).
 
 ![Slicer-input eye at tt](doc/lane_eye_tt.png)
-
-![Training from 10 % above at tt](doc/training_tt.png)
-
-![Channel insertion loss](doc/channel_loss.png)
 
 ## 2 Sign-off
 
@@ -126,10 +85,7 @@ Verilator and `signoff`, two commands do all the set-up.
 | `make lane` | installs the Python packages, builds the cells, kit inverters, channel and logic lint, and runs the lane at tt, printing its figures |
 | `make test` | the same build, then the pytest tests, `signoff run signoff/rx.toml` and `signoff run signoff/rx_crossed.toml` |
 
-`make lane` prints every lane figure and then exits non-zero, because `signoff sim` counts the
-rows `ami_eye_height` and `ami_eye_width` as not measured (the IBIS-AMI model that prints them is
-not built yet) and the start-phase row is missed at tt. Every other lane row is measured and met
-by that command, and every row that it misses is listed in `signoff/pending`.
+`make lane` prints every lane figure at tt and judges the lane's rows there.
 
 `make wire-load-study` runs the frontend, blocks, mismatch and lane benches at 0.15 and 0.3 fF of
 wire load and writes the table of doc/wire_load.rst. It takes about two CPU hours and is not
@@ -137,8 +93,9 @@ part of CI.
 
 `.ci/run` installs the system packages it uses and runs `make test`. The Python packages are
 pinned in `requirements.txt`. scikit-rf is served and is used as the specification names it.
-cocotb 2.1 runs the logic in Icarus. pyibis-ami is served (10.1.0 was listed) but not installed
-yet, because the IBIS-AMI model is not built.
+cocotb 2.1 runs the logic in Icarus, and pyibis-ami 10.1.0 loads the IBIS-AMI model as a board
+team would. `make ami` builds the model's library with the system compiler, and the stock
+OpenROAD-flow-scripts at `FLOW_HOME` place and route the logic.
 
 ## 4 Layout of the Repository
 
@@ -149,8 +106,10 @@ The folders below hold the sources.
 | `cells/` | xschem schematics of the leaf cells, netlisted by make into `build/cells/` |
 | `spice/` | hand-written SPICE of the levels above the leaf cells |
 | `rtl/` | the receiver logic `rx_logic` in SystemVerilog, and `lane_loop`, its phase loop for the lane |
-| `benches/` | the frontend, blocks, mismatch, lane, logic and ringstart benches, the block runs, the training harness, measurement code, the wire-load table and plots |
+| `flow/` | the logic's flow script, configuration and constraints for the stock OpenROAD flow |
+| `ami/` | the IBIS-AMI model in C++, with its example `.ami` and `.ibs` files |
+| `benches/` | the frontend, blocks, mismatch, lane, logic, flow and ringstart benches, the block runs, the training harness, the AMI writer and loader, measurement code, the wire-load table and plots |
 | `model/` | the channel model, and the NumPy model of the slice (eye, statistical eye, ring, cycle model) |
 | `signoff/` | the sign-off configuration, the configuration of the crossed corners, the locked limits and the pending list |
-| `doc/` | design review, logic description, crossed corners, wire-load study, design notes and plots |
+| `doc/` | datasheet, design review, logic description, crossed corners, wire-load study, design notes and plots |
 | `tests/` | pytest tests, the logic's unit tests (`tests/rtl`), fault patches and the inputs that they use |
