@@ -1,0 +1,735 @@
+=====================================
+selfclock-receiver Datasheet
+=====================================
+
+selfclock-receiver is a 16 Gb/s NRZ receiver slice for the host link of a processor or
+accelerator, on the ASAP7 predictive FinFET kit at 0.7 V ±5 % from -40 to 125 °C. It takes a
+differential input at its pads and delivers a 32-bit word at 500 MHz. The analog slice is
+pre-layout: every block is a transistor schematic with ideal resistors and capacitors, junction
+areas and an estimated 0.15 fF on every local net. The logic is synthesisable SystemVerilog and
+is placed and routed by the kit's stock OpenROAD flow. An IBIS-AMI model of the slice is
+delivered with it.
+
+1 Description
+=============
+
+A 50 Ω termination per leg feeds two CML CTLE stages with source-degenerated peaking, whose
+peaking and low-frequency gain are set by code. Eight StrongARM slicers with SR latches sample
+the CTLE output at quarter rate, four for data and four for edges, on eight phases of a ring
+oscillator at 4 GHz. Transistor demultiplexers deliver 16 data and 16 edge bits at 1 GHz with
+the divided clock clk1g. The logic `rx_logic` pairs the words into a 32-bit word at 500 MHz,
+searches the ring's band and fine code against a 500 MHz reference, closes a bang-bang phase
+loop through the ring's fine DAC and searches the CTLE's peaking code.
+
+The block diagram below shows the signal path and the loop.
+
+.. code-block:: text
+
+    pad ─┬─ term ─ ctle_stage ─ ctle_stage ─┬─ 4 data StrongARM + SR ─ demux ─ data16 ─┐
+         │  vcm_bias       ctle_bias        └─ 4 edge StrongARM + SR ─ demux ─ edge16 ─┤
+         │                                        ▲ ck0..ck7                  clk1g ───┤
+         │                   ring_dac ─► ring ─► clk_buf ─┘   divider ─┘               │
+         │                      ▲ band, fine                                           ▼
+         │                      └──────────────────────────────────────────────── rx_logic
+         │                                                         refclk 500 MHz ─►  │
+         └── CTLE peak and gain codes, enables ◄───────────────────────────────────────┘
+                                                                     word[31:0], word_clk
+
+The slice holds 1,081 transistors by netlist count. Its blocks are the leaf cells of `cells/`
+and the levels of `spice/`, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Function
+   * - term, vcm_bias
+     - 50 Ω per leg to a common-mode reference at 0.64 of VDD
+   * - ctle_stage, ctle_bias
+     - two CML stages, degeneration capacitor bank of 4 bits (peaking code), resistor bank of
+       3 bits (gain code)
+   * - strongarm, sr_latch
+     - slicer and its latch, eight of each
+   * - ring_cell, ring_dac, clk_buf
+     - four differential stages, a supply DAC of 4 band and 10 fine bits, phase buffers
+   * - dff_c, divider, demux
+     - single-phase flops, clk1g divider, 4:16 demultiplexers of data and edges
+
+2 Ports and Registers
+=====================
+
+The ports of the slice are given in the table below. Codes and enables come from `rx_logic`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 10 62
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - rxp, rxn
+     - in
+     - 1 each
+     - differential input pads, AC-coupled off chip
+   * - refclk
+     - in
+     - 1
+     - 500 MHz reference of the logic
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, low active
+   * - reg_addr, reg_wdata, reg_wen, reg_rdata
+     - in, out
+     - 6, 16, 1, 16
+     - register port on refclk
+   * - word, word_clk
+     - out
+     - 32, 1
+     - received word, bit 0 oldest, and its 500 MHz clock
+   * - locked, train_fail
+     - out
+     - 1 each
+     - status on refclk
+   * - vdd, vss
+     -
+     -
+     - 0.7 V supply of the analog slice and ground
+
+The register map is given below. doc/logic.rst gives every field, the logic's parameters and
+its clock-domain crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 70
+
+   * - Addr
+     - Name
+     - Access
+     - Bits
+   * - 0x00
+     - CTRL
+     - RW
+     - [0] train_en (reset 1), [1] ctle_search_en (reset 1), [2] restart (write 1, reads 0)
+   * - 0x01
+     - STATUS
+     - RO
+     - [0] locked, [1] train_fail, [4:2] failure code, [5] CTLE flag_end, [6] CTLE
+       flag_timeout, [11:8] state
+   * - 0x02
+     - BAND
+     - RO
+     - [3:0] band
+   * - 0x03
+     - FINE
+     - RO
+     - [9:0] searched fine code
+   * - 0x04
+     - CTLE
+     - RW
+     - [3:0] peak in use (RO), [6:4] gain (reset 010)
+   * - 0x05
+     - PRBS_ERR
+     - RO
+     - [15:0] PRBS7 error count
+   * - 0x06
+     - LOCK_TIME
+     - RO
+     - [15:0] refclk cycles from reset release to the first `locked`, in units of 8
+   * - 0x07
+     - PEAK_SET
+     - RW
+     - [3:0] peak used while the search is off (reset 0110)
+   * - 0x08
+     - SCRATCH
+     - RW
+     - [15:0], reset 0
+   * - 0x3F
+     - ID
+     - RO
+     - 0x5258
+
+3 Training Sequence
+===================
+
+After reset the logic brings the slice up in a fixed order with a time-out on every step. It
+enables the ring and CTLE and waits for the bias, searches the band MSB first and then the fine
+code against refclk, loads the searched code into the phase loop in its acquisition gear, moves
+to the tracking gear after a passing lock window, searches the CTLE peaking code and then runs,
+with `locked` following each lock window. A failed frequency search or a time-out sets
+`train_fail` and a failure code. The time budget from reset release to `locked` is given below,
+from the logic's own counts. Acquisition and the CTLE search depend on the link and are given
+at their time-outs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Step
+     - Typical (µs)
+     - At most (µs)
+   * - reset release, bias settle
+     - 1.01
+     - 1.01
+   * - band search
+     - 2.19
+     - 2.19
+   * - fine slope, each band move again
+     - 1.14
+     - 4.57
+   * - fine refinement
+     - 6.31
+     - 6.31
+   * - acquisition gear and lock test
+     - link
+     - 8.00
+   * - tracking gear
+     - 2.00
+     - 2.00
+   * - CTLE search
+     - link
+     - 7.60
+   * - run, one skipped and one judged window
+     - 0.26
+     - 0.26
+   * - total
+     - 
+     - 31.9
+
+Training on the model from 10 % above and below the target, with the transmitter 300 ppm off the
+reference, locked in 13.97, 13.93 and 13.94 µs at tt, ss and ff (blocks bench,
+model and logic), against the specification's 40 µs. The trace below is the fine code and the
+sampling phase during that training at tt.
+
+.. image:: training_tt.png
+
+4 Results
+=========
+
+4.1 Runs
+--------
+
+The figures of this section come from the runs below, made on this machine from the sources of
+this release. Each figure's row names its bench, and the bench names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Bench
+     - Command
+     - Source of the figures
+   * - lane
+     - `signoff sim signoff/rx.toml lane --corner tt,ss,ff`
+     - schematic lane, with the model and logic; AMI through pyibis-ami
+   * - blocks
+     - `signoff sim signoff/rx.toml blocks --corner tt,ss,ff`
+     - schematic block runs; lock, frequency error and BER from the model and logic
+   * - frontend
+     - `signoff sim signoff/rx.toml frontend --corner tt,ss,ff --at wire_cap=0.15e-15`, the run of `make wire-load-study` at 0.15 fF (the deck is unchanged since)
+     - schematic
+   * - mismatch
+     - `signoff sim signoff/rx.toml mismatch --corner tt`, then ss and ff
+     - schematic, 20 fixed seeds
+   * - ringstart
+     - `signoff sim signoff/rx.toml ringstart --corner tt,ss,ff`
+     - schematic
+   * - logic
+     - `python3 benches/logic.py`, the command of bench `logic`
+     - logic in Icarus around the model
+   * - flow
+     - `python3 benches/flow.py`, the command of bench `flow`
+     - the logic's layout
+   * - crossed
+     - `signoff sim signoff/rx_crossed.toml frontend blocks ringstart` (doc/crossed_corners.rst, run CB)
+     - schematic, model and logic
+
+4.2 Specification
+-----------------
+
+Every row of the specification is given below at tt, ss and ff, with its limit. A row is
+judged at the corners that its limit names. The bit counts prove only that those bits were
+right, since a transient of 400 UI cannot show a low error rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Row (bench, source)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - PRBS7 bit errors through pads and channel (lane, schematic)
+     - 0
+     - 0
+     - 0
+     - 0 at tt and at every corner
+   * - Bits compared (lane, schematic)
+     - 336
+     - 320
+     - 328
+     - 254 or more
+   * - Eye height at the slicer input, slicers loading it (lane, schematic)
+     - 155 mV
+     - 125 mV
+     - 195 mV
+     - 70 mVppd or more at ss
+   * - Eye width at the slicer input (lane, schematic)
+     - 0.78 UI
+     - 0.73 UI
+     - 0.84 UI
+     - 0.45 UI or more at ss
+   * - Energy, termination to 16-bit outputs, ring and clock buffers included (lane, schematic)
+     - 0.204 pJ/bit
+     - 0.160 pJ/bit
+     - 0.277 pJ/bit
+     - 1.0 pJ/bit or less at tt
+   * - CTLE boost at 8 GHz, least peaking code (frontend, schematic)
+     - 0.34 dB
+     - 0.41 dB
+     - 0.26 dB
+     - 3 dB or less at ss
+   * - CTLE boost at 8 GHz, greatest peaking code (frontend, schematic)
+     - 18.4 dB
+     - 16.7 dB
+     - 18.2 dB
+     - 12 dB or more at ss
+   * - Input return loss, worst up to 8 GHz (frontend, schematic)
+     - 11.7 dB
+     - 9.4 dB
+     - 13.2 dB
+     - 9 dB or more at tt
+   * - Offset at the slicer input before trim, sigma (mismatch, schematic)
+     - 4.89 mV
+     - 4.83 mV
+     - 4.81 mV
+     - 8 mV or less
+   * - Seeds of the mismatch bench
+     - 20
+     - 20
+     - 20
+     - 20 or more
+   * - Resolve time, 10 mV beyond each slicer's offset, worst (mismatch, schematic)
+     - 31.5 ps
+     - 42.0 ps
+     - 23.9 ps
+     - 100 ps or less at ss
+   * - Largest fine DAC step (blocks, schematic)
+     - 0.031 %
+     - 0.029 %
+     - 0.029 %
+     - 0.1 % or less
+   * - Frequency error after lock, 10 % above and below, 300 ppm off (blocks, model and logic)
+     - 0.00002 %
+     - 0.00002 %
+     - 0.00001 %
+     - 0.05 % or less
+   * - Time to lock, worse of the two starts (blocks, model and logic)
+     - 13.97 µs
+     - 13.93 µs
+     - 13.94 µs
+     - 40 µs or less
+   * - Model eye height against the transistors (lane)
+     - 3.5 %
+     - 5.2 %
+     - 1.9 %
+     - 20 % or less
+   * - Model eye width against the transistors (lane)
+     - 6.0 %
+     - 7.4 %
+     - 6.5 %
+     - 20 % or less
+   * - AMI eye height against the transistors (lane)
+     - 3.0 %
+     - 4.9 %
+     - 2.0 %
+     - 20 % or less
+   * - AMI eye width against the transistors (lane)
+     - 5.5 %
+     - 7.4 %
+     - 6.5 %
+     - 20 % or less
+   * - BER estimate with 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ and 1 mVrms noise (blocks, model)
+     - below 1e-40
+     - below 1e-40
+     - below 1e-40
+     - 1e-12 or less (stretch)
+   * - Failed checks of the logic bench (logic, model)
+     - 2
+     -
+     -
+     - 0, open (section 9)
+   * - Cases of the logic bench, one that can't calibrate (logic)
+     - 19
+     -
+     -
+     - 6 or more
+   * - Outputs unknown after reset in Icarus (logic)
+     - 0
+     -
+     -
+     - 0
+   * - Routing violations of the logic (flow, layout)
+     - 0
+     -
+     -
+     - 0
+   * - Setup and hold slack at the slow corner, 5 % derate (flow, layout)
+     - -1.62, +0.042 ns
+     -
+     -
+     - 0 ns or more
+   * - Setup and hold slack at the fast corner, 5 % derate (flow, layout)
+     - -0.26, +0.012 ns
+     -
+     -
+     - 0 ns or more
+   * - Timing derate applied early and late (flow)
+     - 5 %
+     -
+     -
+     - 5 % or more
+
+4.3 Lane
+--------
+
+The transistor lane is trained before its transient. The blocks runs feed the model, the real
+`rx_logic` trains on it in Icarus, the whole slice settles at the trained code, the model's
+ring curve is corrected for its level and its slope where the lane runs, and the logic trains
+again. The lane then starts from the trained band, fine code with its fraction and CTLE code,
+with the logic's phase loop running in d_cosim on the transistor clk1g. The table below gives
+the lane's own figures and the project's rows that hold them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Lane figure (schematic, with the model and logic)
+     - tt
+     - ss
+     - ff
+     - Own row
+   * - Trained band, fine code and peaking code
+     - 11, 677.76, 3
+     - 12, 407.83, 2
+     - 11, 304.77, 6
+     -
+   * - Fine codes the loop visited over the compared bits
+     - 676 to 679
+     - 400 to 415
+     - 304 to 307
+     -
+   * - Slope factor of the ring curve from the slope run
+     - 1.31
+     - 1.28
+     - 1.25
+     -
+   * - Ring frequency against the corrected model
+     - -0.002 %
+     - 0.022 %
+     - -0.002 %
+     - ±0.03 %
+   * - Phase drift over the compared bits
+     - 0.035 UI
+     - -0.031 UI
+     - 0.026 UI
+     - ±0.1 UI
+   * - Sampling phase less the trained phase, first compared bit, against each eye's middle
+     - -0.037 UI
+     - -0.051 UI
+     - -0.043 UI
+     - ±0.05 UI (open)
+   * - CPU seconds of the bench
+     - 1,283
+     - 1,307
+     - 1,355
+     -
+
+The eye at the slicer input at tt is shown below, over the compared bits.
+
+.. image:: lane_eye_tt.png
+
+4.4 Crossed Corners
+-------------------
+
+The blocks were also run at five crossings of the supply, temperature and passive ranges, in
+`signoff/rx_crossed.toml`, which CI runs. The table below gives the figures that decide the
+design there. doc/crossed_corners.rst gives every figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 20
+
+   * - Figure (schematic)
+     - slow_cold
+     - fast_hot_low
+     - ff_hot_high
+     - ss_passives_low
+     - ff_passives_high
+     - Limit
+   * - Process, VDD, temperature, passives
+     - ss, 0.665 V, -40 °C, 1.2
+     - ff, 0.665 V, 125 °C, 0.8
+     - ff, 0.735 V, 125 °C, 0.8
+     - ss, 0.665 V, 125 °C, 0.8
+     - ff, 0.735 V, -40 °C, 1.2
+     -
+   * - CTLE boost, least code (dB)
+     - 0.45
+     - 0.33
+     - 0.34
+     - 0.18
+     - 0.60
+     - 3 or less
+   * - CTLE boost, greatest code (dB)
+     - 19.6
+     - 15.2
+     - 15.8
+     - 13.2
+     - 23.0
+     - 12 or more
+   * - Input return loss (dB)
+     - 9.35
+     - 13.20
+     - 13.19
+     - 13.27
+     - 9.20
+     -
+   * - Ring start (ns)
+     - 4.14
+     - 1.54
+     - 1.38
+     - 1.86
+     - 2.87
+     - 1000
+   * - Ring, lowest and highest code (GHz)
+     - 1.05, 4.62
+     - 2.86, 8.37
+     - 3.25, 9.30
+     - 2.48, 7.63
+     - 1.34, 5.71
+     - 3.6 or less, 4.4 or more
+   * - Largest fine DAC step (%)
+     - 0.039
+     - 0.026
+     - 0.024
+     - 0.027
+     - 0.036
+     - 0.1
+
+The trained lane at the worst crossing, ss devices with passives at 0.8, carried 328 bits
+without error with an eye of 131 mV and 0.87 UI (`signoff sim signoff/rx.toml lane --corner ss
+--at res_scale=0.8 --at cap_scale=0.8`, schematic, run before this release's changes to the
+lane bench).
+
+4.5 Mismatch and Wire Load
+--------------------------
+
+The mismatch bench draws a threshold offset of 20 mV/√fins for each of the 220 transistors of
+the two CTLE stages, their bias and the eight slicers with their SR latches, from 20 fixed seeds,
+at each corner. Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Figure (mismatch, schematic)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Offset sigma at the slicer input, CTLE and slicer together
+     - 4.89 mV
+     - 4.83 mV
+     - 4.81 mV
+     - 8 mV
+   * - CTLE share of the sigma
+     - 1.49 mV
+     - 1.29 mV
+     - 1.66 mV
+     -
+   * - Slicer share of the sigma
+     - 4.44 mV
+     - 4.46 mV
+     - 4.28 mV
+     -
+   * - Worst offset over 160 slicer draws
+     - 16.3 mV
+     - 14.1 mV
+     - 13.1 mV
+     -
+   * - Resolve time, worst over seeds, slicers and signs
+     - 31.5 ps
+     - 42.0 ps
+     - 23.9 ps
+     - 100 ps at ss
+   * - CPU seconds of the bench
+     - 459
+     - 379
+     - 466
+     -
+
+With every local wire load doubled to 0.3 fF, every row of the specification that was measured
+still holds. The largest move of a specification row is the slicers' resolve time, 7.0 ps longer
+at ss, and the eye moves by at most 2.1 mV and 0.016 UI. doc/wire_load.rst gives the study, run
+by `make wire-load-study` (schematic), and its failures.
+
+5 Power
+=======
+
+The slice draws 3.26 mW from its 0.7 V supply at tt while it receives PRBS7, which
+is 0.204 pJ/bit (lane bench, schematic). Its share by block is given below. The front
+end, the clocking block alone and the demux come from their own block runs, and the rest is the
+slicers with their SR latches and the clock buffers' load, taken as the difference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block at tt
+     - Power (mW)
+     - Run
+   * - Termination, CTLE and their bias, at the operating point
+     - 3.09
+     - blocks, frontend run
+   * - Clocking block alone (ring, DAC, phase buffers) at 3.66 GHz
+     - 0.14
+     - blocks, ring run near the target
+   * - Demux and divider with their data
+     - 0.069
+     - blocks, demux run
+   * - Whole slice receiving PRBS7 at 16 Gb/s
+     - 3.26
+     - lane, over the compared bits
+
+The three blocks add up to 3.30 mW, 1 % above the whole slice, because the front end draws a
+little less on its signal than at its operating point. The slicers with their SR latches and the
+clock buffers' load lie inside that difference and are not given separately. The CML front end
+takes 95 % of the power.
+
+6 IBIS-AMI Model
+================
+
+The model is a C++ shared library, `librx_ami.so`, with an `.ami` parameter file and an `.ibs`
+file. `make ami` builds the library with the system compiler for any x86-64 host, and
+`make ami-example` writes `ami/rx.ami` and `ami/rx.ibs` from the lane runs at tt, ss and ff.
+The `.ibs` file gives the receiver's pad capacitance (C_comp) and its termination at the three
+corners in IBIS's typ, min and max columns, and names the `.ami` file and the library under
+[Algorithmic Model]. The `.ami` file declares the CTLE peaking code (ctle_peak, 0 to 15, the
+trained code by default) and the corner's parameters: each code's CTLE as a gain with 6 poles
+and up to 6 zeros fitted to the measured front end, the slicers' sampling delay, the ring's DAC
+step and time constant, the loop's gears and the unit interval.
+
+AMI_Init applies the CTLE at the chosen code to the channel's impulse response.
+AMI_GetWave applies the same CTLE to a waveform, runs the bang-bang phase loop with the logic's
+tracking gear (the acquisition gear is a parameter) and the slicers, and returns the clock
+times. AMI_Close frees the model. A missing or garbled parameter makes AMI_Init return 0 with a
+message that names it. Ignore_Bits is 10,000, in which the loop settles from any phase.
+
+A board team loads it as any AMI model, for example with pyibis-ami:
+
+.. code-block:: python
+
+    from pyibisami.ibis.file import IBISModel
+    from pyibisami.ami.model import AMIModel, AMIModelInitializer
+
+    ibis = IBISModel("rx.ibs")
+    model = AMIModel(str(ibis.dll_path))
+
+benches/ami_eye.py shows the whole call, which the lane bench makes at each corner. The lane
+bench writes the `.ami` and `.ibs` files from the parameters that it measures at its own
+corner, builds the channel's impulse response to the pad loaded by the `.ibs` termination and
+C_comp, calls AMI_Init through pyibis-ami at the trained code and measures the eye over the
+lane's own bits, as it measures the transistors'. The AMI rows of section 4.2 compare the two.
+
+7 Logic Layout
+==============
+
+`rx_logic` goes through the stock OpenROAD-flow-scripts on the asap7 platform by
+`flow/run`. Synthesis uses the slow Liberty, and the flow repairs timing at the slow and the
+fast corner. The constraints (flow/constraint.sdc, in ps and fF) hold refclk at 500 MHz, clk1g
+at 1 GHz from the analog slice and clk500 from the logic's own divider, with refclk
+asynchronous to the other two. data16 and edge16 arrive from the demux at most 420 ps after
+the clk1g edge and hold at least 250 ps after it, because the blocks bench measures the demux's
+outputs settled 590 ps or more before the next edge and held 254 ps or more after it at tt, ss
+and ff. The flow bench times the routed block at each corner alone with a derate of 5 % early
+and late. Its figures are given below (flow bench, the logic's layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure (flow, the logic's layout)
+     - Slow (SS, 0.63 V)
+     - Fast (FF, 0.77 V)
+   * - Worst setup slack, 5 % derate
+     - -1.62 ns
+     - -0.26 ns
+   * - Worst hold slack, 5 % derate
+     - +0.042 ns
+     - +0.012 ns
+   * - Routing violations
+     - 0
+     -
+   * - Cells, cell area, core area, utilisation
+     - 7,901, 943 µm², 1,673 µm², 56 %
+     -
+
+Setup misses at both corners on one path, from the word pair through the phase detector's
+popcounts and the filter's sum and clamp into `fine`, which must settle within one clk1g period
+and takes 2.04 ns at the slow corner (doc/notes/flow-vote-path.md). Every other path group
+meets setup. The fix is a register on the vote, which adds half an update to the loop and is not
+built in this release, so both rows stand open in section 9.
+
+The routed block is shown below.
+
+.. image:: logic_layout.png
+
+8 Plots
+=======
+
+The channel's insertion loss is shown below. The channel is the project's own model of a
+trace between 50 Ω ports, with 15 dB of loss at 8 GHz, and no compliance with a standard is
+claimed.
+
+.. image:: channel_loss.png
+
+The bathtub below is the model's statistical estimate at tt and the trained peaking code, with
+1 mVrms input noise alone and with 0.01 UIrms RJ and 0.2 UIpp SJ at 20 MHz added, the
+conditions of the stretch BER row. It is an estimate, not a measured rate.
+
+.. image:: bathtub_tt.png
+
+9 Open Items
+============
+
+Four rows stand in `signoff/pending`. The first two are printed as unmet with their best
+figures, with the analysis and three recorded attempts that show them out of reach in this
+design. The setup rows of the logic's layout are open because their fix is not built. The table
+below gives them. The flow bench also takes about 60 CPU minutes against the plan's 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Row
+     - Best figure
+     - Reason
+   * - logic_failures (specification)
+     - 2 failed checks
+     - The logic bench's channel_short and channel_long cases expect the CTLE search to end on
+       code 0 and code 15. The least code is flat and the greatest code equalises twice the
+       trace, so no trace that the loop still locks on ends the search at either end
+       (doc/notes/logic-end-code-cases.md).
+   * - lane_start_phase (own row)
+     - -0.051 UI at ss
+     - The slicers' kickback moves the lane's eye 0.04 UI from the model's. The model carries
+       it only with the kick in its slicer samples, which pushed the logic's tracking dither
+       over its budget (doc/notes/lane-start-phase-kickback.md).
+   * - setup_slack_slow, setup_slack_fast (specification)
+     - -1.62 and -0.26 ns
+     - Not yet met: the vote path of the phase loop needs a register, which is not built
+       (section 7).

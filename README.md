@@ -52,14 +52,16 @@ IBIS-AMI model.
 | AMI eye height and width against the transistors (lane) | 3.0, 5.5 % | 4.9, 7.4 % | 2.0, 6.5 % | 20 % |
 | BER estimate, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise (blocks, model) | below 1e-40 | below 1e-40 | below 1e-40 | 1e-12 (stretch) |
 | Logic bench: failed checks, cases, unknown outputs after reset (logic, model) | 2, 19, 0 | | | 0, 6 or more, 0 |
-| Routing violations of the logic (flow, layout) | @@RV@@ | | | 0 |
-| Setup and hold slack, slow corner, 5 % derate (flow, layout) | @@SLOW@@ | | | 0 ns or more |
-| Setup and hold slack, fast corner, 5 % derate (flow, layout) | @@FAST@@ | | | 0 ns or more |
+| Routing violations of the logic (flow, layout) | 0 | | | 0 |
+| Setup and hold slack, slow corner, 5 % derate (flow, layout) | -1.62, +0.042 ns | | | 0 ns or more |
+| Setup and hold slack, fast corner, 5 % derate (flow, layout) | -0.26, +0.012 ns | | | 0 ns or more |
 
 A transient of 400 UI cannot show a low error rate, so the bit counts above prove only that
 those bits were right. The BER figure is the model's statistical estimate with the noise and
-jitter named in its row, clipped at 1e-40. Two rows stand open in `signoff/pending` with their
-best figures, and the analysis and three attempts of each are in doc/notes. The logic bench's
+jitter named in its row, clipped at 1e-40. The routed logic misses setup at both corners on the
+phase loop's vote path, which needs a register that is not built yet
+(doc/notes/flow-vote-path.md). Two more rows stand open in `signoff/pending` with their best
+figures, and the analysis and three attempts of each are in doc/notes. The logic bench's
 two end-code cases can't pass on the measured front end, whose least peaking code is flat and
 whose greatest code equalises twice the trace (doc/notes/logic-end-code-cases.md). The lane's
 own start-phase row reads -0.037, -0.051 and -0.043 UI against ±0.05 UI, because the slicers'
