@@ -633,11 +633,17 @@ A board team loads it as any AMI model, for example with pyibis-ami:
 
 .. code-block:: python
 
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel
     from pyibisami.ibis.file import IBISModel
-    from pyibisami.ami.model import AMIModel, AMIModelInitializer
 
     ibis = IBISModel("rx.ibs")
+    config = AMIParamConfigurator(ibis.ami_path.read_text())
+    config.set_param_val(["Model_Specific", "ctle_peak"], 3)
+    init = config.get_init(62.5e-12, sample_interval, impulse,
+                           ami_params=config.input_ami_params)
     model = AMIModel(str(ibis.dll_path))
+    model.initialize(init)    # AMI_Init; then model.getWave(wave) for AMI_GetWave
 
 benches/ami_eye.py shows the whole call, which the lane bench makes at each corner. The lane
 bench writes the `.ami` and `.ibs` files from the parameters that it measures at its own
