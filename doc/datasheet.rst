@@ -661,8 +661,10 @@ at 1 GHz from the analog slice and clk500 from the logic's own divider, with ref
 asynchronous to the other two. data16 and edge16 arrive from the demux at most 420 ps after
 the clk1g edge and hold at least 250 ps after it, because the blocks bench measures the demux's
 outputs settled 590 ps or more before the next edge and held 254 ps or more after it at tt, ss
-and ff. The flow bench times the routed block at each corner alone with a derate of 5 % early
-and late. Its figures are given below (flow bench, the logic's layout).
+and ff. The crossings between refclk and the ring clocks are cut by clock groups, so the
+one-period bound that doc/logic.rst section 9 asks of the code buses that cross is not
+constrained in this release. The flow bench times the routed block at each corner alone, with
+the flow's extracted parasitics and a derate of 5 % early and late. Its figures are given below (flow bench, the logic's layout).
 
 .. list-table::
    :header-rows: 1
