@@ -442,11 +442,11 @@ the lane's own figures and the project's rows that hold them.
      - -0.051 UI
      - -0.043 UI
      - ±0.05 UI (open)
-   * - CPU seconds of the bench
-     - 1,283
-     - 1,307
-     - 1,355
-     -
+   * - CPU seconds of the bench, in its run and in the CI run of `.ci/run`
+     - 1,283, 1,380
+     - 1,307, 1,422
+     - 1,355, 1,491
+     - 1,500 (plan)
 
 The eye at the slicer input at tt is shown below, over the compared bits.
 
@@ -566,11 +566,11 @@ at each corner. Its figures are given below.
      - 42.0 ps
      - 23.9 ps
      - 100 ps at ss
-   * - CPU seconds of the bench
-     - 459
-     - 379
-     - 466
-     -
+   * - CPU seconds of the bench, in its run and in the CI run of `.ci/run`
+     - 459, 495
+     - 379, 495
+     - 466, 512
+     - 600 (plan)
 
 With every local wire load doubled to 0.3 fF, every row of the specification that was measured
 still holds. The largest move of a specification row is the slicers' resolve time, 7.0 ps longer

@@ -106,9 +106,11 @@ The table below lists every fault and its present cover.
      - The lane bench solves the whole slice with KLU (doc/notes/lane-cpu.md), scales its prerun
        by the ring supply's time constant and prints `cpu_seconds`: 1,283, 1,307 and 1,355 CPU
        seconds at tt, ss and ff in the lane runs of `signoff sim signoff/rx.toml lane --corner
-       tt,ss,ff`, made three at a time beside other work on 8 cores, against the plan's 1,500.
-       The mismatch bench runs on behavioural clock sources and takes 379 to 466 CPU seconds a
-       corner (doc/notes/mismatch-cpu.md), against the plan's 600. The faults aim at the
+       tt,ss,ff`, made three at a time beside other work on 8 cores, and 1,380, 1,422 and 1,491
+       in the CI run of `.ci/run`, against the plan's 1,500. The mismatch bench runs on
+       behavioural clock sources and takes 379 to 466 CPU seconds a corner (doc/notes/mismatch-cpu.md),
+       495 to 512 in the CI run, against the plan's 600. The flow bench takes about 3,400 to 3,900
+       CPU seconds against the plan's 600 (pending flow_cpu_budget, doc/notes/flow-run-time.md). The faults aim at the
        frontend, blocks, logic and flow benches.
    * - SR1
      - The far end is idle at bring-up. The slicers decide by their own offsets, every update
