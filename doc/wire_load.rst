@@ -16,9 +16,11 @@ with the model and logic where a row says so.
 0.3 fF, one run folder a bench and load under build/wire/, and then writes the table of section 2
 with `python3 benches/wire_load.py build/wire/0.15 build/wire/0.3`. The study is not a CI gate. A
 missed row stops no run, and the table gives a row that was not measured as "no figure". The
-table's generator exits non-zero while any figure is missing, which is so while the AMI rows are
-not built. The figures in section 2 were made by the target's own commands, run one bench at a
-time on this machine from the sources of this commit.
+table's generator exits non-zero while any figure is missing, which is so for these runs, made
+before the lane printed the AMI rows. The figures in section 2 were made by the target's own
+commands, run one bench at a time on this machine from the sources of commit 0a990cc, before
+the lane bench's ring slope run, restart probe and eye-middle reference, and before the mismatch
+bench's faster clock sources. The study was not run again on the present sources.
 
 2 Results
 =========
