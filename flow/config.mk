@@ -43,7 +43,6 @@ export PLACE_DENSITY     = 0.60
 # The stock repair after the tree is skipped and run again from
 # post_cts.tcl, once the SDC has been read with the tree in place.
 
-export PRE_CTS_TCL            = $(FLOW_DIR)/pre_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export RX_SDC                 = $(FLOW_DIR)/constraint.sdc

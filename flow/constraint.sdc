@@ -11,39 +11,14 @@ current_design rx_logic
 create_clock -name refclk -period 2000 [get_ports refclk]
 create_clock -name clk1g  -period 1000 [get_ports clk1g]
 
-# clk500 is declared on the gate that the divider flop drives, because the
-# tree builder fails on a generated clock at a flop's own output.
-set divider      [get_cells {u_word_mux.clk500$_DFF_PN0_}]
-set divider_out  [get_pins -of_objects $divider -filter "direction == output"]
-set divider_net  [get_nets -of_objects $divider_out]
-set divider_gate ""
-foreach pin [get_pins -of_objects $divider_net -filter "direction == input"] {
-  set cell [get_cells -of_objects $pin]
-  if {[get_full_name $cell] ne [get_full_name $divider]} {
-    lappend divider_gate [get_pins -of_objects $cell -filter "direction == output"]
-  }
-}
-if {[llength $divider_gate] != 1} {
-  error "constraint.sdc: expected one gate after the clk500 divider, found [llength $divider_gate]"
-}
-create_generated_clock -name clk500 -source [get_ports clk1g] -divide_by 2 [lindex $divider_gate 0]
-
 # refclk reaches the ring clocks only through the synchronisers and
 # handshakes of the logic's crossing list.
-set_clock_groups -asynchronous -group {refclk} -group {clk1g clk500}
+set_clock_groups -asynchronous -group {refclk} -group {clk1g}
 
 # propagated once the tree is built
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
-
-# The word pair is loaded only on the clk1g edges that lower clk500, so the
-# clk500 edge that follows captures it one clk1g period later and the pair
-# never changes on the edge that raises clk500. The hold check is moved to
-# the next launch to match.
-set_multicycle_path -hold 1 -start \
-  -from [get_cells {u_word_mux.data_pair* u_word_mux.edge_pair*}] \
-  -to   [get_cells {u_word_mux.data32* u_word_mux.edge32*}]
 
 set_clock_uncertainty -setup 20 [all_clocks]
 set_clock_uncertainty -hold  10 [all_clocks]
@@ -86,10 +61,11 @@ set_output_delay -clock refclk -min 0   $refclk_outputs
 # ----------------------------------------------------------------------------
 # Ring codes and received word
 # ----------------------------------------------------------------------------
-# fine reaches the ring DAC within 700 ps of its clk1g edge, and the next
-# block takes word on word_clk with 600 ps of the clk500 period.
+# fine reaches the ring DAC within 700 ps of its clk1g edge. word changes
+# on a clk1g edge and word_clk rises on the next one, so each must leave
+# within 400 ps of its own edge.
 
-set_output_delay -clock clk1g  -max 300 [get_ports {fine[*]}]
-set_output_delay -clock clk1g  -min 0   [get_ports {fine[*]}]
-set_output_delay -clock clk500 -max 600 [get_ports {word[*]}]
-set_output_delay -clock clk500 -min 0   [get_ports {word[*]}]
+set_output_delay -clock clk1g -max 300 [get_ports {fine[*]}]
+set_output_delay -clock clk1g -min 0   [get_ports {fine[*]}]
+set_output_delay -clock clk1g -max 600 [get_ports {word[*] word_clk}]
+set_output_delay -clock clk1g -min 0   [get_ports {word[*] word_clk}]

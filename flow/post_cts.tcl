@@ -2,8 +2,6 @@
 # post_cts.tcl  timing repair once the clock tree is built
 # ============================================================================
 
-unset_dont_touch [get_cells -of_objects [get_property [get_clocks clk500] sources]]
-
 set ::clock_tree_built 1
 source $::env(RX_SDC)
 

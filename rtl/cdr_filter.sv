@@ -24,12 +24,11 @@ module cdr_filter #(
     localparam logic [17:0] INTEG_MAX = '1;
 
     // integrator: 10 integer and 8 fraction bits of the fine code
-    logic [17:0]        integ, integ_next, gain;
-    logic signed [5:0]  kick, kick_next, kick_size;
-    logic signed [11:0] fine_sum;
-    logic [9:0]         integ_code, fine_next;
+    logic [17:0]        integ, integ_up, integ_down, integ_next, gain;
+    logic signed [5:0]  kick, kick_up, kick_down, kick_hold, kick_next, kick_size;
+    logic [9:0]         integ_code, fine_up, fine_down, fine_zero, fine_hold, fine_next;
     logic [7:0]         residue, residue_next;
-    logic               carry, turn;
+    logic               carry, turn, gated;
 
     // ------------------------------------------------------------------------
     // Gears
@@ -37,6 +36,17 @@ module cdr_filter #(
 
     assign gain      = track ? 18'(KI_TRACK)  : 18'(KI_ACQ);
     assign kick_size = track ? 6'(KICK_TRACK) : 6'(KICK_ACQ);
+
+    // ------------------------------------------------------------------------
+    // Fraction to the DAC
+    // ------------------------------------------------------------------------
+    // A first-order sigma-delta adds the fraction as a carry of one LSB, so
+    // the ring runs at the integrator's mean code. With the integer part
+    // alone, the code sits up to a whole LSB off the transmitter and the
+    // one-cycle tracking kicks run one way for many updates to hold it.
+
+    assign {carry, residue_next} = {1'b0, residue} + {1'b0, integ[7:0]};
+    assign integ_code            = integ[17:8];
 
     // ------------------------------------------------------------------------
     // Integral and proportional paths
@@ -48,40 +58,51 @@ module cdr_filter #(
     // only. The ring's supply lag and the demux add about two updates to
     // the loop, and a kick at every update left the dither near 0.037 UIpp
     // at a 0.025 % step.
+    assign gated      = track && !turn;
+    assign kick_up    = gated ? 6'sd0 : kick_size;
+    assign kick_down  = gated ? 6'sd0 : -kick_size;
+    assign kick_hold  = track ? 6'sd0 : kick;
+    assign integ_up   = (integ > INTEG_MAX - gain) ? INTEG_MAX : integ + gain;
+    assign integ_down = (integ < gain) ? '0 : integ - gain;
+
+    // the integral step reaches fine one clk1g cycle after the kick
+    function automatic logic [9:0] clamp(input logic [9:0] code, input logic signed [5:0] step,
+                                         input logic add);
+        logic signed [11:0] sum;
+        sum = $signed({2'b00, code}) + 12'(step) + 12'({11'd0, add});
+        return (sum < 0) ? 10'd0 : (sum > 12'sd1023) ? 10'd1023 : sum[9:0];
+    endfunction
+
+    assign fine_up   = clamp(integ_code, kick_up, carry);
+    assign fine_down = clamp(integ_code, kick_down, carry);
+    assign fine_zero = clamp(integ_code, 6'sd0, carry);
+    assign fine_hold = clamp(integ_code, kick_hold, carry);
+
+    // The vote arrives late in the cycle from the phase detector's adders,
+    // so it only selects among sums made from registers.
     always_comb begin
         integ_next = integ;
-        kick_next  = track ? 6'sd0 : kick;
+        kick_next  = kick_hold;
+        fine_next  = fine_hold;
         if (update) begin
             case (vote)
                 2'sd1: begin
-                    integ_next = (integ > INTEG_MAX - gain) ? INTEG_MAX : integ + gain;
-                    kick_next  = (track && !turn) ? 6'sd0 : kick_size;
+                    integ_next = integ_up;
+                    kick_next  = kick_up;
+                    fine_next  = fine_up;
                 end
                 -2'sd1: begin
-                    integ_next = (integ < gain) ? '0 : integ - gain;
-                    kick_next  = (track && !turn) ? 6'sd0 : -kick_size;
+                    integ_next = integ_down;
+                    kick_next  = kick_down;
+                    fine_next  = fine_down;
                 end
-                default: kick_next = 6'sd0;
+                default: begin
+                    kick_next = 6'sd0;
+                    fine_next = fine_zero;
+                end
             endcase
         end
     end
-
-    // ------------------------------------------------------------------------
-    // Fraction to the DAC
-    // ------------------------------------------------------------------------
-    // A first-order sigma-delta adds the fraction as a carry of one LSB, so
-    // the ring runs at the integrator's mean code. With the integer part
-    // alone, the code sits up to a whole LSB off the transmitter and the
-    // one-cycle tracking kicks run one way for many updates to hold it.
-
-    assign {carry, residue_next} = {1'b0, residue} + {1'b0, integ[7:0]};
-
-    // the integral step reaches fine one clk1g cycle after the kick
-    assign integ_code = integ[17:8];
-    assign fine_sum   = $signed({2'b00, integ_code}) + 12'(kick_next) + 12'(carry);
-    assign fine_next  = (fine_sum < 0)            ? 10'd0
-                      : (fine_sum > 12'sd1023)    ? 10'd1023
-                      :                             fine_sum[9:0];
 
     always_ff @(posedge clk1g or negedge rst_1g_n) begin
         if (!rst_1g_n) begin

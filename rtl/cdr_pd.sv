@@ -7,10 +7,11 @@ module cdr_pd #(
     parameter int TRANS_MIN     = 512,
     parameter int BALANCE_SHIFT = 2
 ) (
-    input  logic              clk500,
-    input  logic              rst_500_n,
-    input  logic [31:0]       data32,
-    input  logic [31:0]       edge32,
+    input  logic              clk1g,
+    input  logic              rst_1g_n,
+    input  logic              update,
+    input  logic [15:0]       data_half,
+    input  logic [15:0]       edge_half,
     output logic signed [1:0] vote,
     output logic              lock_pass,
     output logic              window_toggle
@@ -19,129 +20,187 @@ module cdr_pd #(
     localparam int SUM_BITS   = $clog2(WINDOW * 32 + 1);
     localparam int INDEX_BITS = $clog2(WINDOW);
 
-    function automatic logic [5:0] ones(input logic [31:0] bits);
-        logic [5:0] count;
+    function automatic logic [4:0] ones(input logic [15:0] bits);
+        logic [4:0] count;
         count = '0;
-        for (int i = 0; i < 32; i++) count = count + {5'd0, bits[i]};
+        for (int i = 0; i < 16; i++) count = count + {4'd0, bits[i]};
         return count;
     endfunction
 
     // ------------------------------------------------------------------------
-    // Votes of one word
+    // Counts of one half
     // ------------------------------------------------------------------------
-    // Position 0 pairs the previous word's last data and edge bits with d[0].
+    // Position 0 pairs the previous half's last data and edge bits with d[0].
 
     logic        data_last, edge_last;
-    logic [32:0] data_ext;
-    logic [31:0] edge_ext, crossing, late_bits, early_bits;
-    logic [5:0]  late_word, early_word, crossing_word;
-    logic [5:0]  late_count, early_count, transitions;
-    logic [7:0]  word_one, word_zero;
+    logic [16:0] data_ext;
+    logic [15:0] edge_ext, crossing, late_bits, early_bits;
+    logic [3:0]  one_half, zero_half;
 
-    assign data_ext   = {data32, data_last};
-    assign edge_ext   = {edge32[30:0], edge_last};
-    assign crossing   = data_ext[32:1] ^ data_ext[31:0];
-    assign late_bits  = crossing & ~(edge_ext ^ data_ext[32:1]);
-    assign early_bits = crossing & ~(edge_ext ^ data_ext[31:0]);
+    assign data_ext   = {data_half, data_last};
+    assign edge_ext   = {edge_half[14:0], edge_last};
+    assign crossing   = data_ext[16:1] ^ data_ext[15:0];
+    assign late_bits  = crossing & ~(edge_ext ^ data_ext[16:1]);
+    assign early_bits = crossing & ~(edge_ext ^ data_ext[15:0]);
 
-    assign late_word     = ones(late_bits);
-    assign early_word    = ones(early_bits);
-    assign crossing_word = ones(crossing);
+    // slicers 0-3 are the data phases, 4-7 the edge phases
+    always_comb begin
+        for (int phase = 0; phase < 4; phase++) begin
+            one_half[phase]  = 1'b0;
+            zero_half[phase] = 1'b0;
+            for (int cycle = 0; cycle < 4; cycle++) begin
+                one_half[phase]  = one_half[phase]  |  data_half[4 * cycle + phase];
+                zero_half[phase] = zero_half[phase] | ~data_half[4 * cycle + phase];
+            end
+        end
+    end
 
-    // The vote leaves unregistered, so the filter acts on it at the next
-    // update, one update sooner than a registered vote would allow.
+    logic [3:0] edge_one_half, edge_zero_half;
+
+    always_comb begin
+        for (int phase = 0; phase < 4; phase++) begin
+            edge_one_half[phase]  = 1'b0;
+            edge_zero_half[phase] = 1'b0;
+            for (int cycle = 0; cycle < 4; cycle++) begin
+                edge_one_half[phase]  = edge_one_half[phase]  |  edge_half[4 * cycle + phase];
+                edge_zero_half[phase] = edge_zero_half[phase] | ~edge_half[4 * cycle + phase];
+            end
+        end
+    end
+
+    logic [4:0] late_count, early_count, crossing_count;
+    logic [4:0] late_older, early_older, crossing_older;
+    logic [7:0] seen_one_half, seen_zero_half, seen_one_older, seen_zero_older;
+
+    // overwritten by every half
+    always_ff @(posedge clk1g) begin
+        data_last      <= data_half[15];
+        edge_last      <= edge_half[15];
+        late_count     <= ones(late_bits);
+        early_count    <= ones(early_bits);
+        crossing_count <= ones(crossing);
+        seen_one_half  <= {edge_one_half, one_half};
+        seen_zero_half <= {edge_zero_half, zero_half};
+        if (!update) begin
+            late_older      <= late_count;
+            early_older     <= early_count;
+            crossing_older  <= crossing_count;
+            seen_one_older  <= seen_one_half;
+            seen_zero_older <= seen_zero_half;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Vote of one word
+    // ------------------------------------------------------------------------
+    // While update is high the counts are the newer half's, and the vote of
+    // the whole word adds them to the older half's.
+
+    logic [5:0] late_word, early_word, crossing_word;
+
+    assign late_word     = {1'b0, late_older}     + {1'b0, late_count};
+    assign early_word    = {1'b0, early_older}    + {1'b0, early_count};
+    assign crossing_word = {1'b0, crossing_older} + {1'b0, crossing_count};
+
+    // The vote leaves unregistered, so the filter acts on it at the end of
+    // this update cycle, one update sooner than a registered vote would allow.
     always_comb begin
         if (late_word > early_word)      vote = 2'sd1;
         else if (early_word > late_word) vote = -2'sd1;
         else                             vote = 2'sd0;
     end
 
-    // slicers 0-3 are the data phases, 4-7 the edge phases
-    always_comb begin
-        for (int phase = 0; phase < 4; phase++) begin
-            word_one[phase]      = 1'b0;
-            word_zero[phase]     = 1'b0;
-            word_one[phase + 4]  = 1'b0;
-            word_zero[phase + 4] = 1'b0;
-            for (int cycle = 0; cycle < 8; cycle++) begin
-                word_one[phase]      = word_one[phase]      |  data32[4 * cycle + phase];
-                word_zero[phase]     = word_zero[phase]     | ~data32[4 * cycle + phase];
-                word_one[phase + 4]  = word_one[phase + 4]  |  edge32[4 * cycle + phase];
-                word_zero[phase + 4] = word_zero[phase + 4] | ~edge32[4 * cycle + phase];
-            end
-        end
-    end
-
+    logic [5:0] late_total_word, early_total_word, crossing_total_word;
     logic [7:0] seen_one_word, seen_zero_word;
+    logic       word_ready;
 
-    always_ff @(posedge clk500 or negedge rst_500_n) begin
-        if (!rst_500_n) begin
-            data_last      <= 1'b0;
-            edge_last      <= 1'b0;
-            late_count     <= '0;
-            early_count    <= '0;
-            transitions    <= '0;
-            seen_one_word  <= '0;
-            seen_zero_word <= '0;
-        end else begin
-            data_last      <= data32[31];
-            edge_last      <= edge32[31];
-            late_count     <= late_word;
-            early_count    <= early_word;
-            transitions    <= crossing_word;
-            seen_one_word  <= word_one;
-            seen_zero_word <= word_zero;
+    always_ff @(posedge clk1g) begin
+        if (update) begin
+            late_total_word     <= late_word;
+            early_total_word    <= early_word;
+            crossing_total_word <= crossing_word;
+            seen_one_word       <= seen_one_older  | seen_one_half;
+            seen_zero_word      <= seen_zero_older | seen_zero_half;
         end
     end
 
+    always_ff @(posedge clk1g or negedge rst_1g_n) begin
+        if (!rst_1g_n) word_ready <= 1'b0;
+        else           word_ready <= update;
+    end
+
     // ------------------------------------------------------------------------
-    // Lock test over a window of updates
+    // Lock test over a window of words
     // ------------------------------------------------------------------------
+    // The window's totals are judged over the two cycles after its last word.
 
     logic [INDEX_BITS-1:0] word_index;
     logic [SUM_BITS-1:0]   trans_sum, late_sum, early_sum;
-    logic [SUM_BITS-1:0]   trans_total, late_total, early_total, imbalance;
-    logic [7:0]            seen_one, seen_zero, one_total, zero_total;
-    logic                  pass;
+    logic [SUM_BITS-1:0]   trans_total, late_total, early_total;
+    logic [SUM_BITS-1:0]   trans_window, late_window, early_window, imbalance;
+    logic [7:0]            seen_one, seen_zero;
+    logic                  both_window, enough, judging, deciding;
 
-    assign trans_total = trans_sum + SUM_BITS'(transitions);
-    assign late_total  = late_sum  + SUM_BITS'(late_count);
-    assign early_total = early_sum + SUM_BITS'(early_count);
-    assign one_total   = seen_one  | seen_one_word;
-    assign zero_total  = seen_zero | seen_zero_word;
-    assign imbalance   = (late_total > early_total) ? late_total - early_total
-                                                    : early_total - late_total;
+    assign trans_total = trans_sum + SUM_BITS'(crossing_total_word);
+    assign late_total  = late_sum  + SUM_BITS'(late_total_word);
+    assign early_total = early_sum + SUM_BITS'(early_total_word);
 
-    assign pass = (trans_total >= SUM_BITS'(TRANS_MIN))
-               && (imbalance <= (trans_total >> BALANCE_SHIFT))
-               && (&one_total) && (&zero_total);
-
-    always_ff @(posedge clk500 or negedge rst_500_n) begin
-        if (!rst_500_n) begin
+    always_ff @(posedge clk1g or negedge rst_1g_n) begin
+        if (!rst_1g_n) begin
             word_index    <= '0;
             trans_sum     <= '0;
             late_sum      <= '0;
             early_sum     <= '0;
             seen_one      <= '0;
             seen_zero     <= '0;
+            trans_window  <= '0;
+            late_window   <= '0;
+            early_window  <= '0;
+            both_window   <= 1'b0;
+            enough        <= 1'b0;
+            imbalance     <= '0;
+            deciding      <= 1'b0;
+            judging       <= 1'b0;
             lock_pass     <= 1'b0;
             window_toggle <= 1'b0;
-        end else if (word_index == INDEX_BITS'(WINDOW - 1)) begin
-            word_index    <= '0;
-            trans_sum     <= '0;
-            late_sum      <= '0;
-            early_sum     <= '0;
-            seen_one      <= '0;
-            seen_zero     <= '0;
-            lock_pass     <= pass;
-            window_toggle <= ~window_toggle;
         end else begin
-            word_index    <= word_index + 1'b1;
-            trans_sum     <= trans_total;
-            late_sum      <= late_total;
-            early_sum     <= early_total;
-            seen_one      <= one_total;
-            seen_zero     <= zero_total;
+            judging <= 1'b0;
+
+            if (word_ready && word_index == INDEX_BITS'(WINDOW - 1)) begin
+                word_index   <= '0;
+                trans_sum    <= '0;
+                late_sum     <= '0;
+                early_sum    <= '0;
+                seen_one     <= '0;
+                seen_zero    <= '0;
+                trans_window <= trans_total;
+                late_window  <= late_total;
+                early_window <= early_total;
+                both_window  <= (&(seen_one | seen_one_word)) && (&(seen_zero | seen_zero_word));
+                judging      <= 1'b1;
+            end else if (word_ready) begin
+                word_index <= word_index + 1'b1;
+                trans_sum  <= trans_total;
+                late_sum   <= late_total;
+                early_sum  <= early_total;
+                seen_one   <= seen_one  | seen_one_word;
+                seen_zero  <= seen_zero | seen_zero_word;
+            end
+
+            // judged while the next word is counted
+            if (judging) begin
+                imbalance <= (late_window > early_window) ? late_window - early_window
+                                                          : early_window - late_window;
+                enough    <= trans_window >= SUM_BITS'(TRANS_MIN);
+                deciding  <= 1'b1;
+            end
+
+            if (deciding) begin
+                deciding      <= 1'b0;
+                lock_pass     <= enough && both_window
+                              && (imbalance <= (trans_window >> BALANCE_SHIFT));
+                window_toggle <= ~window_toggle;
+            end
         end
     end
 

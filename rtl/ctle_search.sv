@@ -7,11 +7,12 @@ module ctle_search #(
     parameter int GROUP_MIN       = 256,
     parameter int TIMEOUT_UPDATES = 3800
 ) (
-    input  logic        clk500,
-    input  logic        rst_500_n,
+    input  logic        clk1g,
+    input  logic        rst_1g_n,
+    input  logic        update,
     input  logic        start,
-    input  logic [31:0] data32,
-    input  logic [31:0] edge32,
+    input  logic [15:0] data_half,
+    input  logic [15:0] edge_half,
     output logic [3:0]  peak,
     output logic        busy,
     output logic        done_toggle,
@@ -23,56 +24,60 @@ module ctle_search #(
     localparam int DIFF_BITS  = COUNT_BITS + 2;
     localparam int TIME_BITS  = $clog2(TIMEOUT_UPDATES + 1);
 
-    function automatic logic [5:0] ones(input logic [31:0] bits);
-        logic [5:0] count;
+    function automatic logic [4:0] ones(input logic [15:0] bits);
+        logic [4:0] count;
         count = '0;
-        for (int i = 0; i < 32; i++) count = count + {5'd0, bits[i]};
+        for (int i = 0; i < 16; i++) count = count + {4'd0, bits[i]};
         return count;
     endfunction
 
     // ------------------------------------------------------------------------
-    // Edge groups of one word
+    // Edge groups of one half
     // ------------------------------------------------------------------------
     // Transition k lies between data_ext[k+1] and data_ext[k+2]. It follows a
     // run of two or more when data_ext[k] equals data_ext[k+1].
 
-    logic [1:0]        data_last;
-    logic              edge_last;
-    logic [33:0]       data_ext;
-    logic [31:0]       edge_ext, crossing, late_bits, early_bits, after_run;
-    logic [5:0]        long_trans, short_trans;
-    logic signed [6:0] long_diff, short_diff;
+    logic [1:0]  data_last;
+    logic        edge_last;
+    logic [17:0] data_ext;
+    logic [15:0] edge_ext, crossing, late_bits, early_bits, after_run;
+    logic [4:0]  long_trans, short_trans, long_late, long_early, short_late, short_early;
+    logic signed [5:0] long_diff, short_diff;
 
-    assign data_ext   = {data32, data_last};
-    assign edge_ext   = {edge32[30:0], edge_last};
-    assign crossing   = data_ext[33:2] ^ data_ext[32:1];
-    assign late_bits  = crossing & ~(edge_ext ^ data_ext[33:2]);
-    assign early_bits = crossing & ~(edge_ext ^ data_ext[32:1]);
-    assign after_run  = ~(data_ext[32:1] ^ data_ext[31:0]);
+    assign data_ext   = {data_half, data_last};
+    assign edge_ext   = {edge_half[14:0], edge_last};
+    assign crossing   = data_ext[17:2] ^ data_ext[16:1];
+    assign late_bits  = crossing & ~(edge_ext ^ data_ext[17:2]);
+    assign early_bits = crossing & ~(edge_ext ^ data_ext[16:1]);
+    assign after_run  = ~(data_ext[16:1] ^ data_ext[15:0]);
 
-    always_ff @(posedge clk500 or negedge rst_500_n) begin
-        if (!rst_500_n) begin
-            data_last   <= '0;
-            edge_last   <= 1'b0;
-            long_trans  <= '0;
-            short_trans <= '0;
-            long_diff   <= '0;
-            short_diff  <= '0;
-        end else begin
-            data_last   <= data32[31:30];
-            edge_last   <= edge32[31];
-            long_trans  <= ones(crossing & after_run);
-            short_trans <= ones(crossing & ~after_run);
-            long_diff   <= $signed({1'b0, ones(late_bits & after_run)})
-                         - $signed({1'b0, ones(early_bits & after_run)});
-            short_diff  <= $signed({1'b0, ones(late_bits & ~after_run)})
-                         - $signed({1'b0, ones(early_bits & ~after_run)});
-        end
+    // Counts, then differences, one register stage each: every half is
+    // overwritten by the next one.
+    always_ff @(posedge clk1g) begin
+        data_last   <= data_half[15:14];
+        edge_last   <= edge_half[15];
+        long_trans  <= ones(crossing & after_run);
+        short_trans <= ones(crossing & ~after_run);
+        long_late   <= ones(late_bits & after_run);
+        long_early  <= ones(early_bits & after_run);
+        short_late  <= ones(late_bits & ~after_run);
+        short_early <= ones(early_bits & ~after_run);
+    end
+
+    logic [4:0] long_group, short_group;
+
+    always_ff @(posedge clk1g) begin
+        long_group  <= long_trans;
+        short_group <= short_trans;
+        long_diff   <= $signed({1'b0, long_late})  - $signed({1'b0, long_early});
+        short_diff  <= $signed({1'b0, short_late}) - $signed({1'b0, short_early});
     end
 
     // ------------------------------------------------------------------------
     // Binary search, MSB first
     // ------------------------------------------------------------------------
+    // Time-out, settling and the final wait count updates. The groups are
+    // summed a half at a time.
 
     typedef enum logic [1:0] {IDLE, SETTLING, MEASURING, FINAL} state_t;
 
@@ -88,8 +93,8 @@ module ctle_search #(
                   && (short_count >= COUNT_BITS'(GROUP_MIN));
     assign balance = long_sum - short_sum;
 
-    always_ff @(posedge clk500 or negedge rst_500_n) begin
-        if (!rst_500_n) begin
+    always_ff @(posedge clk1g or negedge rst_1g_n) begin
+        if (!rst_1g_n) begin
             state        <= IDLE;
             peak         <= '0;
             busy         <= 1'b0;
@@ -112,27 +117,27 @@ module ctle_search #(
             busy         <= 1'b1;
             flag_end     <= 1'b0;
             flag_timeout <= 1'b0;
-        end else if (state != IDLE && elapsed == TIME_BITS'(TIMEOUT_UPDATES - 1)) begin
+        end else if (state != IDLE && update && elapsed == TIME_BITS'(TIMEOUT_UPDATES - 1)) begin
             // time-out keeps the code in use
             state        <= IDLE;
             busy         <= 1'b0;
             flag_timeout <= 1'b1;
             done_toggle  <= ~done_toggle;
         end else if (state != IDLE) begin
-            elapsed <= elapsed + 1'b1;
+            if (update) elapsed <= elapsed + 1'b1;
             case (state)
                 SETTLING: begin
                     long_count  <= '0;
                     short_count <= '0;
                     long_sum    <= '0;
                     short_sum   <= '0;
-                    if (settle == 0) state <= MEASURING;
-                    else             settle <= settle - 1'b1;
+                    if (update && settle == 0) state  <= MEASURING;
+                    else if (update)           settle <= settle - 1'b1;
                 end
 
                 MEASURING: begin
-                    long_count  <= long_count  + COUNT_BITS'(long_trans);
-                    short_count <= short_count + COUNT_BITS'(short_trans);
+                    long_count  <= long_count  + COUNT_BITS'(long_group);
+                    short_count <= short_count + COUNT_BITS'(short_group);
                     long_sum    <= long_sum    + DIFF_BITS'(long_diff);
                     short_sum   <= short_sum   + DIFF_BITS'(short_diff);
                     if (filled) begin
@@ -150,7 +155,9 @@ module ctle_search #(
                 end
 
                 FINAL: begin
-                    if (settle == 0) begin
+                    if (!update) begin
+                        state <= FINAL;
+                    end else if (settle == 0) begin
                         state       <= IDLE;
                         busy        <= 1'b0;
                         flag_end    <= (peak == 4'd0) || (peak == 4'd15);

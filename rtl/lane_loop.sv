@@ -23,10 +23,9 @@ module lane_loop #(
     // ------------------------------------------------------------------------
     // Power-on reset
     // ------------------------------------------------------------------------
-    // This wrapper has no reset pin. The reset falls at the first clk1g edge,
-    // so that the falling edge also clears the clk500 flops, which get no
-    // clock during reset, and rises four clk1g cycles later. fine_out shows
-    // the trained code until then.
+    // This wrapper has no reset pin. The reset falls at the first clk1g edge
+    // and rises four clk1g cycles later. fine_out shows the trained code
+    // until then.
 
     // the start values are the reset here
     /* verilator lint_off PROCASSINIT */
@@ -43,30 +42,31 @@ module lane_loop #(
     // Loop
     // ------------------------------------------------------------------------
 
-    logic              clk500, rst_500_n, update;
-    logic [31:0]       data32, edge32;
+    logic              update;
+    logic [15:0]       data_half, edge_half;
     logic signed [1:0] vote;
     logic [9:0]        fine;
 
+    // the lane takes no word and runs no lock test
+    /* verilator lint_off PINCONNECTEMPTY */
     word_mux u_word_mux (
         .clk1g     (clk1g),
         .rst_1g_n  (rst_1g_n),
         .data16    (data16),
         .edge16    (edge16),
-        .clk500    (clk500),
-        .rst_500_n (rst_500_n),
         .update    (update),
-        .data32    (data32),
-        .edge32    (edge32)
+        .data_half (data_half),
+        .edge_half (edge_half),
+        .data32    (),
+        .word_clk  ()
     );
 
-    // the lane runs no lock test
-    /* verilator lint_off PINCONNECTEMPTY */
     cdr_pd u_cdr_pd (
-        .clk500        (clk500),
-        .rst_500_n     (rst_500_n),
-        .data32        (data32),
-        .edge32        (edge32),
+        .clk1g         (clk1g),
+        .rst_1g_n      (rst_1g_n),
+        .update        (update),
+        .data_half     (data_half),
+        .edge_half     (edge_half),
         .vote          (vote),
         .lock_pass     (),
         .window_toggle ()

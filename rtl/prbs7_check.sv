@@ -5,18 +5,20 @@
 module prbs7_check #(
     parameter int SYNC_WORDS = 4
 ) (
-    input  logic        clk500,
-    input  logic        rst_500_n,
+    input  logic        clk1g,
+    input  logic        rst_1g_n,
     input  logic        enable,
-    input  logic [31:0] data32,
+    input  logic [15:0] data_half,
     output logic [15:0] errors,
     output logic        synced
 );
 
-    function automatic logic [5:0] ones(input logic [31:0] bits);
-        logic [5:0] count;
+    localparam int SYNC_HALVES = 2 * SYNC_WORDS;
+
+    function automatic logic [4:0] ones(input logic [15:0] bits);
+        logic [4:0] count;
         count = '0;
-        for (int i = 0; i < 32; i++) count = count + {5'd0, bits[i]};
+        for (int i = 0; i < 16; i++) count = count + {4'd0, bits[i]};
         return count;
     endfunction
 
@@ -27,43 +29,39 @@ module prbs7_check #(
     // single wrong bit is therefore counted three times.
 
     logic [6:0]  history;
-    logic [32:0] data_ext;
-    logic [31:0] wrong;
-    logic [5:0]  word_errors;
-    logic [2:0]  clean_words;
+    logic [16:0] data_ext;
+    logic [15:0] wrong;
+    logic [4:0]  half_errors;
+    logic [3:0]  clean_halves;
     logic [16:0] errors_sum;
 
-    assign data_ext = {data32[25:0], history};
-    assign wrong    = data32 ^ data_ext[31:0] ^ data_ext[32:1];
+    assign data_ext = {data_half[9:0], history};
+    assign wrong    = data_half ^ data_ext[15:0] ^ data_ext[16:1];
 
-    always_ff @(posedge clk500 or negedge rst_500_n) begin
-        if (!rst_500_n) begin
-            history     <= '0;
-            word_errors <= '0;
-        end else begin
-            history     <= data32[31:25];
-            word_errors <= ones(wrong);
-        end
+    // overwritten by every half
+    always_ff @(posedge clk1g) begin
+        history     <= data_half[15:9];
+        half_errors <= ones(wrong);
     end
 
     // ------------------------------------------------------------------------
     // Lock to the sequence and count
     // ------------------------------------------------------------------------
 
-    assign errors_sum = {1'b0, errors} + {11'd0, word_errors};
+    assign errors_sum = {1'b0, errors} + {12'd0, half_errors};
 
-    always_ff @(posedge clk500 or negedge rst_500_n) begin
-        if (!rst_500_n) begin
-            clean_words <= '0;
-            synced      <= 1'b0;
-            errors      <= '0;
+    always_ff @(posedge clk1g or negedge rst_1g_n) begin
+        if (!rst_1g_n) begin
+            clean_halves <= '0;
+            synced       <= 1'b0;
+            errors       <= '0;
         end else if (!enable) begin
-            clean_words <= '0;
-            synced      <= 1'b0;
+            clean_halves <= '0;
+            synced       <= 1'b0;
         end else if (!synced) begin
-            if (word_errors != 0)                           clean_words <= '0;
-            else if (clean_words == 3'(SYNC_WORDS - 1))     synced      <= 1'b1;
-            else                                            clean_words <= clean_words + 1'b1;
+            if (half_errors != 0)                             clean_halves <= '0;
+            else if (clean_halves == 4'(SYNC_HALVES - 1))     synced       <= 1'b1;
+            else                                              clean_halves <= clean_halves + 1'b1;
         end else begin
             errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
         end

@@ -53,9 +53,9 @@ module rx_logic #(
     // Resets
     // ------------------------------------------------------------------------
     // Each domain's reset is asserted straight from rst_n and released on its
-    // own clock. The clk500 reset comes from the clk1g one inside word_mux.
+    // own clock.
 
-    logic rst_ref_n, rst_1g_n, rst_500_n;
+    logic rst_ref_n, rst_1g_n;
 
     reset_sync u_reset_ref (
         .clk         (refclk),
@@ -72,9 +72,12 @@ module rx_logic #(
     // ------------------------------------------------------------------------
     // Data path and phase loop
     // ------------------------------------------------------------------------
+    // Every register of the data path runs on clk1g, with update marking the
+    // second cycle of each 2 ns word.
 
-    logic              clk500, update;
-    logic [31:0]       data32, edge32;
+    logic              update;
+    logic [15:0]       data_half, edge_half;
+    logic [31:0]       data32;
     logic signed [1:0] vote;
     logic              lock_pass, window_toggle;
     logic              load, loop_en_1g, track_1g;
@@ -85,21 +88,22 @@ module rx_logic #(
         .rst_1g_n  (rst_1g_n),
         .data16    (data16),
         .edge16    (edge16),
-        .clk500    (clk500),
-        .rst_500_n (rst_500_n),
         .update    (update),
+        .data_half (data_half),
+        .edge_half (edge_half),
         .data32    (data32),
-        .edge32    (edge32)
+        .word_clk  (word_clk)
     );
 
     cdr_pd #(
         .WINDOW    (LOCK_WINDOW),
         .TRANS_MIN (LOCK_TRANS_MIN)
     ) u_cdr_pd (
-        .clk500        (clk500),
-        .rst_500_n     (rst_500_n),
-        .data32        (data32),
-        .edge32        (edge32),
+        .clk1g         (clk1g),
+        .rst_1g_n      (rst_1g_n),
+        .update        (update),
+        .data_half     (data_half),
+        .edge_half     (edge_half),
         .vote          (vote),
         .lock_pass     (lock_pass),
         .window_toggle (window_toggle)
@@ -125,8 +129,7 @@ module rx_logic #(
         .fine      (fine)
     );
 
-    assign word     = data32;
-    assign word_clk = clk500;
+    assign word = data32;
 
     // ------------------------------------------------------------------------
     // Frequency search
@@ -163,19 +166,20 @@ module rx_logic #(
 
     logic        ctle_start, ctle_busy, ctle_done_toggle, ctle_flag_end, ctle_flag_timeout;
     logic [3:0]  ctle_trial;
-    logic        run_500;
-    logic [15:0] prbs_errors_500;
+    logic        run_1g;
+    logic [15:0] prbs_errors_1g;
 
     ctle_search #(
         .SETTLE_UPDATES  (CTLE_SETTLE),
         .GROUP_MIN       (CTLE_GROUP_MIN),
         .TIMEOUT_UPDATES (CTLE_TIMEOUT_UPDATES)
     ) u_ctle_search (
-        .clk500       (clk500),
-        .rst_500_n    (rst_500_n),
+        .clk1g        (clk1g),
+        .rst_1g_n     (rst_1g_n),
+        .update       (update),
         .start        (ctle_start),
-        .data32       (data32),
-        .edge32       (edge32),
+        .data_half    (data_half),
+        .edge_half    (edge_half),
         .peak         (ctle_trial),
         .busy         (ctle_busy),
         .done_toggle  (ctle_done_toggle),
@@ -186,11 +190,11 @@ module rx_logic #(
     // synced is read by benches only, no register holds it
     /* verilator lint_off PINCONNECTEMPTY */
     prbs7_check u_prbs7_check (
-        .clk500    (clk500),
-        .rst_500_n (rst_500_n),
-        .enable    (run_500),
-        .data32    (data32),
-        .errors    (prbs_errors_500),
+        .clk1g     (clk1g),
+        .rst_1g_n  (rst_1g_n),
+        .enable    (run_1g),
+        .data_half (data_half),
+        .errors    (prbs_errors_1g),
         .synced    ()
     );
     /* verilator lint_on PINCONNECTEMPTY */
@@ -200,7 +204,7 @@ module rx_logic #(
     // ------------------------------------------------------------------------
     // The searched code changes one refclk cycle before its load toggle and
     // then holds for at least the settle time, so clk1g takes it unsynchronised
-    // on the load pulse. Each clk500 bus reaches refclk as one coherent
+    // on the load pulse. Each clk1g bus reaches refclk as one coherent
     // snapshot, and an event is a change of the toggle inside it.
 
     logic        loop_en, track, run, ctle_start_toggle;
@@ -223,22 +227,22 @@ module rx_logic #(
     );
 
     sync_toggle u_ctle_start_sync (
-        .clk          (clk500),
-        .rst_n        (rst_500_n),
+        .clk          (clk1g),
+        .rst_n        (rst_1g_n),
         .toggle_async (ctle_start_toggle),
         .pulse        (ctle_start)
     );
 
     sync_bit u_run_sync (
-        .clk      (clk500),
-        .rst_n    (rst_500_n),
+        .clk      (clk1g),
+        .rst_n    (rst_1g_n),
         .in_async (run),
-        .out      (run_500)
+        .out      (run_1g)
     );
 
     sync_bus #(.WIDTH(2)) u_lock_bus (
-        .src_clk   (clk500),
-        .src_rst_n (rst_500_n),
+        .src_clk   (clk1g),
+        .src_rst_n (rst_1g_n),
         .src_data  ({window_toggle, lock_pass}),
         .dst_clk   (refclk),
         .dst_rst_n (rst_ref_n),
@@ -246,8 +250,8 @@ module rx_logic #(
     );
 
     sync_bus #(.WIDTH(8)) u_ctle_bus (
-        .src_clk   (clk500),
-        .src_rst_n (rst_500_n),
+        .src_clk   (clk1g),
+        .src_rst_n (rst_1g_n),
         .src_data  ({ctle_done_toggle, ctle_busy, ctle_flag_timeout, ctle_flag_end, ctle_trial}),
         .dst_clk   (refclk),
         .dst_rst_n (rst_ref_n),
@@ -255,9 +259,9 @@ module rx_logic #(
     );
 
     sync_bus #(.WIDTH(16)) u_prbs_bus (
-        .src_clk   (clk500),
-        .src_rst_n (rst_500_n),
-        .src_data  (prbs_errors_500),
+        .src_clk   (clk1g),
+        .src_rst_n (rst_1g_n),
+        .src_data  (prbs_errors_1g),
         .dst_clk   (refclk),
         .dst_rst_n (rst_ref_n),
         .dst_data  (prbs_errors)

@@ -72,7 +72,7 @@ module sequencer #(
     assign state_code = state;
 
     // ------------------------------------------------------------------------
-    // Events from the clk500 mirrors
+    // Events from the clk1g mirrors
     // ------------------------------------------------------------------------
 
     assign window_done = lock_toggle != lock_seen;

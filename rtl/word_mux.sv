@@ -1,5 +1,5 @@
 // ============================================================================
-// word_mux.sv  two clk1g words into one 32-bit word on clk500
+// word_mux.sv  demux halves, update strobe and the 32-bit word on clk1g
 // ============================================================================
 
 module word_mux (
@@ -7,66 +7,50 @@ module word_mux (
     input  logic        rst_1g_n,
     input  logic [15:0] data16,
     input  logic [15:0] edge16,
-    output logic        clk500,
-    output logic        rst_500_n,
     output logic        update,
+    output logic [15:0] data_half,
+    output logic [15:0] edge_half,
     output logic [31:0] data32,
-    output logic [31:0] edge32
+    output logic        word_clk
 );
 
-    logic [15:0] data_older, edge_older;
-    logic [31:0] data_pair, edge_pair;
+    logic [15:0] data_older;
 
     // ------------------------------------------------------------------------
-    // Divider and update strobe
+    // Update strobe
     // ------------------------------------------------------------------------
-    // update is a copy of clk500 kept off the clock net. It is high in the
-    // first clk1g cycle of every clk500 period.
+    // update is high in every second clk1g cycle. data_half holds the older
+    // half of a word while it is high and the newer half while it is low.
+
+    always_ff @(posedge clk1g or negedge rst_1g_n) begin
+        if (!rst_1g_n) update <= 1'b0;
+        else           update <= ~update;
+    end
+
+    // ------------------------------------------------------------------------
+    // Demux inputs
+    // ------------------------------------------------------------------------
+    // Plain data registers: every half is overwritten by the next one.
+
+    always_ff @(posedge clk1g) begin
+        data_half <= data16;
+        edge_half <= edge16;
+        if (update) data_older <= data_half;
+    end
+
+    // ------------------------------------------------------------------------
+    // Received word
+    // ------------------------------------------------------------------------
+    // The word is loaded on the edge that raises update and word_clk rises one
+    // clk1g period later, so the consumer sees 1 ns of setup and of hold.
 
     always_ff @(posedge clk1g or negedge rst_1g_n) begin
         if (!rst_1g_n) begin
-            clk500 <= 1'b0;
-            update <= 1'b0;
+            data32   <= '0;
+            word_clk <= 1'b0;
         end else begin
-            clk500 <= ~clk500;
-            update <= ~update;
-        end
-    end
-
-    reset_sync u_reset_500 (
-        .clk         (clk500),
-        .rst_n_async (rst_1g_n),
-        .rst_n       (rst_500_n)
-    );
-
-    // ------------------------------------------------------------------------
-    // Word pairing
-    // ------------------------------------------------------------------------
-    // The pair changes only on the clk1g edges that lower clk500, so clk500
-    // captures it half a period after its last change.
-
-    always_ff @(posedge clk1g or negedge rst_1g_n) begin
-        if (!rst_1g_n) begin
-            data_older <= '0;
-            edge_older <= '0;
-            data_pair  <= '0;
-            edge_pair  <= '0;
-        end else if (!update) begin
-            data_older <= data16;
-            edge_older <= edge16;
-        end else begin
-            data_pair  <= {data16, data_older};
-            edge_pair  <= {edge16, edge_older};
-        end
-    end
-
-    always_ff @(posedge clk500 or negedge rst_500_n) begin
-        if (!rst_500_n) begin
-            data32 <= '0;
-            edge32 <= '0;
-        end else begin
-            data32 <= data_pair;
-            edge32 <= edge_pair;
+            if (!update) data32 <= {data_half, data_older};
+            word_clk <= update;
         end
     end
 

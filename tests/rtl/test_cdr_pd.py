@@ -12,6 +12,7 @@ from rtl_sim import pack, run
 import measure  # noqa: E402  (benches folder added by rtl_sim)
 
 WINDOW = 64
+CLOCKS = []
 
 
 # ----------------------------------------------------------------------------
@@ -44,28 +45,44 @@ def word_counts(data, edges, word):
 
 
 async def start(dut):
-    dut.rst_500_n.value = 0
-    dut.data32.value = 0
-    dut.edge32.value = 0
-    Clock(dut.clk500, 2, "ns").start(start_high=False)
-    await RisingEdge(dut.clk500)
-    await FallingEdge(dut.clk500)
-    dut.rst_500_n.value = 1
+    """Reset with zero halves, so the first word's position 0 pairs a zero."""
+    dut.rst_1g_n.value = 0
+    dut.update.value = 0
+    dut.data_half.value = 0
+    dut.edge_half.value = 0
+    # one clock at a time, when a test starts several times
+    while CLOCKS:
+        clock = CLOCKS.pop()
+        if clock._task is not None and not clock._task.done():
+            clock.stop()
+    clock = Clock(dut.clk1g, 1, "ns")
+    clock.start(start_high=False)
+    CLOCKS.append(clock)
+    await RisingEdge(dut.clk1g)
+    await FallingEdge(dut.clk1g)
+    await FallingEdge(dut.clk1g)
+    dut.rst_1g_n.value = 1
 
 
-async def drive(dut, data, edges):
-    """Words driven on falling edges.
+async def drive(dut, data, edges, flush=True):
+    """Words driven as two halves on falling clk1g edges, older half first with update high.
 
-    Yields twice a word: once before the rising edge that registers it, when
-    the unregistered vote holds, and once after, with the counts.
+    Yields twice a word, in the two cycles after its newer half: once while
+    the unregistered vote holds, and once after the edge that registers the
+    word's counts. With flush, a zero word follows to bring out the last one.
     """
-    for word in range(len(data) // 32):
-        dut.data32.value = pack(data[32 * word:32 * word + 32])
-        dut.edge32.value = pack(edges[32 * word:32 * word + 32])
-        await Timer(100, "ps")
-        yield word, "vote"
-        await FallingEdge(dut.clk500)
-        yield word, "counts"
+    words = len(data) // 32
+    for word in range(words + 1 if flush else words):
+        bits = data[32 * word:32 * word + 32] if word < words else np.zeros(32, np.int8)
+        marks = edges[32 * word:32 * word + 32] if word < words else np.zeros(32, np.int8)
+        for half, moment in ((0, "vote"), (1, "counts")):
+            dut.update.value = 1 - half
+            dut.data_half.value = pack(bits[16 * half:16 * half + 16])
+            dut.edge_half.value = pack(marks[16 * half:16 * half + 16])
+            await Timer(100, "ps")
+            if word > 0:
+                yield word - 1, moment
+            await FallingEdge(dut.clk1g)
 
 
 async def check_votes(dut, data, edges, first):
@@ -81,9 +98,9 @@ async def check_votes(dut, data, edges, first):
             vote = int(dut.vote.value.to_signed())
             assert vote == expected, f"word {word}: vote {vote}, late {late}, early {early}"
             continue
-        assert int(dut.transitions.value) == transitions, f"word {word}"
-        assert int(dut.late_count.value) == late, f"word {word}"
-        assert int(dut.early_count.value) == early, f"word {word}"
+        assert int(dut.crossing_total_word.value) == transitions, f"word {word}"
+        assert int(dut.late_total_word.value) == late, f"word {word}"
+        assert int(dut.early_total_word.value) == early, f"word {word}"
         checked.append((transitions, late, early, vote))
     return checked
 
@@ -125,12 +142,12 @@ async def lock_result(dut, data, edges):
     await start(dut)
     async def feed():
         while True:
-            async for _ in drive(dut, data, edges):
+            async for _ in drive(dut, data, edges, flush=False):
                 pass
     task = cocotb.start_soon(feed())
     for _ in range(3):
         await dut.window_toggle.value_change
-    await RisingEdge(dut.clk500)
+    await RisingEdge(dut.clk1g)
     task.cancel()
     return int(dut.lock_pass.value)
 

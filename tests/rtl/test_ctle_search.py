@@ -15,18 +15,29 @@ TIMEOUT_UPDATES = 3800
 
 
 async def start(dut):
-    dut.rst_500_n.value = 0
+    dut.rst_1g_n.value = 0
     dut.start.value = 0
-    dut.data32.value = 0
-    dut.edge32.value = 0
-    Clock(dut.clk500, 2, "ns").start(start_high=False)
-    await RisingEdge(dut.clk500)
-    await FallingEdge(dut.clk500)
-    dut.rst_500_n.value = 1
-    await FallingEdge(dut.clk500)
+    dut.update.value = 0
+    dut.data_half.value = 0
+    dut.edge_half.value = 0
+    Clock(dut.clk1g, 1, "ns").start(start_high=False)
+    await RisingEdge(dut.clk1g)
+    await FallingEdge(dut.clk1g)
+    dut.rst_1g_n.value = 1
+    await word(dut, 0, 0)
     dut.start.value = 1
-    await FallingEdge(dut.clk500)
+    await FallingEdge(dut.clk1g)
     dut.start.value = 0
+    await FallingEdge(dut.clk1g)
+
+
+async def word(dut, data, edges):
+    """One 32-bit word as two halves on clk1g, older half first with update high."""
+    for half, update in ((0, 1), (1, 0)):
+        dut.update.value = update
+        dut.data_half.value = (data >> (16 * half)) & 0xFFFF
+        dut.edge_half.value = (edges >> (16 * half)) & 0xFFFF
+        await FallingEdge(dut.clk1g)
 
 
 async def search(dut, balance_code, limit=3000):
@@ -44,9 +55,7 @@ async def search(dut, balance_code, limit=3000):
             after_run = bits[first + index - 1] == data[index]
             late = after_run != under
             edges[index] = data[index + 1] if late else data[index]
-        dut.data32.value = pack(data[:32])
-        dut.edge32.value = pack(edges)
-        await FallingEdge(dut.clk500)
+        await word(dut, pack(data[:32]), pack(edges))
         if int(dut.done_toggle.value) != toggle:
             return update
     raise AssertionError(f"no result in {limit} updates")
@@ -78,7 +87,7 @@ async def timeout_keeps_code(dut):
     await start(dut)
     toggle = int(dut.done_toggle.value)
     for update in range(TIMEOUT_UPDATES + 10):
-        await FallingEdge(dut.clk500)
+        await word(dut, 0, 0)
         if int(dut.done_toggle.value) != toggle:
             break
     assert abs(update - TIMEOUT_UPDATES) <= 2

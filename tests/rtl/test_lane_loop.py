@@ -48,7 +48,9 @@ class Lane:
         self.apply(1)
         await Timer(DATA_DELAY_PS, "ps")
         self.fine.append(int(self.dut.fine_out.value))
-        self.words32.append(int(self.dut.u_word_mux.data32.value))
+        # the word register is unknown until the power-on reset
+        word = self.dut.u_word_mux.data32.value
+        self.words32.append(int(word) if word.is_resolvable else None)
         update = int(self.dut.u_word_mux.update.value)
         if self.queue and (self.launch is not None or update == 0):
             if self.launch is None:

@@ -16,24 +16,24 @@ SYNC_WORDS = 4
 
 
 async def start(dut):
-    dut.rst_500_n.value = 0
+    dut.rst_1g_n.value = 0
     dut.enable.value = 0
-    dut.data32.value = 0
-    Clock(dut.clk500, 2, "ns").start(start_high=False)
-    await RisingEdge(dut.clk500)
-    await FallingEdge(dut.clk500)
-    dut.rst_500_n.value = 1
+    dut.data_half.value = 0
+    Clock(dut.clk1g, 1, "ns").start(start_high=False)
+    await RisingEdge(dut.clk1g)
+    await FallingEdge(dut.clk1g)
+    dut.rst_1g_n.value = 1
     dut.enable.value = 1
 
 
 async def send(dut, bits):
-    """One word a clk500 cycle, driven on the falling edge; bit 0 is the oldest.
+    """One 16-bit half a clk1g cycle, driven on the falling edge; bit 0 is the oldest.
 
-    The count trails the words by two cycles, so callers end with clean words.
+    The count trails the halves by two cycles, so callers end with clean words.
     """
-    for first in range(0, len(bits), 32):
-        dut.data32.value = pack(bits[first:first + 32])
-        await FallingEdge(dut.clk500)
+    for first in range(0, len(bits), 16):
+        dut.data_half.value = pack(bits[first:first + 16])
+        await FallingEdge(dut.clk1g)
 
 
 # ----------------------------------------------------------------------------
