@@ -12,10 +12,11 @@ time-out on every step.
 1 Design
 ========
 
-The logic runs in three clock domains. refclk is the 500 MHz bench reference. clk1g is the
-ring divided by four and does not toggle until `ring_en` is high. clk500 is clk1g divided by
-two in a flop of `word_mux`, so clk1g and clk500 are synchronous. The modules and their
-clocks are listed below, with the instance names that benches use.
+The logic runs in two clock domains. refclk is the 500 MHz bench reference. clk1g is the
+ring divided by four and does not toggle until `ring_en` is high. The data path and the phase
+loop run on clk1g alone, with `update` as an enable that is high in every second clk1g cycle,
+and every register-to-register path fits one clk1g period at the slow corner. The
+modules and their clocks are listed below, with the instance names that benches use.
 
 .. list-table::
    :header-rows: 1
@@ -27,12 +28,12 @@ clocks are listed below, with the instance names that benches use.
      - Function
    * - word_mux
      - u_word_mux
-     - clk1g, clk500
-     - divides clk1g, pairs two 16-bit words into `data32` and `edge32`, makes `update`
+     - clk1g
+     - registers the demux halves, makes `update`, loads the 32-bit word and `word_clk`
    * - cdr_pd
      - u_cdr_pd
-     - clk500
-     - early and late votes of each word, lock test over a window of updates
+     - clk1g
+     - early and late counts of each half, the vote of each word, lock test over a window
    * - cdr_filter
      - u_cdr_filter
      - clk1g
@@ -43,12 +44,12 @@ clocks are listed below, with the instance names that benches use.
      - clk1g counts against refclk, band and fine code search, holds `band`
    * - ctle_search
      - u_ctle_search
-     - clk500
-     - peaking code search on run-length edge groups
+     - clk1g
+     - peaking code search on run-length edge groups, counted a half at a time
    * - prbs7_check
      - u_prbs7_check
-     - clk500
-     - self-synchronising PRBS7 checker with a saturating error count
+     - clk1g
+     - self-synchronising PRBS7 checker with a saturating error count, a half at a time
    * - sequencer
      - u_sequencer
      - refclk
@@ -90,7 +91,8 @@ The ports of `rx_logic` are given in the table below.
    * - word, word_clk
      - out
      - 32, 1
-     - received word (bit 0 oldest) and its clock, clk500
+     - received word (bit 0 oldest), loaded on a clk1g edge, and its 500 MHz clock, which
+       rises one clk1g period later
    * - locked, train_fail
      - out
      - 1 each
@@ -117,10 +119,11 @@ The ports of `rx_logic` are given in the table below.
      - enables on refclk
 
 Reset is asserted asynchronously in every domain and released by two flops of the domain's
-own clock. The clk500 reset is released from the clk1g reset. Every register has a reset
-value, so every output is 0 or 1 once rst_n has been low, even while clk1g is still. `fine`
-resets to 256 and `band` to 8. While clk1g is still, the clk1g and clk500 domains stay in
-reset and hold these values.
+own clock. Every control register has a reset value, so every output is 0 or 1 once rst_n has
+been low, even while clk1g is still. `fine` resets to 256 and `band` to 8. While clk1g is
+still, the clk1g domain stays in reset and holds these values. The data registers that every
+half overwrites (the demux halves, their counts and the checker's history) have no reset, so
+the flow maps them to plain flip-flops.
 
 2 Bring-Up Sequence
 ===================
@@ -232,16 +235,20 @@ band search and four slope and refinement passes (about 32 µs).
 4 Phase Loop
 ============
 
-`word_mux` captures the older 16-bit word on the clk1g edge that raises clk500 and forms the
-pair on the next edge, and clk500 registers it as `data32` and `edge32`, with bits 0 to 15
-from the older word. `update` is high in the first clk1g cycle of each clk500 period.
+`word_mux` registers each 16-bit demux word as `data_half` and `edge_half` on every clk1g
+edge. `update` is high while the halves hold the older word of a pair and low while they hold
+the newer one. The 32-bit `word` is a clk1g register loaded on the edge that ends a low
+`update` cycle, with bits 0 to 15 from the older word, and `word_clk` rises one clk1g period
+later, so the consumer has 1 ns of setup and hold.
 
 `cdr_pd` counts, over the 32 transition positions of a word, a transition between data bits i
 and i+1 as late when edge bit i equals data bit i+1, and as early when it equals data bit i.
-Position 0 pairs the previous word's last data and edge bits with data bit 0. The vote is +1
-when late exceeds early (the ring must speed up, fine up), -1 in the opposite case and 0 on
-a tie. The vote leaves `cdr_pd` unregistered, so the counts of a word reach the filter at the
-next update.
+Position 0 pairs the previous word's last data and edge bits with data bit 0. The counts are
+made on each 16-bit half as it arrives and registered. The older half's counts are held, and
+in the `update` cycle the vote adds the newer half's counts to them. The vote is +1 when late
+exceeds early (the ring must speed up, fine up), -1 in the opposite case and 0 on a tie. It
+leaves `cdr_pd` unregistered, and `cdr_filter` computes its next integrator, kick and `fine`
+for each vote from registers, so the vote only selects among them at the end of the cycle.
 
 `cdr_filter` holds the integrator `integ` of 18 bits, 10 integer and 8 fraction bits of the
 fine code. It takes the vote on the clock edge that ends the `update` cycle. The fraction
@@ -279,11 +286,12 @@ A load from `freq_acq` sets the integrator to the searched code plus 128/256 and
 kick. The kick reaches `fine` on the edge that takes the vote, and the integral step one clk1g
 cycle later.
 
-The latency is counted on clk1g rising edges. The older word of a pair is captured on edge n,
-the newer on n+1 and the 32-bit word on n+2, and `fine` moves on n+3 with the unregistered
-vote. The proportional path therefore moves `fine` 1.5 updates after the older word enters
-`word_mux` and 1 update after the newer word. The demux latency, the sampling instants and the
-ring's own supply lag (about 2.5 ns) come on top of this.
+The latency is counted on clk1g rising edges. The older word of a pair is captured on edge n
+and the newer on n+1. Their counts are registered on n+1 and n+2, and `fine` moves on n+3
+with the unregistered vote. The proportional path therefore moves `fine` 3 ns after the
+older word enters `word_mux` and 2 ns after the newer word, as before the data path was moved
+onto clk1g. The demux latency, the sampling instants and the ring's own supply lag (about
+2.5 ns) come on top of this.
 
 Without the carry, the integer code sat up to a whole LSB off the transmitter and the tracking
 kicks ran one way for several updates to hold the phase, which gave 0.06 to 0.09 UIpp of
@@ -426,8 +434,7 @@ period in timing, and the two-flop inputs are false paths.
      - Method
    * - rst_n
      - into every domain
-     - `reset_sync`, asserted asynchronously, released by two flops (u_reset_ref, u_reset_1g,
-       u_word_mux.u_reset_500)
+     - `reset_sync`, asserted asynchronously, released by two flops (u_reset_ref, u_reset_1g)
    * - searched code and its load
      - refclk to clk1g
      - toggle synchroniser u_load_sync. The code changes one refclk cycle before the toggle and
@@ -439,23 +446,20 @@ period in timing, and the two-flop inputs are false paths.
      - clk1g to refclk
      - 16-bit Gray count through two flops, u_freq_acq.u_count_sync
    * - CTLE search start
-     - refclk to clk500
+     - refclk to clk1g
      - toggle synchroniser u_ctle_start_sync
    * - checker enable (RUN)
-     - refclk to clk500
+     - refclk to clk1g
      - two flops, u_run_sync
    * - window toggle and lock_pass
-     - clk500 to refclk
+     - clk1g to refclk
      - handshake mirror u_lock_bus
    * - CTLE done toggle, busy, flags, trial code
-     - clk500 to refclk
+     - clk1g to refclk
      - handshake mirror u_ctle_bus
    * - PRBS7 error count
-     - clk500 to refclk
+     - clk1g to refclk
      - handshake mirror u_prbs_bus
-   * - data pair, votes
-     - clk1g and clk500
-     - synchronous. The pair changes only on clk1g edges that lower clk500.
 
 A handshake mirror loads its source register only after the previous snapshot was
 acknowledged, so the destination always takes a complete snapshot, and an event is a change of
@@ -582,11 +586,11 @@ Benches read the signals below.
    * - u_cdr_pd.vote, u_cdr_pd.lock_pass
      - last vote (+1, 0, -1) and the last window's result
    * - u_word_mux.update
-     - high in the first clk1g cycle of each update
+     - high while the halves hold the older word of a pair
    * - u_prbs7_check.errors, u_prbs7_check.synced
-     - error count and sync on clk500
+     - error count and sync on clk1g
    * - u_ctle_search.peak
-     - trial or result code on clk500
+     - trial or result code on clk1g
 
 12 Lane Loop
 ============

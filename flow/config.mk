@@ -47,11 +47,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export RX_SDC                 = $(FLOW_DIR)/constraint.sdc
 
-# Setup repair takes the worst 5% of failing endpoints and no last gasp,
-# which bounds its run time on a path far over its period.
-export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP  = 1
-
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------

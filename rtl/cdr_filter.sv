@@ -28,7 +28,7 @@ module cdr_filter #(
     logic signed [5:0]  kick, kick_up, kick_down, kick_hold, kick_next, kick_size;
     logic [9:0]         integ_code, fine_up, fine_down, fine_zero, fine_hold, fine_next;
     logic [7:0]         residue, residue_next;
-    logic               carry, turn, gated;
+    logic               carry, carry_next, turn, gated;
 
     // ------------------------------------------------------------------------
     // Gears
@@ -45,8 +45,10 @@ module cdr_filter #(
     // alone, the code sits up to a whole LSB off the transmitter and the
     // one-cycle tracking kicks run one way for many updates to hold it.
 
-    assign {carry, residue_next} = {1'b0, residue} + {1'b0, integ[7:0]};
-    assign integ_code            = integ[17:8];
+    // The carry is registered and reaches fine one clk1g cycle after its
+    // sum, which keeps the fraction's adder out of the path into fine.
+    assign {carry_next, residue_next} = {1'b0, residue} + {1'b0, integ[7:0]};
+    assign integ_code                 = integ[17:8];
 
     // ------------------------------------------------------------------------
     // Integral and proportional paths
@@ -110,21 +112,25 @@ module cdr_filter #(
             integ   <= INTEG_INIT;
             kick    <= 6'sd0;
             residue <= 8'd0;
+            carry   <= 1'b0;
             fine    <= INTEG_INIT[17:8];
         end else if (load) begin
             integ   <= {load_code, load_frac};
             kick    <= 6'sd0;
             residue <= 8'd0;
+            carry   <= 1'b0;
             fine    <= load_code;
         end else if (!loop_en) begin
             kick    <= 6'sd0;
             residue <= 8'd0;
+            carry   <= 1'b0;
             fine    <= integ_code;
         end else begin
             if (update) turn <= ~turn;
             integ   <= integ_next;
             kick    <= kick_next;
             residue <= residue_next;
+            carry   <= carry_next;
             fine    <= fine_next;
         end
     end

@@ -10,8 +10,8 @@ module cdr_pd #(
     input  logic              clk1g,
     input  logic              rst_1g_n,
     input  logic              update,
-    input  logic [15:0]       data_half,
-    input  logic [15:0]       edge_half,
+    input  logic [15:0]       data16,
+    input  logic [15:0]       edge16,
     output logic signed [1:0] vote,
     output logic              lock_pass,
     output logic              window_toggle
@@ -28,59 +28,64 @@ module cdr_pd #(
     endfunction
 
     // ------------------------------------------------------------------------
-    // Counts of one half
+    // Transitions of one half
     // ------------------------------------------------------------------------
-    // Position 0 pairs the previous half's last data and edge bits with d[0].
+    // The transition bits are formed on the demux inputs, so the popcounts
+    // below start from registers of their own. Position 0 pairs the previous
+    // half's last data and edge bits with d[0].
 
     logic        data_last, edge_last;
     logic [16:0] data_ext;
-    logic [15:0] edge_ext, crossing, late_bits, early_bits;
-    logic [3:0]  one_half, zero_half;
+    logic [15:0] edge_ext, crossing_in, late_in, early_in;
+    logic [7:0]  one_in, zero_in;
 
-    assign data_ext   = {data_half, data_last};
-    assign edge_ext   = {edge_half[14:0], edge_last};
-    assign crossing   = data_ext[16:1] ^ data_ext[15:0];
-    assign late_bits  = crossing & ~(edge_ext ^ data_ext[16:1]);
-    assign early_bits = crossing & ~(edge_ext ^ data_ext[15:0]);
+    assign data_ext    = {data16, data_last};
+    assign edge_ext    = {edge16[14:0], edge_last};
+    assign crossing_in = data_ext[16:1] ^ data_ext[15:0];
+    assign late_in     = crossing_in & ~(edge_ext ^ data_ext[16:1]);
+    assign early_in    = crossing_in & ~(edge_ext ^ data_ext[15:0]);
 
     // slicers 0-3 are the data phases, 4-7 the edge phases
     always_comb begin
         for (int phase = 0; phase < 4; phase++) begin
-            one_half[phase]  = 1'b0;
-            zero_half[phase] = 1'b0;
+            one_in[phase]      = 1'b0;
+            zero_in[phase]     = 1'b0;
+            one_in[phase + 4]  = 1'b0;
+            zero_in[phase + 4] = 1'b0;
             for (int cycle = 0; cycle < 4; cycle++) begin
-                one_half[phase]  = one_half[phase]  |  data_half[4 * cycle + phase];
-                zero_half[phase] = zero_half[phase] | ~data_half[4 * cycle + phase];
+                one_in[phase]      = one_in[phase]      |  data16[4 * cycle + phase];
+                zero_in[phase]     = zero_in[phase]     | ~data16[4 * cycle + phase];
+                one_in[phase + 4]  = one_in[phase + 4]  |  edge16[4 * cycle + phase];
+                zero_in[phase + 4] = zero_in[phase + 4] | ~edge16[4 * cycle + phase];
             end
         end
     end
 
-    logic [3:0] edge_one_half, edge_zero_half;
+    // ------------------------------------------------------------------------
+    // Counts of one half
+    // ------------------------------------------------------------------------
 
-    always_comb begin
-        for (int phase = 0; phase < 4; phase++) begin
-            edge_one_half[phase]  = 1'b0;
-            edge_zero_half[phase] = 1'b0;
-            for (int cycle = 0; cycle < 4; cycle++) begin
-                edge_one_half[phase]  = edge_one_half[phase]  |  edge_half[4 * cycle + phase];
-                edge_zero_half[phase] = edge_zero_half[phase] | ~edge_half[4 * cycle + phase];
-            end
-        end
-    end
-
-    logic [4:0] late_count, early_count, crossing_count;
-    logic [4:0] late_older, early_older, crossing_older;
-    logic [7:0] seen_one_half, seen_zero_half, seen_one_older, seen_zero_older;
+    logic [15:0] crossing_bits, late_bits, early_bits;
+    logic [4:0]  late_count, early_count, crossing_count;
+    logic [4:0]  late_older, early_older, crossing_older;
+    logic [7:0]  seen_one_bits, seen_zero_bits, seen_one_half, seen_zero_half;
+    logic [7:0]  seen_one_older, seen_zero_older;
 
     // overwritten by every half
     always_ff @(posedge clk1g) begin
-        data_last      <= data_half[15];
-        edge_last      <= edge_half[15];
+        data_last      <= data16[15];
+        edge_last      <= edge16[15];
+        crossing_bits  <= crossing_in;
+        late_bits      <= late_in;
+        early_bits     <= early_in;
+        seen_one_bits  <= one_in;
+        seen_zero_bits <= zero_in;
+
         late_count     <= ones(late_bits);
         early_count    <= ones(early_bits);
-        crossing_count <= ones(crossing);
-        seen_one_half  <= {edge_one_half, one_half};
-        seen_zero_half <= {edge_zero_half, zero_half};
+        crossing_count <= ones(crossing_bits);
+        seen_one_half  <= seen_one_bits;
+        seen_zero_half <= seen_zero_bits;
         if (!update) begin
             late_older      <= late_count;
             early_older     <= early_count;

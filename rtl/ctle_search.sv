@@ -24,11 +24,20 @@ module ctle_search #(
     localparam int DIFF_BITS  = COUNT_BITS + 2;
     localparam int TIME_BITS  = $clog2(TIMEOUT_UPDATES + 1);
 
-    function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [4:0] count;
-        count = '0;
-        for (int i = 0; i < 16; i++) count = count + {4'd0, bits[i]};
-        return count;
+    // counts of the high and low bytes of a half, {high, low}
+    function automatic logic [7:0] ones(input logic [15:0] bits);
+        logic [3:0] low, high;
+        low  = '0;
+        high = '0;
+        for (int i = 0; i < 8; i++) begin
+            low  = low  + {3'd0, bits[i]};
+            high = high + {3'd0, bits[i + 8]};
+        end
+        return {high, low};
+    endfunction
+
+    function automatic logic [5:0] total(input logic [7:0] counts);
+        return {2'b00, counts[7:4]} + {2'b00, counts[3:0]};
     endfunction
 
     // ------------------------------------------------------------------------
@@ -41,7 +50,7 @@ module ctle_search #(
     logic        edge_last;
     logic [17:0] data_ext;
     logic [15:0] edge_ext, crossing, late_bits, early_bits, after_run;
-    logic [4:0]  long_trans, short_trans, long_late, long_early, short_late, short_early;
+    logic [7:0]  long_trans, short_trans, long_late, long_early, short_late, short_early;
     logic signed [5:0] long_diff, short_diff;
 
     assign data_ext   = {data_half, data_last};
@@ -51,8 +60,8 @@ module ctle_search #(
     assign early_bits = crossing & ~(edge_ext ^ data_ext[16:1]);
     assign after_run  = ~(data_ext[16:1] ^ data_ext[15:0]);
 
-    // Counts, then differences, one register stage each: every half is
-    // overwritten by the next one.
+    // Byte counts, then the half's groups and differences, one register
+    // stage each: every half is overwritten by the next one.
     always_ff @(posedge clk1g) begin
         data_last   <= data_half[15:14];
         edge_last   <= edge_half[15];
@@ -67,10 +76,10 @@ module ctle_search #(
     logic [4:0] long_group, short_group;
 
     always_ff @(posedge clk1g) begin
-        long_group  <= long_trans;
-        short_group <= short_trans;
-        long_diff   <= $signed({1'b0, long_late})  - $signed({1'b0, long_early});
-        short_diff  <= $signed({1'b0, short_late}) - $signed({1'b0, short_early});
+        long_group  <= 5'(total(long_trans));
+        short_group <= 5'(total(short_trans));
+        long_diff   <= $signed(total(long_late))  - $signed(total(long_early));
+        short_diff  <= $signed(total(short_late)) - $signed(total(short_early));
     end
 
     // ------------------------------------------------------------------------

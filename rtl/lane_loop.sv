@@ -43,7 +43,6 @@ module lane_loop #(
     // ------------------------------------------------------------------------
 
     logic              update;
-    logic [15:0]       data_half, edge_half;
     logic signed [1:0] vote;
     logic [9:0]        fine;
 
@@ -55,8 +54,8 @@ module lane_loop #(
         .data16    (data16),
         .edge16    (edge16),
         .update    (update),
-        .data_half (data_half),
-        .edge_half (edge_half),
+        .data_half (),
+        .edge_half (),
         .data32    (),
         .word_clk  ()
     );
@@ -65,8 +64,8 @@ module lane_loop #(
         .clk1g         (clk1g),
         .rst_1g_n      (rst_1g_n),
         .update        (update),
-        .data_half     (data_half),
-        .edge_half     (edge_half),
+        .data16        (data16),
+        .edge16        (edge16),
         .vote          (vote),
         .lock_pass     (),
         .window_toggle ()

@@ -15,10 +15,10 @@ module prbs7_check #(
 
     localparam int SYNC_HALVES = 2 * SYNC_WORDS;
 
-    function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [4:0] count;
+    function automatic logic [3:0] ones(input logic [7:0] bits);
+        logic [3:0] count;
         count = '0;
-        for (int i = 0; i < 16; i++) count = count + {4'd0, bits[i]};
+        for (int i = 0; i < 8; i++) count = count + {3'd0, bits[i]};
         return count;
     endfunction
 
@@ -31,24 +31,25 @@ module prbs7_check #(
     logic [6:0]  history;
     logic [16:0] data_ext;
     logic [15:0] wrong;
-    logic [4:0]  half_errors;
+    logic [3:0]  low_errors, high_errors;
     logic [3:0]  clean_halves;
     logic [16:0] errors_sum;
 
     assign data_ext = {data_half[9:0], history};
     assign wrong    = data_half ^ data_ext[15:0] ^ data_ext[16:1];
 
-    // overwritten by every half
+    // overwritten by every half, counted in two bytes
     always_ff @(posedge clk1g) begin
         history     <= data_half[15:9];
-        half_errors <= ones(wrong);
+        low_errors  <= ones(wrong[7:0]);
+        high_errors <= ones(wrong[15:8]);
     end
 
     // ------------------------------------------------------------------------
     // Lock to the sequence and count
     // ------------------------------------------------------------------------
 
-    assign errors_sum = {1'b0, errors} + {12'd0, half_errors};
+    assign errors_sum = {1'b0, errors} + {13'd0, low_errors} + {13'd0, high_errors};
 
     always_ff @(posedge clk1g or negedge rst_1g_n) begin
         if (!rst_1g_n) begin
@@ -59,7 +60,7 @@ module prbs7_check #(
             clean_halves <= '0;
             synced       <= 1'b0;
         end else if (!synced) begin
-            if (half_errors != 0)                             clean_halves <= '0;
+            if (low_errors != 0 || high_errors != 0)          clean_halves <= '0;
             else if (clean_halves == 4'(SYNC_HALVES - 1))     synced       <= 1'b1;
             else                                              clean_halves <= clean_halves + 1'b1;
         end else begin

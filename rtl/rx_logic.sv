@@ -102,8 +102,8 @@ module rx_logic #(
         .clk1g         (clk1g),
         .rst_1g_n      (rst_1g_n),
         .update        (update),
-        .data_half     (data_half),
-        .edge_half     (edge_half),
+        .data16        (data16),
+        .edge16        (edge16),
         .vote          (vote),
         .lock_pass     (lock_pass),
         .window_toggle (window_toggle)

@@ -82,14 +82,13 @@ def reference(integ, votes, track):
     """fine and integ after each clk1g cycle, for one vote an update from a load.
 
     The fraction reaches fine through a first-order sigma-delta whose
-    residue starts at 0 after the load.
+    residue starts at 0 after the load, and each carry one cycle after its sum.
     """
     gain, size = (KI_TRACK, KICK_TRACK) if track else (KI_ACQ, KICK_ACQ)
-    residue, kick, turn, trace = 0, 0, True, []
+    residue, carry, kick, turn, trace = 0, 0, 0, True, []
     for vote in votes:
         for first in (1, 0):
             total = residue + (integ & 0xFF)
-            carry, residue = total >> 8, total & 0xFF
             if first:
                 # tracking kicks at every second update only, from reset
                 kick = size * vote if (turn or not track) else 0
@@ -97,6 +96,7 @@ def reference(integ, votes, track):
             elif track:
                 kick = 0
             fine = min(max((integ >> 8) + kick + carry, 0), 1023)
+            carry, residue = total >> 8, total & 0xFF
             if first:
                 integ = min(max(integ + vote * gain, 0), INTEG_MAX)
             trace.append((first, fine, integ))
@@ -138,7 +138,8 @@ async def acquisition_kick_whole_update(dut):
 
 @cocotb.test()
 async def fraction_by_sigma_delta(dut):
-    # 500.25 with no votes: one carry in four cycles, so the mean code is exact
+    # 500.25 with no votes: one carry in four cycles, so the mean code is
+    # exact; the first carry reaches fine on the fifth cycle
     await start(dut)
     await load(dut, 500, 64)
     dut.loop_en.value = 1
@@ -146,7 +147,8 @@ async def fraction_by_sigma_delta(dut):
     trace = await updates(dut, 64, 0)
     fines = [fine for _, fine, _ in trace]
     assert set(fines) == {500, 501}
-    assert fines.count(501) == 32
+    assert fines[:5] == [500, 500, 500, 500, 501]
+    assert fines.count(501) == 31
 
 
 @cocotb.test()

@@ -48,8 +48,8 @@ async def start(dut):
     """Reset with zero halves, so the first word's position 0 pairs a zero."""
     dut.rst_1g_n.value = 0
     dut.update.value = 0
-    dut.data_half.value = 0
-    dut.edge_half.value = 0
+    dut.data16.value = 0
+    dut.edge16.value = 0
     # one clock at a time, when a test starts several times
     while CLOCKS:
         clock = CLOCKS.pop()
@@ -65,23 +65,26 @@ async def start(dut):
 
 
 async def drive(dut, data, edges, flush=True):
-    """Words driven as two halves on falling clk1g edges, older half first with update high.
+    """Words driven as two demux halves on falling clk1g edges, older half first.
 
-    Yields twice a word, in the two cycles after its newer half: once while
-    the unregistered vote holds, and once after the edge that registers the
-    word's counts. With flush, a zero word follows to bring out the last one.
+    update is low with the older half at the inputs, as word_mux makes it.
+    Yields twice a word: while its unregistered vote holds, in the newer-half
+    cycle of the next word, and once the word's counts are registered. With
+    flush, two zero words follow to bring out the last one.
     """
     words = len(data) // 32
-    for word in range(words + 1 if flush else words):
+    for word in range(words + 2 if flush else words):
         bits = data[32 * word:32 * word + 32] if word < words else np.zeros(32, np.int8)
         marks = edges[32 * word:32 * word + 32] if word < words else np.zeros(32, np.int8)
-        for half, moment in ((0, "vote"), (1, "counts")):
-            dut.update.value = 1 - half
-            dut.data_half.value = pack(bits[16 * half:16 * half + 16])
-            dut.edge_half.value = pack(marks[16 * half:16 * half + 16])
+        for half in (0, 1):
+            dut.update.value = half
+            dut.data16.value = pack(bits[16 * half:16 * half + 16])
+            dut.edge16.value = pack(marks[16 * half:16 * half + 16])
             await Timer(100, "ps")
-            if word > 0:
-                yield word - 1, moment
+            if half == 1 and 1 <= word <= words:
+                yield word - 1, "vote"
+            if half == 0 and 2 <= word <= words + 1:
+                yield word - 2, "counts"
             await FallingEdge(dut.clk1g)
 
 
