@@ -23,18 +23,25 @@ module cdr_filter #(
 
     localparam logic [17:0] INTEG_MAX = '1;
 
+    // the integral gains move the fraction only
+    if (KI_ACQ < 1 || KI_ACQ > 255 || KI_TRACK < 1 || KI_TRACK > 255) begin : gen_gain_check
+        $error("cdr_filter: integral gains must lie in 1..255");
+    end
+
     // integrator: 10 integer and 8 fraction bits of the fine code
-    logic [17:0]        integ, integ_up, integ_down, integ_next, gain;
+    logic [17:0]        integ, integ_up, integ_down, integ_next;
     logic signed [5:0]  kick, kick_up, kick_down, kick_hold, kick_next, kick_size;
-    logic [9:0]         integ_code, fine_up, fine_down, fine_zero, fine_hold, fine_next;
-    logic [7:0]         residue, residue_next;
+    logic [9:0]         integ_code, code_plus, code_minus;
+    logic [9:0]         fine_up, fine_down, fine_zero, fine_hold, fine_next;
+    logic [8:0]         frac_up, frac_down;
+    logic [7:0]         gain, residue, residue_next;
     logic               carry, carry_next, turn, gated;
 
     // ------------------------------------------------------------------------
     // Gears
     // ------------------------------------------------------------------------
 
-    assign gain      = track ? 18'(KI_TRACK)  : 18'(KI_ACQ);
+    assign gain      = track ? 8'(KI_TRACK)   : 8'(KI_ACQ);
     assign kick_size = track ? 6'(KICK_TRACK) : 6'(KICK_ACQ);
 
     // ------------------------------------------------------------------------
@@ -64,15 +71,35 @@ module cdr_filter #(
     assign kick_up    = gated ? 6'sd0 : kick_size;
     assign kick_down  = gated ? 6'sd0 : -kick_size;
     assign kick_hold  = track ? 6'sd0 : kick;
-    assign integ_up   = (integ > INTEG_MAX - gain) ? INTEG_MAX : integ + gain;
-    assign integ_down = (integ < gain) ? '0 : integ - gain;
+    // Integral steps split at the binary point: the fraction takes the gain,
+    // and its carry or borrow selects a code already moved by one, so no
+    // carry runs through all 18 bits in the cycle.
+    assign code_plus  = integ_code + 10'd1;
+    assign code_minus = integ_code - 10'd1;
+    assign frac_up    = {1'b0, integ[7:0]} + {1'b0, gain};
+    assign frac_down  = {1'b0, integ[7:0]} - {1'b0, gain};
+    assign integ_up   = !frac_up[8]         ? {integ_code, frac_up[7:0]}
+                      : (&integ_code)       ? INTEG_MAX
+                      :                       {code_plus, frac_up[7:0]};
+    assign integ_down = !frac_down[8]       ? {integ_code, frac_down[7:0]}
+                      : (integ_code == '0)  ? '0
+                      :                       {code_minus, frac_down[7:0]};
 
-    // the integral step reaches fine one clk1g cycle after the kick
+    // The integral step reaches fine one clk1g cycle after the kick. The
+    // step is added to the low five bits, and the high five take -1, 0 or
+    // +1 from that sum, clamped at 0 and 1023.
     function automatic logic [9:0] clamp(input logic [9:0] code, input logic signed [5:0] step,
                                          input logic add);
-        logic signed [11:0] sum;
-        sum = $signed({2'b00, code}) + 12'(step) + 12'({11'd0, add});
-        return (sum < 0) ? 10'd0 : (sum > 12'sd1023) ? 10'd1023 : sum[9:0];
+        logic signed [7:0] low;
+        logic [4:0]        high;
+        low  = $signed({3'b000, code[4:0]}) + 8'(step) + 8'({7'd0, add});
+        high = code[9:5];
+        if (low < 0)
+            return (high == '0) ? 10'd0 : {high - 5'd1, low[4:0]};
+        else if (low > 8'sd31)
+            return (&high) ? 10'd1023 : {high + 5'd1, low[4:0]};
+        else
+            return {high, low[4:0]};
     endfunction
 
     assign fine_up   = clamp(integ_code, kick_up, carry);
