@@ -7,7 +7,9 @@
 #include <complex>
 #include <cstdio>
 #include <cstdlib>
+#include <cstdint>
 #include <deque>
+#include <random>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -21,6 +23,9 @@ constexpr int    BITS_PER_CYCLE  = 16;          // one clk1g cycle of data16
 constexpr int    BITS_PER_UPDATE = 32;          // one clk500 word pair
 constexpr long   INTEG_MAX       = (1L << 18) - 1;
 constexpr int    FINE_MAX        = 1023;
+constexpr long   SEED_MAX        = 2147483647;
+constexpr double NOISE_LIMIT     = 0.05;        // rms share of a clk1g cycle
+constexpr double PI              = 3.141592653589793;
 constexpr double TWO_PI          = 6.283185307179586;
 
 class ParameterError : public std::runtime_error {
@@ -288,6 +293,72 @@ private:
 };
 
 // ----------------------------------------------------------------------------
+// Ring noise
+// ----------------------------------------------------------------------------
+// Each clk1g cycle, whose noiseless duration P is four ring periods at the
+// ring's present rate, takes the ring's own walk w[k] of sigma
+// ring_kappa sqrt(P) and the DAC's fractional frequency deviation y[k], a
+// first-order low-pass of corner f_c started from its stationary spread:
+//   y[k] = a y[k-1] + sqrt(1 - a^2) sigma_y d[k],  a = exp(-2 pi f_c P)
+//   sigma_y^2 = S_y pi f_c / 2,  S_y = 2 dac_kappa^2
+// The cycle then lasts P / (1 + y[k]) + w[k], spread evenly over its
+// sixteen ticks. Over times long against 1 / (2 pi f_c) the edge-time
+// variance grows as (ring_kappa^2 + dac_kappa^2) tau. Holding y over a cycle
+// makes the DAC's share pi f_c P (1 + a) / (1 - a) dac_kappa^2, 2.7 % above
+// dac_kappa^2 at 90 MHz and 1 ns.
+
+struct NoiseSettings {
+    double        ring_kappa = 0, dac_kappa = 0, dac_corner = 0;
+    std::uint64_t seed = 0;
+};
+
+class RingNoise {
+public:
+    RingNoise() = default;
+
+    explicit RingNoise(const NoiseSettings &settings)
+        : settings_(settings), random_(settings.seed),
+          on_(settings.ring_kappa > 0 || settings.dac_kappa > 0)
+    {
+        double density = 2 * settings.dac_kappa * settings.dac_kappa;
+        sigma_y_ = std::sqrt(density * PI * settings.dac_corner / 2);
+    }
+
+    // duration of one tick of the present cycle, from its noiseless length
+    double tick(double period) const { return on_ ? period * stretch_ + walk_ : period; }
+
+    void next_cycle(double duration)
+    {
+        if (!on_)
+            return;
+        double dac, ring;
+        normal_pair(dac, ring);
+        double a = std::exp(-TWO_PI * settings_.dac_corner * duration);
+        deviation_ = started_ ? a * deviation_ + std::sqrt(1 - a * a) * sigma_y_ * dac : sigma_y_ * dac;
+        started_ = true;
+        stretch_ = 1 / (1 + deviation_);
+        walk_ = settings_.ring_kappa * std::sqrt(duration) * ring / BITS_PER_CYCLE;
+    }
+
+private:
+    // Box-Muller on 53-bit uniforms from (0, 1] rather than
+    // std::normal_distribution, whose draws differ between standard libraries.
+    void normal_pair(double &first, double &second)
+    {
+        double u1 = (static_cast<double>(random_() >> 11) + 1) * 0x1.0p-53;
+        double u2 = (static_cast<double>(random_() >> 11) + 1) * 0x1.0p-53;
+        double radius = std::sqrt(-2 * std::log(u1));
+        first = radius * std::cos(TWO_PI * u2);
+        second = radius * std::sin(TWO_PI * u2);
+    }
+
+    NoiseSettings   settings_;
+    std::mt19937_64 random_;
+    bool            on_ = false, started_ = false;
+    double          sigma_y_ = 0, deviation_ = 0, stretch_ = 1, walk_ = 0;
+};
+
+// ----------------------------------------------------------------------------
 // Clock recovery
 // ----------------------------------------------------------------------------
 // Quarter-rate ring phases seen as one bit-rate clock. Tick k has its ring
@@ -296,7 +367,8 @@ private:
 //   f = (1 / unit) (1 + step (fine - fine_start))
 // and follows a code change with its supply lag tau. Votes of each 32-bit
 // word pair reach the filter loop_delay clk1g cycles after the pair's last
-// bit, and the filter follows cdr_filter clock for clock.
+// bit, and the filter follows cdr_filter clock for clock. The ring noise
+// stretches each tick of a clk1g cycle alike.
 
 struct LoopSettings {
     double unit = 0, delay = 0, step = 0, tau = 0, fine_start = 0, clock_start = 0;
@@ -308,14 +380,15 @@ class Loop {
 public:
     Loop() = default;
 
-    Loop(const LoopSettings &settings, double interval, double bit_time)
-        : settings_(settings), interval_(interval), bit_time_(bit_time)
+    Loop(const LoopSettings &settings, const NoiseSettings &noise, double interval, double bit_time)
+        : settings_(settings), noise_(noise), interval_(interval), bit_time_(bit_time)
     {
         integ_    = std::lround(settings.fine_start * 256);
         fine_     = static_cast<int>(integ_ >> 8);
         rate_     = 1 / settings.unit;
         period_   = 1 / rate_;
         edge_     = settings.clock_start * settings.unit;
+        noise_.next_cycle(BITS_PER_CYCLE * period_);
     }
 
     // One block of slicer input. Each data sample gives its clock time, the
@@ -332,8 +405,12 @@ public:
                 fraction = fraction < 0 ? 0 : fraction;
                 double value = last_ + (wave[n] - last_) * fraction;
                 double tick = instant - bit_time_ / 2;
-                if (!edge_pending_ && tick >= 0 && written < capacity - 1)
-                    clock_times[written++] = tick;
+                if (!edge_pending_ && tick >= 0) {
+                    if (written < capacity - 1)
+                        clock_times[written++] = tick;
+                    else
+                        ++dropped_;
+                }
                 take(value > 0);
             }
             last_ = wave[n];
@@ -344,11 +421,12 @@ public:
 
     int fine() const { return fine_; }
     bool tracking() const { return updates_ >= settings_.acquire_updates; }
+    long dropped() const { return dropped_; }
 
 private:
     double next_instant() const
     {
-        return edge_ + settings_.delay + (edge_pending_ ? period_ / 2 : 0);
+        return edge_ + settings_.delay + (edge_pending_ ? noise_.tick(period_) / 2 : 0);
     }
 
     // data sample, then edge sample, then the next ring edge
@@ -370,7 +448,7 @@ private:
         edge_pending_ = false;
 
         ++tick_;
-        edge_ += period_;
+        edge_ += noise_.tick(period_);
         if (tick_ % BITS_PER_UPDATE == 0) {
             votes_.push_back(late_ > early_ ? 1 : early_ > late_ ? -1 : 0);
             late_ = early_ = 0;
@@ -381,6 +459,8 @@ private:
         double target = (1 + settings_.step * (fine_ - settings_.fine_start)) / settings_.unit;
         rate_ = settings_.tau > 0 ? target + (rate_ - target) * std::exp(-period_ / settings_.tau) : target;
         period_ = 1 / rate_;
+        if (tick_ % BITS_PER_CYCLE == 0)
+            noise_.next_cycle(BITS_PER_CYCLE * period_);
     }
 
     // cdr_filter at clk1g edge m; pair j's vote is taken at edge 2 j + 2 + loop_delay
@@ -427,11 +507,12 @@ private:
     }
 
     LoopSettings settings_;
-    double interval_ = 0, bit_time_ = 0;
+    RingNoise    noise_;
+    double       interval_ = 0, bit_time_ = 0;
 
     // ring
     double rate_ = 0, period_ = 0, edge_ = 0;
-    long   tick_ = 0, samples_ = 0;
+    long   tick_ = 0, samples_ = 0, dropped_ = 0;
     double last_ = 0;
 
     // slicers and votes
@@ -495,6 +576,61 @@ LoopSettings loop_settings(const Node &root)
     return loop;
 }
 
+// A parameter file without the ring noise's four parameters runs noiseless,
+// and AMI_Init's message says so. A file with some of them must hold all.
+const char *const NOISE_NAMES[] = {"ring_kappa", "dac_kappa", "dac_corner", "noise_seed"};
+
+bool has_noise(const Node &root)
+{
+    int found = 0;
+    for (const char *name : NOISE_NAMES)
+        found += find(root, name) ? 1 : 0;
+    if (found == 0)
+        return false;
+    for (const char *name : NOISE_NAMES)
+        branch(root, "", name);
+    return true;
+}
+
+double not_negative(const Node &node, const std::string &name)
+{
+    double value = number(node, "", name);
+    if (value < 0)
+        throw ParameterError("parameter " + name + " must not be negative, not " +
+                             branch(node, "", name).values[0]);
+    return value;
+}
+
+NoiseSettings noise_settings(const Node &root, double unit)
+{
+    NoiseSettings noise;
+    if (!has_noise(root))
+        return noise;
+    noise.ring_kappa = not_negative(root, "ring_kappa");
+    noise.dac_kappa  = not_negative(root, "dac_kappa");
+    noise.dac_corner = not_negative(root, "dac_corner");
+    noise.seed       = static_cast<std::uint64_t>(integer(root, "", "noise_seed", 0, SEED_MAX));
+    if (noise.dac_kappa > 0 && !(noise.dac_corner > 0))
+        throw ParameterError("parameter dac_corner must be positive where dac_kappa is not zero");
+
+    // Each cycle's stretch must stay far from zero, or a tick could run backwards.
+    double cycle = BITS_PER_CYCLE * unit;
+    double walk = noise.ring_kappa / std::sqrt(cycle);
+    double deviation = noise.dac_kappa * std::sqrt(PI * noise.dac_corner);
+    if (!(walk <= NOISE_LIMIT && deviation <= NOISE_LIMIT))
+        throw ParameterError("ring noise of " + shown(walk) + " and DAC noise of " + shown(deviation) +
+                             " rms of a clk1g cycle exceed the model's " + shown(NOISE_LIMIT));
+    return noise;
+}
+
+std::string noise_text(const NoiseSettings &noise)
+{
+    if (!(noise.ring_kappa > 0 || noise.dac_kappa > 0))
+        return "noiseless ring";
+    return "ring noise of " + shown(noise.ring_kappa) + " sqrt(s), DAC noise of " + shown(noise.dac_kappa) +
+           " sqrt(s) below " + shown(noise.dac_corner) + " Hz, seed " + std::to_string(noise.seed);
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -531,6 +667,7 @@ AMI_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
             codes.emplace_back(branch(ctle, "ctle", name), "ctle." + name, sample_interval);
         }
         LoopSettings settings = loop_settings(root);
+        NoiseSettings noise = noise_settings(root, settings.unit);
 
         // equalised impulse response of the channel and every aggressor
         model->ctle = codes[peak];
@@ -539,7 +676,7 @@ AMI_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
             model->ctle.run(impulse_matrix + row * row_size, row_size);
         }
         model->ctle.reset();
-        model->loop = Loop(settings, sample_interval, bit_time);
+        model->loop = Loop(settings, noise, sample_interval, bit_time);
         model->interval = sample_interval;
         model->bit_time = bit_time;
         model->ready = true;
@@ -548,7 +685,7 @@ AMI_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
                          counted(model->ctle.pole_count(), "pole") + ", DC gain " +
                          shown(model->ctle.gain()) + "; clock recovery from fine code " +
                          shown(settings.fine_start) + " after " +
-                         counted(settings.acquire_updates, "acquisition update");
+                         counted(settings.acquire_updates, "acquisition update") + "; " + noise_text(noise);
         status = 1;
     } catch (const std::exception &error) {
         model->message = std::string("rx_ami: ") + error.what();
@@ -561,7 +698,9 @@ AMI_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
     return status;
 }
 
-// clock_times needs room for wave_size / (samples per UI) + 2 entries
+// clock_times needs room for wave_size / (samples per UI) + 2 entries. A ring
+// running fast can make more ticks than that; they are left out and counted
+// in dropped_ticks, which holds the sum over the calls so far.
 AMI_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times,
                             char **AMI_parameters_out, void *AMI_memory)
 {
@@ -573,7 +712,8 @@ AMI_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times,
     model->loop.run(wave, wave_size, clock_times, capacity);
 
     model->parameters_out = "(" + model->root + " (fine " + std::to_string(model->loop.fine()) + ") (tracking " +
-                            (model->loop.tracking() ? "True" : "False") + "))";
+                            (model->loop.tracking() ? "True" : "False") + ") (dropped_ticks " +
+                            std::to_string(model->loop.dropped()) + "))";
     if (AMI_parameters_out)
         *AMI_parameters_out = &model->parameters_out[0];
     return 1;

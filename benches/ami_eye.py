@@ -6,6 +6,7 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -183,6 +184,15 @@ def pulse_eye(pulse, sent, window, unit=UNIT):
     return height, width, centre
 
 
+def dropped_ticks(parameters_out):
+    """Clock ticks that AMI_GetWave had no room for, from its last output parameters."""
+    text = parameters_out[-1] if parameters_out else ""
+    found = re.search(r"\(dropped_ticks\s+(\d+)\)", text)
+    if not found:
+        raise AmiError(f"AMI_GetWave's output parameters hold no dropped_ticks: {text!r}")
+    return int(found.group(1))
+
+
 def clock_figures(clock_times, bit_time, centre, count):
     """Recovered clock over the compared bits: sampling phase, drift and mean period."""
     clock_times = np.asarray(clock_times, float)
@@ -208,6 +218,11 @@ def ami_eye(params, peak_code, sent, window, workdir):
     over the compared bits. AMI_GetWave then runs the sent bits from the
     eye centre in the tracking gear, as the lane starts, and its clock gives
     the extra figures.
+
+    The eye comes from AMI_Init and carries no ring noise. The clock figures
+    carry the ring noise of the .ami file's seed, which matches the NumPy
+    model's noise in distribution only, not sample by sample, so they differ
+    from the model's by the noise's spread as well as by any fault.
     """
     unit = params["unit_s"]
     ibs_path, fits = package(params, peak_code, workdir)
@@ -230,9 +245,12 @@ def ami_eye(params, peak_code, sent, window, workdir):
     samples = np.arange(bits * int(round(unit / interval))) * interval
     wave = eye_model.waveform(bit_pulse(impulse, interval, unit), sent, samples, unit)
     try:
-        _, clock_times, _ = model.getWave(wave, bits_per_call=bits)
+        _, clock_times, parameters_out = model.getWave(wave, bits_per_call=bits)
     except Exception as error:
         raise AmiError(f"pyibis-ami: AMI_GetWave failed: {error}") from None
+    dropped = dropped_ticks(parameters_out)
+    if dropped:
+        raise AmiError(f"AMI_GetWave left out {dropped} clock ticks for want of room")
 
     extra = clock_figures(clock_times, unit, centre, len(window["bits"]))
     extra.update(ami_termination_ohm=resistance, ami_pad_cap_ff=1e15 * capacitance,

@@ -35,6 +35,8 @@ VCM_RATIO = 0.64        # vcm_bias, input common mode over VDD at every corner
 WORD_MUX_CYCLES = 2     # clk1g cycles from a pair's newer word at word_mux to fine
 ACQUIRE_UPDATES = 0     # the slice runs in the tracking gear after training
 IGNORE_BITS = 10000     # tracking pull-in from any phase took 8,700 bits or fewer
+NOISE_SEED = 1          # seed of the ring noise in GetWave
+SEED_MAX = 2147483647
 GEARS = {"kick_acquire": "KICK_ACQ", "kick_track": "KICK_TRACK",
          "gain_acquire": "KI_ACQ", "gain_track": "KI_TRACK"}
 GEAR_TEXT = {
@@ -42,6 +44,11 @@ GEAR_TEXT = {
     "kick_track":   "proportional kick in the tracking gear, fine LSB over one clk1g cycle of every second update",
     "gain_acquire": "integral step in the acquisition gear, 1/256 fine LSB per update",
     "gain_track":   "integral step in the tracking gear, 1/256 fine LSB per update",
+}
+NOISE = {
+    "ring_kappa": ("ring_kappa_s", "ring's own white frequency noise as timing walk kappa, sqrt(s)"),
+    "dac_kappa":  ("dac_kappa_s", "DAC's low-pass frequency noise as long-term timing walk kappa, sqrt(s)"),
+    "dac_corner": ("dac_corner_hz", "corner of the DAC's first-order low-pass frequency noise, Hz"),
 }
 
 
@@ -271,6 +278,24 @@ def field(params, path):
         raise FitError(str(error)) from None
 
 
+def ring_noise(params):
+    """ring_kappa, dac_kappa (sqrt(s)) and dac_corner (Hz) from ring.noise, zeros where there is none."""
+    if "noise" not in params["ring"]:
+        return {name: 0.0 for name in NOISE}
+    values = {}
+    for name, (key, _) in NOISE.items():
+        path = f"ring.noise.{key}"
+        value = field(params, path)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise FitError(f"params: {path} is not a finite number: {value!r}")
+        if value < 0:
+            raise FitError(f"params: {path} must not be negative: {value!r}")
+        values[name] = float(value)
+    if values["dac_kappa"] > 0 and not values["dac_corner"] > 0:
+        raise FitError("params: ring.noise.dac_corner_hz must be positive where dac_kappa_s is not zero")
+    return values
+
+
 def check(params):
     """The entries that the AMI files take, present and numbers where they must be."""
     for path in REQUIRED:
@@ -290,6 +315,7 @@ def check(params):
             raise FitError(f"params: frontend.transfer.{name} has shape {points.shape}")
     if np.asarray(params["frontend"]["zin_ohm"], float).shape != (frequency.size, 2):
         raise FitError("params: frontend.zin_ohm does not match frontend.frequency_hz")
+    ring_noise(params)
     return params
 
 
@@ -310,6 +336,8 @@ def corner(params, gears=None, poles=POLES):
     }
     for name, value in gears.items():
         scalars[name] = ("Integer", value, GEAR_TEXT[name])
+    for name, value in ring_noise(params).items():
+        scalars[name] = ("Float", value, NOISE[name][1])
     return Corner(params, fit_ctle(params, poles), resistance, capacitance, pad_error, scalars)
 
 
@@ -356,6 +384,8 @@ def ami_text(corners, peak_code, header):
         "   (Description \"integrator start, fine LSB, where the ring runs at the unit interval\"))",
         "  (clock_start      (Usage In) (Type Float) (Range 0 0 1)",
         "   (Description \"first ring edge after time zero, UI\"))",
+        f"  (noise_seed       (Usage In) (Type Integer) (Range {NOISE_SEED} 0 {SEED_MAX})",
+        "   (Description \"seed of the ring noise, the same seed giving the same clock times\"))",
     ]
     for name, (kind, _, description) in corners[0].scalars.items():
         values = [each.scalars[name][1] for each in corners]

@@ -93,6 +93,20 @@ class Raw:
             ticks += list(clock[:np.nonzero(clock == -1)[0][0]])
         return np.array(output), np.array(ticks)
 
+    def walk(self, memory, bits, samples_per_unit, block=32):
+        """Clock times over an idle input, and the last output parameters."""
+        pointer = ctypes.POINTER(ctypes.c_double)
+        wave = np.zeros(block * samples_per_unit)
+        clock = np.zeros(block + 2)
+        out = ctypes.c_char_p()
+        ticks = []
+        for _ in range(bits // block):
+            wave[:] = 0
+            assert self.lib.AMI_GetWave(wave.ctypes.data_as(pointer), wave.size,
+                                        clock.ctypes.data_as(pointer), ctypes.byref(out), memory) == 1
+            ticks.append(clock[:np.nonzero(clock == -1)[0][0]].copy())
+        return np.concatenate(ticks), out.value.decode()
+
 
 @pytest.fixture(scope="module")
 def raw(library):
@@ -302,6 +316,163 @@ def test_getwave_keeps_state_across_blocks(raw):
 
 
 # ----------------------------------------------------------------------------
+# AMI_GetWave: ring noise
+# ----------------------------------------------------------------------------
+# With the loop's gains and kicks at zero and an integer fine_start the ring
+# runs open at the unit interval, so the clock times' walk is the noise's
+# alone. Over tau = m clk1g cycles of P = 16 UI the ring term's variance is
+# ring_kappa^2 tau at every m. The DAC term's is P^2 sigma_y^2 at m = 1,
+# sigma_y^2 = pi f_c dac_kappa^2, and near dac_kappa^2 tau for tau long
+# against 1 / (2 pi f_c) = 1.8 ns.
+
+OPEN_LOOP = {"ctle_peak": 0, "acquire_updates": 0, "fine_start": 512, "clock_start": 0.5,
+             "kick_acquire": 0, "kick_track": 0, "gain_acquire": 0, "gain_track": 0}
+RING_KAPPA = 3.0e-8
+DAC_KAPPA = 1.7e-7
+DAC_CORNER = 90e6
+CYCLE = 16 * UNIT
+
+
+def open_walk(raw, bits, samples_per_unit=2, **settings):
+    interval = UNIT / samples_per_unit
+    impulse, _ = unit_impulse(interval, 64)
+    text = parameter_text("ring_noise.ami", **dict(OPEN_LOOP, **settings))
+    status, message, _, memory = raw.init(text, impulse, interval)
+    assert status == 1, message
+    ticks, out = raw.walk(memory, bits, samples_per_unit)
+    raw.lib.AMI_Close(memory)
+    assert "(dropped_ticks 0)" in out, out
+    return ticks, message
+
+
+def walk_kappa(ticks, cycles):
+    """sqrt(s) from the variance of the clock's walk over the given number of clk1g cycles."""
+    error = ticks - ticks[0] - np.arange(ticks.size) * UNIT
+    at_cycles = error[::16]
+    change = at_cycles[cycles:] - at_cycles[:-cycles]
+    return np.sqrt(np.var(change) / (cycles * CYCLE))
+
+
+def test_open_loop_walk_gives_back_ring_kappa(raw):
+    ticks, message = open_walk(raw, 16 * 32768, dac_kappa=0)
+    assert "ring noise of 3e-08 sqrt(s)" in message
+    for cycles in (1, 4, 16, 64):
+        assert walk_kappa(ticks, cycles) == pytest.approx(RING_KAPPA, rel=0.1)
+
+
+def test_open_loop_walk_gives_back_dac_kappa_and_corner(raw):
+    ticks, _ = open_walk(raw, 16 * 65536, ring_kappa=0)
+    short = DAC_KAPPA * np.sqrt(np.pi * DAC_CORNER * CYCLE)
+    assert walk_kappa(ticks, 1) == pytest.approx(short, rel=0.1)
+    assert walk_kappa(ticks, 64) == pytest.approx(DAC_KAPPA, rel=0.1)
+    assert walk_kappa(ticks, 1) < 0.6 * walk_kappa(ticks, 64)
+
+
+def test_open_loop_walk_adds_both_terms(raw):
+    ticks, _ = open_walk(raw, 16 * 32768)
+    assert walk_kappa(ticks, 1) == pytest.approx(
+        np.hypot(RING_KAPPA, DAC_KAPPA * np.sqrt(np.pi * DAC_CORNER * CYCLE)), rel=0.1)
+
+
+def test_zero_kappas_give_the_noiseless_clock_times(raw):
+    recorded = np.loadtxt(CASES / "noiseless_clock_times.txt")
+    interval = UNIT / 16
+    impulse, _ = unit_impulse(interval, 64)
+    wave = alternating(3000, UNIT * (1 + 300e-6), interval)
+    settings = {"ctle_peak": 5, "acquire_updates": 40, "clock_start": 0.3}
+    texts = {"without noise parameters": parameter_text(**settings),
+             "zero kappas": parameter_text("ring_noise.ami", ring_kappa=0, dac_kappa=0, noise_seed=7, **settings),
+             "noise": parameter_text("ring_noise.ami", **settings)}
+    ticks = {}
+    for name, text in texts.items():
+        status, message, _, memory = raw.init(text, impulse, interval)
+        assert status == 1, message
+        ticks[name] = raw.getwave(memory, wave, 16, 1000)[1]
+        raw.lib.AMI_Close(memory)
+        assert ("noiseless ring" in message) == (name != "noise"), message
+    assert np.array_equal(ticks["without noise parameters"], recorded)
+    assert np.array_equal(ticks["zero kappas"], recorded)
+    size = min(recorded.size, ticks["noise"].size)
+    assert np.max(np.abs(ticks["noise"][:size] - recorded[:size])) > 0.1e-12
+
+
+def test_same_seed_gives_the_same_clock_times(raw):
+    interval = UNIT / 16
+    impulse, _ = unit_impulse(interval, 64)
+    wave = alternating(1500, UNIT * (1 + 1e-4), interval)
+    runs = []
+    for seed, block in [(1, wave.size), (1, 37), (2, wave.size)]:
+        status, message, _, memory = raw.init(
+            parameter_text("ring_noise.ami", ctle_peak=5, clock_start=0.2, noise_seed=seed), impulse, interval)
+        assert status == 1, message
+        runs.append(raw.getwave(memory, wave, 16, block)[1])
+        raw.lib.AMI_Close(memory)
+    assert np.array_equal(runs[0], runs[1])
+    size = min(runs[0].size, runs[2].size)
+    assert not np.allclose(runs[0][:size], runs[2][:size], rtol=0, atol=0.1e-12)
+
+
+def test_raw_init_fails_on_garbled_noise_parameter(raw):
+    impulse, _ = unit_impulse(UNIT / 64, 64)
+    text = parameter_text("ring_noise.ami")
+    cases = [
+        ("(ring_kappa 3e-08)", "(ring_kappa -3e-08)", "ring_kappa must not be negative, not -3e-08"),
+        ("(dac_kappa 1.7e-07)", "(dac_kappa nan)", "dac_kappa is not a number: 'nan'"),
+        ("(dac_kappa 1.7e-07)", "(dac_kappa inf)", "dac_kappa is not a number: 'inf'"),
+        ("(dac_corner 90000000.0)", '(dac_corner "fast")', "dac_corner is not a number: 'fast'"),
+        ("(dac_corner 90000000.0)", "(dac_corner 0)", "dac_corner must be positive where dac_kappa"),
+        ("(noise_seed 1)", "(noise_seed 1.5)", "noise_seed must be an integer from 0 to 2147483647"),
+        ("(noise_seed 1)", "(noise_seed -1)", "noise_seed must be an integer from 0 to 2147483647"),
+        ("(dac_corner 90000000.0)", "", "parameter dac_corner is missing"),
+        ("(ring_kappa 3e-08)", "(ring_kappa 3e-05)", "exceed the model's 0.05"),
+        ("(dac_kappa 1.7e-07)", "(dac_kappa 3e-06)", "exceed the model's 0.05"),
+    ]
+    for old, new, expected in cases:
+        assert old in text
+        status, message, _, memory = raw.init(text.replace(old, new, 1), impulse, UNIT / 64)
+        raw.lib.AMI_Close(memory)
+        assert status == 0 and expected in message, message
+
+
+def test_python_fails_on_garbled_noise_parameter(package):
+    interval = UNIT / 64
+    impulse, _ = unit_impulse(interval, 256)
+    _, configurator, path = ami_eye.load(package("ring_noise.ami"))
+    with pytest.raises(ami_eye.AmiError, match="AMI_Init returned 0.*ring_kappa must not be negative"):
+        ami_eye.initialise(path, configurator, impulse, interval, UNIT, {"ctle_peak": 3, "ring_kappa": -3e-8})
+
+
+# The clock ticks once a ring period from the first at or after time zero up
+# to the last sample, 1000 UI less a sixteenth: 999 ticks at the unit
+# interval and 1009 at 0.99 UI, of which 1001 fit.
+
+def test_getwave_counts_ticks_without_room(raw):
+    interval = UNIT / 16
+    impulse, _ = unit_impulse(interval, 64)
+    for unit, written, dropped in [(UNIT, 999, 0), (0.99 * UNIT, 1001, 8)]:
+        status, message, _, memory = raw.init(parameter_text(ctle_peak=0, acquire_updates=0, fine_start=512,
+                                                            unit_interval=unit),
+                                              impulse, interval)
+        assert status == 1, message
+        _, ticks = raw.getwave(memory, np.zeros(16 * 1000), 16, 16 * 1000)
+        out = ctypes.c_char_p()
+        clock = (ctypes.c_double * 2)()
+        assert raw.lib.AMI_GetWave((ctypes.c_double * 1)(), 0, clock, ctypes.byref(out), memory) == 1
+        text = out.value.decode()
+        raw.lib.AMI_Close(memory)
+        assert ticks.size == written
+        assert f"(dropped_ticks {dropped})" in text, text
+
+
+def test_python_reads_dropped_ticks():
+    assert ami_eye.dropped_ticks(["(rx (fine 3) (tracking True) (dropped_ticks 0))",
+                                  "(rx (fine 3) (tracking True) (dropped_ticks 12))"]) == 12
+    for garbled in [[], ["(rx (fine 3) (tracking True))"], ["(rx (dropped_ticks -1))"]]:
+        with pytest.raises(ami_eye.AmiError, match="no dropped_ticks"):
+            ami_eye.dropped_ticks(garbled)
+
+
+# ----------------------------------------------------------------------------
 # Fits
 # ----------------------------------------------------------------------------
 
@@ -402,6 +573,64 @@ def test_corner_files_load_in_pyibis_ami(library, tmp_path):
         assert np.sum(model.initOut) * UNIT / 64 == pytest.approx(gain, rel=1e-4)
 
 
+def with_noise(each, ring_kappa, dac_kappa, dac_corner):
+    each = copy.deepcopy(each)
+    each["ring"]["noise"] = {"ring_kappa_s": ring_kappa, "dac_kappa_s": dac_kappa, "dac_corner_hz": dac_corner}
+    return each
+
+
+def test_corner_files_carry_the_ring_noise(library, tmp_path):
+    figures = [(3.0e-8, 1.7e-7, 90e6), (4.0e-8, 2.2e-7, 70e6), (2.5e-8, 1.4e-7, 110e6)]
+    sets = [with_noise(each, *noise) for each, noise in zip(three_corners(), figures)]
+    ami_model.write(tmp_path, sets, 5, ["test set"], poles=2)
+    shutil.copyfile(library, tmp_path / ami_model.LIBRARY)
+    _, configurator, path = ami_eye.load(tmp_path / "rx.ibs")
+    for corner, (ring_kappa, dac_kappa, dac_corner) in zip(("typ", "min", "max"), figures):
+        configurator.sim_corner = corner
+        values = configurator.input_ami_params
+        assert values["ring_kappa"] == pytest.approx(ring_kappa, rel=1e-9)
+        assert values["dac_kappa"] == pytest.approx(dac_kappa, rel=1e-9)
+        assert values["dac_corner"] == pytest.approx(dac_corner, rel=1e-9)
+        assert values["noise_seed"] == ami_model.NOISE_SEED
+
+        impulse, _ = unit_impulse(UNIT / 64)
+        model = ami_eye.initialise(path, configurator, impulse, UNIT / 64, UNIT, {})
+        assert f"ring noise of {ring_kappa:.6g} sqrt(s), DAC noise of {dac_kappa:.6g}".encode() in model.msg
+
+
+def test_corner_files_without_noise_write_zeros(library, tmp_path):
+    ami_model.write(tmp_path, [params.synthetic()], 5, ["test set"], poles=2)
+    text = (tmp_path / "rx.ami").read_text()
+    for name in ("ring_kappa", "dac_kappa", "dac_corner"):
+        assert f"({name:<16} (Usage In) (Type Float) (Value 0)" in text
+    shutil.copyfile(library, tmp_path / ami_model.LIBRARY)
+    _, configurator, path = ami_eye.load(tmp_path / "rx.ibs")
+    impulse, _ = unit_impulse(UNIT / 64)
+    model = ami_eye.initialise(path, configurator, impulse, UNIT / 64, UNIT, {})
+    assert b"noiseless ring" in model.msg
+
+
+def test_corner_files_fail_on_garbled_noise():
+    synthetic = params.synthetic()
+    cases = [
+        (with_noise(synthetic, -3e-8, 1.7e-7, 90e6), "ring.noise.ring_kappa_s must not be negative"),
+        (with_noise(synthetic, 3e-8, float("nan"), 90e6), "ring.noise.dac_kappa_s is not a finite number"),
+        (with_noise(synthetic, 3e-8, 1.7e-7, float("inf")), "ring.noise.dac_corner_hz is not a finite number"),
+        (with_noise(synthetic, "3e-8", 1.7e-7, 90e6), "ring.noise.ring_kappa_s is not a finite number"),
+        (with_noise(synthetic, 3e-8, True, 90e6), "ring.noise.dac_kappa_s is not a finite number"),
+        (with_noise(synthetic, 3e-8, 1.7e-7, 0), "dac_corner_hz must be positive"),
+    ]
+    missing = with_noise(synthetic, 3e-8, 1.7e-7, 90e6)
+    del missing["ring"]["noise"]["dac_corner_hz"]
+    cases.append((missing, "ring.noise.dac_corner_hz is missing"))
+    listed = copy.deepcopy(synthetic)
+    listed["ring"]["noise"] = [3e-8, 1.7e-7, 90e6]
+    cases.append((listed, "ring.noise.ring_kappa_s is missing"))
+    for garbled, expected in cases:
+        with pytest.raises(ami_model.FitError, match=expected):
+            ami_model.corner(garbled, gears={}, poles=2)
+
+
 def test_corner_files_need_equal_orders():
     corners = [ami_model.corner(each, poles=2) for each in three_corners()]
     corners[1].ctle[3].zeros = corners[1].ctle[3].zeros[:0]
@@ -447,3 +676,14 @@ def test_ami_eye_matches_the_model_eye(library, tmp_path):
     assert abs(extra["ami_clock_period_ui"] - 1) < 1e-3
     assert abs(extra["ami_sampling_phase_ui"]) < 0.02
     assert (tmp_path / "rx.ami").is_file() and (tmp_path / "rx.ibs").is_file()
+
+
+def test_ami_eye_with_ring_noise(library, tmp_path):
+    synthetic = params.synthetic()
+    sent = measure.prbs7(200)
+    window = {"first_bit": 16, "bits": sent[16:166].tolist()}
+    quiet = ami_eye.ami_eye(synthetic, 5, sent, window, tmp_path / "quiet")
+    noisy = ami_eye.ami_eye(with_noise(synthetic, 3e-8, 1.7e-7, 90e6), 5, sent, window, tmp_path / "noisy")
+    assert noisy[:2] == quiet[:2]
+    assert noisy[2]["ami_phase_drift_ui"] != quiet[2]["ami_phase_drift_ui"]
+    assert abs(noisy[2]["ami_clock_period_ui"] - 1) < 0.01
