@@ -40,6 +40,20 @@ module ctle_search #(
         return {2'b00, counts[7:4]} + {2'b00, counts[3:0]};
     endfunction
 
+    // A half's count or difference is added to the low six bits of a sum,
+    // and the bits above take -1, 0 or +1 from that, so no carry runs the
+    // whole width of the sum in one cycle.
+    function automatic logic [DIFF_BITS-1:0] accumulate(input logic [DIFF_BITS-1:0] sum,
+                                                         input logic signed [5:0]     step);
+        logic signed [7:0]         low;
+        logic [DIFF_BITS-7:0]      high;
+        low  = $signed({2'b00, sum[5:0]}) + 8'(step);
+        high = sum[DIFF_BITS-1:6];
+        if (low < 0)          return {high - 1'b1, low[5:0]};
+        else if (low > 8'sd63) return {high + 1'b1, low[5:0]};
+        else                  return {high, low[5:0]};
+    endfunction
+
     // ------------------------------------------------------------------------
     // Edge groups of one half
     // ------------------------------------------------------------------------
@@ -145,10 +159,12 @@ module ctle_search #(
                 end
 
                 MEASURING: begin
-                    long_count  <= long_count  + COUNT_BITS'(long_group);
-                    short_count <= short_count + COUNT_BITS'(short_group);
-                    long_sum    <= long_sum    + DIFF_BITS'(long_diff);
-                    short_sum   <= short_sum   + DIFF_BITS'(short_diff);
+                    long_count  <= COUNT_BITS'(accumulate(DIFF_BITS'(long_count),
+                                                          $signed({1'b0, long_group})));
+                    short_count <= COUNT_BITS'(accumulate(DIFF_BITS'(short_count),
+                                                          $signed({1'b0, short_group})));
+                    long_sum    <= accumulate(long_sum, long_diff);
+                    short_sum   <= accumulate(short_sum, short_diff);
                     if (filled) begin
                         // under-equalized keeps the trial bit
                         if (balance >= 0) peak[trial_bit] <= 1'b0;

@@ -73,7 +73,7 @@ module freq_acq #(
     // ------------------------------------------------------------------------
 
     typedef enum logic [3:0] {
-        IDLE, LOAD, SETTLING, COUNTING, DECIDE, ROUND, DIVIDE, APPLY, FINISH
+        IDLE, LOAD, SETTLING, COUNTING, DECIDE, SCALE, DIVIDE, APPLY, FINISH
     } state_t;
 
     typedef enum logic [2:0] {
@@ -90,7 +90,7 @@ module freq_acq #(
     logic [11:0]         window, scale;
     logic signed [16:0]  error_raw;
     logic signed [12:0]  error;
-    logic [11:0]         error_magnitude;
+    logic [11:0]         error_magnitude, magnitude;
     logic [DIV_BITS-1:0] quotient;
     logic [11:0]         remainder;
     logic [12:0]         partial;
@@ -182,6 +182,7 @@ module freq_acq #(
             remainder   <= '0;
             div_step    <= '0;
             negative    <= 1'b0;
+            magnitude   <= '0;
         end else if (start) begin
             // a start restarts the search from any state
             phase     <= BAND_SEARCH;
@@ -224,12 +225,13 @@ module freq_acq #(
                     end
                 end
 
+                // The error is registered before it is scaled, so that the
+                // count's subtract and the multiply take a cycle each. Half
+                // the slope rounds the quotient.
                 DECIDE: begin
                     negative  <= error < 0;
-                    quotient  <= DIV_BITS'(error_magnitude) * DIV_BITS'(scale);
-                    remainder <= '0;
-                    div_step  <= 5'(DIV_BITS - 1);
-                    state     <= ROUND;
+                    magnitude <= error_magnitude;
+                    state     <= SCALE;
 
                     case (phase)
                         BAND_SEARCH: begin
@@ -270,10 +272,11 @@ module freq_acq #(
                     endcase
                 end
 
-                // half the slope rounds the quotient
-                ROUND: begin
-                    quotient <= quotient + DIV_BITS'(slope >> 1);
-                    state    <= DIVIDE;
+                SCALE: begin
+                    quotient  <= DIV_BITS'(magnitude) * DIV_BITS'(scale) + DIV_BITS'(slope >> 1);
+                    remainder <= '0;
+                    div_step  <= 5'(DIV_BITS - 1);
+                    state     <= DIVIDE;
                 end
 
                 DIVIDE: begin

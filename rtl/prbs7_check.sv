@@ -49,7 +49,13 @@ module prbs7_check #(
     // Lock to the sequence and count
     // ------------------------------------------------------------------------
 
-    assign errors_sum = {1'b0, errors} + {13'd0, low_errors} + {13'd0, high_errors};
+    // The two byte counts are added to the low six bits, and the ten above
+    // take a carry, so no carry runs all sixteen bits in one cycle.
+    logic [6:0] errors_low;
+
+    assign errors_low = {1'b0, errors[5:0]} + {3'd0, low_errors} + {3'd0, high_errors};
+    assign errors_sum = errors_low[6] ? {{1'b0, errors[15:6]} + 11'd1, errors_low[5:0]}
+                                      : {1'b0, errors[15:6], errors_low[5:0]};
 
     always_ff @(posedge clk1g or negedge rst_1g_n) begin
         if (!rst_1g_n) begin
