@@ -9,8 +9,8 @@ BUILD  := build
 CELLS  := $(basename $(notdir $(wildcard cells/*.sch)))
 NETS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all deps cells kit channel channel-plot rtl ami ami-example lane blocks eye-plot training-plot \
-        bathtub-plot model-params test wire-load-study clean
+.PHONY: all deps cells kit channel channel-plot rtl ami ami-example lane blocks eye-plot training-plot layout-plot \
+        bathtub-plot model-params test wire-load-study ring-noise clean
 
 all: cells kit channel rtl ami
 
@@ -53,6 +53,14 @@ bathtub-plot:
 	  --peak $$(sed -n 's/^ctle_peak = //p' $(LANE_RUNS)/tt/command.log | tail -1) \
 	  --title "Bathtub at tt, model estimate at the trained code"
 
+# The logic's layout picture, from the flow run in FLOW_RUN (by default the
+# folder of 'signoff sim signoff/rx.toml flow').
+FLOW_RUN ?= $(BUILD)/signoff/rx.sim.flow/spec/flow/tt
+
+layout-plot:
+	$${PYTHON_EXE:?PYTHON_EXE is not set: it names the Python with the klayout module} \
+	  flow/plot_layout.py $(FLOW_RUN)/work/results/asap7/rx_logic/base/6_final.gds doc/logic_layout.png
+
 # The board team's example model, from the lane runs of
 # 'signoff sim signoff/rx.toml lane --corner tt,ss,ff' at the trained tt code.
 
@@ -80,6 +88,22 @@ wire-load-study: deps all
 	    > $(BUILD)/wire/$$load-$$bench.log 2>&1 || echo "$$bench at $$load fF: rows missed or run failed"; \
 	done; done
 	$(PYTHON) benches/wire_load.py $(BUILD)/wire/0.15 $(BUILD)/wire/0.3 > doc/wire_load_table.rst
+
+# ----------------------------------------------------------------------------
+# Ring noise cross-check
+# ----------------------------------------------------------------------------
+# Seeded trrandom sources of the impulse-sensitivity run's device noise, in
+# 200 ns transients of the clocking block with its clock loads at tt. Each
+# seed costs 25 to 100 CPU minutes, so the seeds run four at a time.
+
+RING_NOISE_SEEDS := 1 2 3 4
+RING_NOISE_RUN   := $(BUILD)/ring_noise
+
+ring-noise: deps all
+	signoff sim signoff/rx.toml blocks --corner tt --out $(RING_NOISE_RUN)/blocks \
+	  > $(RING_NOISE_RUN).log 2>&1 || echo "blocks at tt: rows missed or run failed"
+	$(PYTHON) benches/ring_noise.py $(RING_NOISE_RUN)/blocks/spec/blocks/tt/sims \
+	  --out $(RING_NOISE_RUN)/tt --seeds $(RING_NOISE_SEEDS) --jobs 4 --doc doc/ring_noise.rst
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
