@@ -130,7 +130,7 @@ $(BUILD)/cells/%.spice: cells/%.sch xschemrc $(wildcard cells/*.sym)
 # The benches compile the RTL themselves; this lint stops a build that
 # carries a warning.
 
-RTL := $(wildcard rtl/*.sv)
+RTL := $(sort $(wildcard rtl/*.sv))
 
 rtl: $(BUILD)/rtl/lint.stamp
 

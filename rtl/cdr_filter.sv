@@ -74,8 +74,8 @@ module cdr_filter #(
     // Integral steps split at the binary point: the fraction takes the gain,
     // and its carry or borrow selects a code already moved by one, so no
     // carry runs through all 18 bits in the cycle.
-    assign code_plus  = integ_code + 10'd1;
-    assign code_minus = integ_code - 10'd1;
+    assign code_plus  = 10'(arith::plus_one(16'(integ_code)));
+    assign code_minus = 10'(arith::minus_one(16'(integ_code)));
     assign frac_up    = {1'b0, integ[7:0]} + {1'b0, gain};
     assign frac_down  = {1'b0, integ[7:0]} - {1'b0, gain};
     assign integ_up   = !frac_up[8]         ? {integ_code, frac_up[7:0]}
@@ -95,9 +95,9 @@ module cdr_filter #(
         low  = $signed({3'b000, code[4:0]}) + 8'(step) + 8'({7'd0, add});
         high = code[9:5];
         if (low < 0)
-            return (high == '0) ? 10'd0 : {high - 5'd1, low[4:0]};
+            return (high == '0) ? 10'd0 : {5'(arith::minus_one(16'(high))), low[4:0]};
         else if (low > 8'sd31)
-            return (&high) ? 10'd1023 : {high + 5'd1, low[4:0]};
+            return (&high) ? 10'd1023 : {5'(arith::plus_one(16'(high))), low[4:0]};
         else
             return {high, low[4:0]};
     endfunction

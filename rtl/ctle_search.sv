@@ -49,9 +49,9 @@ module ctle_search #(
         logic [DIFF_BITS-7:0]      high;
         low  = $signed({2'b00, sum[5:0]}) + 8'(step);
         high = sum[DIFF_BITS-1:6];
-        if (low < 0)          return {high - 1'b1, low[5:0]};
-        else if (low > 8'sd63) return {high + 1'b1, low[5:0]};
-        else                  return {high, low[5:0]};
+        if (low < 0)           return {(DIFF_BITS-6)'(arith::minus_one(16'(high))), low[5:0]};
+        else if (low > 8'sd63) return {(DIFF_BITS-6)'(arith::plus_one(16'(high))), low[5:0]};
+        else                   return {high, low[5:0]};
     endfunction
 
     // ------------------------------------------------------------------------

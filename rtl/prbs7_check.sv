@@ -54,7 +54,7 @@ module prbs7_check #(
     logic [6:0] errors_low;
 
     assign errors_low = {1'b0, errors[5:0]} + {3'd0, low_errors} + {3'd0, high_errors};
-    assign errors_sum = errors_low[6] ? {{1'b0, errors[15:6]} + 11'd1, errors_low[5:0]}
+    assign errors_sum = errors_low[6] ? {11'(arith::plus_one({6'd0, errors[15:6]})), errors_low[5:0]}
                                       : {1'b0, errors[15:6], errors_low[5:0]};
 
     always_ff @(posedge clk1g or negedge rst_1g_n) begin

@@ -160,4 +160,4 @@ async def loop_off_holds(dut):
 
 
 def test_cdr_filter():
-    run("cdr_filter", "cdr_filter", ["cdr_filter"], "test_cdr_filter", tests=6)
+    run("cdr_filter", "cdr_filter", ["arith", "cdr_filter"], "test_cdr_filter", tests=6)

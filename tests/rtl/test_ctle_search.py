@@ -96,4 +96,4 @@ async def timeout_keeps_code(dut):
 
 
 def test_ctle_search():
-    run("ctle_search", "ctle_search", ["ctle_search"], "test_ctle_search", tests=3)
+    run("ctle_search", "ctle_search", ["arith", "ctle_search"], "test_ctle_search", tests=3)

@@ -125,5 +125,5 @@ async def early_pair_latency(dut):
 
 def test_lane_loop():
     run("lane_loop", "lane_loop",
-        ["lane_loop", "word_mux", "cdr_pd", "cdr_filter", "reset_sync"],
+        ["arith", "lane_loop", "word_mux", "cdr_pd", "cdr_filter", "reset_sync"],
         "test_lane_loop", tests=3, parameters={"INTEG_INIT": INTEG_INIT})

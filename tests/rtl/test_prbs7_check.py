@@ -83,4 +83,4 @@ async def saturation(dut):
 
 
 def test_prbs7_check():
-    run("prbs7_check", "prbs7_check", ["prbs7_check"], "test_prbs7_check", tests=4)
+    run("prbs7_check", "prbs7_check", ["arith", "prbs7_check"], "test_prbs7_check", tests=4)

@@ -65,7 +65,7 @@ async def known_without_clk1g(dut):
 
 
 def test_rx_logic():
-    sources = ["rx_logic", "reset_sync", "sync_bit", "sync_toggle", "sync_bus", "word_mux",
+    sources = ["arith", "rx_logic", "reset_sync", "sync_bit", "sync_toggle", "sync_bus", "word_mux",
                "cdr_pd", "cdr_filter", "freq_acq", "ctle_search", "prbs7_check",
                "sequencer", "regs"]
     run("rx_logic", "rx_logic", sources, "test_rx_logic", tests=1)
