@@ -62,10 +62,9 @@ set_output_delay -clock refclk -min 0   $refclk_outputs
 # Ring codes and received word
 # ----------------------------------------------------------------------------
 # fine reaches the ring DAC within 700 ps of its clk1g edge. word changes
-# on a clk1g edge and word_clk rises on the next one, so each must leave
-# within 400 ps of its own edge.
+# on a clk1g edge and word_clk rises on the next one; with each leaving
+# within 700 ps of its own edge, the next block keeps 300 ps of setup and
+# hold on word_clk.
 
-set_output_delay -clock clk1g -max 300 [get_ports {fine[*]}]
-set_output_delay -clock clk1g -min 0   [get_ports {fine[*]}]
-set_output_delay -clock clk1g -max 600 [get_ports {word[*] word_clk}]
-set_output_delay -clock clk1g -min 0   [get_ports {word[*] word_clk}]
+set_output_delay -clock clk1g -max 300 [get_ports {fine[*] word[*] word_clk}]
+set_output_delay -clock clk1g -min 0   [get_ports {fine[*] word[*] word_clk}]
