@@ -273,14 +273,14 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 328
      - 254 or more
    * - Eye height at the slicer input, slicers loading it (lane, schematic)
-     - 155 mV
-     - 125 mV
-     - 195 mV
+     - 150 mV
+     - 124 mV
+     - 198 mV
      - 70 mVppd or more at ss
    * - Eye width at the slicer input (lane, schematic)
      - 0.78 UI
      - 0.73 UI
-     - 0.84 UI
+     - 0.88 UI
      - 0.45 UI or more at ss
    * - Energy, termination to 16-bit outputs, ring and clock buffers included (lane, schematic)
      - 0.204 pJ/bit
@@ -333,24 +333,24 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 13.94 µs
      - 40 µs or less
    * - Model eye height against the transistors (lane)
-     - 3.5 %
-     - 5.2 %
-     - 1.9 %
+     - 6.9 %
+     - 5.6 %
+     - 0.5 %
      - 20 % or less
    * - Model eye width against the transistors (lane)
-     - 6.0 %
-     - 7.4 %
      - 6.5 %
+     - 7.4 %
+     - 2.2 %
      - 20 % or less
    * - AMI eye height against the transistors (lane)
-     - 3.0 %
-     - 4.9 %
-     - 2.0 %
+     - 6.3 %
+     - 5.3 %
+     - 0.5 %
      - 20 % or less
    * - AMI eye width against the transistors (lane)
-     - 5.5 %
+     - 6.0 %
      - 7.4 %
-     - 6.5 %
+     - 2.2 %
      - 20 % or less
    * - BER estimate with 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ and 1 mVrms noise (blocks, model)
      - below 1e-40
@@ -378,12 +378,12 @@ right, since a transient of 400 UI cannot show a low error rate.
      -
      - 0
    * - Setup and hold slack at the slow corner, 5 % derate (flow, layout)
-     - -1.62, +0.042 ns
+     - +0.005, +0.045 ns
      -
      -
      - 0 ns or more
    * - Setup and hold slack at the fast corner, 5 % derate (flow, layout)
-     - -0.26, +0.012 ns
+     - +0.463, +0.015 ns
      -
      -
      - 0 ns or more
@@ -413,14 +413,14 @@ the lane's own figures and the project's rows that hold them.
      - ff
      - Own row
    * - Trained band, fine code and peaking code
-     - 11, 677.76, 3
-     - 12, 407.83, 2
-     - 11, 304.77, 6
+     - 11, 677.77, 3
+     - 12, 407.84, 2
+     - 11, 304.78, 6
      -
-   * - Fine codes the loop visited over the compared bits
-     - 676 to 679
+   * - Fine codes the loop visited over the compared bits, passing codes included
+     - 676 to 678
      - 400 to 415
-     - 304 to 307
+     - 288 to 319
      -
    * - Slope factor of the ring curve from the slope run
      - 1.31
@@ -428,24 +428,24 @@ the lane's own figures and the project's rows that hold them.
      - 1.25
      -
    * - Ring frequency against the corrected model
-     - -0.002 %
-     - 0.022 %
-     - -0.002 %
-     - ±0.03 %
+     - -0.018 %
+     - 0.019 %
+     - 0.048 %
+     - ±0.03 % (open at ff)
    * - Phase drift over the compared bits
-     - 0.035 UI
-     - -0.031 UI
-     - 0.026 UI
+     - 0.073 UI
+     - -0.009 UI
+     - -0.082 UI
      - ±0.1 UI
    * - Sampling phase less the trained phase, first compared bit, against each eye's middle
-     - -0.037 UI
+     - -0.038 UI
      - -0.051 UI
-     - -0.043 UI
+     - -0.026 UI
      - ±0.05 UI (open)
-   * - CPU seconds of the bench, in its run and in the CI run of `.ci/run`
-     - 1,283, 1,380
-     - 1,307, 1,422
-     - 1,355, 1,491
+   * - CPU seconds of the bench in its run, beside the flow and other benches
+     - 1,521
+     - 1,601
+     - 1,627
      - 1,500 (plan)
 
 The eye at the slicer input at tt is shown below, over the compared bits.
@@ -656,15 +656,18 @@ lane's own bits, as it measures the transistors'. The AMI rows of section 4.2 co
 
 `rx_logic` goes through the stock OpenROAD-flow-scripts on the asap7 platform by
 `flow/run`. Synthesis uses the slow Liberty, and the flow repairs timing at the slow and the
-fast corner. The constraints (flow/constraint.sdc, in ps and fF) hold refclk at 500 MHz, clk1g
-at 1 GHz from the analog slice and clk500 from the logic's own divider, with refclk
-asynchronous to the other two. data16 and edge16 arrive from the demux at most 420 ps after
-the clk1g edge and hold at least 250 ps after it, because the blocks bench measures the demux's
-outputs settled 590 ps or more before the next edge and held 254 ps or more after it at tt, ss
-and ff. The crossings between refclk and the ring clocks are cut by clock groups, so the
-one-period bound that doc/logic.rst section 9 asks of the code buses that cross is not
-constrained in this release. The flow bench times the routed block at each corner alone, with
-the flow's extracted parasitics and a derate of 5 % early and late. Its figures are given below (flow bench, the logic's layout).
+fast corner. The data path and the phase loop run on clk1g alone, with `update` as an enable,
+and every register-to-register path is timed within one clk1g period. The constraints
+(flow/constraint.sdc, in ps and fF) hold refclk at 500 MHz and clk1g at 1 GHz from the analog
+slice, with refclk asynchronous to clk1g. data16 and edge16 arrive from the demux at most
+420 ps after the clk1g edge and hold at least 250 ps after it, because the blocks bench
+measures the demux's outputs settled 590 ps or more before the next edge and held 254 ps or
+more after it at tt, ss and ff. `word` changes on a clk1g edge and `word_clk` rises on the next
+one, and both leave within 700 ps of their edges. The crossings between refclk and clk1g are
+cut by clock groups, so the one-period bound that doc/logic.rst section 9 asks of the code
+buses that cross is not constrained in this release. The flow bench times the routed block at
+each corner alone, with the flow's extracted parasitics and a derate of 5 % early and late. Its
+figures are given below (flow bench, the logic's layout, `signoff sim signoff/rx.toml flow`).
 
 .. list-table::
    :header-rows: 1
@@ -674,25 +677,26 @@ the flow's extracted parasitics and a derate of 5 % early and late. Its figures 
      - Slow (SS, 0.63 V)
      - Fast (FF, 0.77 V)
    * - Worst setup slack, 5 % derate
-     - -1.62 ns
-     - -0.26 ns
+     - +0.005 ns
+     - +0.463 ns
    * - Worst hold slack, 5 % derate
-     - +0.042 ns
-     - +0.012 ns
+     - +0.045 ns
+     - +0.015 ns
    * - Routing violations
      - 0
      -
    * - Cells, cell area, core area, utilisation
-     - 7,901, 943 µm², 1,673 µm², 56 %
+     - 7,289, 938 µm², 1,720 µm², 55 %
      -
 
-Setup misses at both corners on one path, from the word pair through the phase detector's
-popcounts and the filter's sum and clamp into `fine`, which must settle within one clk1g period
-and takes 2.04 ns at the slow corner (doc/notes/flow-vote-path.md). Every other path group
-meets setup. The fix is a register on the vote, which adds half an update to the loop and is not
-built in this release, so both rows stand open in section 9.
+Before the data path moved onto clk1g, setup missed by 1.62 ns at the slow corner on the path
+from the clk500 word through the phase detector's popcounts and the filter's sum into `fine`
+(doc/notes/flow-vote-path.md). The votes are now counted on each 16-bit half as it arrives, the
+older half's counts are held, and the vote of the newer half selects among integrator and fine
+sums that the filter makes from registers, so the loop's latency is unchanged. The flow bench
+takes 3,082 CPU seconds and 1,373 s of wall time in its run, against the plan's 10 CPU minutes.
 
-The routed block is shown below.
+The routed block is shown below, drawn from the flow's GDS by `make layout-plot`.
 
 .. image:: logic_layout.png
 
@@ -714,10 +718,10 @@ conditions of the stretch BER row. It is an estimate, not a measured rate.
 9 Open Items
 ============
 
-Four rows stand in `signoff/pending`. The first two are printed as unmet with their best
+Three rows stand in `signoff/pending`. The first two are printed as unmet with their best
 figures, with the analysis and three recorded attempts that show them out of reach in this
-design. The setup rows of the logic's layout are open because their fix is not built. The table
-below gives them. The flow bench also takes about 60 CPU minutes against the plan's 10.
+design. The lane's ring row is open at ff, where its cause lies in the fine DAC. The table below
+gives them. The flow bench also takes about 51 CPU minutes against the plan's 10.
 
 .. list-table::
    :header-rows: 1
@@ -737,7 +741,8 @@ below gives them. The flow bench also takes about 60 CPU minutes against the pla
      - The slicers' kickback moves the lane's eye 0.04 UI from the model's. The model carries
        it only with the kick in its slicer samples, which pushed the logic's tracking dither
        over its budget (doc/notes/lane-start-phase-kickback.md).
-   * - setup_slack_slow, setup_slack_fast (specification)
-     - -1.62 and -0.26 ns
-     - Not yet met: the vote path of the phase loop needs a register, which is not built
-       (section 7).
+   * - lane_ring_error (own row)
+     - 0.048 % at ff
+     - The loop visited fine codes 303 to 305 and so toggled the fine DAC's five-bit carry
+       between 303 and 304, where the ring ran about 1.5 steps faster than the static runs
+       that correct the model give (doc/notes/lane-ring-major-carry.md).

@@ -7,7 +7,8 @@ with small behavioural calculations, and was fixed before any block was drawn. A
 the plan added four cases (SR1 to SR4), and a review of the training chain against the built
 lane added five (TR1 to TR5). Runs at crossed corners found that the ring's reach and the
 CTLE's boost failed there (CR1, CR4), and a review of the fixes from the specification and the
-changed plan alone added a faster crossing to CR1 and found CR2 and CR3. This table keeps each fault, its failing case, its severity, the
+changed plan alone added a faster crossing to CR1 and found CR2 and CR3. A review of the noise,
+timing and trim plan after the flow and the AMI model were built found RN1 to RN8. This table keeps each fault, its failing case, its severity, the
 fix and the test or run that covers it. A fix that waits for a part not built yet says so and has
 a row in signoff/pending. Figures in the failing cases come from that arithmetic. Figures in the
 last column name the run that made them: `signoff sim signoff/rx.toml BENCH --corner tt,ss,ff`
@@ -225,3 +226,13 @@ The table below lists every fault and its present cover.
      - The CS bank is 1.5 times larger (doc/crossed_corners.rst, section 5.2).
      - Row `boost_high_crossed` of the crossed configuration, 13.2 dB at ss_passives_low
        (frontend bench, schematic).
+   * - RN7
+     - The routed logic missed setup by 1.62 ns at the slow corner and 0.26 ns at the fast one
+       on the path from the clk500 word through three 32-bit popcounts, the compare and the
+       filter's sum into `fine`, and clk500 reached its registers 460 ps after clk1g.
+     - high
+     - One clk1g domain with `update` as an enable, votes counted on each 16-bit half as it
+       arrives, and a vote that only selects among filter sums made from registers, so the
+       latency is unchanged (doc/notes/flow-vote-path.md).
+     - Rows `setup_slack_slow` and `setup_slack_fast`: +0.005 and +0.463 ns, hold +0.045 and
+       +0.015 ns, no routing violation (flow bench, the logic's layout).

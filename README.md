@@ -26,9 +26,11 @@ The table below gives the figures of the slice as built, at the specification's 
 figures come from `signoff sim signoff/rx.toml lane --corner tt,ss,ff`, the blocks figures from
 `signoff sim signoff/rx.toml blocks --corner tt,ss,ff`, the mismatch figures from `signoff sim
 signoff/rx.toml mismatch --corner tt,ss,ff` and the frontend figures from `signoff sim
-signoff/rx.toml frontend --corner tt,ss,ff`, each made on this machine from the sources of this
-commit (the frontend deck is unchanged since the runs of `make wire-load-study` that gave its
-figures). Every analog figure is a schematic simulation in ngspice, with the model and logic
+signoff/rx.toml frontend --corner tt,ss,ff`, each made on this machine. The lane, logic and
+flow figures come from the sources of this commit. The frontend, mismatch and blocks figures come
+from the previous release's runs, whose decks and model this commit leaves as they were. The
+blocks bench's training runs the logic, whose loop filter now takes its fraction's carry one
+clk1g cycle later, and it was not run again at every corner. Every analog figure is a schematic simulation in ngspice, with the model and logic
 where a row says so. The flow figures come from the logic's layout. doc/datasheet.rst gives
 every figure with its run, the power by block, the crossed corners, the wire-load study and the
 IBIS-AMI model.
@@ -37,8 +39,8 @@ IBIS-AMI model.
 |---|---|---|---|---|
 | PRBS7 bit errors through pads and channel (lane, schematic) | 0 | 0 | 0 | 0 |
 | Bits compared (lane, schematic) | 336 | 320 | 328 | 254 or more |
-| Eye height at the slicer input, slicers loading it (lane, schematic) | 155 mV | 125 mV | 195 mV | 70 mVppd or more at ss |
-| Eye width at the slicer input (lane, schematic) | 0.78 UI | 0.73 UI | 0.84 UI | 0.45 UI or more at ss |
+| Eye height at the slicer input, slicers loading it (lane, schematic) | 150 mV | 124 mV | 198 mV | 70 mVppd or more at ss |
+| Eye width at the slicer input (lane, schematic) | 0.78 UI | 0.73 UI | 0.88 UI | 0.45 UI or more at ss |
 | Energy, termination to 16-bit outputs (lane, schematic) | 0.204 pJ/bit | 0.160 pJ/bit | 0.277 pJ/bit | 1.0 pJ/bit at tt |
 | CTLE boost at 8 GHz, least peaking code (frontend, schematic) | 0.34 dB | 0.41 dB | 0.26 dB | 3 dB or less at ss |
 | CTLE boost at 8 GHz, greatest peaking code (frontend, schematic) | 18.4 dB | 16.7 dB | 18.2 dB | 12 dB or more at ss |
@@ -48,23 +50,24 @@ IBIS-AMI model.
 | Largest fine DAC step (blocks, schematic) | 0.031 % | 0.029 % | 0.029 % | 0.1 % |
 | Frequency error after lock, 10 % above and below, 300 ppm (blocks, model and logic) | 0.00002 % | 0.00002 % | 0.00001 % | 0.05 % |
 | Time to lock, worse of the two starts (blocks, model and logic) | 13.97 µs | 13.93 µs | 13.94 µs | 40 µs |
-| Model eye height and width against the transistors (lane) | 3.5, 6.0 % | 5.2, 7.4 % | 1.9, 6.5 % | 20 % |
-| AMI eye height and width against the transistors (lane) | 3.0, 5.5 % | 4.9, 7.4 % | 2.0, 6.5 % | 20 % |
+| Model eye height and width against the transistors (lane) | 6.9, 6.5 % | 5.6, 7.4 % | 0.5, 2.2 % | 20 % |
+| AMI eye height and width against the transistors (lane) | 6.3, 6.0 % | 5.3, 7.4 % | 0.5, 2.2 % | 20 % |
 | BER estimate, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise (blocks, model) | below 1e-40 | below 1e-40 | below 1e-40 | 1e-12 (stretch) |
 | Logic bench: failed checks, cases, unknown outputs after reset (logic, model) | 2, 19, 0 | | | 0, 6 or more, 0 |
 | Routing violations of the logic (flow, layout) | 0 | | | 0 |
-| Setup and hold slack, slow corner, 5 % derate (flow, layout) | -1.62, +0.042 ns | | | 0 ns or more |
-| Setup and hold slack, fast corner, 5 % derate (flow, layout) | -0.26, +0.012 ns | | | 0 ns or more |
+| Setup and hold slack, slow corner, 5 % derate (flow, layout) | +0.005, +0.045 ns | | | 0 ns or more |
+| Setup and hold slack, fast corner, 5 % derate (flow, layout) | +0.463, +0.015 ns | | | 0 ns or more |
 
 A transient of 400 UI cannot show a low error rate, so the bit counts above prove only that
 those bits were right. The BER figure is the model's statistical estimate with the noise and
-jitter named in its row, clipped at 1e-40. The routed logic misses setup at both corners on the
-phase loop's vote path, which needs a register that is not built yet
-(doc/notes/flow-vote-path.md). Two more rows stand open in `signoff/pending` with their best
+jitter named in its row, clipped at 1e-40. The routed logic meets setup and hold at both
+corners with every data path register on clk1g (doc/notes/flow-vote-path.md). Three rows stand
+open in `signoff/pending`. The lane's ring row misses at ff, where the loop toggled the fine
+DAC's five-bit carry (doc/notes/lane-ring-major-carry.md). Two more are printed with their best
 figures, and the analysis and three attempts of each are in doc/notes. The logic bench's
 two end-code cases can't pass on the measured front end, whose least peaking code is flat and
 whose greatest code equalises twice the trace (doc/notes/logic-end-code-cases.md). The lane's
-own start-phase row reads -0.037, -0.051 and -0.043 UI against ±0.05 UI, because the slicers'
+own start-phase row reads -0.038, -0.051 and -0.026 UI against ±0.05 UI, because the slicers'
 kickback moves the lane's eye by 0.04 UI from the model's
 (doc/notes/lane-start-phase-kickback.md).
 

@@ -14,3 +14,6 @@ holds a buffer (CTS-0105). clk500 then reached its registers 1.8 ns after clk1g.
 dont_touch before the stock step, and `flow/post_cts.tcl` releases it. The builder then made a
 tree of depth 3 for the 359 clk500 registers and the word_clk port, and the run went on to a
 routed block.
+
+The data path has since moved onto clk1g with `update` as an enable (flow-vote-path.md), so the
+logic declares no clk500 and `flow/pre_cts.tcl` was removed with it.

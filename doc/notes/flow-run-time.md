@@ -23,3 +23,8 @@ without which the repair after the tree alone ran for more than 15 minutes.
 
 Run by `signoff sim signoff/rx.toml flow`, the bench took 3,902 CPU seconds and 1,654 s of wall
 time. It is given 50 minutes.
+
+With the data path on clk1g (flow-vote-path.md) synthesis takes 25 CPU seconds and the whole
+flow 2,945 CPU seconds by the stage logs, 2,258 of them in detailed routing, which again started
+from about 1,400 violations. The flow bench took 3,082 CPU seconds and 1,373 s of wall time in
+its run of `signoff sim signoff/rx.toml flow`.

@@ -37,3 +37,25 @@ have to absorb (see logic-tracking-dither.md). Computing the votes from the word
 domain as its halves arrive, the older word one clk1g cycle before the newer, and registering the
 vote on the edge that raises clk500 would keep the present latency and remove clk500 from the path.
 Neither was built or run.
+
+## Fix
+
+The data path and the loop now run on clk1g alone, with `update` as an enable, and the logic
+declares no clk500. `word_mux` registers each 16-bit half, `cdr_pd` forms the transition bits on
+the demux inputs and counts each half as it arrives, holds the older half's counts and, in the
+`update` cycle, adds the newer half's counts to them for the vote. `cdr_filter` makes its next
+integrator, kick and `fine` for each vote from registers, so the vote only selects among them,
+and the latency from the newer half to `fine` is still 2 ns. Three further paths came out of
+the first runs over one period. The sigma-delta carry now reaches `fine` one clk1g cycle after
+its sum. The integrator's step is split at the binary point, with the code's +1 and -1 made
+beside it, and the fine sum adds the kick to the low five bits only. The CTLE search's sums and
+the checker's count add a half's count to their low six bits with a carry-select above. Yosys
+merged an increment and a decrement that fed one mux into one adder behind the select, so
+rtl/arith.sv gives them as plain gates. The frequency search registers its count error before
+the multiply, with the rounding folded into it, so its refclk path no longer reaches 2 ns.
+
+The flow bench (`signoff sim signoff/rx.toml flow`, the logic's layout) then gave setup slack of
++0.005 ns at the slow corner and +0.463 ns at the fast one, hold slack of +0.045 and +0.015 ns,
+and no routing violation, with 7,289 cells, 938 µm² in a 1,720 µm² core. The worst setup path
+runs from the vote into `integ`. The bounds on setup repair (5 % of the failing endpoints, no
+last gasp) were removed, since no path is far over its period now.

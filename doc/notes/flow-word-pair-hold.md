@@ -14,3 +14,6 @@ these 64 paths to the next clk1g launch with `set_multicycle_path -hold 1 -start
 setup check at one clk1g period. The next run found 35 endpoints short of hold after the tree and
 inserted 241 buffers, and the routed block has positive hold slack at both corners (see
 flow-vote-path.md for the figures).
+
+The word pair and clk500 are gone since the data path moved onto clk1g (flow-vote-path.md), and
+the multicycle hold exception was removed with them.
