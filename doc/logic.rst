@@ -253,7 +253,8 @@ for each vote from registers, so the vote only selects among them at the end of 
 `cdr_filter` holds the integrator `integ` of 18 bits, 10 integer and 8 fraction bits of the
 fine code. It takes the vote on the clock edge that ends the `update` cycle. The fraction
 reaches the DAC through a first-order sigma-delta that adds a carry of one LSB, so the ring
-runs at the integrator's mean code. The integrator is clamped at 0 and at 1023 + 255/256, and
+runs at the integrator's mean code. The carry is registered and reaches `fine` one clk1g cycle
+after its sum. The integrator is clamped at 0 and at 1023 + 255/256, and
 `fine` = integ[17:8] + carry + kick is clamped at 0 and 1023, so neither wraps. The gears are
 given in the table below, in fine LSB.
 
