@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import frontend_post  # noqa: E402
 import measure  # noqa: E402
+import ring_noise  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -884,6 +885,8 @@ def ring_runs(bench, input_cm):
     voltage_of, frequency_of = ring_curves(runs)
     fit_error = max(abs(frequency_of(run["current"]) / run["frequency"] - 1) for run in runs)
     amps = operating_current(currents, levels, voltage_of)
+    ratio = frequency_of(amps[band, fine] * 1.01) / frequency_of(amps[band, fine] / 1.01)
+    exponent = float(np.log(ratio) / np.log(1.01 ** 2))
     scale = loaded["frequency"] / frequency_of(amps[band, fine])
     table = frequency_of(amps) * scale
 
@@ -912,6 +915,8 @@ def ring_runs(bench, input_cm):
         "ring_supply_pct_per_mv": supply_pct_per_mv,
         "ring_phase_error_ps": 1e12 * float(np.max(np.abs(loaded["phase_error_s"]))),
         "ring_fit_error_pct": 100 * fit_error,
+        "ring_current_ua": 1e6 * amps[band, fine],
+        "ring_current_exponent": exponent,
         "dac_step_pct": step,
         "dac_step_least_pct": least,
         "dac_superposition_ppm": superposition_ppm,
@@ -1115,7 +1120,7 @@ def demux_run(bench):
 
 CPU_GROUPS = [("frontend", "frontend"), ("slicer", "slicer_"), ("ring_alone", "ring_alone"),
               ("ring_shapes", "ring_shape_"), ("ring_loaded", "ring_"), ("dac", "dac_"),
-              ("demux", "demux")]
+              ("demux", "demux"), ("noise", "noise_")]
 
 
 def temperature(header):
@@ -1158,6 +1163,7 @@ def run(root, header, netlist, workdir, vdd, corner):
             slicer, slicer_figures = slicer_runs(bench, input_cm)
             demux, demux_figures = demux_run(bench)
             ring, ring_figures = ring_future.result()
+        ring["noise"], noise_figures = ring_noise.measure_noise(bench, ring_figures)
     except (measure.MeasureError, frontend_post.PostError) as error:
         raise BlockError(str(error)) from error
 
@@ -1168,6 +1174,7 @@ def run(root, header, netlist, workdir, vdd, corner):
     figures["power_frontend_mw"] = 1e3 * frontend_power
     figures.update(slicer_figures)
     figures.update(ring_figures)
+    figures.update(noise_figures)
     figures.update(demux_figures)
     figures.update(cpu_figures(bench.cpu))
     figures["wall_blocks_s"] = time.monotonic() - started

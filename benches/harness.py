@@ -2,6 +2,7 @@
 # harness.py  cocotb harness closing rx_logic around the slice model
 # ============================================================================
 
+import bisect
 import json
 import math
 import os
@@ -19,6 +20,7 @@ for folder in (str(ROOT), str(BENCHES)):
         sys.path.insert(0, folder)
 
 import cocotb  # noqa: E402
+from model.ring import RING_NOISE_SEED  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -33,6 +35,8 @@ SAMPLE_PS = 20_000          # trace and stop checks
 WINDOW_PS = 2_000_000       # frequency and dither averages
 STATE_PATH = ("u_sequencer", "state")
 INTEG_PATH = ("u_cdr_filter", "integ")
+TRACKING_STATES = (4, 5, 6)  # TRACK, CTLE and RUN, the tracking gear
+MEASURE_CEILING_PS = 2_000  # a measured cycle's time allowance, twice a clk1g period
 
 ADDRESS = {"ctrl": 0x00, "status": 0x01, "band": 0x02, "fine": 0x03, "ctle": 0x04,
            "prbs_err": 0x05, "lock_time": 0x06, "peak_set": 0x07, "scratch": 0x08,
@@ -157,7 +161,9 @@ def make_model(case):
                        idle=bool(options.get("idle", False)),
                        noise_mv=float(options.get("noise_mv", 1.0)),
                        trace=trace,
-                       seed=int(options.get("seed", 1)))
+                       seed=int(options.get("seed", 1)),
+                       ring_noise=bool(options.get("ring_noise", True)),
+                       ring_seed=int(options.get("ring_seed", RING_NOISE_SEED)))
     return model, scale
 
 
@@ -294,6 +300,9 @@ class Bench:
         self.cycles_fine = []
         self.unknown_code_cycles = 0
         self.ring_starts = 0
+        self.measure_start = None
+        self.measure_from = None
+        self.measure_index = None
 
     # ---- time ----------------------------------------------------------------
 
@@ -444,6 +453,10 @@ class Bench:
             self.trace.append((now * 1e-6, as_int(dut.fine.value, -1), phase, code))
             if not self.releases:
                 continue
+            if stop.get("measure_cycles"):
+                if self.measured(now):
+                    break
+                continue
             if self.since_release_us(now) >= stop["max_us"]:
                 break
             if self.pending_actions():
@@ -459,6 +472,34 @@ class Bench:
                     and (now - fails[0]) * 1e-6 >= stop["after_fail_us"]):
                 break
         self.done.set()
+
+    def measured(self, now):
+        """True once measure_cycles clk1g cycles have run from the start of the measurement.
+
+        The measurement starts at the first lock after release. Where locked
+        has not risen by max_us, it starts where the tracking gear was first
+        entered, or at max_us where it never was, so a run that can't lock
+        still ends with its figures.
+        """
+        stop = self.stop
+        release = self.releases[0]
+        if self.measure_start is None:
+            rises = [time for time in self.lock_rises if time >= release]
+            tracking = [time for time, code in self.states
+                        if time >= release and code in TRACKING_STATES]
+            if rises:
+                self.measure_start, self.measure_from = rises[0], "lock"
+            elif self.since_release_us(now) >= stop["max_us"]:
+                if tracking:
+                    self.measure_start, self.measure_from = tracking[0], "tracking"
+                else:
+                    self.measure_start, self.measure_from = now, "acquisition"
+            else:
+                return False
+            self.measure_index = bisect.bisect_left(self.cycles_time, self.measure_start)
+        cycles = len(self.cycles_time) - self.measure_index
+        ceiling = self.measure_start + stop["measure_cycles"] * MEASURE_CEILING_PS
+        return cycles >= stop["measure_cycles"] or now >= ceiling
 
     def pending_actions(self):
         return len(self.actions_done) < len(self.actions)
@@ -564,6 +605,11 @@ class Bench:
         result["rtl_parameters"] = top_parameters(dut)
         result["unknown_code_cycles"] = self.unknown_code_cycles
         result["ring_starts"] = self.ring_starts
+        if self.measure_start is not None:
+            result["measure_from"] = self.measure_from
+            result["measure_start_us"] = self.since_release_us(self.measure_start)
+            result["measure_start_ps"] = self.measure_start
+            result["measure_cycles"] = len(self.cycles_time) - self.measure_index
         return result
 
     # ---- whole run -----------------------------------------------------------------------------

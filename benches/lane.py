@@ -463,9 +463,11 @@ def lane(root, header, netlist, workdir, vdd, corner):
     (workdir / "params.json").write_text(json.dumps(params) + "\n")
     result.update(figures)
 
-    # first training, then the whole slice at its code
+    # first training, then the whole slice at its code; the transistor lane
+    # carries no noise sources, so the model that trains it carries none
     training_clock = command.CpuClock()
-    first = train.train(params, workdir / "train_model", start="measured", tx_ppm=0.0)
+    first = train.train(params, workdir / "train_model", start="measured", tx_ppm=0.0,
+                        ring_noise=False)
     training_cpu = training_clock.seconds()
     if first["train_fail"]:
         raise LaneError(f"training on the block model failed, code {first['fail_code']}")
@@ -488,7 +490,8 @@ def lane(root, header, netlist, workdir, vdd, corner):
     result["ring_slope_factor"] = slope
     (workdir / "params_corrected.json").write_text(json.dumps(params) + "\n")
     training_clock = command.CpuClock()
-    trained = train.train(params, workdir / "train_lane", start="measured", tx_ppm=0.0)
+    trained = train.train(params, workdir / "train_lane", start="measured", tx_ppm=0.0,
+                          ring_noise=False)
     training_cpu += training_clock.seconds()
     if trained["train_fail"]:
         raise LaneError(f"training on the corrected model failed, code {trained['fail_code']}")
@@ -557,8 +560,11 @@ def lane(root, header, netlist, workdir, vdd, corner):
     result["model_eh_error_pct"] = 100 * abs(1e3 * model_height / figures["eye_height_mv"] - 1)
     result["model_ew_error_pct"] = 100 * abs(model_width / figures["eye_width_ui"] - 1)
 
-    # AMI eye for the same bits and codes, through pyibis-ami
-    ami_height, ami_width, ami_extra = ami_eye.ami_eye(params, peak, sent, window, workdir / "ami")
+    # AMI eye for the same bits and codes, through pyibis-ami, with the ring
+    # as noiseless as the transistor lane's
+    quiet = dict(params, ring={key: value for key, value in params["ring"].items()
+                               if key != "noise"})
+    ami_height, ami_width, ami_extra = ami_eye.ami_eye(quiet, peak, sent, window, workdir / "ami")
     result["ami_eye_height_mv"] = 1e3 * ami_height
     result["ami_eye_width_ui"] = ami_width
     result["ami_eh_error_pct"] = 100 * abs(1e3 * ami_height / figures["eye_height_mv"] - 1)

@@ -124,7 +124,11 @@ def typed_front_end(params, folder):
 
 
 def case_list(params, typed):
-    """Every case; band_edge_low puts band 8's search frequency 0.2 % under the target."""
+    """Every case; band_edge_low puts band 8's search frequency 0.2 % under the target.
+
+    Every case runs the ring with the noise of the parameter file, but the
+    dither case, whose limit is for the loop's own dither.
+    """
     data_start = {"do": "data", "after": "release", "at_us": IDLE_US}
     rerun = {"do": "reset", "after": "lock", "at_us": RESET_IN_RUN_US,
              "width_ns": RESET_WIDTH_NS}
@@ -134,7 +138,7 @@ def case_list(params, typed):
         model_case("ppm_minus", params, start="above", tx_ppm=-300.0),
         model_case("step_fine_015", params, start="above", fine_step_pct=0.015),
         model_case("step_fine_025", params, start="below", fine_step_pct=0.025),
-        model_case("dither", params, start="above", fine_step_pct=0.025),
+        model_case("dither", params, start="above", fine_step_pct=0.025, ring_noise=False),
         model_case("idle_then_data", params, idle=True, offsets_mv=list(IDLE_OFFSETS_MV),
                    stop={"max_us": IDLE_US + 60.0, "after_fail_us": None},
                    actions=[data_start]),
@@ -380,6 +384,8 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", help="run these cases alone")
     parser.add_argument("--strict", action="store_true",
                         help="exit 1 when a case fails, for a check outside signoff's rows")
+    parser.add_argument("--quiet-ring", action="store_true",
+                        help="run every case without the parameter file's ring noise")
     args = parser.parse_args(argv)
     if not args.folder:
         print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
@@ -398,6 +404,10 @@ def main(argv=None):
             print(f"unknown cases {unknown}", file=sys.stderr)
             return 2
         cases = [case for case in cases if case["name"] in args.only]
+    if args.quiet_ring:
+        for case in cases:
+            case["model"]["ring_noise"] = False
+    print(f"ring_noise = {int(not args.quiet_ring)}")
 
     # longest first, four at once
     order = sorted(cases, key=lambda case: case["name"] not in ("idle_then_data", "reset_in_run"))

@@ -20,6 +20,7 @@ import harness  # noqa: E402
 STOP_US = 60.0          # from reset release
 RUN_US = 2.0            # kept after locked rises, for the averages
 FAIL_US = 1.0           # kept after train_fail rises
+CYCLES_FILE = "cycles.npz"
 
 FIGURES = ["band", "fine", "integ", "frac", "peak", "gain", "phase_ui", "lock_us",
            "freq_error_pct", "freq_offset_pct", "dither_uipp", "train_fail", "fail_code",
@@ -69,24 +70,32 @@ def summary(result):
                                 if locked and time > result["lock_rises_us"][0]]),
         "trace":           result.get("trace", []),
     }
+    for name in ("measure_from", "measure_start_us", "measure_start_ps", "measure_cycles",
+                 "states", "releases_us", "lock_rises_us", "lock_falls_us"):
+        if name in result:
+            figures[name] = result[name]
     return figures
 
 
 def train(params, workdir, *, start="above", tx_ppm=300.0, stop_us=STOP_US, run_us=RUN_US,
           anchor=None, fine_step_pct=None, trace_length_scale=None, offsets_mv=None,
-          noise_mv=1.0, seed=1, rtl=None):
+          noise_mv=1.0, seed=1, rtl=None, ring_noise=True, measure_cycles=None):
     """One training of rx_logic on the model, from 10% above or below the target.
 
     start "measured" keeps the ring table as measured, which is how the lane
     trains.
     params is a parameter file, a parameter dict or None for model.params.synthetic().
     lock_us and freq_error_pct are inf when locked never rose or the ring never ran.
+    ring_noise false runs the ring without the parameter set's noise entry.
+    measure_cycles runs that many clk1g cycles from lock (see harness
+    Bench.measured) and keeps every cycle in cycles.npz of workdir.
     """
     if start not in harness.START_ANCHOR and start != "measured" and anchor is None:
         raise ValueError(f"start must be 'above', 'below' or 'measured', not {start!r}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    model = {"start": start, "tx_ppm": tx_ppm, "noise_mv": noise_mv, "seed": seed}
+    model = {"start": start, "tx_ppm": tx_ppm, "noise_mv": noise_mv, "seed": seed,
+             "ring_noise": bool(ring_noise)}
     if anchor is not None:
         model["anchor"] = anchor
     if fine_step_pct is not None:
@@ -97,6 +106,9 @@ def train(params, workdir, *, start="above", tx_ppm=300.0, stop_us=STOP_US, run_
         model["offsets_mv"] = list(offsets_mv)
     case = {"name": f"train_{start}", "params": params_file(params, workdir), "model": model,
             "stop": {"max_us": stop_us, "after_lock_us": run_us, "after_fail_us": FAIL_US}}
+    if measure_cycles is not None:
+        case["stop"]["measure_cycles"] = int(measure_cycles)
+        case["cycles_file"] = str((workdir / CYCLES_FILE).resolve())
 
     began = time.monotonic()
     result = harness.simulate(case, workdir, rtl=rtl)

@@ -34,10 +34,12 @@ ROLLOFF_DB_PER_DECADE = 40.0
 LUMP_FRACTION = 0.2      # cursors under this fraction of the noise join the noise
 BINS_PER_SIGMA = 16
 EXACT_CURSORS = 48       # largest cursors per phase convolved exactly
-RJ_REACH = 6.0           # sigma
-RJ_CELLS = 96
-SJ_NODES = 256
+RJ_REACH = 8.0           # sigma
+JITTER_STEP = 1 / 1024   # UI, grid of the jitter densities
 BER_FLOOR_LOG10 = -40.0
+BER_TARGET = 1e-12
+THRESHOLD_STEPS = 24     # bisections of the decision threshold
+HEIGHT_RJ_STEP = 1 / 256  # UI, RJ cells of the height, which hardly moves with phase
 
 
 # ----------------------------------------------------------------------------
@@ -309,11 +311,14 @@ def eye_centre(pulse, bits, unit=UNIT):
 # terms has tails no heavier than that Gaussian, so the lumping errs on the
 # high side of the BER. Noise is Gaussian and white at the slicer input
 # (noise_mv rms, differential). Jitter moves the sampling instant: Gaussian
-# RJ (rj_ui rms) and sinusoidal SJ (sj_ui peak to peak, arcsine density)
-# that the clock recovery is taken not to track, so its frequency does not
-# enter. The BER is averaged over the jitter density along the phase axis.
-# A sample moved past the bit's edge reads a neighbour and errs half the
-# time, so the axis is extended as far as the jitter reaches.
+# RJ (rj_ui rms), sinusoidal SJ (sj_ui peak to peak, arcsine density) that
+# the clock recovery is taken not to track, so its frequency does not
+# enter, and a measured phase error of the clock recovery, given as a
+# density. The three are convolved on one grid of 1/1024 UI, and the BER is
+# averaged over the result along the phase axis. A measured density is used
+# as sampled, with no tail beyond its largest samples. A sample moved past
+# the bit's edge reads a neighbour and errs half the time, so the axis is
+# extended as far as the jitter reaches.
 
 def spread(density, shift):
     """(D shifted by +shift + D shifted by -shift) / 2, each row by its own shift in bins.
@@ -357,59 +362,257 @@ def isi_density(values, sigma):
     return (np.arange(2 * half + 1) - half) * step, density, sigmas
 
 
-def bit_error_rate(values, offsets, sigma):
-    """BER per phase (rows of values): a one read as zero or a zero read as one, threshold 0."""
+def bit_error_rate(values, offsets, sigma, threshold=0.0):
+    """BER per phase (rows of values): a one read as zero or a zero read as one."""
     main = values[:, offsets == 0]
     level, density, sigmas = isi_density(values[:, offsets != 0], sigma)
-    ones = np.sum(density * ndtr(-(main / 2 + level) / sigmas[:, None]), axis=1)
-    zeros = np.sum(density * ndtr(-(main / 2 - level) / sigmas[:, None]), axis=1)
+    return error_rate(main, level, density, sigmas, threshold)
+
+
+def error_rate(main, level, density, sigmas, threshold):
+    ones = np.sum(density * ndtr((threshold - main / 2 - level) / sigmas[:, None]), axis=1)
+    zeros = np.sum(density * ndtr((level - main / 2 - threshold) / sigmas[:, None]), axis=1)
     return 0.5 * (ones + zeros)
 
 
-def jitter_offsets(rj_ui, sj_ui):
-    """Phase offsets (UI) and weights of the RJ and SJ densities combined.
+# ----------------------------------------------------------------------------
+# Jitter densities
+# ----------------------------------------------------------------------------
+# A density is (offsets in UI, weights summing to 1), its offsets on the
+# grid of JITTER_STEP. Each weight is the probability of its cell.
 
-    RJ is taken in cells of 1/8 sigma out to 6 sigma, each weighted by its
-    probability, and SJ at equally spaced angles of the sinusoid.
-    """
-    if rj_ui > 0:
-        edges = np.linspace(-RJ_REACH, RJ_REACH, RJ_CELLS + 1)
-        rj = rj_ui * 0.5 * (edges[1:] + edges[:-1])
-        rj_weight = np.diff(ndtr(edges))
-        rj_weight /= rj_weight.sum()
-    else:
-        rj, rj_weight = np.zeros(1), np.ones(1)
-    if sj_ui > 0:
-        angle = 2 * np.pi * (np.arange(SJ_NODES) + 0.5) / SJ_NODES
-        sj, sj_weight = sj_ui / 2 * np.sin(angle), np.full(SJ_NODES, 1 / SJ_NODES)
-    else:
-        sj, sj_weight = np.zeros(1), np.ones(1)
-    return (rj[:, None] + sj[None, :]).ravel(), (rj_weight[:, None] * sj_weight[None, :]).ravel()
+def gaussian_density(sigma_ui, step=JITTER_STEP):
+    """Gaussian of sigma_ui rms out to 8 sigma; a point at 0 for no sigma."""
+    if not sigma_ui > 0:
+        return np.zeros(1), np.ones(1)
+    half = int(np.ceil(RJ_REACH * sigma_ui / step))
+    cells = np.arange(-half, half + 1)
+    weights = np.diff(ndtr((np.append(cells, half + 1) - 0.5) * step / sigma_ui))
+    return cells * step, weights / weights.sum()
 
 
-def statistical_eye(pulse, noise_mv, rj_ui=0.0, sj_ui=0.0, phases=64, centre=None, unit=UNIT):
-    """(phase, ber) with phase in UI from the centre (default pulse_centre)."""
-    if not noise_mv > 0:
-        raise ValueError(f"the statistical eye needs noise above 0 mV, not {noise_mv!r}")
+def sinusoid_density(pp_ui, step=JITTER_STEP):
+    """Arcsine density of a sinusoid of pp_ui peak to peak; a point at 0 for none."""
+    if not pp_ui > 0:
+        return np.zeros(1), np.ones(1)
+    amplitude = pp_ui / 2
+    half = int(np.ceil(amplitude / step))
+    cells = np.arange(-half, half + 1)
+    edges = np.clip((np.append(cells, half + 1) - 0.5) * step / amplitude, -1, 1)
+    weights = np.diff(np.arcsin(edges)) / np.pi
+    return cells * step, weights / weights.sum()
+
+
+def sample_density(samples_ui, step=JITTER_STEP):
+    """Histogram of phase-error samples (UI) on the jitter grid."""
+    samples = np.asarray(samples_ui, dtype=float).ravel()
+    if samples.size == 0 or not np.all(np.isfinite(samples)):
+        raise ValueError("a phase-error density needs finite samples")
+    cells = np.round(samples / step).astype(np.int64)
+    low = int(cells.min())
+    counts = np.bincount(cells - low)
+    return (low + np.arange(counts.size)) * step, counts / samples.size
+
+
+def combine(*densities, step=JITTER_STEP):
+    """Density of the sum of independent jitters, each given as (offsets, weights) on the grid."""
+    first, weights = 0, np.ones(1)
+    for offsets, part in densities:
+        offsets = np.asarray(offsets, dtype=float)
+        part = np.asarray(part, dtype=float)
+        cells = np.round(offsets / step).astype(np.int64)
+        if (offsets.shape != part.shape or not np.allclose(cells * step, offsets, atol=step * 1e-6)
+                or np.any(part < 0) or not np.isclose(part.sum(), 1.0, rtol=1e-9)):
+            raise ValueError("a jitter density must be weights summing to 1 on the jitter grid")
+        dense = np.zeros(int(cells.max() - cells.min()) + 1)
+        np.add.at(dense, cells - cells.min(), part)
+        first += int(cells.min())
+        weights = np.convolve(weights, dense)
+    keep = weights > 0
+    return ((first + np.arange(weights.size)) * step)[keep], weights[keep]
+
+
+def jitter_density(rj_ui=0.0, sj_ui=0.0, phase_error=None):
+    """RJ, SJ and a measured phase-error density (or None) combined."""
     if rj_ui < 0 or sj_ui < 0:
         raise ValueError("jitter must not be negative")
+    parts = [gaussian_density(rj_ui), sinusoid_density(sj_ui)]
+    if phase_error is not None:
+        parts.append(phase_error)
+    return combine(*parts)
+
+
+def shifted(density, shift_ui, step=JITTER_STEP):
+    """The density moved by shift_ui, rounded to the grid."""
+    offsets, weights = density
+    cells = np.round((np.asarray(offsets) + shift_ui) / step)
+    return cells * step, np.asarray(weights)
+
+
+def density_rms(density):
+    """rms about zero, UI."""
+    offsets, weights = density
+    return float(np.sqrt(np.sum(weights * np.asarray(offsets) ** 2)))
+
+
+# ----------------------------------------------------------------------------
+# BER against phase
+# ----------------------------------------------------------------------------
+
+def jittered_ber(pulse, noise_mv, targets, density, phases, centre, unit):
+    """BER at the target phases (UI from centre), averaged over the jitter density.
+
+    The BER without jitter is taken on a grid of 1/phases UI that the
+    jitter can reach, and interpolated on the Q scale, where noise edges
+    are straight.
+    """
+    if not noise_mv > 0:
+        raise ValueError(f"the statistical eye needs noise above 0 mV, not {noise_mv!r}")
+    offsets, weights = density
+    targets = np.asarray(targets, dtype=float)
+    origin = phase_axis(phases)[0]
+    low = int(np.floor((targets.min() + offsets.min() - origin) * phases)) - 1
+    high = int(np.ceil((targets.max() + offsets.max() - origin) * phases)) + 1
+    extended = origin + np.arange(low, high + 1) / phases
+    values, cursor_offsets = cursors(pulse, centre, extended, unit)
+    clean = bit_error_rate(values, cursor_offsets, noise_mv * 1e-3)
+    q_scale = -ndtri(np.clip(clean, 1e-300, 1 - 1e-16))
+    moved = np.interp(targets[:, None] + offsets[None, :], extended, q_scale)
+    return ndtr(-moved) @ weights
+
+
+def statistical_eye(pulse, noise_mv, rj_ui=0.0, sj_ui=0.0, phases=64, centre=None, unit=UNIT,
+                    phase_error=None):
+    """(phase, ber) with phase in UI from the centre (default pulse_centre).
+
+    phase_error is a density of the clock recovery's phase error, or None.
+    """
     centre = pulse_centre(pulse) if centre is None else centre
     phase = phase_axis(phases)
-    shift, weight = jitter_offsets(rj_ui, sj_ui)
-
-    # BER without jitter, on an axis that the jitter can reach
-    reach = int(np.ceil(np.max(np.abs(shift)) * phases)) + 1
-    extended = phase[0] + np.arange(-reach, phases + reach) / phases
-    values, offsets = cursors(pulse, centre, extended, unit)
-    clean = bit_error_rate(values, offsets, noise_mv * 1e-3)
-
-    # jitter average, interpolated on the Q scale where noise edges are straight
-    q_scale = -ndtri(np.clip(clean, 1e-300, 1 - 1e-16))
-    moved = np.interp(phase[:, None] + shift[None, :], extended, q_scale)
-    return phase, ndtr(-moved) @ weight
+    density = jitter_density(rj_ui, sj_ui, phase_error)
+    return phase, jittered_ber(pulse, noise_mv, phase, density, phases, centre, unit)
 
 
-def ber_log10(pulse, noise_mv, rj_ui=0.0, sj_ui=0.0, phases=64, centre=None, unit=UNIT):
-    """log10 of the BER at the best phase, not below -40."""
-    _, ber = statistical_eye(pulse, noise_mv, rj_ui, sj_ui, phases, centre, unit)
-    return float(max(np.log10(max(ber.min(), 1e-300)), BER_FLOOR_LOG10))
+def ber_log10(pulse, noise_mv, rj_ui=0.0, sj_ui=0.0, phases=64, centre=None, unit=UNIT,
+              phase_error=None):
+    """log10 of the BER, not below -40.
+
+    Without phase_error the BER is taken at the best phase. A phase error
+    measured against the eye's middle at centre carries the loop's own
+    sampling phase, so with it the BER is taken at centre itself.
+    """
+    if phase_error is None:
+        _, ber = statistical_eye(pulse, noise_mv, rj_ui, sj_ui, phases, centre, unit)
+        least = ber.min()
+    else:
+        centre = pulse_centre(pulse) if centre is None else centre
+        density = jitter_density(rj_ui, sj_ui, phase_error)
+        least = jittered_ber(pulse, noise_mv, [0.0], density, phases, centre, unit)[0]
+    return float(max(np.log10(max(least, 1e-300)), BER_FLOOR_LOG10))
+
+
+# ----------------------------------------------------------------------------
+# Eye at a BER
+# ----------------------------------------------------------------------------
+
+def width_at(phase, ber, target=BER_TARGET):
+    """Width (UI) of the span around the least BER where it is target or less.
+
+    Each edge is interpolated on log10 BER between its two phases.
+    """
+    phase = np.asarray(phase, dtype=float)
+    level = np.log10(np.maximum(np.asarray(ber, dtype=float), 1e-300))
+    limit = np.log10(target)
+    best = int(np.argmin(level))
+    if level[best] > limit:
+        return 0.0
+    span = measure.run_around(level <= limit, best)
+    step = float(phase[1] - phase[0])
+    edges = []
+    for inside, outside in ((span[0], span[0] - 1), (span[-1], span[-1] + 1)):
+        if not 0 <= outside < len(phase):
+            edges.append(phase[inside] + (step / 2 if outside > inside else -step / 2))
+            continue
+        part = (limit - level[inside]) / (level[outside] - level[inside])
+        edges.append(phase[inside] + part * (phase[outside] - phase[inside]))
+    return float(edges[1] - edges[0])
+
+
+def height_at(pulse, noise_mv, phase, rj_ui=0.0, target=BER_TARGET, centre=None, unit=UNIT):
+    """Vertical span (V) of decision thresholds with a BER of target or less, at one phase.
+
+    RJ is averaged cursor by cursor at each of its cells.
+    """
+    centre = pulse_centre(pulse) if centre is None else centre
+    offsets, weights = gaussian_density(rj_ui, HEIGHT_RJ_STEP)
+    values, cursor_offsets = cursors(pulse, centre, phase + offsets, unit)
+    main = values[:, cursor_offsets == 0]
+    level, density, sigmas = isi_density(values[:, cursor_offsets != 0], noise_mv * 1e-3)
+
+    def rate(threshold):
+        return float(error_rate(main, level, density, sigmas, threshold) @ weights)
+
+    if rate(0.0) > target:
+        return 0.0
+    reach = float(np.max(np.abs(main)) / 2 + np.max(np.abs(level)) + 8 * np.max(sigmas))
+    edges = []
+    for far in (reach, -reach):
+        good, bad = 0.0, far
+        for _ in range(THRESHOLD_STEPS):
+            middle = 0.5 * (good + bad)
+            good, bad = (middle, bad) if rate(middle) <= target else (good, middle)
+        edges.append(good)
+    return float(edges[0] - edges[1])
+
+
+def eye_at(pulse, noise_mv, rj_ui=0.0, target=BER_TARGET, phases=128, centre=None, unit=UNIT,
+           phase_error=None):
+    """(height V, width UI) of the statistical eye where the BER is target or less.
+
+    The width is taken with the RJ and the phase error given, the height at
+    the phase of least BER with the noise and RJ only.
+    """
+    centre = pulse_centre(pulse) if centre is None else centre
+    phase, ber = statistical_eye(pulse, noise_mv, rj_ui, 0.0, phases, centre, unit, phase_error)
+    width = width_at(phase, ber, target)
+    height = height_at(pulse, noise_mv, phase[int(np.argmin(ber))], rj_ui, target, centre, unit)
+    return height, width
+
+
+# ----------------------------------------------------------------------------
+# Width left at 1e-12
+# ----------------------------------------------------------------------------
+
+def ring_noise_term(pulse, noise_mv, rj_ui, phase_error, target=BER_TARGET, phases=128,
+                    centre=None, unit=UNIT):
+    """Width (UI) that the loop's measured phase error takes from the eye at target.
+
+    The random part is the width lost when the phase-error density, its
+    mean taken out, is convolved with the eye of noise and RJ alone, so it
+    adds to RJ as random jitter does. The mean is the loop's offset from
+    the eye's middle and is added once, as the other offsets are.
+    """
+    centre = pulse_centre(pulse) if centre is None else centre
+    offsets, weights = phase_error
+    mean = float(np.sum(offsets * weights))
+    centred = shifted(phase_error, -mean)
+    phase, clean = statistical_eye(pulse, noise_mv, rj_ui, 0.0, phases, centre, unit)
+    _, noisy = statistical_eye(pulse, noise_mv, rj_ui, 0.0, phases, centre, unit, centred)
+    return width_at(phase, clean, target) - width_at(phase, noisy, target) + abs(mean)
+
+
+def width_left(width_ui, sj_term_ui, ring_term_ui, offset_terms_ui):
+    """Width (UI) left at 1e-12 after every term of the jitter budget.
+
+    width_ui is the statistical eye's width at 1e-12 with the input noise
+    and the transmitter's RJ. From it are subtracted, each as a width taken
+    whole from the eye:
+      sj_term_ui, the peak to peak that the sinusoidal jitter adds through
+        the closed loop (model.loop.tracking_figures, sj_closed_uipp);
+      ring_term_ui, the width the loop's measured phase error takes
+        (ring_noise_term: its random part by convolution with the eye, its
+        mean once);
+      offset_terms_ui, the fixed offsets, each once: the kickback shift of
+        the eye's middle, the phase spacing error and the start error.
+    """
+    return float(width_ui - sj_term_ui - ring_term_ui - sum(offset_terms_ui))

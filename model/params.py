@@ -12,6 +12,12 @@ PEAK_CODES = 16
 BANDS = 16
 FINE_CODES = 1024
 RING_PHASES = 8
+NOISE_KEYS = ("ring_kappa_s", "dac_kappa_s", "dac_corner_hz")
+
+# A kappa of 1e-5 sqrt(s) walks 10 ns every microsecond, and no corner lies
+# outside 1 kHz to 1 THz, so a value past these was written in other units.
+KAPPA_MAX = 1e-5
+CORNER_RANGE = (1e3, 1e12)
 
 
 # ----------------------------------------------------------------------------
@@ -181,12 +187,34 @@ def check(params):
     _number(params, "ring.supply_pct_per_mv")
     _array(params, "ring.phase_error_ui", (RING_PHASES,))
     _number(params, "ring.dac_step_pct", positive=True)
+    if "noise" in params["ring"]:
+        ring_noise(params)
 
     # demux
     _integer(params, "demux.latency_cycles", 1, 64)
     _number(params, "demux.setup_s")
     _number(params, "demux.hold_s")
     return params
+
+
+def ring_noise(params):
+    """The ring's noise entry, checked; a set without one has a noiseless ring."""
+    noise = field(params, "ring.noise")
+    if not isinstance(noise, dict):
+        raise ValueError("params: ring.noise is not an object")
+    extra = sorted(set(noise) - set(NOISE_KEYS) - {"source"})
+    if extra:
+        raise ValueError(f"params: ring.noise has unknown keys {extra}")
+    for key in ("ring_kappa_s", "dac_kappa_s"):
+        value = _number(params, f"ring.noise.{key}")
+        if not 0 <= value < KAPPA_MAX:
+            raise ValueError(f"params: ring.noise.{key} is not a kappa in sqrt(s): {value!r}")
+    corner = _number(params, "ring.noise.dac_corner_hz", positive=True)
+    if not CORNER_RANGE[0] <= corner <= CORNER_RANGE[1]:
+        raise ValueError(f"params: ring.noise.dac_corner_hz is not a corner in Hz: {corner!r}")
+    if "source" in noise:
+        _text(params, "ring.noise.source")
+    return noise
 
 
 def load(path):

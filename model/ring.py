@@ -2,11 +2,17 @@
 # ring.py  ring oscillator frequency against band and fine code
 # ============================================================================
 
+import math
+
 import numpy as np
+from scipy import signal
 
 BANDS = 16
 FINE_CODES = 1024
 BAND_SEARCH_FINE = 256
+
+RING_NOISE_SEED = 2_718_281     # seed of the ring's and the DAC's noise draws
+NOISE_BLOCK = 4096              # draws taken from the generator at a time
 
 
 class RingModel:
@@ -81,3 +87,87 @@ class RingModel:
         ratio = measured_hz / self.frequency(band, fine)
         ring_params = dict(self.ring_params, frequency_hz=self.table * ratio)
         return RingModel(ring_params, self.scale)
+
+
+# ----------------------------------------------------------------------------
+# Ring noise
+# ----------------------------------------------------------------------------
+# Each clk1g cycle of nominal duration P gets the ring's own walk, an
+# independent Gaussian term of sigma K_r sqrt(P), and is divided by 1 + y,
+# the DAC's fractional frequency deviation, a first-order low-pass process
+# with corner f_c:
+#   y[k+1] = a y[k] + sqrt(1 - a^2) sigma_y w[k],  a = exp(-2 pi f_c P)
+#   sigma_y^2 = S_y pi f_c / 2,  S_y = 2 K_d^2
+# Over times long against 1 / (2 pi f_c) the edge-time variance grows as
+# (K_r^2 + K_d^2) tau. y starts from its stationary distribution.
+
+class RingNoise:
+    """Seeded noise of the ring's clk1g cycles from its own devices and its DAC."""
+
+    def __init__(self, noise, seed=RING_NOISE_SEED):
+        noise = noise or {}
+        self.ring_kappa = float(noise.get("ring_kappa_s", 0.0))
+        self.dac_kappa = float(noise.get("dac_kappa_s", 0.0))
+        self.corner_hz = float(noise.get("dac_corner_hz", 1.0))
+        if not all(math.isfinite(value) and value >= 0
+                   for value in (self.ring_kappa, self.dac_kappa)):
+            raise ValueError(f"ring noise kappas must be finite and not negative: {noise!r}")
+        if not (math.isfinite(self.corner_hz) and self.corner_hz > 0):
+            raise ValueError(f"ring noise corner must be positive: {noise!r}")
+        self.active = self.ring_kappa > 0 or self.dac_kappa > 0
+        self.sigma_y = self.dac_kappa * math.sqrt(math.pi * self.corner_hz)
+        self.rng = np.random.default_rng(seed)
+        self.draws = np.zeros((0, 2))
+        self.index = 0
+        self.y = self.sigma_y * self.rng.standard_normal() if self.active else 0.0
+
+    def draw(self):
+        if self.index == len(self.draws):
+            self.draws = self.rng.standard_normal((NOISE_BLOCK, 2))
+            self.index = 0
+        ring, dac = self.draws[self.index]
+        self.index += 1
+        return ring, dac
+
+    def duration(self, period):
+        """The cycle's duration with noise, for a nominal duration period; exact when quiet."""
+        if not self.active:
+            return period
+        ring, dac = self.draw()
+        noisy = period / (1 + self.y) + self.ring_kappa * math.sqrt(period) * ring
+        decay = math.exp(-2 * math.pi * self.corner_hz * period)
+        self.y = decay * self.y + math.sqrt(1 - decay * decay) * self.sigma_y * dac
+        return noisy
+
+    def durations(self, period, cycles):
+        """Durations of cycles with noise, each of nominal duration period, as an array.
+
+        Draws the same numbers in the same order as cycles calls of duration().
+        """
+        divisor, walk = self.terms(period, cycles)
+        return float(period) / divisor + walk
+
+    def terms(self, period, cycles):
+        """(1 + y, the ring's own walk in s) of cycles of nominal duration period, as arrays."""
+        period = float(period)
+        if not self.active:
+            return np.ones(cycles), np.zeros(cycles)
+        draws = np.empty((cycles, 2))
+        taken = 0
+        while taken < cycles:
+            if self.index == len(self.draws):
+                self.draws = self.rng.standard_normal((NOISE_BLOCK, 2))
+                self.index = 0
+            count = min(cycles - taken, len(self.draws) - self.index)
+            draws[taken:taken + count] = self.draws[self.index:self.index + count]
+            self.index += count
+            taken += count
+
+        # y[k] for every cycle, then the next cycle's start value
+        decay = math.exp(-2 * math.pi * self.corner_hz * period)
+        drive = math.sqrt(1 - decay * decay) * self.sigma_y * draws[:, 1]
+        y = np.empty(cycles + 1)
+        y[0] = self.y
+        y[1:] = signal.lfilter([1.0], [1.0, -decay], drive, zi=[decay * self.y])[0]
+        self.y = float(y[-1])
+        return 1 + y[:-1], self.ring_kappa * math.sqrt(period) * draws[:, 0]

@@ -9,7 +9,7 @@ from collections import deque
 import numpy as np
 
 from . import eye
-from .ring import RingModel
+from .ring import RING_NOISE_SEED, RingModel, RingNoise
 
 STOPPED_PERIOD = 100e-9     # returned while ring_en is low
 RING_CYCLES = 4             # ring periods per clk1g period
@@ -68,11 +68,14 @@ class SliceModel:
     Samples take Gaussian noise (noise_mv rms) and sampling jitter (rj_ui
     rms, sj_ui peak to peak at sj_hz). The measured front-end transfer is for
     the gain code of the parameter set, so the gain argument is only checked.
+    The ring carries the noise of the parameter set's ring.noise entry, drawn
+    from ring_seed, unless ring_noise is false; a set without the entry has a
+    noiseless ring.
     """
 
     def __init__(self, params, *, tx_ppm=0.0, ring_scale=1.0, offsets_mv=(0.0,) * 8,
                  idle=False, noise_mv=1.0, rj_ui=0.0, sj_ui=0.0, sj_hz=20e6,
-                 trace=None, seed=1):
+                 trace=None, seed=1, ring_noise=True, ring_seed=RING_NOISE_SEED):
         if len(offsets_mv) != 8:
             raise ValueError("offsets_mv needs data phases 0..3 then edge phases 0..3")
         if noise_mv < 0 or rj_ui < 0 or sj_ui < 0:
@@ -80,6 +83,7 @@ class SliceModel:
         self.params = params
         self.unit = float(params["unit_s"])
         self.ring = RingModel(params["ring"], ring_scale)
+        self.ring_noise = RingNoise(params["ring"].get("noise") if ring_noise else None, ring_seed)
         self.tx_hz = (1 + tx_ppm * 1e-6) / self.unit
         self.bit_period = 1 / self.tx_hz
         self.latency = int(params["demux"]["latency_cycles"])
@@ -164,6 +168,7 @@ class SliceModel:
     #   f(t) = f_code + (f_0 - f_code) exp(-t / tau)
     # and the clk1g period P holds four ring periods:
     #   f_code P + (f_0 - f_code) tau (1 - exp(-P / tau)) = 4
+    # The noise then changes the cycle's duration but not the lag's state.
 
     def ring_period(self, target):
         start = self.ring_hz if self.ring_hz > 0 else target
@@ -190,7 +195,7 @@ class SliceModel:
             return STOPPED_PERIOD, 0, 0
 
         start = self.time_s
-        period = self.ring_period(self.ring.frequency(band, fine))
+        period = self.ring_noise.duration(self.ring_period(self.ring.frequency(band, fine)))
         code = self.equalised(int(peak))
 
         # sampling instants: ring phases, clock errors, jitter; the phases are

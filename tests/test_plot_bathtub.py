@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import plot_bathtub  # noqa: E402
+from model import eye  # noqa: E402
 from model import params as model_params  # noqa: E402
 
 
@@ -35,3 +36,27 @@ def test_peak_out_of_range_fails(tmp_path):
     good = tmp_path / "good.json"
     good.write_text(json.dumps(model_params.synthetic()))
     assert plot_bathtub.main([str(good), str(tmp_path / "c.png"), "--peak", "16"]) == 1
+
+
+def test_phase_error_narrows_it_further():
+    params = model_params.synthetic()
+    _, jittered = plot_bathtub.bathtub(params, 8)
+    spread = eye.gaussian_density(0.05)
+    _, looped = plot_bathtub.bathtub(params, 8, phase_error=spread)
+    assert np.count_nonzero(looped < -12) < np.count_nonzero(jittered < -12)
+
+
+def test_phase_error_file(tmp_path):
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps(model_params.synthetic()))
+    samples = tmp_path / "phase_error.npz"
+    np.savez(samples, phase_ui=np.random.default_rng(2).normal(0.0, 0.02, 5000))
+    assert plot_bathtub.main([str(good), str(tmp_path / "d.png"), "--peak", "8",
+                              "--phase-error", str(samples)]) == 0
+    assert (tmp_path / "d.png").stat().st_size > 0
+    garbled = tmp_path / "garbled.npz"
+    np.savez(garbled, other=np.zeros(3))
+    for path in (garbled, tmp_path / "none.npz"):
+        assert plot_bathtub.main([str(good), str(tmp_path / "e.png"), "--peak", "8",
+                                  "--phase-error", str(path)]) == 1
+    assert not (tmp_path / "e.png").exists()

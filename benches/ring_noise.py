@@ -1,0 +1,980 @@
+#!/usr/bin/env python3
+# ============================================================================
+# ring_noise.py  ring and DAC noise from short block runs
+# ============================================================================
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import textwrap
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks_sims  # noqa: E402
+import measure  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Constants
+# ----------------------------------------------------------------------------
+
+OFFSET_HZ = 1e6                 # phase noise offset of the figures
+PS_PER_RTNS = 1e12 * math.sqrt(1e-9)
+
+# DAC
+DAC_SWEEP = "dec 10 1e3 1e10"
+FLAT_SLOPE = 0.2                # log-log slope of power density that still counts as white
+
+# ring nodes and their noise
+RING_CELL = "ring_cell"
+STAGE_PORTS = ("outp", "outn")
+INJECTED = "p1"                 # stage 1 outp
+CYCLE_SAMPLES = 64
+DEVICE_NOISE_HZ = 1e9           # above the devices' flicker corner, below any pole of a held device
+
+# impulse sensitivity
+INSTANTS = 16
+CHARGES = (0.03e-15, 0.06e-15)  # about 1 and 2 % of the 0.3 V swing on a ring node's 11 fF
+PULSE_EDGE = 0.5e-12
+PULSE_FLAT = 1.0e-12
+LEAD_CYCLES = 1.0
+SPACING_CYCLES = 1 + 1 / INSTANTS   # each injection a sixteenth of a cycle later than the last
+SETTLE_CYCLES = 0.5             # the amplitude disturbance has died out by then
+TAIL_CYCLES = 0.1
+MIN_WINDOW_EDGES = 4
+STEP = "1p"
+MAX_STEP = "2p"
+WORKERS = 2
+
+# cross-check
+SEEDS = (1, 2, 3, 4)
+CROSS_STOP = 200e-9
+RANDOM_STEP = 10e-12            # trrandom hold time; shorter holds cost more CPU than they add
+AGREEMENT = 0.30
+MIN_WALK_CYCLES = 64
+WALK_MEMORY = 8                 # cycles of correlation summed in the walk's growth
+
+
+class NoiseError(measure.MeasureError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Unit conversions and phase noise
+# ----------------------------------------------------------------------------
+
+def ps_per_rtns(kappa):
+    """kappa in sqrt(s) as ps of walk per sqrt(ns)."""
+    return kappa * PS_PER_RTNS
+
+
+def phase_noise_dbc(frequency, kappa, offset=OFFSET_HZ):
+    """L(offset) = f0^2 kappa^2 / offset^2 of white frequency noise, dBc/Hz."""
+    if not (kappa > 0 and frequency > 0 and offset > 0):
+        raise NoiseError(f"phase noise needs a positive kappa, frequency and offset, "
+                         f"not {kappa!r}, {frequency!r}, {offset!r}")
+    return 10 * math.log10((frequency * kappa / offset) ** 2)
+
+
+def figure_of_merit(frequency, kappa, power, offset=OFFSET_HZ):
+    """FoM = -L(offset) + 20 log10(f0 / offset) - 10 log10(P / 1 mW), dB."""
+    if not power > 0:
+        raise NoiseError(f"ring power {power!r} W is not positive")
+    return (-phase_noise_dbc(frequency, kappa, offset) + 20 * math.log10(frequency / offset)
+            - 10 * math.log10(power / 1e-3))
+
+
+# ----------------------------------------------------------------------------
+# Held-bias noise
+# ----------------------------------------------------------------------------
+# Every net of a group's devices is held by a source at its sampled voltage,
+# so each device's noise current flows into the sources and the measured
+# node's source carries the sum of its devices' drain noise.
+
+def held_noise_lines(groups, samples, frequency=DEVICE_NOISE_HZ):
+    """Deck lines that read each group's node noise current at every sample.
+
+    groups maps a group name to (node, devices), a device being
+    (name, nets, rest); samples maps a group to {net: voltages}. Net 0 is
+    ground and is not held.
+    """
+    counts = {len(next(iter(samples[group].values()))) for group in groups}
+    if len(counts) != 1:
+        raise NoiseError("groups of a held-noise deck need the same number of samples")
+    count = counts.pop()
+    lines = ["vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+    alters = [[] for _ in range(count)]
+    for group, (node, devices) in groups.items():
+        voltages = samples[group]
+        nets = sorted({net for _, device_nets, _ in devices for net in device_nets} - {"0"})
+        missing = [net for net in nets if net not in voltages]
+        if node not in nets or missing:
+            raise NoiseError(f"group {group}: no voltage for {' '.join(missing) or node}")
+        index = {net: position for position, net in enumerate(nets)}
+        for net in nets:
+            values = np.asarray(voltages[net], dtype=float)
+            if len(values) != count or not np.all(np.isfinite(values)):
+                raise NoiseError(f"group {group}: samples of {net} are not {count} finite values")
+            source = f"vh_{group}_{index[net]}"
+            lines.append(f"{source} {group}_{index[net]} 0 dc {values[0]:.6f}")
+            for sample, value in enumerate(values):
+                alters[sample].append(f"alter {source} dc = {value:.6f}")
+        for name, device_nets, rest in devices:
+            mapped = ["0" if net == "0" else f"{group}_{index[net]}" for net in device_nets]
+            lines.append(f"{name}_{group} {' '.join(mapped)} {rest}")
+        lines.append(f"hn_{group} noise_{group} 0 vh_{group}_{index[node]} 1")
+    lines += [".options sparse", ".control"]
+    for sample in range(count):
+        lines += alters[sample]
+        for group in groups:
+            lines += [f"noise v(noise_{group}) vnoise_in lin 1 {frequency:.6e} {frequency:.6e}",
+                      "setplot noise1", f"echo held_noise {group} {sample} $&onoise_spectrum",
+                      "destroy all"]
+    return lines + [f"echo {blocks_sims.FINISHED}", ".endc"], count
+
+
+def read_held_noise(text, groups, count):
+    """One-sided noise current density of each group at each sample, A^2/Hz."""
+    found = {group: np.full(count, np.nan) for group in groups}
+    for line in text.splitlines():
+        if not line.startswith("held_noise"):
+            continue
+        parts = line.split()
+        try:
+            group, sample, value = parts[1], int(parts[2]), float(parts[3])
+        except (IndexError, ValueError) as error:
+            raise NoiseError(f"held noise line {line.strip()!r} does not parse") from error
+        if group not in found or not 0 <= sample < count or len(parts) != 4:
+            raise NoiseError(f"held noise line {line.strip()!r} names no sample of the deck")
+        found[group][sample] = value
+    for group, values in found.items():
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise NoiseError(f"held noise of {group}: {np.count_nonzero(~np.isfinite(values))} "
+                             f"of {count} samples missing or not finite")
+    return {group: values ** 2 for group, values in found.items()}
+
+
+def held_noise(bench, name, groups, samples, frequency=DEVICE_NOISE_HZ):
+    lines, count = held_noise_lines(groups, samples, frequency)
+    return read_held_noise(bench.run(name, lines), groups, count)
+
+
+# ----------------------------------------------------------------------------
+# DAC noise
+# ----------------------------------------------------------------------------
+
+def dac_noise_lines(bench, band, fine, vring):
+    """ring_dac alone at a code, its output held at vring through a 0 V meter."""
+    levels = blocks_sims.code_levels(band, fine)
+    pins = [f"band{bit}" for bit in range(3, -1, -1)] + [f"fine{bit}" for bit in range(9, -1, -1)]
+    lines = bench.supplies() + bench.static_drivers(levels) + [
+        f"xdac {' '.join(pins)} ring_en vring enb vdd_rx 0 ring_dac",
+        "vmeter vring held 0",
+        f"vheld held 0 dc {vring:.6f}",
+        "hmeter meter 0 vmeter 1",
+        "vnoise_in noise_in 0 dc 0 ac 1",
+        "rnoise_in noise_in 0 1k",
+        ".options sparse",
+    ]
+    lines += [f"cw_{net} {net} 0 {{wire_cap}}" for net in levels]
+    nodeset = blocks_sims.code_state(levels, bench.vdd)
+    lines += [".nodeset " + " ".join(nodeset[first:first + 40])
+              for first in range(0, len(nodeset), 40)]
+    return lines + [".control", "op", "print i(vmeter)",
+                    f"noise v(meter) vnoise_in {DAC_SWEEP}", "setplot noise1",
+                    "set wr_singlescale", "set wr_vecnames",
+                    "wrdata noise_dac.dat onoise_spectrum",
+                    f"echo {blocks_sims.FINISHED}", ".endc"]
+
+
+def operating_current(text):
+    """DAC output current from the log's print of the meter, A, out of the DAC."""
+    found = re.findall(r"^i\(vmeter\)\s*=\s*(\S+)", text, re.M | re.I)
+    if len(found) != 1:
+        raise NoiseError(f"the DAC run printed {len(found)} meter currents, not one")
+    try:
+        current = float(found[0])
+    except ValueError as error:
+        raise NoiseError(f"DAC current {found[0]!r} does not parse") from error
+    if not current > 0:
+        raise NoiseError(f"DAC current {current!r} A does not flow into the held node")
+    return current
+
+
+def read_spectrum(path):
+    """Frequency and one-sided current noise density, A^2/Hz, of a wrdata file."""
+    table = blocks_sims.read_table(path, ["frequency", "onoise_spectrum"])
+    frequency, density = table["frequency"], table["onoise_spectrum"]
+    if len(frequency) < 8 or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise NoiseError(f"{path}: the spectrum needs eight rising frequencies and "
+                         "positive densities")
+    return frequency, density ** 2
+
+
+def white_and_corner(frequency, power):
+    """White level (A^2/Hz) and its -3 dB corner (Hz) of a low-pass current noise.
+
+    The white level is taken where the spectrum is flattest below its
+    steepest fall; the corner is where it has fallen to half that level,
+    interpolated in log-log.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    logs_f, logs_p = np.log(frequency), np.log(power)
+    slope = np.gradient(logs_p, logs_f)
+    steepest = int(np.argmin(slope))
+    if steepest == 0 or slope[steepest] > -1:
+        raise NoiseError(f"the spectrum does not fall like a low-pass (steepest log slope "
+                         f"{slope[steepest]:.2f})")
+    flattest = int(np.argmin(np.abs(slope[:steepest])))
+    if abs(slope[flattest]) > FLAT_SLOPE:
+        raise NoiseError(f"no white plateau below the fall: flattest log slope "
+                         f"{slope[flattest]:.2f}")
+    white = float(power[flattest])
+    below = np.nonzero(power[flattest:] <= white / 2)[0]
+    if len(below) == 0:
+        raise NoiseError("the spectrum does not fall 3 dB below its white level")
+    upper = flattest + int(below[0])
+    lower = upper - 1
+    weight = (math.log(white / 2) - logs_p[lower]) / (logs_p[upper] - logs_p[lower])
+    corner = math.exp(logs_f[lower] + weight * (logs_f[upper] - logs_f[lower]))
+    return white, float(corner)
+
+
+def dac_kappa(white, current, exponent):
+    """kappa of the ring's fractional frequency noise from the DAC's white current noise."""
+    if not (white > 0 and current > 0 and exponent > 0):
+        raise NoiseError(f"DAC kappa needs positive noise, current and exponent, not "
+                         f"{white!r}, {current!r}, {exponent!r}")
+    fractional = exponent ** 2 * white / current ** 2
+    return math.sqrt(fractional / 2)
+
+
+def dac_noise(bench, band, fine, vring):
+    text = bench.run("noise_dac", dac_noise_lines(bench, band, fine, vring))
+    current = operating_current(text)
+    frequency, power = read_spectrum(bench.workdir / "noise_dac.dat")
+    return current, frequency, power
+
+
+# ----------------------------------------------------------------------------
+# Ring netlist
+# ----------------------------------------------------------------------------
+
+def subcircuit(text, name):
+    """Ports and element lines of a .subckt, continuation lines joined, comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            joined.append(stripped)
+    ports, body = None, []
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = words[2:]
+            continue
+        if ports is not None:
+            if words[0].lower().startswith(".ends"):
+                return ports, body
+            body.append(words)
+    raise NoiseError(f"no complete .subckt {name}")
+
+
+def instance_nets(words, ports, what):
+    """Port-to-net map of an instance line whose last word is the subcircuit."""
+    nets = [word for word in words[1:-1] if "=" not in word]
+    if len(nets) != len(ports):
+        raise NoiseError(f"{what} has {len(nets)} nets for {len(ports)} ports")
+    return dict(zip(ports, nets))
+
+
+def ring_devices(cell_text, clocking_text, top_line):
+    """Devices whose drain or source is each ring node, nets named as in the run.
+
+    Returns {node: [(name, [d, g, s, b], rest)]} for every stage output,
+    with nets given as the run's node names (0 for ground).
+    """
+    cell_ports, cell_body = subcircuit(cell_text, RING_CELL)
+    clock_ports, clock_body = subcircuit(clocking_text, "clocking")
+    top_words = top_line.split()
+    top = instance_nets(top_words, clock_ports, "the clocking instance")
+    prefix = top_words[0]
+
+    def run_net(net):
+        if net in top:
+            return "0" if top[net] in ("0", "gnd") else top[net]
+        return f"{prefix}.{net}"
+
+    devices = {}
+    stages = [words for words in clock_body if words[-1] == RING_CELL]
+    if not stages:
+        raise NoiseError("the clocking block holds no ring_cell")
+    for words in stages:
+        nets = instance_nets(words, cell_ports, words[0])
+        for port in STAGE_PORTS:
+            node = run_net(nets[port])
+            found = []
+            for element in cell_body:
+                if not element[0].upper().startswith("N") or len(element) < 6:
+                    continue
+                drain, gate, source, body_net = element[1:5]
+                if port not in (drain, source):
+                    continue
+                mapped = [run_net(nets[net]) if net in nets else
+                          f"{prefix}.{words[0]}.{net}" for net in (drain, gate, source, body_net)]
+                found.append((f"{element[0]}_{words[0]}", mapped, " ".join(element[5:])))
+            if not found:
+                raise NoiseError(f"no device drives ring node {node}")
+            devices[node] = found
+    return devices
+
+
+def device_signature(devices):
+    """Sorted model and size of each device at a node, for the symmetry check."""
+    return sorted(rest for _, _, rest in devices)
+
+
+# ----------------------------------------------------------------------------
+# Edges and impulse sensitivity
+# ----------------------------------------------------------------------------
+
+def node_edges(waves, node, level):
+    time_axis = waves["time"]
+    value = blocks_sims.vector(waves, node)
+    return {True: measure.crossings(time_axis, value, level, True),
+            False: measure.crossings(time_axis, value, level, False)}
+
+
+def mid_levels(waves, nodes, first):
+    """Half-swing level of each node after first."""
+    inside = waves["time"] >= first
+    levels = {}
+    for node in nodes:
+        value = blocks_sims.vector(waves, node)[inside]
+        if len(value) < 2 or np.ptp(value) <= 0:
+            raise NoiseError(f"ring node {node} does not swing")
+        levels[node] = 0.5 * (value.max() + value.min())
+    return levels
+
+
+def window_shifts(reference, injected, windows, period):
+    """Mean edge-time shift, injected less reference, of the edges in each window.
+
+    reference and injected map an edge type to its edge times; windows are
+    (first, last) pairs. Every reference edge in a window must have an
+    injected edge within a quarter period.
+    """
+    shifts = []
+    for first, last in windows:
+        found = []
+        for kind, times in reference.items():
+            times = np.asarray(times, dtype=float)
+            inside = times[(times >= first) & (times < last)]
+            others = np.asarray(injected.get(kind, []), dtype=float)
+            for at in inside:
+                if len(others) == 0:
+                    raise NoiseError(f"the injected run has no {kind} edge")
+                nearest = others[np.argmin(np.abs(others - at))]
+                if abs(nearest - at) > period / 4:
+                    raise NoiseError(f"no injected {kind} edge within a quarter period of "
+                                     f"{at:.4e} s")
+                found.append(nearest - at)
+        if len(found) < MIN_WINDOW_EDGES:
+            raise NoiseError(f"the window from {first:.4e} to {last:.4e} s holds {len(found)} "
+                             f"edges, fewer than {MIN_WINDOW_EDGES}")
+        shifts.append(float(np.mean(found)))
+    return np.array(shifts)
+
+
+def schedule(period, instants=INSTANTS):
+    """Injection starts, measurement windows (the first before any injection) and stop."""
+    starts = period * (LEAD_CYCLES + SPACING_CYCLES * np.arange(instants))
+    windows = [(starts[0] - (SPACING_CYCLES - SETTLE_CYCLES) * period, starts[0])]
+    windows += [(start + SETTLE_CYCLES * period, start + SPACING_CYCLES * period)
+                for start in starts]
+    stop = starts[-1] + (SPACING_CYCLES + TAIL_CYCLES) * period
+    return starts, windows, stop
+
+
+def sensitivities(shifts, charge):
+    """Edge-time shift per coulomb of each injection, from the windows' running shift.
+
+    shifts[0] is the window before the first injection.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    if len(shifts) < 2 or charge == 0:
+        raise NoiseError("sensitivities need a window before and after an injection, "
+                         "and a charge")
+    return np.diff(shifts) / charge
+
+
+def injection_phases(centres, rising, period):
+    """Phase in cycles of each injection after the rising crossing before it."""
+    rising = np.asarray(rising, dtype=float)
+    phases = []
+    for at in centres:
+        before = rising[rising <= at]
+        if len(before) == 0:
+            raise NoiseError(f"no rising edge of the injected node before {at:.4e} s")
+        phases.append(((at - before[-1]) / period) % 1.0)
+    return np.array(phases)
+
+
+def periodic_interpolation(phases, values, wanted):
+    """Linear interpolation over one cycle that wraps at its ends."""
+    phases = np.asarray(phases, dtype=float) % 1.0
+    order = np.argsort(phases)
+    phases, values = phases[order], np.asarray(values, dtype=float)[order]
+    if len(np.unique(phases)) != len(phases) or len(phases) < 2:
+        raise NoiseError("periodic interpolation needs distinct phases")
+    extended = np.concatenate((phases[-1:] - 1, phases, phases[:1] + 1))
+    extended_values = np.concatenate((values[-1:], values, values[:1]))
+    return np.interp(np.asarray(wanted, dtype=float) % 1.0, extended, extended_values)
+
+
+def cycle_kappa(phases, sensitivity, grid, densities):
+    """kappa over one cycle: kappa^2 = mean_t sum_n h(t)^2 S_n(t) / 2.
+
+    densities holds one row of one-sided noise density (A^2/Hz) per node,
+    each sampled on grid, phases after that node's own rising crossing, at
+    which the node's sensitivity equals the injected node's at the same phase.
+    """
+    densities = np.atleast_2d(np.asarray(densities, dtype=float))
+    squared = periodic_interpolation(phases, sensitivity, grid) ** 2
+    if densities.shape[1] != len(grid) or np.any(densities < 0):
+        raise NoiseError("noise densities must be non-negative, one column a grid phase")
+    return math.sqrt(float(np.sum(np.mean(squared * densities, axis=1))) / 2)
+
+
+def stationary_kappa(phases, sensitivity, grid, densities):
+    """kappa for stationary sources of each node's cycle-averaged density."""
+    densities = np.atleast_2d(np.asarray(densities, dtype=float))
+    averaged = np.repeat(densities.mean(axis=1, keepdims=True), len(grid), axis=1)
+    return cycle_kappa(phases, sensitivity, grid, averaged)
+
+
+def held_source_kappa(phases, sensitivity, densities, frequency, hold):
+    """kappa for stationary sources of the given mean densities, each held for hold seconds.
+
+    A Gaussian source held for TS has the one-sided density S sinc^2(f TS),
+    so harmonic k of the sensitivity meets S sinc^2(k f0 TS); a hold of zero
+    gives the white sources' kappa.
+    """
+    grid = np.arange(CYCLE_SAMPLES) / CYCLE_SAMPLES
+    coefficients = np.fft.fft(periodic_interpolation(phases, sensitivity, grid)) / CYCLE_SAMPLES
+    harmonics = np.fft.fftfreq(CYCLE_SAMPLES, 1 / CYCLE_SAMPLES)
+    weight = np.sinc(harmonics * frequency * hold) ** 2
+    total = float(np.sum(np.asarray(densities, dtype=float)))
+    return math.sqrt(float(np.sum(np.abs(coefficients) ** 2 * weight)) * total / 2)
+
+
+def linearity(small, large):
+    """Projection of the larger charge's sensitivities on the smaller's."""
+    small, large = np.asarray(small, dtype=float), np.asarray(large, dtype=float)
+    if small.shape != large.shape or not np.any(small):
+        raise NoiseError("linearity needs two sets of sensitivities of one shape")
+    return float(np.dot(large, small) / np.dot(small, small))
+
+
+# ----------------------------------------------------------------------------
+# Runs in the bench
+# ----------------------------------------------------------------------------
+
+def loaded_deck(bench):
+    """Element lines of the ring run with every clock load, and its end state."""
+    path = bench.workdir / "ring_loaded.sp"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise NoiseError(f"no loaded ring deck: {error}") from error
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith((".ic", ".nodeset", ".tran", ".control", ".end")):
+            break
+        if not line.lower().startswith(".include"):
+            body.append(line)
+    clocking = [line for line in body if line.split()[:1] == ["xck"]]
+    if len(clocking) != 1:
+        raise NoiseError(f"{path} holds {len(clocking)} clocking instances, not one")
+    waves = blocks_sims.waves_of(bench, "ring_loaded")
+    state = [f"v({key[2:-1]})={values[-1]:.6g}" for key, values in waves.items()
+             if key.startswith("v(") and "#" not in key and "%" not in key]
+    return body, clocking[0], state, waves
+
+
+def transient_lines(state, stop, raw, saved):
+    lines = [".ic " + " ".join(state[first:first + 40]) for first in range(0, len(state), 40)]
+    return lines + [f".tran {STEP} {stop:.5e} 0 {MAX_STEP}", ".control",
+                    "save time " + " ".join(f"v({node})" for node in saved),
+                    "set filetype=binary", "run", f"write {raw}",
+                    f"echo {blocks_sims.FINISHED}", ".endc"]
+
+
+def injection_source(node, starts, charge):
+    """Trapezoid current pulses into a node; a zero charge keeps the same breakpoints."""
+    level = charge / (PULSE_FLAT + PULSE_EDGE)
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + PULSE_EDGE, level),
+                   (start + PULSE_EDGE + PULSE_FLAT, level),
+                   (start + 2 * PULSE_EDGE + PULSE_FLAT, 0.0)]
+    text = " ".join(f"{at:.6e} {amps:.6e}" for at, amps in points)
+    return f"iinject 0 {node} pwl({text})"
+
+
+def cycle_samples(waves, devices, node, level):
+    """Voltages of every net of a node's devices over the node's last whole cycle."""
+    rising = node_edges(waves, node, level)[True]
+    if len(rising) < 3:
+        raise NoiseError(f"ring node {node} made fewer than two cycles")
+    period = rising[-1] - rising[-2]
+    times = rising[-2] + period * np.arange(CYCLE_SAMPLES) / CYCLE_SAMPLES
+    nets = sorted({net for _, device_nets, _ in devices for net in device_nets} - {"0"})
+    return {net: np.interp(times, waves["time"], blocks_sims.vector(waves, net))
+            for net in nets}
+
+
+def device_noise(bench, waves, devices, levels):
+    """Noise current density of each ring node over its cycle, A^2/Hz."""
+    groups = {f"g{index}": (node, devices[node]) for index, node in enumerate(devices)}
+    samples = {group: cycle_samples(waves, node_devices, node, levels[node])
+               for group, (node, node_devices) in groups.items()}
+    found = held_noise(bench, "noise_devices", groups, samples)
+    return {node: found[group] for group, (node, _) in groups.items()}
+
+
+def measure_noise(bench, ring_figures):
+    """DAC and ring noise at the operating code; the model's noise entry and the figures."""
+    body, top_line, state, loaded = loaded_deck(bench)
+    cell_text = Path(bench.netlist).read_text(errors="replace")
+    clocking_text = (bench.root / "spice/clocking.sp").read_text(errors="replace")
+    devices = ring_devices(cell_text, clocking_text, top_line)
+    nodes = list(devices)
+    injected = f"xck.{INJECTED}"
+    if injected not in devices:
+        raise NoiseError(f"{injected} is not a ring node")
+
+    # schedule from the loaded run's own period
+    loaded_levels = mid_levels(loaded, [injected], loaded["time"][-1] / 2)
+    rising = node_edges(loaded, injected, loaded_levels[injected])[True]
+    if len(rising) < 4:
+        raise NoiseError("the loaded ring made fewer than three cycles")
+    period = float(np.mean(np.diff(rising[-4:])))
+    starts, windows, stop = schedule(period)
+    saved = {net for node in nodes for _, nets, _ in devices[node] for net in nets} - {"0"}
+    saved = sorted(saved | {"xck.vring"})
+
+    # reference, then the two charges, from the loaded run's end state
+    runs = {"noise_reference": 0.0, "noise_small": CHARGES[0], "noise_large": CHARGES[1]}
+
+    def one(item):
+        name, charge = item
+        lines = body + [injection_source(injected, starts, charge)]
+        lines += transient_lines(state, stop, f"{name}.raw", saved)
+        bench.run(name, lines)
+        return name, blocks_sims.waves_of(bench, name)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        waves = dict(pool.map(one, runs.items()))
+    reference = waves["noise_reference"]
+    levels = mid_levels(reference, nodes, starts[0] / 2)
+    edges = {name: {(node, rising): times for node in nodes
+                    for rising, times in node_edges(run, node, levels[node]).items()}
+             for name, run in waves.items()}
+    ref_rising = edges["noise_reference"][(injected, True)]
+    period = float(np.mean(np.diff(ref_rising)))
+    centres = starts + PULSE_EDGE + PULSE_FLAT / 2
+    phases = injection_phases(centres, ref_rising, period)
+    shifts = {name: window_shifts(edges["noise_reference"], edges[name], windows, period)
+              for name in ("noise_small", "noise_large")}
+    small = sensitivities(shifts["noise_small"], CHARGES[0])
+    large = sensitivities(shifts["noise_large"], CHARGES[1])
+
+    # voltage kick of the smaller charge, in % of the swing
+    ends = starts + 2 * PULSE_EDGE + PULSE_FLAT
+    swing = np.ptp(blocks_sims.vector(reference, injected)[reference["time"] >= starts[0] / 2])
+    kick = (np.interp(ends, waves["noise_small"]["time"],
+                      blocks_sims.vector(waves["noise_small"], injected))
+            - np.interp(ends, reference["time"], blocks_sims.vector(reference, injected)))
+
+    # each node's device noise on its own cycle
+    densities = device_noise(bench, reference, devices, levels)
+    grid = np.arange(CYCLE_SAMPLES) / CYCLE_SAMPLES
+    table = np.array([densities[node] for node in nodes])
+    ring_kappa = cycle_kappa(phases, small, grid, table)
+    ring_stationary = stationary_kappa(phases, small, grid, table)
+
+    # DAC at the ring's mean supply over the reference run's whole cycles
+    vring = measure.mean_over(reference["time"], blocks_sims.vector(reference, "xck.vring"),
+                              ref_rising[0], ref_rising[-1])
+    current, frequency, power = dac_noise(bench, *blocks_sims.CODE_NEAR_TARGET, vring)
+    white, corner = white_and_corner(frequency, power)
+    exponent = ring_figures.get("ring_current_exponent")
+    if exponent is None:
+        raise NoiseError("the ring runs give no current exponent")
+    dac = dac_kappa(white, current, exponent)
+
+    frequency_ring = 1 / period
+    ring_power = current * vring
+    signatures = {node: device_signature(devices[node]) for node in nodes}
+    figures = {
+        "ring_kappa_ps_rtns": ps_per_rtns(ring_kappa),
+        "ring_kappa_stationary_ps_rtns": ps_per_rtns(ring_stationary),
+        "dac_kappa_ps_rtns": ps_per_rtns(dac),
+        "dac_corner_mhz": corner / 1e6,
+        "dac_noise_pa_rthz": 1e12 * math.sqrt(white),
+        "dac_current_ua": 1e6 * current,
+        "isf_linearity": linearity(small, large),
+        "isf_kick_pct": 100 * float(np.mean(np.abs(kick))) / swing,
+        "ring_noise_nodes": len(nodes),
+        "ring_l1mhz_dbc": phase_noise_dbc(frequency_ring, ring_kappa),
+        "total_l1mhz_dbc": phase_noise_dbc(frequency_ring, math.hypot(ring_kappa, dac)),
+        "ring_power_uw": 1e6 * ring_power,
+        "ring_fom_db": figure_of_merit(frequency_ring, ring_kappa, ring_power),
+    }
+    record = {
+        "ring_frequency_hz": frequency_ring, "period_s": period, "vring_v": vring,
+        "injected": injected, "charges_c": list(CHARGES), "phases": phases.tolist(),
+        "sensitivity_small_s_per_c": small.tolist(), "sensitivity_large_s_per_c": large.tolist(),
+        "shifts_small_s": shifts["noise_small"].tolist(),
+        "shifts_large_s": shifts["noise_large"].tolist(),
+        "nodes": nodes, "grid": grid.tolist(),
+        "densities_a2_per_hz": {node: densities[node].tolist() for node in nodes},
+        "mean_densities_a2_per_hz": {node: float(densities[node].mean()) for node in nodes},
+        "devices": {node: [[name, nets, rest] for name, nets, rest in devices[node]]
+                    for node in nodes},
+        "device_sets": {node: signatures[node] for node in nodes},
+        "ring_kappa_s": ring_kappa, "ring_kappa_stationary_s": ring_stationary,
+        "dac_kappa_s": dac, "dac_corner_hz": corner, "dac_white_a2_per_hz": white,
+        "dac_current_a": current, "ring_current_exponent": exponent,
+        "dac_spectrum": {"frequency_hz": frequency.tolist(), "a2_per_hz": power.tolist()},
+        "figures": figures,
+    }
+    (bench.workdir / "noise_isf.json").write_text(json.dumps(record, indent=1) + "\n")
+    noise = {"ring_kappa_s": ring_kappa, "dac_kappa_s": dac, "dac_corner_hz": corner}
+    return noise, figures
+
+
+# ----------------------------------------------------------------------------
+# Walk from edge times
+# ----------------------------------------------------------------------------
+
+def walk_kappa(differences, period, memory=None, quiet=False):
+    """kappa from the cycle-to-cycle changes of edge-time differences.
+
+    differences holds one row a seed of edge times, noisy less noiseless, one
+    a cycle. For a walk the variance grows as kappa^2 T a cycle, which is the
+    sum of the changes' autocovariances; lags up to memory cycles are summed,
+    which takes in the edges' white jitter (a negative first lag) and any
+    short memory of the amplitude. A quiet walk, such as a noiseless run's,
+    may show no growth and then gives zero.
+    """
+    differences = np.atleast_2d(np.asarray(differences, dtype=float))
+    cycles = differences.shape[1]
+    if cycles < MIN_WALK_CYCLES:
+        raise NoiseError(f"the walk needs {MIN_WALK_CYCLES} cycles or more, the runs give "
+                         f"{cycles}")
+    if not np.all(np.isfinite(differences)) or not period > 0:
+        raise NoiseError("edge-time differences and period must be finite")
+    memory = WALK_MEMORY if memory is None else memory
+    changes = np.diff(differences, axis=1)
+    changes -= changes.mean(axis=1, keepdims=True)
+    growth = np.mean(changes ** 2)
+    for lag in range(1, memory + 1):
+        growth += 2 * np.mean(changes[:, lag:] * changes[:, :-lag])
+    if quiet and np.isfinite(growth):
+        return math.sqrt(max(growth, 0.0) / period)
+    if not growth > 0:
+        raise NoiseError(f"the edge-time variance does not grow ({growth:.3g} s^2 a cycle)")
+    return math.sqrt(growth / period)
+
+
+def cycle_edges(edges, first, count, period):
+    """The first count edges of each type after first, one row a type."""
+    rows = []
+    for kind, times in sorted(edges.items()):
+        times = np.asarray(times, dtype=float)
+        after = times[times >= first]
+        if len(after) < count:
+            raise NoiseError(f"{kind} has {len(after)} edges after {first:.4e} s, "
+                             f"fewer than {count}")
+        rows.append(after[:count])
+    rows = np.array(rows)
+    if np.any(np.abs(np.diff(rows, axis=1) - period) > period / 4):
+        raise NoiseError("an edge is missing or doubled: consecutive edges are not a period apart")
+    return rows
+
+
+def smooth_residual(times):
+    """Edge times less a cubic fit against their index."""
+    index = np.arange(len(times))
+    return times - np.polyval(np.polyfit(index, times, 3), index)
+
+
+# ----------------------------------------------------------------------------
+# Cross-check with seeded sources
+# ----------------------------------------------------------------------------
+
+def noise_sources(nodes, densities, scale=1.0):
+    """One trrandom current source into each node, of its cycle-averaged density."""
+    lines = []
+    for index, node in enumerate(nodes):
+        sigma = scale * math.sqrt(densities[node] / (2 * RANDOM_STEP))
+        lines.append(f"inoise{index} 0 {node} dc 0 trrandom(2 {RANDOM_STEP:.3e} 0 {sigma:.6e} 0)")
+    return lines
+
+
+def cross_deck(reference_lines, seed, sources, stop, raw, saved):
+    """The reference deck with the sources in place of the injection, seeded before its header."""
+    ends = [index for index, line in enumerate(reference_lines) if line.startswith(".tran")]
+    if len(ends) != 1 or not any(line.lower().startswith(".include")
+                                 for line in reference_lines[:ends[0]]):
+        raise NoiseError("the reference deck has no header include or not one .tran")
+    body = [line for line in reference_lines[1:ends[0]] if not line.startswith("iinject")]
+    return [f"* ring noise cross-check, seed {seed}", f".option seed={seed}", *body, *sources,
+            f".tran {STEP} {stop:.5e} 0 {MAX_STEP}", ".control",
+            "save time " + " ".join(f"v({node})" for node in saved),
+            "set filetype=binary", "run", f"write {raw}", f"echo {blocks_sims.FINISHED}",
+            ".endc", ".end"]
+
+
+def run_deck(folder, name, lines):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n")
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    blocks_sims.check_log(log, os.waitstatus_to_exitcode(status))
+    try:
+        waves = measure.read_raw(folder / f"{name}.raw")
+    except (OSError, measure.MeasureError) as error:
+        raise NoiseError(f"{name}: {error}") from error
+    return waves, usage.ru_utime + usage.ru_stime
+
+
+def cross_check(sims, out, seeds=SEEDS, stop=CROSS_STOP, jobs=4):
+    """Seeded runs of the reference deck and the walk they show against the prediction."""
+    sims, out = Path(sims), Path(out)
+    try:
+        record = json.loads((sims / "noise_isf.json").read_text())
+        reference_lines = (sims / "noise_reference.sp").read_text().splitlines()
+        spiceinit = (sims / ".spiceinit").read_text()
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"the blocks run in {sims} left no noise record: {error}") from error
+    out.mkdir(parents=True, exist_ok=True)
+    (out / ".spiceinit").write_text(spiceinit)
+    nodes = record["nodes"]
+    densities = record["mean_densities_a2_per_hz"]
+    runs = {f"cross_seed{seed}": (seed, 1.0) for seed in seeds}
+    runs["cross_noiseless"] = (seeds[0], 0.0)
+
+    def one(item):
+        name, (seed, scale) = item
+        lines = cross_deck(reference_lines, seed, noise_sources(nodes, densities, scale), stop,
+                           f"{name}.raw", nodes)
+        return name, run_deck(out, name, lines)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(pool.map(one, runs.items()))
+    return cross_analysis(record, results, seeds, stop)
+
+
+def cross_analysis(record, results, seeds, stop):
+    """kappa of the seeded runs against the noiseless one, and the numerical walk."""
+    nodes = record["nodes"]
+    period = record["period_s"]
+
+    # edges of every node in both directions, at the noiseless run's half swing
+    clean = results["cross_noiseless"][0]
+    levels = mid_levels(clean, nodes, stop / 2)
+    first = 2 * period
+    count = int((stop - first) / period) - 2
+
+    def edges_of(waves):
+        found = {}
+        for node in nodes:
+            for rising, times in node_edges(waves, node, levels[node]).items():
+                found[f"{node} {'rise' if rising else 'fall'}"] = times
+        return cycle_edges(found, first, count, period)
+
+    clean_edges = edges_of(clean)
+    differences = []
+    for seed in seeds:
+        noisy = edges_of(results[f"cross_seed{seed}"][0])
+        if np.any(np.abs(noisy - clean_edges) > period / 2):
+            raise NoiseError(f"seed {seed}: an edge moved more than half a period, "
+                             "so edges can't be paired")
+        differences.append(np.mean(noisy - clean_edges, axis=0))
+    differences = np.array(differences)
+    measured = walk_kappa(differences, period)
+    per_seed = [walk_kappa(row, period) for row in differences]
+    residual = np.mean([smooth_residual(row) for row in clean_edges], axis=0)
+    numerical = walk_kappa(residual, period, quiet=True)
+    predicted = held_source_kappa(record["phases"], record["sensitivity_small_s_per_c"],
+                                  list(record["mean_densities_a2_per_hz"].values()),
+                                  record["ring_frequency_hz"], RANDOM_STEP)
+    cpu = {name: result[1] for name, result in results.items()}
+    return {"measured_s": measured, "per_seed_s": per_seed, "predicted_held_s": predicted,
+            "predicted_stationary_s": record["ring_kappa_stationary_s"],
+            "cyclostationary_s": record["ring_kappa_s"],
+            "ratio": measured / predicted, "numerical_rms_s": float(np.std(residual)),
+            "numerical_kappa_s": numerical, "cycles": count, "period_s": period,
+            "seeds": list(seeds), "stop_s": stop, "cpu_s": cpu, "nodes": nodes,
+            "figures": record["figures"],
+            "densities": record["mean_densities_a2_per_hz"],
+            "agree": abs(measured / predicted - 1) <= AGREEMENT}
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+
+def source_revision(root):
+    try:
+        found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root,
+                               capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise NoiseError(f"no git revision of the sources: {error}") from error
+    return found.stdout.strip()
+
+
+def document(result, command, revision):
+    """doc/ring_noise.rst from a cross-check's result."""
+    ps = ps_per_rtns
+    seeds = ", ".join(str(seed) for seed in result["seeds"])
+    rows = [
+        ("seeded trrandom sources, all seeds", ps(result["measured_s"])),
+        *[(f"seeded trrandom sources, seed {seed} alone", ps(value))
+          for seed, value in zip(result["seeds"], result["per_seed_s"])],
+        (f"impulse sensitivity, the sources held {RANDOM_STEP * 1e12:.0f} ps",
+         ps(result["predicted_held_s"])),
+        ("impulse sensitivity, white sources of the mean densities",
+         ps(result["predicted_stationary_s"])),
+        ("impulse sensitivity, cyclostationary device noise",
+         ps(result["cyclostationary_s"])),
+        ("noiseless run, its edges about a cubic fit", ps(result["numerical_kappa_s"])),
+    ]
+    width = max(len(label) for label, _ in rows)
+    rule = "=" * width + "  " + "=" * 10
+    table = [rule, f"{'Source':<{width}}  κ (ps/√ns)", rule]
+    table += [f"{label:<{width}}  {value:10.3f}" for label, value in rows]
+    table.append(rule)
+    verdict = "within" if result["agree"] else "outside"
+    ratio = result["cyclostationary_s"] / result["predicted_stationary_s"]
+    weighting = ("larger where the ring is more sensitive" if ratio > 1
+                 else "larger where the ring is less sensitive")
+    figures = result["figures"]
+    allowed = f"{100 * AGREEMENT:.0f} %"
+    sections = [
+        ("Ring Noise Cross-Check", None, [
+            f"This document is written by `{command}` (benches/ring_noise.py) from its own runs. "
+            "They are schematic transients of the clocking block with every clock load at tt, "
+            f"made from the sources of revision {revision}."]),
+        ("1 Method", "=", [
+            "The blocks bench measures the ring's own noise by impulse sensitivity. Three short "
+            "noiseless runs of the clocking block, with the slicers, demux and divider on its "
+            "phases, inject no charge, about 1 % and about 2 % of the swing into ring node p1 at "
+            "16 instants of one cycle, each in its own cycle. The mean shift of the edges from "
+            "half a cycle to one cycle after an injection, less the shift before it, gives the "
+            "node's sensitivity at that instant. Each ring node's device noise along the steady "
+            "cycle comes from .noise runs of its devices held at their voltages at 64 instants. "
+            "The bench's κ weights the squared sensitivity by that cyclostationary noise and sums "
+            f"the {len(result['nodes'])} ring nodes.",
+            f"The cross-check runs the same deck for {result['stop_s'] * 1e9:.0f} ns with a "
+            "seeded trrandom current source into each ring node, of that node's noise density "
+            "averaged over the cycle (sigma = √(S / (2 TS)), TS = "
+            f"{RANDOM_STEP * 1e12:.0f} ps). A run of the same deck with every sigma at zero gives "
+            "the noiseless edges. The noisy runs' edge times less the noiseless ones, averaged "
+            "over the 16 edges of each cycle, form a walk whose variance grows by κ²T a cycle. "
+            "That growth is the sum of the autocovariances of the walk's cycle-to-cycle changes, "
+            f"taken over lags up to {WALK_MEMORY} cycles so that the edges' white jitter and the "
+            f"amplitude's short memory cancel, over {result['cycles']} cycles a seed.",
+            "Part of each injection's shift comes through the ring's supply node and the DAC's "
+            "mirror gate and settles over a few ns, longer than the window that reads it. That "
+            "part passes on to the windows of later injections, and the share of the last "
+            "injections falls outside the run. The seeded runs take in the whole response.",
+            "Every noise current is taken as flowing from ground into its node, which is how the "
+            "sensitivity is measured and how the seeded sources are placed. A PMOS device's noise "
+            "flows between its node and the ring's supply node vring, which the DAC feeds as a "
+            "current source. While the node is high its charge reaches vring either way, so much "
+            "of that noise then circulates without moving the edges. Neither figure takes that "
+            "in, which needs the sensitivity at vring itself, and that is not measured."]),
+        ("2 Results", "=", [
+            "The table below gives κ from each source at tt. trrandom is stationary, so the "
+            "seeded runs are compared with the impulse sensitivities' prediction for stationary "
+            "sources of the same mean densities. Each source holds its value for "
+            f"{RANDOM_STEP * 1e12:.0f} ps, which shapes its density by sinc²(f TS), and the "
+            "prediction weights each harmonic of the sensitivity by it. The bench's "
+            f"cyclostationary κ is {ratio:.2f} times the prediction for white stationary sources, "
+            f"since the devices' noise is {weighting}.",
+            "\n".join(table),
+            f"The seeded runs give {result['ratio']:.2f} times the prediction for the held "
+            f"sources, {verdict} the {allowed} that the check allows.",
+            "The same blocks run gives the ring's own L(1 MHz) as "
+            f"{figures['ring_l1mhz_dbc']:.1f} dBc/Hz, a figure of merit of "
+            f"{figures['ring_fom_db']:.1f} dB on {figures['ring_power_uw']:.1f} µW, and the DAC's "
+            f"κ as {figures['dac_kappa_ps_rtns']:.2f} ps/√ns with a corner at "
+            f"{figures['dac_corner_mhz']:.0f} MHz, which the cross-check does not run."]),
+        ("3 Seeds and Numerical Jitter", "=", [
+            f"The seeds are {seeds}, each written as `.option seed=N` before the header include. "
+            f"The noiseless run's edges lie {result['numerical_rms_s'] * 1e15:.2f} fs rms about a "
+            "cubic fit over the run, and their walk is "
+            f"{100 * result['numerical_kappa_s'] / result['measured_s']:.2f} % of the seeded "
+            f"runs' κ. The {len(result['cpu_s'])} runs took "
+            f"{sum(result['cpu_s'].values()) / 60:.0f} CPU minutes in all."]),
+    ]
+    lines = []
+    for title, underline, paragraphs in sections:
+        if underline is None:
+            lines += ["=" * 37, title, "=" * 37, ""]
+        else:
+            lines += [title, underline * len(title), ""]
+        for paragraph in paragraphs:
+            wrapped = paragraph if paragraph.startswith("=") else textwrap.fill(paragraph, 96)
+            lines += [wrapped, ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="seeded ring noise cross-check")
+    parser.add_argument("sims", help="sims folder of a blocks run at tt")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
+    parser.add_argument("--stop", type=float, default=CROSS_STOP)
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--doc")
+    args = parser.parse_args(argv)
+    root = Path(__file__).resolve().parents[1]
+    try:
+        result = cross_check(args.sims, args.out, args.seeds, args.stop, args.jobs)
+        (Path(args.out) / "cross_check.json").write_text(json.dumps(result, indent=1) + "\n")
+        if args.doc:
+            command = "make ring-noise"
+            Path(args.doc).write_text(document(result, command, source_revision(root)))
+    except (NoiseError, blocks_sims.BlockError, measure.MeasureError) as error:
+        print(f"ring_noise: {error}", file=sys.stderr)
+        return 1
+    for key in ("measured_s", "predicted_held_s", "predicted_stationary_s", "cyclostationary_s",
+                "numerical_kappa_s"):
+        print(f"{key[:-2]}_ps_rtns = {ps_per_rtns(result[key]):.6g}")
+    print(f"ratio = {result['ratio']:.6g}")
+    if not result["agree"]:
+        print(f"ring_noise: the seeded runs are {result['ratio']:.3f} times the prediction, "
+              f"beyond {AGREEMENT:.0%}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
