@@ -48,10 +48,13 @@ model-params:
 	$(PYTHON) benches/logic_params.py $(BUILD)/signoff/rx.sim.blocks/spec/blocks/tt/params.json \
 	  tests/cases/model_params_tt.json
 
+BLOCKS_RUN ?= $(BUILD)/signoff/rx.sim.blocks/spec/blocks/tt
+
 bathtub-plot:
-	$(PYTHON) benches/plot_bathtub.py $(LANE_RUNS)/tt/params_corrected.json doc/bathtub_tt.png \
-	  --peak $$(sed -n 's/^ctle_peak = //p' $(LANE_RUNS)/tt/command.log | tail -1) \
-	  --title "Bathtub at tt, model estimate at the trained code"
+	$(PYTHON) benches/plot_bathtub.py $(BLOCKS_RUN)/params.json doc/bathtub_tt.png \
+	  --peak $$(sed -n 's/^ctle_peak_above = //p' $(BLOCKS_RUN)/command.log | tail -1) \
+	  --phase-error $(BLOCKS_RUN)/phase_error.npz \
+	  --title "Bathtub at tt, model estimate with the loop's phase error"
 
 # The logic's layout picture, from the flow run in FLOW_RUN (by default the
 # folder of 'signoff sim signoff/rx.toml flow').

@@ -322,15 +322,15 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 0.029 %
      - 0.029 %
      - 0.1 % or less
-   * - Frequency error after lock, 10 % above and below, 300 ppm off (blocks, model and logic)
-     - 0.00002 %
-     - 0.00002 %
-     - 0.00001 %
-     - 0.05 % or less
-   * - Time to lock, worse of the two starts (blocks, model and logic)
-     - 13.97 µs
-     - 13.93 µs
-     - 13.94 µs
+   * - Frequency error after lock, 10 % above and below, 300 ppm off, ring noise on (blocks, model and logic)
+     - 0.038 %
+     - 0.082 %
+     - 0.159 %
+     - 0.05 % or less, open at ss and ff (section 9)
+   * - Time to lock, worse of the two starts, ring noise on (blocks, model and logic)
+     - 17.30 µs
+     - 17.39 µs
+     - 14.20 µs
      - 40 µs or less
    * - Model eye height against the transistors (lane)
      - 6.9 %
@@ -352,13 +352,13 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 7.4 %
      - 2.2 %
      - 20 % or less
-   * - BER estimate with 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ and 1 mVrms noise (blocks, model)
-     - below 1e-40
-     - below 1e-40
-     - below 1e-40
+   * - BER estimate at the eye middle with 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop's phase error (blocks, model and logic)
+     - 10^-1.38
+     - 10^-1.47
+     - 10^-1.41
      - 1e-12 or less (stretch)
-   * - Failed checks of the logic bench (logic, model)
-     - 2
+   * - Failed checks of the logic bench, ring noise on (logic, model)
+     - 15
      -
      -
      - 0, open (section 9)
@@ -577,6 +577,83 @@ still holds. The largest move of a specification row is the slicers' resolve tim
 at ss, and the eye moves by at most 2.1 mV and 0.016 UI. doc/wire_load.rst gives the study, run
 by `make wire-load-study` (schematic), and its failures.
 
+4.6 Ring Noise and the Phase Loop
+---------------------------------
+
+ngspice's transients are noiseless, so the blocks bench measures the ring's noise apart. A
+.noise run of `ring_dac` alone, with the ring's supply node held at its operating voltage, gives
+the DAC's output current noise, which the ring's measured frequency against current turns into
+frequency noise. The ring's own κ comes from its impulse sensitivity, read from the edge shifts
+of charges injected at 16 instants of one cycle in short noiseless runs at two charge sizes, and
+from each device's noise current along the steady cycle. The model adds both as a seeded walk in
+every clk1g cycle, and the real `rx_logic` tracks on it for 100,000 updates after lock. The
+figures are given below (`signoff sim signoff/rx.toml blocks --corner tt,ss,ff`, schematic for
+the noise, model and logic for the loop).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Ring's own κ (schematic)
+     - 1.73 ps/√ns
+     - 1.87 ps/√ns
+     - 1.61 ps/√ns
+   * - DAC's κ and its filter corner (schematic)
+     - 4.77 ps/√ns, 82 MHz
+     - 4.97 ps/√ns, 51 MHz
+     - 4.56 ps/√ns, 139 MHz
+   * - Impulse sensitivity at twice the charge, per coulomb, against once
+     - 0.997
+     - 0.996
+     - 0.992
+   * - Phase noise at 1 MHz, ring alone and with the DAC
+     - -74.0, -64.6 dBc/Hz
+     - -73.5, -64.4 dBc/Hz
+     - -73.9, -64.4 dBc/Hz
+   * - Ring's power and figure of merit (own row 165 dB or less)
+     - 29.8 µW, 160.5 dB
+     - 23.6 µW, 160.8 dB
+     - 40.1 µW, 159.8 dB
+   * - Loop latency from the sampling instant to the ring's frequency
+     - 5.9 ns
+     - 7.8 ns
+     - 6.1 ns
+   * - Sampling-phase error, rms and peak, 100,000 updates (own row 0.020 UI rms)
+     - 0.286, 0.50 UI
+     - 0.284, 0.50 UI
+     - 0.286, 0.50 UI
+   * - Whole-UI slips in those updates
+     - 6,353
+     - 5,781
+     - 7,067
+   * - Tracking dither without noise
+     - 0.043 UIpp
+     - 0.038 UIpp
+     - 0.029 UIpp
+   * - Best proportional step of the loop model and its rms error
+     - 0.77 %, 0.244 UI
+     - 0.71 %, 0.252 UI
+     - 0.61 %, 0.244 UI
+   * - Eye height and width at 1e-12 with 1 mVrms noise and 0.01 UIrms RJ (model)
+     - 101 mV, 0.61 UI
+     - 124 mV, 0.71 UI
+     - 107 mV, 0.65 UI
+   * - Width left at 1e-12 after the jitter budget's terms
+     - -0.32 UI
+     - -0.32 UI
+     - -0.32 UI
+
+The DAC's reference, a 3.9 µA current through 125 kΩ, sets most of the walk, and the tracking
+gear moves the phase by at most 0.3 ps every 4 ns, so the loop loses the phase and slips whole
+UIs (doc/notes/ring-noise-loop.md). The width left subtracts from the 1e-12 width the sinusoidal
+jitter left by the closed loop, the loop's phase error, the 0.04 UI kickback shift and the
+0.02 and 0.05 UI spacing and start terms. The noiseless tracking at tt lost lock once in its
+20,000 updates (doc/notes/logic-noiseless-lock-loss.md).
+
 5 Power
 =======
 
@@ -709,19 +786,22 @@ claimed.
 
 .. image:: channel_loss.png
 
-The bathtub below is the model's statistical estimate at tt and the trained peaking code, with
-1 mVrms input noise alone and with 0.01 UIrms RJ and 0.2 UIpp SJ at 20 MHz added, the
-conditions of the stretch BER row. It is an estimate, not a measured rate.
+The bathtub below is the model's statistical estimate at tt and the peaking code trained from
+10 % above, with 1 mVrms input noise and 0.01 UIrms RJ, then with 0.2 UIpp SJ at 20 MHz added,
+then with the sampling-phase error that the logic left over 100,000 updates with the ring's
+noise on, the conditions of the stretch BER row. It comes from the blocks bench's run at tt
+(`make bathtub-plot`) and is an estimate, not a measured rate.
 
 .. image:: bathtub_tt.png
 
 9 Open Items
 ============
 
-Three rows stand in `signoff/pending`. The first two are printed as unmet with their best
-figures, with the analysis and three recorded attempts that show them out of reach in this
-design. The lane's ring row is open at ff, where its cause lies in the fine DAC. The table below
-gives them. The flow bench also takes about 51 CPU minutes against the plan's 10.
+Five rows stand in `signoff/pending`. logic_failures and lane_start_phase are printed as unmet
+with their best figures, with the analysis and three recorded attempts that show them out of
+reach in this design. The phase error and the acquisition row that miss with the ring's noise
+on wait for a quiet reference and a loop designed for the measured noise. The lane's ring row is
+open at ff, where its cause lies in the fine DAC. The table below gives them. The flow bench also takes about 51 CPU minutes against the plan's 10.
 
 .. list-table::
    :header-rows: 1
@@ -735,7 +815,16 @@ gives them. The flow bench also takes about 51 CPU minutes against the plan's 10
      - The logic bench's channel_short and channel_long cases expect the CTLE search to end on
        code 0 and code 15. The least code is flat and the greatest code equalises twice the
        trace, so no trace that the loop still locks on ends the search at either end
-       (doc/notes/logic-end-code-cases.md).
+       (doc/notes/logic-end-code-cases.md). With the ring's noise on, 15 of 19 cases fail,
+       every case that needs the loop to hold lock.
+   * - phase_error (own row)
+     - 0.284 UI rms at ss
+     - The tracking gear can't follow the DAC's and the ring's walk (section 4.6,
+       doc/notes/ring-noise-loop.md).
+   * - acquisition_frequency (specification)
+     - 0.082 % at ss, 0.159 % at ff
+     - With the ring's noise on, the loop loses lock and the frequency over the last 2 µs
+       follows the DAC's walk. Without noise it reads 0.00002 %.
    * - lane_start_phase (own row)
      - -0.051 UI at ss
      - The slicers' kickback moves the lane's eye 0.04 UI from the model's. The model carries

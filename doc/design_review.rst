@@ -226,6 +226,56 @@ The table below lists every fault and its present cover.
      - The CS bank is 1.5 times larger (doc/crossed_corners.rst, section 5.2).
      - Row `boost_high_crossed` of the crossed configuration, 13.2 dB at ss_passives_low
        (frontend bench, schematic).
+   * - RN1
+     - Every loop figure came from noiseless transients. The ring takes 34 µW, so even at the
+       165 dB floor it walks 0.03 UI rms every 4 ns, and the tracking gear corrects at most
+       0.005 UI every 4 ns.
+     - high
+     - The ring's and the DAC's noise are measured at each corner by the blocks bench and carried
+       by the model, training, the logic bench, the AMI model and the BER estimate. The loop
+       itself is not fixed yet.
+     - Row `phase_error`: 0.286, 0.284 and 0.286 UI rms at tt, ss and ff, peak 0.5 UI, open in
+       signoff/pending (blocks bench, model and logic).
+   * - RN2
+     - The DAC's reference, 3.9 µA through 125 kΩ filtered near 90 MHz, sets κ near 1.7e-7 √s,
+       and the ring moves 0.23 %/mV with its supply.
+     - high
+     - Measured: a .noise run of `ring_dac` alone gives κ of 4.56 to 4.97 ps/√ns (1.44e-7 to
+       1.57e-7 √s) with its corner at 51 to 139 MHz. The quiet reference is not built yet.
+     - Blocks bench figures `dac_kappa_ps_rtns`, `dac_corner_mhz` and `ring_supply_pct_per_mv`
+       (0.226 %/mV at tt), schematic. Owed by the reference's redesign.
+   * - RN3
+     - A proportional step of twice the walk forces dither past the 0.020 UI target.
+     - high
+     - A NumPy model of the tracking gear (model/loop.py) sweeps the step at the measured
+       latency and κ and prints the best one, and the dither is printed on its own.
+     - Blocks bench: best step 0.77, 0.71 and 0.61 % leaving 0.244, 0.252 and 0.244 UI rms, and
+       a noiseless dither of 0.043, 0.038 and 0.029 UIpp at tt, ss and ff (model and logic).
+   * - RN4
+     - A .noise run of the ring linearises a metastable point, and a 200 ns noisy transient
+       costs 25 to 45 CPU minutes a seed.
+     - high
+     - The DAC by .noise of `ring_dac` alone, the ring by its impulse sensitivity at two charge
+       sizes in short runs, and a seeded trrandom cross-check as `make ring-noise`, outside CI.
+     - Ring κ 1.61 to 1.87 ps/√ns, linearity 0.992 to 0.997, figure of merit 159.8 to 160.8 dB
+       against the own row of 165 dB (blocks bench, schematic). The cross-check's table is in
+       doc/ring_noise.rst.
+   * - RN5
+     - The jitter budget started from the noiseless width at zero opening.
+     - medium
+     - The budget starts from the statistical eye at 1e-12 and subtracts the closed loop's
+       sinusoidal term, the loop's phase error, the kickback shift and the spacing and start
+       terms.
+     - Blocks bench: eye at 1e-12 of 101, 124 and 107 mV and 0.61, 0.71 and 0.65 UI, width left
+       -0.32 UI at tt, ss and ff (model and logic).
+   * - RN6
+     - Trimming one slicer with its neighbours deciding one way cancels their kick with the
+       offset, a ±20 mV trim can't step the threshold far enough for margining, and a vote bias
+       fails the lock test's balance.
+     - medium
+     - Trim all slicers together after neutralisation, a threshold DAC of about ±80 mV, margin
+       modes exempt from the balance condition.
+     - Not built yet. Owed by the trim and margining work.
    * - RN7
      - The routed logic missed setup by 1.62 ns at the slow corner and 0.26 ns at the fast one
        on the path from the clk500 word through three 32-bit popcounts, the compare and the
@@ -236,3 +286,11 @@ The table below lists every fault and its present cover.
        latency is unchanged (doc/notes/flow-vote-path.md).
      - Rows `setup_slack_slow` and `setup_slack_fast`: +0.005 and +0.463 ns, hold +0.045 and
        +0.015 ns, no routing violation (flow bench, the logic's layout).
+   * - RN8
+     - The layout plot was white outlines on black, and the BER row's "below 1e-40" said nothing
+       about margin.
+     - low
+     - The layout is drawn from the flow's GDS with coloured metal, die and core outlines, a scale
+       bar and a title (`make layout-plot`), and the blocks bench prints the eye at 1e-12 and the
+       width left beside the BER estimate.
+     - doc/logic_layout.png from the flow bench's run, and the figures of RN5.

@@ -26,11 +26,9 @@ The table below gives the figures of the slice as built, at the specification's 
 figures come from `signoff sim signoff/rx.toml lane --corner tt,ss,ff`, the blocks figures from
 `signoff sim signoff/rx.toml blocks --corner tt,ss,ff`, the mismatch figures from `signoff sim
 signoff/rx.toml mismatch --corner tt,ss,ff` and the frontend figures from `signoff sim
-signoff/rx.toml frontend --corner tt,ss,ff`, each made on this machine. The lane, logic and
-flow figures come from the sources of this commit. The frontend, mismatch and blocks figures come
-from the previous release's runs, whose decks and model this commit leaves as they were. The
-blocks bench's training runs the logic, whose loop filter now takes its fraction's carry one
-clk1g cycle later, and it was not run again at every corner. Every analog figure is a schematic simulation in ngspice, with the model and logic
+signoff/rx.toml frontend --corner tt,ss,ff`, each made on this machine. The lane, blocks, logic
+and flow figures come from the sources of this commit. The frontend and mismatch figures come
+from the previous release's runs, whose decks this commit leaves as they were. Every analog figure is a schematic simulation in ngspice, with the model and logic
 where a row says so. The flow figures come from the logic's layout. doc/datasheet.rst gives
 every figure with its run, the power by block, the crossed corners, the wire-load study and the
 IBIS-AMI model.
@@ -48,23 +46,37 @@ IBIS-AMI model.
 | Offset at the slicer input before trim, sigma over 20 seeds and 8 slicers (mismatch, schematic) | 4.89 mV | 4.83 mV | 4.81 mV | 8 mV |
 | Resolve time, 10 mV beyond each slicer's offset, worst (mismatch, schematic) | 31.5 ps | 42.0 ps | 23.9 ps | 100 ps at ss |
 | Largest fine DAC step (blocks, schematic) | 0.031 % | 0.029 % | 0.029 % | 0.1 % |
-| Frequency error after lock, 10 % above and below, 300 ppm (blocks, model and logic) | 0.00002 % | 0.00002 % | 0.00001 % | 0.05 % |
-| Time to lock, worse of the two starts (blocks, model and logic) | 13.97 µs | 13.93 µs | 13.94 µs | 40 µs |
+| Frequency error after lock, 10 % above and below, 300 ppm, ring noise on (blocks, model and logic) | 0.038 % | 0.082 % | 0.159 % | 0.05 % |
+| Time to lock, worse of the two starts, ring noise on (blocks, model and logic) | 17.30 µs | 17.39 µs | 14.20 µs | 40 µs |
 | Model eye height and width against the transistors (lane) | 6.9, 6.5 % | 5.6, 7.4 % | 0.5, 2.2 % | 20 % |
 | AMI eye height and width against the transistors (lane) | 6.3, 6.0 % | 5.3, 7.4 % | 0.5, 2.2 % | 20 % |
-| BER estimate, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise (blocks, model) | below 1e-40 | below 1e-40 | below 1e-40 | 1e-12 (stretch) |
-| Logic bench: failed checks, cases, unknown outputs after reset (logic, model) | 2, 19, 0 | | | 0, 6 or more, 0 |
+| BER estimate at the eye middle, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop's phase error (blocks, model and logic) | 10^-1.4 | 10^-1.5 | 10^-1.4 | 1e-12 (stretch) |
+| Eye height and width at 1e-12, 1 mVrms noise and 0.01 UIrms RJ (blocks, model) | 101 mV, 0.61 UI | 124 mV, 0.71 UI | 107 mV, 0.65 UI | |
+| Width left at 1e-12 after the jitter budget's terms (blocks, model and logic) | -0.32 UI | -0.32 UI | -0.32 UI | positive (plan) |
+| Ring's own and DAC's phase walk κ (blocks, schematic) | 1.73, 4.77 ps/√ns | 1.87, 4.97 ps/√ns | 1.61, 4.56 ps/√ns | |
+| Phase noise at 1 MHz, ring alone and with the DAC (blocks, schematic) | -74.0, -64.6 dBc/Hz | -73.5, -64.4 dBc/Hz | -73.9, -64.4 dBc/Hz | |
+| Ring's power and figure of merit (blocks, schematic) | 29.8 µW, 160.5 dB | 23.6 µW, 160.8 dB | 40.1 µW, 159.8 dB | 165 dB or less (own) |
+| Sampling-phase error over 100,000 updates, rms and peak, ring noise on (blocks, model and logic) | 0.286, 0.50 UI | 0.284, 0.50 UI | 0.286, 0.50 UI | 0.020 UI rms (own) |
+| Tracking dither without noise (blocks, model and logic) | 0.043 UIpp | 0.038 UIpp | 0.029 UIpp | |
+| Loop latency, sampling instant to the ring's frequency (blocks, model) | 5.9 ns | 7.8 ns | 6.1 ns | |
+| Logic bench: failed checks, cases, unknown outputs after reset, ring noise on (logic, model) | 15, 19, 0 | | | 0, 6 or more, 0 |
 | Routing violations of the logic (flow, layout) | 0 | | | 0 |
 | Setup and hold slack, slow corner, 5 % derate (flow, layout) | +0.005, +0.045 ns | | | 0 ns or more |
 | Setup and hold slack, fast corner, 5 % derate (flow, layout) | +0.463, +0.015 ns | | | 0 ns or more |
 
 A transient of 400 UI cannot show a low error rate, so the bit counts above prove only that
-those bits were right. The BER figure is the model's statistical estimate with the noise and
-jitter named in its row, clipped at 1e-40. The routed logic meets setup and hold at both
-corners with every data path register on clk1g (doc/notes/flow-vote-path.md). Three rows stand
-open in `signoff/pending`. The lane's ring row misses at ff, where the loop toggled the fine
-DAC's five-bit carry (doc/notes/lane-ring-major-carry.md). Two more are printed with their best
-figures, and the analysis and three attempts of each are in doc/notes. The logic bench's
+those bits were right. ngspice's transients are noiseless, so the ring's and the DAC's noise is
+measured apart by the blocks bench, from a .noise run of `ring_dac` and from the ring's impulse
+sensitivity in short runs, and carried by the model. With it, the logic's tracking gear loses the
+phase: the loop model's best step still leaves 0.24 UI rms, and the BER estimate, the model's
+statistical figure with the noise and jitter named in its row, is far from 1e-12. The acquisition
+rows miss at ss and ff with the noise on, and the logic bench fails every case that needs the
+loop to hold lock (doc/notes/ring-noise-loop.md). The transistor lane carries no noise source yet
+and trains on a noiseless model. The routed logic meets setup and hold at both corners with
+every data path register on clk1g (doc/notes/flow-vote-path.md). The lane's ring row misses at
+ff, where the loop toggled the fine DAC's five-bit carry (doc/notes/lane-ring-major-carry.md).
+These rows stand open in `signoff/pending` with their figures. Two more are printed with their
+best figures, and the analysis and three attempts of each are in doc/notes. The logic bench's
 two end-code cases can't pass on the measured front end, whose least peaking code is flat and
 whose greatest code equalises twice the trace (doc/notes/logic-end-code-cases.md). The lane's
 own start-phase row reads -0.038, -0.051 and -0.026 UI against ±0.05 UI, because the slicers'
