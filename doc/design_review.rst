@@ -258,8 +258,9 @@ The table below lists every fault and its present cover.
      - The DAC by .noise of `ring_dac` alone, the ring by its impulse sensitivity at two charge
        sizes in short runs, and a seeded trrandom cross-check as `make ring-noise`, outside CI.
      - Ring κ 1.61 to 1.87 ps/√ns, linearity 0.992 to 0.997, figure of merit 159.8 to 160.8 dB
-       against the own row of 165 dB (blocks bench, schematic). The cross-check's table is in
-       doc/ring_noise.rst.
+       against the own row of 165 dB (blocks bench, schematic). The cross-check of `make
+       ring-noise` is built, but its run of four seeds was stopped at 187 ns of its 200 ns and
+       has not been repeated, so the 30 % agreement is not shown yet.
    * - RN5
      - The jitter budget started from the noiseless width at zero opening.
      - medium
