@@ -97,9 +97,10 @@ wire-load-study: deps all
 # ----------------------------------------------------------------------------
 # Seeded trrandom sources of the impulse-sensitivity run's device noise, in
 # 200 ns transients of the clocking block with its clock loads at tt. Each
-# seed costs 25 to 100 CPU minutes, so the seeds run four at a time.
+# run costs one to two CPU hours, so the seeds and the noiseless run go four
+# at a time.
 
-RING_NOISE_SEEDS := 1 2 3 4
+RING_NOISE_SEEDS := 1 2 3
 RING_NOISE_RUN   := $(BUILD)/ring_noise
 
 ring-noise: deps all

@@ -53,7 +53,7 @@ MAX_STEP = "2p"
 WORKERS = 2
 
 # cross-check
-SEEDS = (1, 2, 3, 4)
+SEEDS = (1, 2, 3)
 CROSS_STOP = 200e-9
 RANDOM_STEP = 10e-12            # trrandom hold time; shorter holds cost more CPU than they add
 AGREEMENT = 0.30
@@ -776,8 +776,8 @@ def cross_check(sims, out, seeds=SEEDS, stop=CROSS_STOP, jobs=4):
     (out / ".spiceinit").write_text(spiceinit)
     nodes = record["nodes"]
     densities = record["mean_densities_a2_per_hz"]
-    runs = {f"cross_seed{seed}": (seed, 1.0) for seed in seeds}
-    runs["cross_noiseless"] = (seeds[0], 0.0)
+    runs = {"noiseless": (seeds[0], 0.0)}
+    runs.update({f"seeded_{seed}": (seed, 1.0) for seed in seeds})
 
     def one(item):
         name, (seed, scale) = item
@@ -796,7 +796,7 @@ def cross_analysis(record, results, seeds, stop):
     period = record["period_s"]
 
     # edges of every node in both directions, at the noiseless run's half swing
-    clean = results["cross_noiseless"][0]
+    clean = results["noiseless"][0]
     levels = mid_levels(clean, nodes, stop / 2)
     first = 2 * period
     count = int((stop - first) / period) - 2
@@ -811,7 +811,7 @@ def cross_analysis(record, results, seeds, stop):
     clean_edges = edges_of(clean)
     differences = []
     for seed in seeds:
-        noisy = edges_of(results[f"cross_seed{seed}"][0])
+        noisy = edges_of(results[f"seeded_{seed}"][0])
         if np.any(np.abs(noisy - clean_edges) > period / 2):
             raise NoiseError(f"seed {seed}: an edge moved more than half a period, "
                              "so edges can't be paired")
@@ -878,9 +878,9 @@ def document(result, command, revision):
     allowed = f"{100 * AGREEMENT:.0f} %"
     sections = [
         ("Ring Noise Cross-Check", None, [
-            f"This document is written by `{command}` (benches/ring_noise.py) from its own runs. "
-            "They are schematic transients of the clocking block with every clock load at tt, "
-            f"made from the sources of revision {revision}."]),
+            f"This document is written by {command} from its own runs and the blocks run "
+            "before them. They are schematic transients of the clocking block with every clock "
+            f"load at tt, made from the sources of revision {revision}."]),
         ("1 Method", "=", [
             "The blocks bench measures the ring's own noise by impulse sensitivity. Three short "
             "noiseless runs of the clocking block, with the slicers, demux and divider on its "
@@ -960,7 +960,7 @@ def main(argv=None):
         result = cross_check(args.sims, args.out, args.seeds, args.stop, args.jobs)
         (Path(args.out) / "cross_check.json").write_text(json.dumps(result, indent=1) + "\n")
         if args.doc:
-            command = "make ring-noise"
+            command = "benches/ring_noise.py, the second step of `make ring-noise`,"
             Path(args.doc).write_text(document(result, command, source_revision(root)))
     except (NoiseError, blocks_sims.BlockError, measure.MeasureError) as error:
         print(f"ring_noise: {error}", file=sys.stderr)
