@@ -35,6 +35,7 @@ blocks: deps all
 # request, from the run folders that make lane and make blocks leave, or
 # from lane runs at tt, ss and ff named by LANE_RUNS.
 LANE_RUNS ?= $(BUILD)/signoff/rx.sim.lane/spec/lane
+BLOCKS_RUNS ?= $(BUILD)/signoff/rx.sim.blocks/spec/blocks
 
 eye-plot:
 	$(PYTHON) benches/plot_eye.py $(LANE_RUNS)/tt doc/lane_eye_tt.png \
@@ -65,13 +66,18 @@ layout-plot:
 	  flow/plot_layout.py $(FLOW_RUN)/work/results/asap7/rx_logic/base/6_final.gds doc/logic_layout.png
 
 # The board team's example model, from the lane runs of
-# 'signoff sim signoff/rx.toml lane --corner tt,ss,ff' at the trained tt code.
+# 'signoff sim signoff/rx.toml lane --corner tt,ss,ff' at the trained tt code,
+# with the ring noise that the blocks runs of
+# 'signoff sim signoff/rx.toml blocks --corner tt,ss,ff' measured (the lane
+# runs no noise runs).
 
 ami-example:
 	$(PYTHON) benches/ami_model.py $(LANE_RUNS)/tt/params_corrected.json \
 	  $(LANE_RUNS)/ss/params_corrected.json $(LANE_RUNS)/ff/params_corrected.json \
 	  --peak $$(sed -n 's/^ctle_peak = //p' $(LANE_RUNS)/tt/command.log | tail -1) --out ami \
-	  --remade-by "make ami-example, from the lane runs of signoff sim signoff/rx.toml lane --corner tt,ss,ff"
+	  --noise-from $(BLOCKS_RUNS)/tt/params.json $(BLOCKS_RUNS)/ss/params.json \
+	  $(BLOCKS_RUNS)/ff/params.json \
+	  --remade-by "make ami-example, from the lane and blocks runs of signoff sim signoff/rx.toml lane blocks --corner tt,ss,ff"
 
 # ----------------------------------------------------------------------------
 # Wire-load study

@@ -289,12 +289,22 @@ def model_runs(params, result, workdir, corner):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    argparse.ArgumentParser(description="block runs, model and training").parse_args(argv)
+    parser = argparse.ArgumentParser(description="block runs, model and training")
+    parser.add_argument("--part", choices=("all", "ring", "ring-noise"), default="all",
+                        help="all: every block run, the model and training; ring: the ring's "
+                             "and the DAC's static runs alone (reach, steps, supply); "
+                             "ring-noise: those and the noise runs")
+    args = parser.parse_args(argv)
     clock = command.CpuClock()
     try:
         env = command.environment()
-        result = blocks(Path.cwd(), env["header"], env["netlist"], env["workdir"], env["vdd"],
-                        env["corner"])
+        if args.part in ("ring", "ring-noise"):
+            result = blocks_sims.ring_part(Path.cwd(), env["header"], env["netlist"],
+                                           env["workdir"], env["vdd"],
+                                           noise=args.part == "ring-noise")
+        else:
+            result = blocks(Path.cwd(), env["header"], env["netlist"], env["workdir"],
+                            env["vdd"], env["corner"])
     except command.CommandError as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 2

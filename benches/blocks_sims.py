@@ -808,6 +808,19 @@ def largest_step_pct(table):
     return float(np.max(np.abs(steps))), float(np.min(steps))
 
 
+def band_step_least_pct(table):
+    """Least rise of the ring frequency from one band to the next, at fine code 0, in %.
+
+    The band search takes the frequency to rise with the band code, so a
+    step that falls shows as a negative figure.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)) \
+            or not np.all(table[:, 0] > 0):
+        raise BlockError("the ring table has no two bands of positive frequency")
+    return 100 * float(np.min(table[1:, 0] / table[:-1, 0] - 1))
+
+
 def code_for_frequency(table, target):
     """Band and fine code that put the ring at a target frequency.
 
@@ -922,6 +935,7 @@ def ring_runs(bench, input_cm):
         "dac_superposition_ppm": superposition_ppm,
         "fine_span_least_pct": 100 * float(np.min(table[:, -1] / table[:, 0] - 1)),
         "band_step_most_pct": 100 * float(np.max(table[1:, 0] / table[:-1, 0] - 1)),
+        "band_step_least_pct": band_step_least_pct(table),
     }
     figures.update(reach_figures(table, amps, voltage_of, bench.vdd))
     return ring, figures
@@ -1150,10 +1164,15 @@ def cpu_figures(cpu):
     return figures
 
 
-def run(root, header, netlist, workdir, vdd, corner):
-    """Every block run at one corner; returns the model's parameters and the figures."""
+def run(root, header, netlist, workdir, vdd, corner, noise=True):
+    """Every block run at one corner; returns the model's parameters and the figures.
+
+    With noise False the ring's and the DAC's noise runs are left out, and
+    the ring entry has no noise: for a bench whose model runs noiseless.
+    """
     started = time.monotonic()
     bench = Bench(root, header, netlist, workdir, vdd)
+    noise_figures = {}
     try:
         frontend, input_cm, frontend_power = frontend_run(bench)
 
@@ -1163,7 +1182,8 @@ def run(root, header, netlist, workdir, vdd, corner):
             slicer, slicer_figures = slicer_runs(bench, input_cm)
             demux, demux_figures = demux_run(bench)
             ring, ring_figures = ring_future.result()
-        ring["noise"], noise_figures = ring_noise.measure_noise(bench, ring_figures)
+        if noise:
+            ring["noise"], noise_figures = ring_noise.measure_noise(bench, ring_figures)
     except (measure.MeasureError, frontend_post.PostError) as error:
         raise BlockError(str(error)) from error
 
@@ -1179,3 +1199,24 @@ def run(root, header, netlist, workdir, vdd, corner):
     figures.update(cpu_figures(bench.cpu))
     figures["wall_blocks_s"] = time.monotonic() - started
     return params, {name: float(value) for name, value in figures.items()}
+
+
+def ring_part(root, header, netlist, workdir, vdd, noise=False):
+    """The ring's and the DAC's static runs alone: reach, DAC and band steps, supply.
+
+    The front end runs first for the slicers' input common mode, which the
+    ring's loaded run needs. With noise, the ring's and the DAC's noise runs
+    follow.
+    """
+    started = time.monotonic()
+    bench = Bench(root, header, netlist, workdir, vdd)
+    try:
+        _, input_cm, _ = frontend_run(bench)
+        _, figures = ring_runs(bench, input_cm)
+        if noise:
+            figures.update(ring_noise.measure_noise(bench, figures)[1])
+    except (measure.MeasureError, frontend_post.PostError) as error:
+        raise BlockError(str(error)) from error
+    figures.update(cpu_figures(bench.cpu))
+    figures["wall_blocks_s"] = time.monotonic() - started
+    return {name: float(value) for name, value in figures.items()}

@@ -459,7 +459,8 @@ def lane(root, header, netlist, workdir, vdd, corner):
     result = {}
 
     # block runs and the model
-    params, figures = blocks_sims.run(root, header, netlist, workdir / "blocks", vdd, corner)
+    params, figures = blocks_sims.run(root, header, netlist, workdir / "blocks", vdd, corner,
+                                      noise=False)
     (workdir / "params.json").write_text(json.dumps(params) + "\n")
     result.update(figures)
 

@@ -15,9 +15,12 @@ boost, and both were mended in the cells. Every figure below is a pre-layout fig
 ===========
 
 The crossings are defined in the table below. They are the corners of the configuration
-`signoff/rx_crossed.toml`, which runs the frontend, ringstart and blocks benches of the sign-off
-configuration, includes no locked limits, and holds the project's own rows for the cases that
-failed here. CI runs it after `signoff/rx.toml`. ff_hot_high, the fastest case of the ring, was
+`signoff/rx_crossed.toml`, which includes no locked limits and holds the project's own rows for
+the cases that failed here. CI runs it after `signoff/rx.toml`, with the frontend and ringstart
+benches and the ring bench, which is the blocks bench's ring and DAC runs alone (`python3
+benches/blocks.py --part ring`), since the rows there judge the ring's reach and not the
+model's training. The figures below come from the runs named with them, which ran the whole
+blocks bench. ff_hot_high, the fastest case of the ring, was
 added after a review of the first band change (doc/design_review.rst, CR1).
 
 .. list-table::

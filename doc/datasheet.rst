@@ -242,6 +242,9 @@ this release. Each figure's row names its bench, and the bench names its run.
    * - flow
      - `python3 benches/flow.py`, the command of bench `flow`
      - the logic's layout
+   * - ring
+     - `signoff sim signoff/rx.toml ring --corner tt,ss,ff`, the blocks bench's ring and DAC runs alone
+     - schematic
    * - crossed
      - `signoff sim signoff/rx_crossed.toml frontend blocks ringstart` (doc/crossed_corners.rst, run CB)
      - schematic, model and logic
@@ -455,9 +458,11 @@ The eye at the slicer input at tt is shown below, over the compared bits.
 4.4 Crossed Corners
 -------------------
 
-The blocks were also run at five crossings of the supply, temperature and passive ranges, in
-`signoff/rx_crossed.toml`, which CI runs. The table below gives the figures that decide the
-design there. doc/crossed_corners.rst gives every figure.
+The blocks were also run at five crossings of the supply, temperature and passive ranges. The
+table below gives the figures that decide the design there, from run CB of the whole blocks
+bench. CI runs the crossings in `signoff/rx_crossed.toml` with the frontend, ringstart and ring
+benches, the last being the blocks bench's ring and DAC runs alone, which give the reach and
+DAC step rows. doc/crossed_corners.rst gives every figure.
 
 .. list-table::
    :header-rows: 1

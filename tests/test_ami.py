@@ -687,3 +687,25 @@ def test_ami_eye_with_ring_noise(library, tmp_path):
     assert noisy[:2] == quiet[:2]
     assert noisy[2]["ami_phase_drift_ui"] != quiet[2]["ami_phase_drift_ui"]
     assert abs(noisy[2]["ami_clock_period_ui"] - 1) < 0.01
+
+
+def test_noise_taken_from_blocks_sets_by_corner():
+    quiet = three_corners()
+    figures = [(3.0e-8, 1.7e-7, 90e6), (4.0e-8, 2.2e-7, 70e6), (2.5e-8, 1.4e-7, 110e6)]
+    noisy = [with_noise(each, *noise) for each, noise in zip(three_corners(), figures)]
+    ami_model.take_noise(quiet, noisy)
+    for each, (ring_kappa, dac_kappa, dac_corner) in zip(quiet, figures):
+        assert ami_model.ring_noise(each) == {"ring_kappa": ring_kappa, "dac_kappa": dac_kappa,
+                                              "dac_corner": dac_corner}
+
+
+def test_noise_from_blocks_sets_fails_on_mismatch():
+    figures = [(3.0e-8, 1.7e-7, 90e6), (4.0e-8, 2.2e-7, 70e6), (2.5e-8, 1.4e-7, 110e6)]
+    noisy = [with_noise(each, *noise) for each, noise in zip(three_corners(), figures)]
+    with pytest.raises(ami_model.FitError, match="2 noise sets for 3 corners"):
+        ami_model.take_noise(three_corners(), noisy[:2])
+    with pytest.raises(ami_model.FitError, match="given for"):
+        ami_model.take_noise(three_corners(), noisy[::-1])
+    quiet = three_corners()
+    with pytest.raises(ami_model.FitError, match="has no ring noise"):
+        ami_model.take_noise(three_corners(), quiet)

@@ -361,6 +361,28 @@ def test_largest_step_over_bands_and_least_step_sign():
     assert least < 0
 
 
+def test_band_step_least_known_answer_and_either_order():
+    # bands 4.0, 4.4, 4.62 GHz: steps 10 % and 5 %, the least taken in both orders
+    rising = np.array([[4.0e9, 4.1e9], [4.4e9, 4.5e9], [4.62e9, 4.7e9]])
+    assert blocks_sims.band_step_least_pct(rising) == pytest.approx(5.0, rel=1e-9)
+    # steps 5 % and then 10 %
+    reordered = np.array([[4.0e9, 4.1e9], [4.2e9, 4.3e9], [4.62e9, 4.7e9]])
+    assert blocks_sims.band_step_least_pct(reordered) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_band_step_least_is_negative_for_a_falling_band():
+    # band bits swapped: band 1 slower than band 0
+    swapped = np.array([[4.4e9, 4.5e9], [4.0e9, 4.1e9], [4.8e9, 4.9e9]])
+    assert blocks_sims.band_step_least_pct(swapped) == pytest.approx(100 * (4.0 / 4.4 - 1))
+
+
+@pytest.mark.parametrize("table", [np.array([[4e9, 4.1e9]]), np.array([[4e9], [np.nan]]),
+                                   np.array([[0.0, 1.0], [4e9, 4.1e9]]), np.zeros(3)])
+def test_band_step_least_fails_on_a_garbled_table(table):
+    with pytest.raises(BlockError):
+        blocks_sims.band_step_least_pct(table)
+
+
 def test_operating_current_meets_the_load_line():
     # DAC: I = I0 - g V (two levels); ring: V = a I
     levels = (0.25, 0.35)
