@@ -325,6 +325,11 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 0.029 %
      - 0.029 %
      - 0.1 % or less
+   * - Least rise from one band code to the next, fine code 0 (ring, schematic)
+     - 4.45 %
+     - 3.72 %
+     - 4.56 %
+     - 2 % or more (own row)
    * - Frequency error after lock, 10 % above and below, 300 ppm off, ring noise on (blocks, model and logic)
      - 0.038 %
      - 0.082 %
