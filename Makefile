@@ -10,7 +10,7 @@ CELLS  := $(basename $(notdir $(wildcard cells/*.sch)))
 NETS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 
 .PHONY: all deps cells kit channel channel-plot rtl ami ami-example lane blocks eye-plot training-plot layout-plot \
-        bathtub-plot model-params test wire-load-study ring-noise clean
+        bathtub-plot model-params test wire-load-study ring-noise lane-noise clean
 
 all: cells kit channel rtl ami
 
@@ -108,6 +108,11 @@ wire-load-study: deps all
 
 RING_NOISE_SEEDS := 1 2 3
 RING_NOISE_RUN   := $(BUILD)/ring_noise
+
+# The transistor lane with seeded trrandom sources of the ring's and the DAC's
+# noise, measured by the bench's own block runs. Not a CI gate.
+lane-noise: deps all
+	signoff sim signoff/rx_lane_noise.toml lane --corner tt,ss,ff
 
 ring-noise: deps all
 	signoff sim signoff/rx.toml blocks --corner tt --out $(RING_NOISE_RUN)/blocks \

@@ -19,8 +19,10 @@ import ami_eye  # noqa: E402
 import blocks_sims  # noqa: E402
 import command  # noqa: E402
 import measure  # noqa: E402
+import ring_noise  # noqa: E402
 import train  # noqa: E402
 from model import eye as eye_model  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 from model.ring import RingModel  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -69,6 +71,56 @@ STATE_FREE = ["xrx.xck.xb"]
 
 class LaneError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Ring noise sources
+# ----------------------------------------------------------------------------
+
+NOISE_RECORD = "noise_isf.json"
+NOISE_HOLD = ring_noise.RANDOM_STEP
+SLICE = "xrx."          # the blocks run's clocking instance xck sits in the slice
+
+
+def noise_lines(record, seed, prefix=SLICE):
+    """Seeded trrandom sources of a blocks run's measured noise in the slice's clocking block.
+
+    Each ring node takes a white current of its cycle-averaged device noise.
+    The DAC's white output noise reaches vring through a first-order low-pass
+    at its measured corner, made in the bench by 1 ohm and a capacitor.
+    """
+    try:
+        nodes = [prefix + node for node in record["nodes"]]
+        densities = {prefix + node: float(record["mean_densities_a2_per_hz"][node])
+                     for node in record["nodes"]}
+        white = float(record["dac_white_a2_per_hz"])
+        corner = float(record["dac_corner_hz"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LaneError(f"the noise record lacks an entry: {error}") from error
+    if not nodes or not all(value > 0 for value in densities.values()) \
+            or not white > 0 or not corner > 0:
+        raise LaneError("the noise record needs ring nodes and positive densities and corner")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise LaneError(f"the noise seed must be a positive whole number, not {seed!r}")
+    sigma = np.sqrt(white / (2 * NOISE_HOLD))
+    return [f".option seed={seed}",
+            *ring_noise.noise_sources(nodes, densities),
+            f"idac_noise 0 dac_noise dc 0 trrandom(2 {NOISE_HOLD:.3e} 0 {sigma:.6e} 0)",
+            "rdac_noise dac_noise 0 1",
+            f"cdac_noise dac_noise 0 {1 / (2 * np.pi * corner):.6e}",
+            f"gdac_noise 0 {prefix}xck.vring dac_noise 0 1"]
+
+
+def model_phase_error(params, band, fine, seed, cycles, start_ui):
+    """The loop model's sampling-phase error with the ring's noise, seeded, from start_ui."""
+    table = np.asarray(params["ring"]["frequency_hz"], dtype=float)
+    fine = min(max(int(fine), 1), table.shape[1] - 2)
+    loop = loop_model.Loop(lsb_pct=train.harness.local_step_pct(table, band, fine),
+                           demux_cycles=int(params["demux"]["latency_cycles"]),
+                           tau_s=float(params["ring"]["tau_s"]))
+    phase = loop_model.simulate(loop, [loop.step_pct()], params["ring"]["noise"], cycles=cycles,
+                                seed=seed, start_ui=start_ui)[:, 0]
+    return loop_model.error_figures(phase)
 
 
 # ----------------------------------------------------------------------------
@@ -452,7 +504,8 @@ def trained_codes(state):
     return int(state["band"]), integ, int(state["peak"]), int(state["gain"])
 
 
-def lane(root, header, netlist, workdir, vdd, corner):
+def lane(root, header, netlist, workdir, vdd, corner, noise_seed=None):
+    """The trained lane; with noise_seed, the ring's and the DAC's noise in its transient."""
     workdir = Path(workdir)
     spiceinit(workdir)
     deck = Deck(root, header, netlist, workdir, vdd)
@@ -460,9 +513,14 @@ def lane(root, header, netlist, workdir, vdd, corner):
 
     # block runs and the model
     params, figures = blocks_sims.run(root, header, netlist, workdir / "blocks", vdd, corner,
-                                      noise=False)
+                                      noise=noise_seed is not None)
     (workdir / "params.json").write_text(json.dumps(params) + "\n")
     result.update(figures)
+    sources = []
+    if noise_seed is not None:
+        record = json.loads((workdir / "blocks" / NOISE_RECORD).read_text())
+        sources = noise_lines(record, noise_seed)
+    result["lane_noise_seed"] = noise_seed or 0
 
     # first training, then the whole slice at its code; the transistor lane
     # carries no noise sources, so the model that trains it carries none
@@ -528,7 +586,7 @@ def lane(root, header, netlist, workdir, vdd, corner):
     loop_cpu = loop_clock.seconds()
     codes = codes_for(band_lane, None, peak, gain)
     body = deck.transmitter(sent, start) + deck.slice(codes) + deck.loop(library, integ >> 8)
-    path = deck.write("lane", body, stop, "lane.raw", ic=state, shunt=True)
+    path = deck.write("lane", body + sources, stop, "lane.raw", ic=state, shunt=True)
     lane_cpu = run_spice(path, workdir / "lane.log")
     waves = measure.read_raw(workdir / "lane.raw")
     figures, window = judge(waves, sent, start, vdd, sampling_delay)
@@ -542,6 +600,13 @@ def lane(root, header, netlist, workdir, vdd, corner):
     result["trained_phase_middle_ui"] = measure.wrap_ui(trained["phase_ui"] - model_middle)
     result["start_phase_error_ui"] = measure.wrap_ui(figures["sampling_phase_middle_ui"]
                                                      - result["trained_phase_middle_ui"])
+    if noise_seed is not None:
+        cycles = int(round((window["last"] - window["first"]) / (16 * UNIT)))
+        model = model_phase_error(params, band_lane, integ >> 8, noise_seed,
+                                  max(cycles, loop_model.UPDATE_CYCLES),
+                                  result["trained_phase_middle_ui"])
+        result["model_sampling_error_rms_ui"] = model["rms_ui"]
+        result["model_sampling_error_peak_ui"] = model["peak_ui"]
 
     # ring against the corrected model over the compared bits
     code_trace = fine_codes(waves, vdd)
@@ -635,6 +700,7 @@ def judge(waves, sent, start, vdd, sampling_delay):
     drift = measure.phase_drift(ring, eye_centre, UNIT)
     sampling = measure.grid_phase(ring[:4], eye_centre, UNIT)
     sampling_middle = measure.grid_phase(ring[:4], centre + middle * UNIT, UNIT)
+    errors = measure.edge_phases(ring, centre + middle * UNIT, UNIT)
 
     current = -vector(waves, "i(vrx)") if "i(vrx)" in waves else -waves["vrx#branch"]
     energy = measure.energy_per_bit(time_axis, current, vdd, first_time, last_time, BIT_RATE)
@@ -653,6 +719,9 @@ def judge(waves, sent, start, vdd, sampling_delay):
         "eye_middle_phase_ui": middle,
         "sampling_phase_middle_ui": sampling_middle,
         "phase_drift_ui": drift,
+        "sampling_error_rms_ui": float(np.sqrt(np.mean(errors ** 2))),
+        "sampling_error_peak_ui": float(np.max(np.abs(errors))),
+        "sampling_edges": len(errors),
         "ring_ghz": measure.frequency(ring) / 1e9,
         "energy_pj_per_bit": energy,
         "slicer_mean_diff_mv": 1e3 * mean_diff,
@@ -683,17 +752,21 @@ def loop_latency(waves, code_trace, window, params, vdd):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    argparse.ArgumentParser(description="transistor lane bench").parse_args(argv)
+    parser = argparse.ArgumentParser(description="transistor lane bench")
+    parser.add_argument("--noise-seed", type=int, metavar="SEED",
+                        help="seed of trrandom sources of the ring's and the DAC's measured noise "
+                             "in the lane's transient; without it the lane is noiseless")
+    args = parser.parse_args(argv)
     clock = command.CpuClock()
     try:
         env = command.environment()
         result = lane(Path.cwd(), env["header"], env["netlist"], env["workdir"], env["vdd"],
-                      env["corner"])
+                      env["corner"], noise_seed=args.noise_seed)
     except command.CommandError as error:
         print(f"lane: {error}", file=sys.stderr)
         return 2
     except (LaneError, measure.MeasureError, train.harness.HarnessError, blocks_sims.BlockError,
-            ValueError) as error:
+            ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     result["cpu_seconds"] = clock.seconds()

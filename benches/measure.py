@@ -326,6 +326,16 @@ def grid_phase(edges, reference, unit):
     return float(np.angle(mean) / (2 * np.pi))
 
 
+def edge_phases(edges, reference, unit):
+    """Phase of each edge against the grid reference + k*unit, in UI from -0.5 to 0.5."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edge phases need one or more finite edges")
+    if not unit > 0:
+        raise MeasureError(f"edge phases need a positive unit, not {unit!r}")
+    return (edges - reference) / unit - np.round((edges - reference) / unit)
+
+
 def wrap_ui(phase):
     """A phase in UI wrapped to -0.5 up to 0.5."""
     return float((phase + 0.5) % 1.0 - 0.5)

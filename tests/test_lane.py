@@ -159,3 +159,61 @@ def test_restart_offset_of_a_shifted_edge():
     probe = np.array([0.5e-9, 0.75e-9 - 3e-12, 1.0e-9 - 3e-12])
     assert lane.restart_offset(settled, probe, 4e9) == pytest.approx(-3e-12, abs=1e-15)
     assert lane.restart_offset(settled, probe + 6e-12, 4e9) == pytest.approx(3e-12, abs=1e-15)
+
+
+def noise_record():
+    return {"nodes": ["xck.p1", "xck.n1"],
+            "mean_densities_a2_per_hz": {"xck.p1": 4.0e-23, "xck.n1": 1.0e-23},
+            "dac_white_a2_per_hz": 8.0e-22, "dac_corner_hz": 80e6}
+
+
+def source_sigma(line):
+    return float(re.search(r"trrandom\(2 \S+ 0 (\S+) 0\)", line).group(1))
+
+
+def test_noise_lines_sizes_and_nodes():
+    lines = lane.noise_lines(noise_record(), 3)
+    assert lines[0] == ".option seed=3"
+    ring = [line for line in lines if line.startswith("inoise")]
+    assert [line.split()[2] for line in ring] == ["xrx.xck.p1", "xrx.xck.n1"]
+    hold = lane.NOISE_HOLD
+    # a held gaussian of sigma and hold h has a one-sided density of 2 sigma^2 h
+    assert 2 * source_sigma(ring[0]) ** 2 * hold == pytest.approx(4.0e-23, rel=1e-5)
+    assert source_sigma(ring[0]) == pytest.approx(2 * source_sigma(ring[1]), rel=1e-5)
+    dac = next(line for line in lines if line.startswith("idac_noise"))
+    assert 2 * source_sigma(dac) ** 2 * hold == pytest.approx(8.0e-22, rel=1e-5)
+    capacitor = next(line for line in lines if line.startswith("cdac_noise")).split()
+    assert 1 / (2 * np.pi * 1.0 * float(capacitor[3])) == pytest.approx(80e6, rel=1e-5)
+    assert next(line for line in lines if line.startswith("gdac_noise")).split()[2] == "xrx.xck.vring"
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.pop("dac_corner_hz"),
+    lambda record: record["mean_densities_a2_per_hz"].pop("xck.n1"),
+    lambda record: record.update(dac_white_a2_per_hz=-1.0),
+    lambda record: record.update(nodes=[]),
+    lambda record: record.update(dac_corner_hz="fast"),
+])
+def test_noise_lines_fail_on_garbled_record(change):
+    record = noise_record()
+    change(record)
+    with pytest.raises(lane.LaneError):
+        lane.noise_lines(record, 1)
+
+
+@pytest.mark.parametrize("seed", [0, -2, 1.5, True, "1"])
+def test_noise_lines_fail_on_bad_seed(seed):
+    with pytest.raises(lane.LaneError):
+        lane.noise_lines(noise_record(), seed)
+
+
+def test_model_phase_error_grows_with_the_noise():
+    from model import params
+    quiet = params.synthetic()
+    quiet["ring"]["noise"] = {"ring_kappa_s": 0.0, "dac_kappa_s": 0.0, "dac_corner_hz": 80e6}
+    noisy = params.synthetic()
+    noisy["ring"]["noise"] = {"ring_kappa_s": 5e-8, "dac_kappa_s": 1.5e-7, "dac_corner_hz": 80e6}
+    calm = lane.model_phase_error(quiet, 5, 512, 1, 400, 0.0)
+    walked = lane.model_phase_error(noisy, 5, 512, 1, 400, 0.0)
+    assert calm["rms_ui"] < 0.02
+    assert walked["rms_ui"] > 2 * calm["rms_ui"]

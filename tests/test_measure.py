@@ -360,3 +360,19 @@ def test_eye_middle_ignores_which_hump_is_taller():
 def test_eye_middle_of_a_closed_eye_fails():
     with pytest.raises(measure.MeasureError):
         measure.eye_middle(np.linspace(-0.5, 0.5, 11), -np.ones(11))
+
+
+def test_edge_phases_known_offsets_and_sign():
+    unit = 62.5e-12
+    edges = 1e-9 + unit * np.array([4.2, 8.0, 11.7, 16.45])
+    phases = measure.edge_phases(edges, 1e-9, unit)
+    assert phases == pytest.approx([0.2, 0.0, -0.3, 0.45], abs=1e-9)
+    assert measure.edge_phases(edges, 1e-9 + 0.1 * unit, unit) == pytest.approx(
+        [0.1, -0.1, -0.4, 0.35], abs=1e-9)
+
+
+@pytest.mark.parametrize("edges, unit", [([], 62.5e-12), ([1e-9, np.nan], 62.5e-12),
+                                         ([[1e-9]], 62.5e-12), ([1e-9], 0.0)])
+def test_edge_phases_fail_on_garbled_input(edges, unit):
+    with pytest.raises(measure.MeasureError):
+        measure.edge_phases(edges, 0.0, unit)
