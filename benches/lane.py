@@ -700,7 +700,7 @@ def judge(waves, sent, start, vdd, sampling_delay):
     drift = measure.phase_drift(ring, eye_centre, UNIT)
     sampling = measure.grid_phase(ring[:4], eye_centre, UNIT)
     sampling_middle = measure.grid_phase(ring[:4], centre + middle * UNIT, UNIT)
-    errors = measure.edge_phases(ring, centre + middle * UNIT, UNIT)
+    edge_errors = measure.edge_phases(ring, centre + middle * UNIT, UNIT)
 
     current = -vector(waves, "i(vrx)") if "i(vrx)" in waves else -waves["vrx#branch"]
     energy = measure.energy_per_bit(time_axis, current, vdd, first_time, last_time, BIT_RATE)
@@ -719,9 +719,9 @@ def judge(waves, sent, start, vdd, sampling_delay):
         "eye_middle_phase_ui": middle,
         "sampling_phase_middle_ui": sampling_middle,
         "phase_drift_ui": drift,
-        "sampling_error_rms_ui": float(np.sqrt(np.mean(errors ** 2))),
-        "sampling_error_peak_ui": float(np.max(np.abs(errors))),
-        "sampling_edges": len(errors),
+        "sampling_error_rms_ui": float(np.sqrt(np.mean(edge_errors ** 2))),
+        "sampling_error_peak_ui": float(np.max(np.abs(edge_errors))),
+        "sampling_edges": len(edge_errors),
         "ring_ghz": measure.frequency(ring) / 1e9,
         "energy_pj_per_bit": energy,
         "slicer_mean_diff_mv": 1e3 * mean_diff,

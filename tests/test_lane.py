@@ -217,3 +217,67 @@ def test_model_phase_error_grows_with_the_noise():
     walked = lane.model_phase_error(noisy, 5, 512, 1, 400, 0.0)
     assert calm["rms_ui"] < 0.02
     assert walked["rms_ui"] > 2 * calm["rms_ui"]
+
+
+def ideal_lane(offsets_ui, delay_bits=32, latency=100e-12, sampling_delay=5e-12, supply_ma=4.0):
+    """Waves of an ideal lane: NRZ at the slicer input, ck0 edges offset from the eye centres."""
+    unit = lane.UNIT
+    start, stop = 0.5e-9, 25e-9
+    time = np.arange(0.0, stop, 1e-12)
+    sent = lane.measure.prbs7(int(np.ceil((stop - start) / unit)), lane.SEED)
+    symbol = 2.0 * np.asarray(sent) - 1.0
+
+    # slicer input: 20 ps linear edges centred on the bit boundaries
+    launch = start + latency + np.arange(len(sent)) * unit
+    value = np.interp(time, np.repeat(launch, 2) + np.tile([-10e-12, 10e-12], len(sent)),
+                      np.repeat(np.concatenate(([symbol[0]], symbol[:-1])), 2)
+                      * np.tile([1, 0], len(sent)) + np.repeat(symbol, 2) * np.tile([0, 1], len(sent)))
+    value = 0.1 * value
+
+    # ck0 rising at the eye centre of every fourth bit, less the slicer's delay
+    centres = launch[::4] + 0.5 * unit
+    rises = centres - sampling_delay + np.resize(offsets_ui, len(centres)) * unit
+    ck0 = np.zeros_like(time)
+    for rise in rises:
+        ck0 = np.where((time >= rise) & (time < rise + 2 * unit), 0.7, ck0)
+
+    # clk1g and the words: bit i of the word at edge j is sent[16 j + i - delay_bits]
+    edges = np.arange(1e-9, stop, 1e-9)
+    clk1g = np.where((time % 1e-9) < 0.5e-9, 0.7, 0.0)
+    waves = {"time": time, "clk1g": clk1g, "xrx.ck0": ck0,
+             "xrx.slp": 0.35 + value / 2, "xrx.sln": 0.35 - value / 2,
+             "vrx#branch": np.full_like(time, -1e-3 * supply_ma)}
+    for bit in range(16):
+        level = np.zeros_like(time)
+        for word, edge in enumerate(edges):
+            index = 16 * word + bit - delay_bits
+            if 0 <= index < len(sent) and sent[index]:
+                level = np.where((time >= edge - 0.9e-9) & (time < edge + 0.1e-9), 0.7, level)
+        waves[f"data{bit}"] = level
+    return waves, sent, start
+
+
+def test_judge_of_an_ideal_lane_known_figures():
+    waves, sent, start = ideal_lane([0.05, 0.15])
+    figures, window = lane.judge(waves, sent, start, 0.7, 5e-12)
+    assert figures["bit_errors"] == 0 and figures["bits_checked"] >= lane.MIN_CHECKED
+    assert figures["eye_height_mv"] == pytest.approx(200, rel=0.02)
+    assert figures["sampling_phase_middle_ui"] == pytest.approx(0.10, abs=0.01)
+    assert figures["sampling_error_rms_ui"] == pytest.approx(np.sqrt((0.05 ** 2 + 0.15 ** 2) / 2), abs=0.01)
+    assert figures["sampling_error_peak_ui"] == pytest.approx(0.15, abs=0.01)
+    assert figures["energy_pj_per_bit"] == pytest.approx(0.7 * 4e-3 / 16e9 * 1e12, rel=1e-3)
+    assert window["last"] > window["first"]
+
+
+def test_judge_of_an_early_lane_reads_a_negative_phase():
+    waves, sent, start = ideal_lane([-0.15, -0.05])
+    figures, _ = lane.judge(waves, sent, start, 0.7, 5e-12)
+    assert figures["sampling_phase_middle_ui"] == pytest.approx(-0.10, abs=0.01)
+    assert figures["sampling_error_peak_ui"] == pytest.approx(0.15, abs=0.01)
+
+
+def test_judge_counts_a_flipped_bit():
+    waves, sent, start = ideal_lane([0.1])
+    waves["data5"] = 0.7 - waves["data5"]
+    figures, _ = lane.judge(waves, sent, start, 0.7, 5e-12)
+    assert figures["bit_errors"] > 0
