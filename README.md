@@ -71,8 +71,10 @@ sensitivity in short runs, and carried by the model. With it, the logic's tracki
 phase: the loop model's best step still leaves 0.24 UI rms, and the BER estimate, the model's
 statistical figure with the noise and jitter named in its row, is far from 1e-12. The acquisition
 rows miss at ss and ff with the noise on, and the logic bench fails every case that needs the
-loop to hold lock (doc/notes/ring-noise-loop.md). The transistor lane carries no noise source yet
-and trains on a noiseless model. The routed logic meets setup and hold at both corners with
+loop to hold lock (doc/notes/ring-noise-loop.md). The transistor lane runs noiseless in CI and
+trains on a noiseless model. With seeded sources of the measured noise in its transient (`make
+lane-noise`), one run at tt carried its 336 bits without error, but its phase drifted 0.23 UI
+and three of its own rows missed (doc/notes/lane-noise-today.md). The routed logic meets setup and hold at both corners with
 every data path register on clk1g (doc/notes/flow-vote-path.md). The lane's ring row misses at
 ff, where the loop toggled the fine DAC's five-bit carry (doc/notes/lane-ring-major-carry.md).
 These rows stand open in `signoff/pending` with their figures. Two more are printed with their
@@ -104,6 +106,12 @@ Verilator and `signoff`, two commands do all the set-up.
 
 `make lane` prints every lane figure at tt and judges the lane's rows there.
 
+`make lane-noise` runs the lane at tt, ss and ff with seeded trrandom sources of the ring's and
+the DAC's noise in its transient, at the densities that the bench's own block runs measure.
+`make ring-noise` runs the blocks bench at tt and then the cross-check of the ring's noise, with
+seeded sources in 200 ns transients of the clocking block (doc/ring_noise.rst). Neither is part
+of CI.
+
 `make wire-load-study` runs the frontend, blocks, mismatch and lane benches at 0.15 and 0.3 fF of
 wire load and writes the table of doc/wire_load.rst. It takes about two CPU hours and is not
 part of CI.
@@ -125,8 +133,8 @@ The folders below hold the sources.
 | `rtl/` | the receiver logic `rx_logic` in SystemVerilog, and `lane_loop`, its phase loop for the lane |
 | `flow/` | the logic's flow script, configuration and constraints for the stock OpenROAD flow |
 | `ami/` | the IBIS-AMI model in C++, with its example `.ami` and `.ibs` files |
-| `benches/` | the frontend, blocks, mismatch, lane, logic, flow and ringstart benches, the block runs, the training harness, the AMI writer and loader, measurement code, the wire-load table and plots |
+| `benches/` | the frontend, blocks, ring, mismatch, lane, logic, flow and ringstart benches, the block runs, the training harness, the AMI writer and loader, measurement code, the wire-load table and plots |
 | `model/` | the channel model, and the NumPy model of the slice (eye, statistical eye, ring, cycle model) |
-| `signoff/` | the sign-off configuration, the configuration of the crossed corners, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the configurations of the crossed corners and of the lane with noise, the locked limits and the pending list |
 | `doc/` | datasheet, design review, logic description, crossed corners, wire-load study, design notes and plots |
 | `tests/` | pytest tests, the logic's unit tests (`tests/rtl`), fault patches and the inputs that they use |
