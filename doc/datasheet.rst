@@ -664,6 +664,15 @@ jitter left by the closed loop, the loop's phase error, the 0.04 UI kickback shi
 0.02 and 0.05 UI spacing and start terms. The noiseless tracking at tt lost lock once in its
 20,000 updates (doc/notes/logic-noiseless-lock-loss.md).
 
+The transistor lane was also run at tt with seeded trrandom sources of the same noise in its
+transient (`signoff sim signoff/rx_lane_noise.toml lane --corner tt`, seed 1, schematic with the
+model and logic). It carried 336 bits without error with an eye of 154 mV, but its phase drifted
+0.229 UI, the ring ran 0.087 % off the corrected model and the start phase was 0.089 UI off the
+trained phase, against the lane's own rows of 0.1 UI, 0.03 % and 0.05 UI. The sampling-phase
+error over its 77 data-clock edges was 0.095 UI rms and 0.170 UI at its peak, where the loop
+model gives 0.052 and 0.098 UI for the same seed over the same 20 clk1g cycles
+(doc/notes/lane-noise-today.md). CI runs the lane without the sources.
+
 5 Power
 =======
 
