@@ -248,6 +248,9 @@ this release. Each figure's row names its bench, and the bench names its run.
    * - crossed
      - `signoff sim signoff/rx_crossed.toml frontend blocks ringstart` (doc/crossed_corners.rst, run CB)
      - schematic, model and logic
+   * - lane with noise
+     - `signoff sim signoff/rx_lane_noise.toml lane --corner tt`, seed 1 (doc/notes/lane-noise-today.md)
+     - schematic lane with seeded noise sources, with the model and logic
 
 4.2 Specification
 -----------------
