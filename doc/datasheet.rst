@@ -660,6 +660,13 @@ the noise, model and logic for the loop).
      - -0.32 UI
      - -0.32 UI
 
+A cross-check at tt (`make ring-noise`, doc/ring_noise.rst, schematic) put seeded trrandom
+sources of the same densities into 200 ns transients of the clocking block with its clock
+loads. Over three seeds the edges walked 1.95 ps/√ns, 0.98 times the 1.99 ps/√ns that the
+impulse sensitivity predicts for those sources, and the noiseless run's own walk was
+0.10 ps/√ns. The bench's 1.73 ps/√ns weights the same sensitivity by the devices'
+cyclostationary noise, which the stationary sources do not carry.
+
 The DAC's reference, a 3.9 µA current through 125 kΩ, sets most of the walk, and the tracking
 gear moves the phase by at most 0.3 ps every 4 ns, so the loop loses the phase and slips whole
 UIs (doc/notes/ring-noise-loop.md). The width left subtracts from the 1e-12 width the sinusoidal

@@ -259,8 +259,10 @@ The table below lists every fault and its present cover.
        sizes in short runs, and a seeded trrandom cross-check as `make ring-noise`, outside CI.
      - Ring κ 1.61 to 1.87 ps/√ns, linearity 0.992 to 0.997, figure of merit 159.8 to 160.8 dB
        against the own row of 165 dB (blocks bench, schematic). The cross-check of `make
-       ring-noise` is built, but its run of four seeds was stopped at 187 ns of its 200 ns and
-       has not been repeated, so the 30 % agreement is not shown yet.
+       ring-noise` at tt, three seeds of 200 ns, gave 1.95 ps/√ns from the seeded sources
+       against 1.99 ps/√ns predicted by the impulse sensitivity for the same held sources, 0.98
+       times, within the 30 % allowed; the noiseless run's numerical walk was 0.10 ps/√ns
+       (doc/ring_noise.rst, schematic, 549 CPU minutes).
    * - RN5
      - The jitter budget started from the noiseless width at zero opening.
      - medium

@@ -54,6 +54,7 @@ IBIS-AMI model.
 | Eye height and width at 1e-12, 1 mVrms noise and 0.01 UIrms RJ (blocks, model) | 101 mV, 0.61 UI | 124 mV, 0.71 UI | 107 mV, 0.65 UI | |
 | Width left at 1e-12 after the jitter budget's terms (blocks, model and logic) | -0.32 UI | -0.32 UI | -0.32 UI | positive (plan) |
 | Ring's own and DAC's phase walk κ (blocks, schematic) | 1.73, 4.77 ps/√ns | 1.87, 4.97 ps/√ns | 1.61, 4.56 ps/√ns | |
+| Ring's κ from seeded sources, three 200 ns runs, against the impulse sensitivity's prediction (make ring-noise, schematic) | 1.95, 1.99 ps/√ns | | | within 30 % (plan) |
 | Phase noise at 1 MHz, ring alone and with the DAC (blocks, schematic) | -74.0, -64.6 dBc/Hz | -73.5, -64.4 dBc/Hz | -73.9, -64.4 dBc/Hz | |
 | Ring's power and figure of merit (blocks, schematic) | 29.8 µW, 160.5 dB | 23.6 µW, 160.8 dB | 40.1 µW, 159.8 dB | 165 dB or less (own) |
 | Sampling-phase error over 100,000 updates, rms and peak, ring noise on (blocks, model and logic) | 0.286, 0.50 UI | 0.284, 0.50 UI | 0.286, 0.50 UI | 0.020 UI rms (own) |
