@@ -681,7 +681,9 @@ model and logic). It carried 336 bits without error with an eye of 154 mV, but i
 trained phase, against the lane's own rows of 0.1 UI, 0.03 % and 0.05 UI. The sampling-phase
 error over its 77 data-clock edges was 0.095 UI rms and 0.170 UI at its peak, where the loop
 model gives 0.052 and 0.098 UI for the same seed over the same 20 clk1g cycles
-(doc/notes/lane-noise-today.md). CI runs the lane without the sources.
+(doc/notes/lane-noise-today.md). CI runs the lane without the sources, and there the same
+figure reads 0.022, 0.057 and 0.067 UI rms (peak 0.043, 0.076 and 0.113 UI) at tt, ss and ff in
+the clean-clone run of `.ci/run`.
 
 5 Power
 =======

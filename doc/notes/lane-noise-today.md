@@ -18,7 +18,7 @@ same sources apart from the bench.
 | Phase drift over the compared bits | 0.073 UI | 0.229 UI | ±0.1 UI (own row) |
 | Ring against the corrected model | -0.018 % | -0.087 % | ±0.03 % (own row) |
 | Start phase less the trained phase | -0.038 UI | -0.089 UI | ±0.05 UI (own row) |
-| Sampling-phase error over 77 data-clock edges, rms and peak | | 0.095, 0.170 UI | |
+| Sampling-phase error over 77 data-clock edges, rms and peak | 0.022, 0.043 UI | 0.095, 0.170 UI | |
 | The loop model's for seed 1 over the same 20 clk1g cycles, rms and peak | | 0.052, 0.098 UI | |
 
 The bits still came through, but the phase walked 0.23 UI in 21 ns while the loop's fine code
