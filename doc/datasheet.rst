@@ -832,9 +832,10 @@ noise on, the conditions of the stretch BER row. It comes from the blocks bench'
 9 Open Items
 ============
 
-Five rows stand in `signoff/pending`. logic_failures and lane_start_phase are printed as unmet
-with their best figures, with the analysis and three recorded attempts that show them out of
-reach in this design. The phase error and the acquisition row that miss with the ring's noise
+Five rows stand in `signoff/pending`. The two end-code failures of logic_failures are out of
+reach on this front end, as the analysis and three recorded attempts show, and the rest of
+that row fails with the ring's noise on. lane_start_phase waits for the slicers' kickback to be
+neutralised. The phase error and the acquisition row that miss with the ring's noise
 on wait for a quiet reference and a loop designed for the measured noise. The lane's ring row is
 open at ff, where its cause lies in the fine DAC. The table below gives them. The flow bench also takes about 51 CPU minutes against the plan's 10.
 
@@ -864,7 +865,8 @@ open at ff, where its cause lies in the fine DAC. The table below gives them. Th
      - -0.051 UI at ss
      - The slicers' kickback moves the lane's eye 0.04 UI from the model's. The model carries
        it only with the kick in its slicer samples, which pushed the logic's tracking dither
-       over its budget (doc/notes/lane-start-phase-kickback.md).
+       over its budget. Open until the kick is neutralised in the slicer
+       (doc/notes/lane-start-phase-kickback.md).
    * - lane_ring_error (own row)
      - 0.048 % at ff
      - The loop visited fine codes 303 to 305 and so toggled the fine DAC's five-bit carry

@@ -155,7 +155,7 @@ The table below lists every fault and its present cover.
        ±0.03 %): -0.002, 0.022 and -0.002 % at tt, ss and ff, and `start_phase_error_ui` (row
        `lane_start_phase`, ±0.05 UI, against each eye's middle): -0.037, -0.051 and -0.043 UI,
        where the slicers' kickback moves the lane's eye 0.04 UI from the model's (pending
-       rx:spec:lane_start_phase, out of reach, doc/notes/lane-start-phase-kickback.md)
+       rx:spec:lane_start_phase, open until the kick is neutralised, doc/notes/lane-start-phase-kickback.md)
        (schematic against the corrected model).
    * - TR2
      - A binary fine search with 1024-cycle windows, plus two 4096-cycle counts, took 36.9 µs

@@ -74,16 +74,16 @@ statistical figure with the noise and jitter named in its row, is far from 1e-12
 rows miss at ss and ff with the noise on, and the logic bench fails every case that needs the
 loop to hold lock (doc/notes/ring-noise-loop.md). The transistor lane runs noiseless in CI and
 trains on a noiseless model. With seeded sources of the measured noise in its transient (`make
-lane-noise`), one run at tt carried its 336 bits without error, but its phase drifted 0.23 UI
+lane-noise`, schematic lane with the model and logic), one run at tt carried its 336 bits without error, but its phase drifted 0.23 UI
 and three of its own rows missed (doc/notes/lane-noise-today.md). The routed logic meets setup and hold at both corners with
 every data path register on clk1g (doc/notes/flow-vote-path.md). The lane's ring row misses at
 ff, where the loop toggled the fine DAC's five-bit carry (doc/notes/lane-ring-major-carry.md).
-These rows stand open in `signoff/pending` with their figures. Two more are printed with their
-best figures, and the analysis and three attempts of each are in doc/notes. The logic bench's
-two end-code cases can't pass on the measured front end, whose least peaking code is flat and
-whose greatest code equalises twice the trace (doc/notes/logic-end-code-cases.md). The lane's
-own start-phase row reads -0.038, -0.051 and -0.026 UI against ±0.05 UI, because the slicers'
-kickback moves the lane's eye by 0.04 UI from the model's
+These rows stand open in `signoff/pending` with their figures. The logic bench's two end-code
+cases can't pass on the measured front end, whose least peaking code is flat and whose greatest
+code equalises twice the trace, and the locked limits record them as out of reach with three
+attempts (doc/notes/logic-end-code-cases.md). The lane's own start-phase row reads -0.038,
+-0.051 and -0.026 UI against ±0.05 UI, because the slicers' kickback moves the lane's eye by
+0.04 UI from the model's, and it stays open until the kick is neutralised in the slicer
 (doc/notes/lane-start-phase-kickback.md).
 
 ![Slicer-input eye at tt](doc/lane_eye_tt.png)

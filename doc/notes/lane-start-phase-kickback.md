@@ -52,6 +52,6 @@ and -0.043 UI at tt, ss and ff (lane runs `signoff sim signoff/rx.toml lane --co
 schematic with the model and logic), so it still misses at ss by 0.001 UI. What is left is the
 kick's shift of the lane's eye middle, 0.04 UI later than the model's at every corner in the
 fits above. The model carries it only with the kick in its slicer samples, and that pushed the
-logic bench's tracking dither at the 0.025 % step over its 0.032 UIpp. The row stays in
-signoff/pending, printed with its best figure, until the logic's tracking dither has room for
-the kick or the slicers are isolated from the CTLE output.
+logic bench's tracking dither at the 0.025 % step over its 0.032 UIpp. The row stays open in
+signoff/pending until the slicers' kick is neutralised in `strongarm`, or the logic's tracking
+dither has room for the kick in the model.
