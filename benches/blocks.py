@@ -205,14 +205,18 @@ def dither_figures(run, folder):
             "freq_error_pct_noiseless": abs(run["freq_error_pct"])}
 
 
-def loop_figures(params, run):
-    """The loop model at the tracking run's code, with the ring's noise, and its step sweep."""
+def tracking_loop(params, band, fine):
+    """The loop model at a band and fine code, the fine code kept one inside its ends."""
     table = np.asarray(params["ring"]["frequency_hz"], dtype=float)
-    band = int(run["band"])
-    fine = min(max(int(run["fine"]), 1), table.shape[1] - 2)
-    loop = loop_model.Loop(lsb_pct=train.harness.local_step_pct(table, band, fine),
+    fine = min(max(int(fine), 1), table.shape[1] - 2)
+    return loop_model.Loop(lsb_pct=train.harness.local_step_pct(table, int(band), fine),
                            demux_cycles=int(params["demux"]["latency_cycles"]),
                            tau_s=float(params["ring"]["tau_s"]))
+
+
+def loop_figures(params, run):
+    """The loop model at the tracking run's code, with the ring's noise, and its step sweep."""
+    loop = tracking_loop(params, run["band"], run["fine"])
     return loop_model.tracking_figures(loop, params["ring"]["noise"], sj_uipp=SJ_UI, sj_hz=SJ_HZ)
 
 

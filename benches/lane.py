@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import ami_eye  # noqa: E402
+import blocks  # noqa: E402
 import blocks_sims  # noqa: E402
 import command  # noqa: E402
 import measure  # noqa: E402
@@ -113,11 +114,7 @@ def noise_lines(record, seed, prefix=SLICE):
 
 def model_phase_error(params, band, fine, seed, cycles, start_ui):
     """The loop model's sampling-phase error with the ring's noise, seeded, from start_ui."""
-    table = np.asarray(params["ring"]["frequency_hz"], dtype=float)
-    fine = min(max(int(fine), 1), table.shape[1] - 2)
-    loop = loop_model.Loop(lsb_pct=train.harness.local_step_pct(table, band, fine),
-                           demux_cycles=int(params["demux"]["latency_cycles"]),
-                           tau_s=float(params["ring"]["tau_s"]))
+    loop = blocks.tracking_loop(params, band, fine)
     phase = loop_model.simulate(loop, [loop.step_pct()], params["ring"]["noise"], cycles=cycles,
                                 seed=seed, start_ui=start_ui)[:, 0]
     return loop_model.error_figures(phase)
