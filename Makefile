@@ -10,7 +10,7 @@ CELLS  := $(basename $(notdir $(wildcard cells/*.sch)))
 NETS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 
 .PHONY: all deps cells kit channel channel-plot rtl ami ami-example lane blocks eye-plot training-plot layout-plot \
-        bathtub-plot model-params test wire-load-study ring-noise lane-noise clean
+        bathtub-plot model-params test wire-load-study ring-noise lane-noise jtol clean
 
 all: cells kit channel rtl ami
 
@@ -119,6 +119,22 @@ ring-noise: deps all
 	  > $(RING_NOISE_RUN).log 2>&1 || echo "blocks at tt: rows missed or run failed"
 	$(PYTHON) benches/ring_noise.py $(RING_NOISE_RUN)/blocks/spec/blocks/tt/sims \
 	  --out $(RING_NOISE_RUN)/tt --seeds $(RING_NOISE_SEEDS) --jobs 4 --doc doc/ring_noise.rst
+
+# ----------------------------------------------------------------------------
+# Jitter tolerance
+# ----------------------------------------------------------------------------
+# A search of the SJ amplitude at each frequency, every point a tracking run
+# of the logic on the model of the blocks run at tt with its ring noise, up
+# to three runs at a time. Not a CI gate.
+
+JTOL_MHZ := 1 4 10 20 40
+JTOL_RUN := $(BUILD)/jtol
+
+jtol: deps rtl
+	$(PYTHON) benches/jitter_tolerance.py $(BLOCKS_RUNS)/tt/params.json --out $(JTOL_RUN) \
+	  --mhz $(JTOL_MHZ) --run $(BLOCKS_RUNS)/tt
+	$(PYTHON) benches/plot_jtol.py $(JTOL_RUN)/jitter_tolerance.json doc/jitter_tolerance.png \
+	  doc/jitter_tolerance.rst
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

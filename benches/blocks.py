@@ -35,6 +35,8 @@ SJ_UI = 0.2             # sinusoidal jitter, peak to peak
 SJ_HZ = 20e6
 EYE_BITS = 127
 WORKERS = 2
+JTOL_HZ = 20e6          # the jitter tolerance's one frequency
+JTOL_FILE = "jtol_20mhz.json"
 
 # tracking runs after lock, in updates of two clk1g cycles
 TRACK_UPDATES = 100_000     # with the ring's noise
@@ -224,26 +226,38 @@ def loop_figures(params, run):
 # Eye and BER
 # ----------------------------------------------------------------------------
 
+def code_eye(params, peak):
+    """Pulse response at a peaking code and its eye's middle over one PRBS7 period."""
+    pulse = eye_model.pulse_response(params, peak)
+    return pulse, eye_model.eye_centre(pulse, measure.prbs7(EYE_BITS, 0x7F))
+
+
+def ber_estimate(pulse, centre, phase_error, sj_ui):
+    """log10 BER with the input noise, RJ, sj_ui of SJ and the sampled phase error (UI)."""
+    density = eye_model.sample_density(phase_error)
+    return eye_model.ber_log10(pulse, noise_mv=NOISE_MV, rj_ui=RJ_UI, sj_ui=sj_ui,
+                               centre=centre, phase_error=density)
+
+
 def model_figures(params, peak, phase_error, sj_term_ui):
     """Model eye over one PRBS7 period, the BER estimate and the eye at 1e-12 at the trained code.
 
     The BER carries the input noise, RJ, SJ and the tracking run's phase
     error, measured against the eye's middle, where the model samples.
     """
-    pulse = eye_model.pulse_response(params, peak)
-    centre = eye_model.eye_centre(pulse, measure.prbs7(EYE_BITS, 0x7F))
+    pulse, centre = code_eye(params, peak)
     phase, opening = eye_model.eye(pulse, measure.prbs7(EYE_BITS, 0x7F))
     height, width, _ = eye_model.eye_height_width(phase, opening)
     density = eye_model.sample_density(phase_error)
-    ber = eye_model.ber_log10(pulse, noise_mv=NOISE_MV, rj_ui=RJ_UI, sj_ui=SJ_UI,
-                              centre=centre, phase_error=density)
+    ber = ber_estimate(pulse, centre, phase_error, SJ_UI)
 
     # eye at 1e-12 and the budget's terms
     height_1e12, width_1e12 = eye_model.eye_at(pulse, NOISE_MV, RJ_UI, centre=centre)
     ring_term = eye_model.ring_noise_term(pulse, NOISE_MV, RJ_UI, density, centre=centre)
     offsets = (KICKBACK_SHIFT_UI, SPACING_UI, START_ERROR_UI)
     return {"model_eye_height_mv": 1e3 * height, "model_eye_width_ui": width,
-            "ber_log10": ber, "ber_noise_mv": NOISE_MV, "ber_rj_ui": RJ_UI,
+            "ber_log10": ber, "ber_log10_no_sj": ber_estimate(pulse, centre, phase_error, 0.0),
+            "ber_noise_mv": NOISE_MV, "ber_rj_ui": RJ_UI,
             "ber_sj_uipp": SJ_UI, "ber_sj_mhz": SJ_HZ / 1e6,
             "ber_phase_error_rms_ui": eye_model.density_rms(density),
             "ber_phase_error_updates": len(phase_error) // UPDATE_CYCLES,
@@ -252,6 +266,35 @@ def model_figures(params, peak, phase_error, sj_term_ui):
             "width_sj_term_ui": sj_term_ui, "width_ring_term_ui": ring_term,
             "width_offsets_ui": sum(offsets),
             "width_left_1e12_ui": eye_model.width_left(width_1e12, sj_term_ui, ring_term, offsets)}
+
+
+# ----------------------------------------------------------------------------
+# Jitter tolerance
+# ----------------------------------------------------------------------------
+
+def jtol_figures(params, workdir, no_sj_log10):
+    """The SJ amplitude at 20 MHz that holds the BER estimate at 1e-12, from tracking runs.
+
+    The tracking run without SJ is the search's first point: where it
+    misses, no amplitude can meet the limit, no run is made and the figure
+    is 0 with jtol_20mhz_met 0.
+    """
+    # imported here, since jitter_tolerance imports this module
+    import jitter_tolerance
+
+    try:
+        found = jitter_tolerance.measure(params, Path(workdir) / "jtol_20mhz", JTOL_HZ,
+                                         known={0.0: no_sj_log10})
+    except jitter_tolerance.JitterToleranceError as error:
+        raise ValueError(f"jitter tolerance: {error}") from error
+    (Path(workdir) / JTOL_FILE).write_text(json.dumps(found) + "\n")
+    figure = found["tolerance_uipp"] if found["met"] else found["upper_bound_uipp"]
+    return {"jtol_20mhz_uipp":           figure,
+            "jtol_20mhz_met":            found["met"],
+            "jtol_20mhz_beyond_bracket": found["beyond_bracket"],
+            "jtol_20mhz_runs":           found["runs"],
+            "jtol_20mhz_updates":        found["updates"],
+            "cpu_jtol_s":                found["cpu_s"]}
 
 
 def blocks(root, header, netlist, workdir, vdd, corner):
@@ -285,6 +328,7 @@ def model_runs(params, result, workdir, corner):
     result.update(loop)
     result.update(model_figures(params, runs["track"]["peak"], phase_error,
                                 loop["sj_closed_uipp"]))
+    result.update(jtol_figures(params, workdir, result["ber_log10_no_sj"]))
     return result
 
 

@@ -49,6 +49,7 @@ TIMEOUT_PARAMETERS = ["BIAS_CYCLES", "FREQ_TIMEOUT", "ACQ_TIMEOUT", "TRACK_CYCLE
                       "CTLE_TIMEOUT", "RUN_TIMEOUT"]
 
 DEFAULT_STOP = {"max_us": 60.0, "after_lock_us": 2.0, "after_fail_us": 1.0}
+SJ_HZ = 20e6                # of a case that gives an SJ amplitude alone
 
 
 class HarnessError(RuntimeError):
@@ -160,6 +161,8 @@ def make_model(case):
                        offsets_mv=tuple(options.get("offsets_mv", (0.0,) * 8)),
                        idle=bool(options.get("idle", False)),
                        noise_mv=float(options.get("noise_mv", 1.0)),
+                       sj_ui=float(options.get("sj_uipp", 0.0)),
+                       sj_hz=float(options.get("sj_hz", SJ_HZ)),
                        trace=trace,
                        seed=int(options.get("seed", 1)),
                        ring_noise=bool(options.get("ring_noise", True)),
@@ -297,6 +300,7 @@ class Bench:
         self.cycles_time = []
         self.cycles_period = []
         self.cycles_phase = []
+        self.cycles_sj = []
         self.cycles_fine = []
         self.unknown_code_cycles = 0
         self.ring_starts = 0
@@ -378,6 +382,7 @@ class Bench:
                 self.cycles_time.append(rise_ps)
                 self.cycles_period.append(period_s)
                 self.cycles_phase.append(float(model.phase_ui))
+                self.cycles_sj.append(float(model.sj_phase_ui))
                 self.cycles_fine.append(numbers[1])
 
                 fall_ps = start_ps + round((elapsed_s + period_s / 2) * 1e12)
@@ -713,6 +718,7 @@ async def run_case(dut):
             np.savez_compressed(case["cycles_file"], time_ps=np.asarray(bench.cycles_time),
                                 period_s=np.asarray(bench.cycles_period),
                                 phase_ui=np.asarray(bench.cycles_phase),
+                                sj_ui=np.asarray(bench.cycles_sj),
                                 fine=np.asarray(bench.cycles_fine))
     result["name"] = case.get("name", "")
     Path(case["result"]).write_text(json.dumps(result))

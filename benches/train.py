@@ -79,7 +79,8 @@ def summary(result):
 
 def train(params, workdir, *, start="above", tx_ppm=300.0, stop_us=STOP_US, run_us=RUN_US,
           anchor=None, fine_step_pct=None, trace_length_scale=None, offsets_mv=None,
-          noise_mv=1.0, seed=1, rtl=None, ring_noise=True, measure_cycles=None):
+          noise_mv=1.0, seed=1, rtl=None, ring_noise=True, measure_cycles=None,
+          sj_uipp=None, sj_hz=None):
     """One training of rx_logic on the model, from 10% above or below the target.
 
     start "measured" keeps the ring table as measured, which is how the lane
@@ -89,6 +90,8 @@ def train(params, workdir, *, start="above", tx_ppm=300.0, stop_us=STOP_US, run_
     ring_noise false runs the ring without the parameter set's noise entry.
     measure_cycles runs that many clk1g cycles from lock (see harness
     Bench.measured) and keeps every cycle in cycles.npz of workdir.
+    sj_uipp and sj_hz put the far end's sinusoidal jitter on the data, UI
+    peak to peak and Hz; none is the default.
     """
     if start not in harness.START_ANCHOR and start != "measured" and anchor is None:
         raise ValueError(f"start must be 'above', 'below' or 'measured', not {start!r}")
@@ -104,6 +107,14 @@ def train(params, workdir, *, start="above", tx_ppm=300.0, stop_us=STOP_US, run_
         model["trace_length_scale"] = trace_length_scale
     if offsets_mv is not None:
         model["offsets_mv"] = list(offsets_mv)
+    if sj_uipp is not None:
+        if not (math.isfinite(sj_uipp) and sj_uipp >= 0):
+            raise ValueError(f"SJ amplitude must be finite and not negative, not {sj_uipp!r}")
+        model["sj_uipp"] = float(sj_uipp)
+    if sj_hz is not None:
+        if not (math.isfinite(sj_hz) and sj_hz > 0):
+            raise ValueError(f"SJ frequency must be positive, not {sj_hz!r}")
+        model["sj_hz"] = float(sj_hz)
     case = {"name": f"train_{start}", "params": params_file(params, workdir), "model": model,
             "stop": {"max_us": stop_us, "after_lock_us": run_us, "after_fail_us": FAIL_US}}
     if measure_cycles is not None:

@@ -66,7 +66,12 @@ class SliceModel:
     seed 0x7F at bit 0 (0 V before it), or nothing while idle. The PRBS
     keeps its place while idle, so it resumes where a running pattern would be.
     Samples take Gaussian noise (noise_mv rms) and sampling jitter (rj_ui
-    rms, sj_ui peak to peak at sj_hz). The measured front-end transfer is for
+    rms, sj_ui peak to peak at sj_hz). The far end's sinusoidal jitter is
+    applied at the sampling instants with the opposite sign, which moves
+    the samples against the data as the jittered data would, since the SJ's
+    period is long against the pulse. phase_ui is the sampling phase
+    against the eye that the slicers see, SJ included, and sj_phase_ui the
+    SJ's share of it in the cycle. The measured front-end transfer is for
     the gain code of the parameter set, so the gain argument is only checked.
     The ring carries the noise of the parameter set's ring.noise entry, drawn
     from ring_seed, unless ring_noise is false; a set without the entry has a
@@ -110,6 +115,7 @@ class SliceModel:
         self.time_s = 0.0
         self.ring_hz = 0.0
         self.phase_ui = math.nan
+        self.sj_phase_ui = 0.0
         self.switch_bits = [0]
         self.switch_active = [not idle]
         self.words = deque([(0, 0)] * self.latency)
@@ -204,8 +210,11 @@ class SliceModel:
         nominal = start + self.points * period + self.skew
         random = self.rng.standard_normal(4 * SAMPLES)
         instants = nominal + self.rj * random[:2 * SAMPLES]
+        sj_mean = 0.0
         if self.sj > 0:
-            instants += self.sj * np.sin(2 * np.pi * self.sj_hz * nominal)
+            sinusoid = self.sj * np.sin(2 * np.pi * self.sj_hz * nominal)
+            instants += sinusoid
+            sj_mean = float(sinusoid[:SAMPLES].mean())
 
         # decisions
         signal = self.slicer_input(instants, code) if ctle_en else np.zeros(2 * SAMPLES)
@@ -214,12 +223,13 @@ class SliceModel:
         self.words.append((octets[0] | octets[1] << 8, octets[2] | octets[3] << 8))
         data16, edge16 = self.words.popleft()
 
-        # phase of the data instants without jitter from the eye centres,
-        # positive when late; the 16 instants sample bits n to n + 15, so
-        # their mean lies 7.5 bits after bit n's centre
-        mean = start + self.data_point * period + self.data_skew
+        # phase of the data instants with SJ and without RJ from the eye
+        # centres, positive when late; the 16 instants sample bits n to
+        # n + 15, so their mean lies 7.5 bits after bit n's centre
+        mean = start + self.data_point * period + self.data_skew + sj_mean
         turns = (mean - code.centre) / self.bit_period - (SAMPLES - 1) / 2
         self.phase_ui = (turns + 0.5) % 1.0 - 0.5
+        self.sj_phase_ui = sj_mean / self.bit_period
 
         self.time_s = start + period
         self.history["time"].append(self.time_s)

@@ -118,6 +118,45 @@ def test_edges_vote_late_when_the_phase_is_late(synthetic):
     assert np.all(votes[(phases < -0.1) & (phases > -0.4)] == -1)
 
 
+def sj_track(model, cycles):
+    phases, shares, votes = [], [], []
+    for _ in range(cycles):
+        _, data, edge = model.cycle(BAND, FINE, PEAK, GAIN)
+        phases.append(model.phase_ui)
+        shares.append(model.sj_phase_ui)
+        d = [(data >> bit) & 1 for bit in range(16)]
+        e = [(edge >> bit) & 1 for bit in range(16)]
+        late = sum(d[i] != d[i + 1] and e[i] == d[i + 1] for i in range(15))
+        early = sum(d[i] != d[i + 1] and e[i] == d[i] for i in range(15))
+        votes.append(np.sign(late - early))
+    return np.array(phases), np.array(shares), np.array(votes)
+
+
+def test_sj_with_the_ring_held_still_is_the_phase_error(synthetic):
+    # 0.4 UIpp at 20 MHz against a ring at the transmitter's rate: 0.2 UI peak, 8 periods in 400 ns
+    model = SliceModel(synthetic, sj_ui=0.4, sj_hz=20e6)
+    phases, shares, _ = sj_track(model, 400)
+    track = np.unwrap(2 * np.pi * phases) / (2 * np.pi)
+    assert np.ptp(track - shares) < 1e-9
+    assert np.ptp(track) / 2 == pytest.approx(0.2, abs=2e-3)
+    assert np.max(np.abs(shares)) == pytest.approx(0.2, abs=2e-3)
+    spectrum = np.abs(np.fft.rfft(shares))
+    rate = np.fft.rfftfreq(shares.size, 1e-9)[np.argmax(spectrum[1:]) + 1]
+    assert rate == pytest.approx(20e6)
+
+
+def test_edges_follow_the_phase_against_the_jittered_data(synthetic):
+    model = SliceModel(synthetic, sj_ui=0.7, sj_hz=20e6)
+    phases, _, votes = sj_track(model, 600)
+    # words lag their samples by two cycles, and the first bits arrive after about two
+    phases, votes = phases[8:-2], votes[10:]
+    late = (phases > 0.1) & (phases < 0.4)
+    early = (phases < -0.1) & (phases > -0.4)
+    assert np.count_nonzero(late) > 50 and np.count_nonzero(early) > 50
+    assert np.all(votes[late] == 1)
+    assert np.all(votes[early] == -1)
+
+
 def test_slicer_input_follows_the_superposition(synthetic):
     model = SliceModel(synthetic)
     code = model.equalised(PEAK)

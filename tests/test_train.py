@@ -169,6 +169,20 @@ def test_train_rejects_unknown_start(tmp_path):
         train.train(None, tmp_path, start="sideways")
 
 
+def test_case_sj_reaches_the_model():
+    model, _ = harness.make_model({"model": {"sj_uipp": 0.4, "sj_hz": 4e6}})
+    assert model.sj == pytest.approx(0.2 * model.unit)
+    assert model.sj_hz == 4e6
+    model, _ = harness.make_model({"model": {}})
+    assert model.sj == 0.0
+
+
+@pytest.mark.parametrize("sj", [{"sj_uipp": -0.1}, {"sj_uipp": math.nan}, {"sj_uipp": 0.2, "sj_hz": 0.0}])
+def test_train_rejects_a_bad_sj(tmp_path, sj):
+    with pytest.raises(ValueError):
+        train.train(None, tmp_path, **sj)
+
+
 def test_params_dict_written_for_the_case(tmp_path):
     path = train.params_file({"ring": {}}, tmp_path)
     assert json.loads(Path(path).read_text()) == {"ring": {}}
