@@ -660,6 +660,14 @@ the noise, model and logic for the loop).
      - -0.32 UI
      - -0.32 UI
 
+The jitter tolerance is the amplitude of the far end's sinusoidal jitter that keeps the BER
+estimate at 1e-12, searched with the real rx_logic on the model with the ring's noise on
+(benches/jitter_tolerance.py, 20,000 updates a point). The blocks bench prints it at 20 MHz, and
+`make jtol` at 1, 4, 10, 20 and 40 MHz at tt (doc/jitter_tolerance.rst and
+doc/jitter_tolerance.png). With today's ring and DAC the tracking run without SJ already misses
+1e-12, so the tolerance is 0 UIpp at every frequency against the specification's 0.2 UIpp at
+20 MHz, and the row stays open.
+
 A cross-check at tt (`make ring-noise`, doc/ring_noise.rst, schematic) put seeded trrandom
 sources of the same densities into 200 ns transients of the clocking block with its clock
 loads. Over three seeds the edges walked 1.95 ps/√ns, 0.98 times the 1.99 ps/√ns that the

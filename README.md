@@ -58,6 +58,7 @@ IBIS-AMI model.
 | Phase noise at 1 MHz, ring alone and with the DAC (blocks, schematic) | -74.0, -64.6 dBc/Hz | -73.5, -64.4 dBc/Hz | -73.9, -64.4 dBc/Hz | |
 | Ring's power and figure of merit (blocks, schematic) | 29.8 µW, 160.5 dB | 23.6 µW, 160.8 dB | 40.1 µW, 159.8 dB | 165 dB or less (own) |
 | Sampling-phase error over 100,000 updates, rms and peak, ring noise on (blocks, model and logic) | 0.286, 0.50 UI | 0.284, 0.50 UI | 0.286, 0.50 UI | 0.020 UI rms (own) |
+| Jitter tolerance at 20 MHz, the SJ amplitude that keeps the BER estimate at 1e-12 (blocks, model and logic) | 0 UIpp | | | 0.2 UIpp (own, the specification's SJ) |
 | Tracking dither without noise (blocks, model and logic) | 0.043 UIpp | 0.038 UIpp | 0.029 UIpp | |
 | Loop latency, sampling instant to the ring's frequency (blocks, model) | 5.9 ns | 7.8 ns | 6.1 ns | |
 | Logic bench: failed checks, cases, unknown outputs after reset, ring noise on (logic, model) | 15, 19, 0 | | | 0, 6 or more, 0 |
@@ -110,8 +111,10 @@ Verilator and `signoff`, two commands do all the set-up.
 `make lane-noise` runs the lane at tt, ss and ff with seeded trrandom sources of the ring's and
 the DAC's noise in its transient, at the densities that the bench's own block runs measure.
 `make ring-noise` runs the blocks bench at tt and then the cross-check of the ring's noise, with
-seeded sources in 200 ns transients of the clocking block (doc/ring_noise.rst). Neither is part
-of CI.
+seeded sources in 200 ns transients of the clocking block (doc/ring_noise.rst). `make jtol`
+searches the jitter tolerance of the model with the real rx_logic at 1, 4, 10, 20 and 40 MHz on
+the parameters of a blocks run at tt and writes doc/jitter_tolerance.rst and its plot. None of
+the three is part of CI.
 
 `make wire-load-study` runs the frontend, blocks, mismatch and lane benches at 0.15 and 0.3 fF of
 wire load and writes the table of doc/wire_load.rst. It takes about two CPU hours and is not
