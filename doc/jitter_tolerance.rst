@@ -4,9 +4,9 @@ Jitter Tolerance of the Model
 
 This document is written by benches/plot_jtol.py, the second step of `make jtol`, from the
 search that benches/jitter_tolerance.py made on the parameters of the blocks run in
-/tmp/jtol/blocks_tt/spec/blocks/tt, with the sources of revision 949d55b-dirty. Every figure
-comes from the model and the logic, the real rx_logic in Icarus trained and tracking on the
-slice model. None comes from a schematic or a layout.
+/tmp/jtol/blocks_tt/spec/blocks/tt, with the sources of revision 3df1934. Every figure comes
+from the model and the logic, the real rx_logic in Icarus trained and tracking on the slice
+model. None comes from a schematic or a layout.
 
 1 Method
 ========
@@ -43,6 +43,6 @@ SJ frequency (MHz)  Largest met (UIpp)  Least missed (UIpp)  Runs  CPU (s)
 40                  none                0, without SJ        0     0
 ==================  ==================  ===================  ====  =======
 
-The search took 1.4 CPU minutes in all.
+The search took 1.6 CPU minutes in all.
 
 .. image:: jitter_tolerance.png
