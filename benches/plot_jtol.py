@@ -7,13 +7,15 @@ import argparse
 import json
 import math
 import sys
-import textwrap
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rst  # noqa: E402
 
 SPEC_MHZ = 20.0
 SPEC_UIPP = 0.2
@@ -188,15 +190,7 @@ def document(record, png_name, command):
             "\n".join(table),
             f"The search took {total / 60:.1f} CPU minutes in all."]),
     ]
-    lines = []
-    for title, underline, paragraphs in sections:
-        if underline is None:
-            lines += ["=" * 37, title, "=" * 37, ""]
-        else:
-            lines += [title, underline * len(title), ""]
-        for paragraph in paragraphs:
-            wrapped = paragraph if paragraph.startswith("=") else textwrap.fill(paragraph, 96)
-            lines += [wrapped, ""]
+    lines = rst.section_lines(sections)
     lines += [f".. image:: {png_name}", ""]
     return "\n".join(lines)
 

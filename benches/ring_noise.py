@@ -10,7 +10,6 @@ import os
 import re
 import subprocess
 import sys
-import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +18,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks_sims  # noqa: E402
 import measure  # noqa: E402
+import rst  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -934,15 +934,7 @@ def document(result, command, revision):
             f"runs' κ. The {len(result['cpu_s'])} runs took "
             f"{sum(result['cpu_s'].values()) / 60:.0f} CPU minutes in all."]),
     ]
-    lines = []
-    for title, underline, paragraphs in sections:
-        if underline is None:
-            lines += ["=" * 37, title, "=" * 37, ""]
-        else:
-            lines += [title, underline * len(title), ""]
-        for paragraph in paragraphs:
-            wrapped = paragraph if paragraph.startswith("=") else textwrap.fill(paragraph, 96)
-            lines += [wrapped, ""]
+    lines = rst.section_lines(sections)
     return "\n".join(lines)
 
 

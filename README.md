@@ -58,7 +58,7 @@ IBIS-AMI model.
 | Phase noise at 1 MHz, ring alone and with the DAC (blocks, schematic) | -74.0, -64.6 dBc/Hz | -73.5, -64.4 dBc/Hz | -73.9, -64.4 dBc/Hz | |
 | Ring's power and figure of merit (blocks, schematic) | 29.8 µW, 160.5 dB | 23.6 µW, 160.8 dB | 40.1 µW, 159.8 dB | 165 dB or less (own) |
 | Sampling-phase error over 100,000 updates, rms and peak, ring noise on (blocks, model and logic) | 0.286, 0.50 UI | 0.284, 0.50 UI | 0.286, 0.50 UI | 0.020 UI rms (own) |
-| Jitter tolerance at 20 MHz, the SJ amplitude that keeps the BER estimate at 1e-12 (blocks, model and logic) | 0 UIpp | | | 0.2 UIpp (own, the specification's SJ) |
+| Jitter tolerance at 20 MHz, the SJ amplitude that keeps the BER estimate at 1e-12 (blocks, model and logic) | 0 UIpp | 0 UIpp | 0 UIpp | 0.2 UIpp (own, the specification's SJ) |
 | Tracking dither without noise (blocks, model and logic) | 0.043 UIpp | 0.038 UIpp | 0.029 UIpp | |
 | Loop latency, sampling instant to the ring's frequency (blocks, model) | 5.9 ns | 7.8 ns | 6.1 ns | |
 | Logic bench: failed checks, cases, unknown outputs after reset, ring noise on (logic, model) | 15, 19, 0 | | | 0, 6 or more, 0 |
