@@ -100,6 +100,15 @@ def test_words_carry_the_prbs7(synthetic):
     assert 55 <= delay <= 62
 
 
+def word_vote(data, edge):
+    """+1 when the word's edge samples call the phase late, -1 when early, 0 on a tie."""
+    d = [(data >> bit) & 1 for bit in range(16)]
+    e = [(edge >> bit) & 1 for bit in range(16)]
+    late = sum(d[i] != d[i + 1] and e[i] == d[i + 1] for i in range(15))
+    early = sum(d[i] != d[i + 1] and e[i] == d[i] for i in range(15))
+    return np.sign(late - early)
+
+
 def test_edges_vote_late_when_the_phase_is_late(synthetic):
     # late: the edge sample between d[i] and d[i+1] already equals d[i+1]
     model = SliceModel(synthetic, tx_ppm=3000.0)
@@ -107,11 +116,7 @@ def test_edges_vote_late_when_the_phase_is_late(synthetic):
     for _ in range(300):
         _, data, edge = model.cycle(BAND, FINE, PEAK, GAIN)
         phases.append(model.phase_ui)
-        d = [(data >> bit) & 1 for bit in range(16)]
-        e = [(edge >> bit) & 1 for bit in range(16)]
-        late = sum(d[i] != d[i + 1] and e[i] == d[i + 1] for i in range(15))
-        early = sum(d[i] != d[i + 1] and e[i] == d[i] for i in range(15))
-        votes.append(np.sign(late - early))
+        votes.append(word_vote(data, edge))
     phases = np.array(phases[:-2])     # words lag their samples by two cycles
     votes = np.array(votes[2:])
     assert np.all(votes[(phases > 0.1) & (phases < 0.4)] == 1)
@@ -124,11 +129,7 @@ def sj_track(model, cycles):
         _, data, edge = model.cycle(BAND, FINE, PEAK, GAIN)
         phases.append(model.phase_ui)
         shares.append(model.sj_phase_ui)
-        d = [(data >> bit) & 1 for bit in range(16)]
-        e = [(edge >> bit) & 1 for bit in range(16)]
-        late = sum(d[i] != d[i + 1] and e[i] == d[i + 1] for i in range(15))
-        early = sum(d[i] != d[i + 1] and e[i] == d[i] for i in range(15))
-        votes.append(np.sign(late - early))
+        votes.append(word_vote(data, edge))
     return np.array(phases), np.array(shares), np.array(votes)
 
 
