@@ -49,12 +49,12 @@ model-params:
 	$(PYTHON) benches/logic_params.py $(BUILD)/signoff/rx.sim.blocks/spec/blocks/tt/params.json \
 	  tests/cases/model_params_tt.json
 
-BLOCKS_RUN ?= $(BUILD)/signoff/rx.sim.blocks/spec/blocks/tt
+TRACKING_RUN ?= $(BUILD)/signoff/rx.sim.tracking/spec/tracking/tt
 
 bathtub-plot:
-	$(PYTHON) benches/plot_bathtub.py $(BLOCKS_RUN)/params.json doc/bathtub_tt.png \
-	  --peak $$(sed -n 's/^ctle_peak_above = //p' $(BLOCKS_RUN)/command.log | tail -1) \
-	  --phase-error $(BLOCKS_RUN)/phase_error.npz \
+	$(PYTHON) benches/plot_bathtub.py $(TRACKING_RUN)/params.json doc/bathtub_tt.png \
+	  --peak $$(sed -n 's/^ctle_peak = //p' $(TRACKING_RUN)/command.log | tail -1) \
+	  --phase-error $(TRACKING_RUN)/phase_error.npz \
 	  --title "Bathtub at tt, model estimate with the loop's phase error"
 
 # The logic's layout picture, from the flow run in FLOW_RUN (by default the
@@ -124,15 +124,15 @@ ring-noise: deps all
 # Jitter tolerance
 # ----------------------------------------------------------------------------
 # A search of the SJ amplitude at each frequency, every point a tracking run
-# of the logic on the model of the blocks run at tt with its ring noise, up
+# of the logic on the model of the tracking run at tt with its ring noise, up
 # to three runs at a time. Not a CI gate.
 
 JTOL_MHZ := 1 4 10 20 40
 JTOL_RUN := $(BUILD)/jtol
 
 jtol: deps rtl
-	$(PYTHON) benches/jitter_tolerance.py $(BLOCKS_RUNS)/tt/params.json --out $(JTOL_RUN) \
-	  --mhz $(JTOL_MHZ) --run $(BLOCKS_RUNS)/tt
+	$(PYTHON) benches/jitter_tolerance.py $(TRACKING_RUN)/params.json --out $(JTOL_RUN) \
+	  --mhz $(JTOL_MHZ) --run $(TRACKING_RUN)
 	$(PYTHON) benches/plot_jtol.py $(JTOL_RUN)/jitter_tolerance.json doc/jitter_tolerance.png \
 	  doc/jitter_tolerance.rst
 

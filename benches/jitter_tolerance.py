@@ -16,8 +16,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-import blocks  # noqa: E402
 import command  # noqa: E402
+import loop_runs  # noqa: E402
 import train  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model import params as model_params  # noqa: E402
@@ -151,7 +151,7 @@ def run_figures(params, run, folder, amplitude_uipp):
     try:
         with np.load(path) as cycles:
             time_ps, sj = cycles["time_ps"], cycles["sj_ui"]
-        kept_ps, phase = blocks.measured_window(run, folder)
+        kept_ps, phase = loop_runs.measured_window(run, folder)
     except (OSError, KeyError, ValueError) as error:
         raise JitterToleranceError(f"the cycles of the run in {folder} can't be read: "
                                    f"{error}") from None
@@ -165,12 +165,12 @@ def run_figures(params, run, folder, amplitude_uipp):
 
     error = loop_model.error_figures(phase)
     clock = loop_model.error_figures((phase - sj + 0.5) % 1.0 - 0.5)
-    pulse, centre = blocks.code_eye(params, run["peak"])
+    pulse, centre = loop_runs.code_eye(params, run["peak"])
     return {"amplitude_uipp":      amplitude_uipp,
-            "ber_log10":           blocks.ber_estimate(pulse, centre, phase, 0.0),
+            "ber_log10":           loop_runs.ber_estimate(pulse, centre, phase, 0.0),
             "peak_code":           run["peak"],
             "lock_us":             run["lock_us"],
-            "updates":             phase.size // blocks.UPDATE_CYCLES,
+            "updates":             phase.size // loop_runs.UPDATE_CYCLES,
             "phase_error_rms_ui":  error["rms_ui"],
             "phase_error_peak_ui": error["peak_ui"],
             "phase_slips":         error["slips"],
@@ -180,8 +180,8 @@ def run_figures(params, run, folder, amplitude_uipp):
 
 def tracking_point(params, folder, amplitude_uipp, frequency_hz, updates=UPDATES):
     """One tracking run of rx_logic on the model with SJ, from 10% above, and its figures."""
-    run = train.train(params, folder, start="above", tx_ppm=blocks.TX_PPM,
-                      measure_cycles=updates * blocks.UPDATE_CYCLES,
+    run = train.train(params, folder, start="above", tx_ppm=loop_runs.TX_PPM,
+                      measure_cycles=updates * loop_runs.UPDATE_CYCLES,
                       sj_uipp=amplitude_uipp, sj_hz=frequency_hz)
     return run_figures(params, run, folder, amplitude_uipp)
 
@@ -221,8 +221,8 @@ def measure(params, workdir, frequency_hz, updates=UPDATES, workers=WORKERS, kno
 
 def zero_point(params, workdir, updates=UPDATES):
     """The same tracking run without SJ: its BER estimate and figures."""
-    run = train.train(params, Path(workdir) / "sj_none", start="above", tx_ppm=blocks.TX_PPM,
-                      measure_cycles=updates * blocks.UPDATE_CYCLES)
+    run = train.train(params, Path(workdir) / "sj_none", start="above", tx_ppm=loop_runs.TX_PPM,
+                      measure_cycles=updates * loop_runs.UPDATE_CYCLES)
     return run_figures(params, run, Path(workdir) / "sj_none", 0.0)
 
 
@@ -268,8 +268,8 @@ def main(argv=None):
         return 1
     record = {"params": str(args.params.resolve()), "run": args.run or str(args.params.parent),
               "revision": revision,
-              "noise": params["ring"]["noise"], "noise_mv": blocks.NOISE_MV,
-              "rj_ui": blocks.RJ_UI, "limit_log10": LIMIT_LOG10, "updates": args.updates,
+              "noise": params["ring"]["noise"], "noise_mv": loop_runs.NOISE_MV,
+              "rj_ui": loop_runs.RJ_UI, "limit_log10": LIMIT_LOG10, "updates": args.updates,
               "bracket_uipp": list(BRACKET_UIPP), "refine_points": list(REFINE_POINTS),
               "no_sj": zero, "frequencies": frequencies, "cpu_s": clock.seconds()}
     (args.out / RESULT_FILE).write_text(json.dumps(record, indent=1) + "\n")

@@ -16,11 +16,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import ami_eye  # noqa: E402
-import blocks  # noqa: E402
+import block_runs  # noqa: E402
 import blocks_sims  # noqa: E402
 import command  # noqa: E402
 import measure  # noqa: E402
 import ring_noise  # noqa: E402
+import loop_runs  # noqa: E402
 import train  # noqa: E402
 from model import eye as eye_model  # noqa: E402
 from model import loop as loop_model  # noqa: E402
@@ -114,7 +115,7 @@ def noise_lines(record, seed, prefix=SLICE):
 
 def model_phase_error(params, band, fine, seed, cycles, start_ui):
     """The loop model's sampling-phase error with the ring's noise, seeded, from start_ui."""
-    loop = blocks.tracking_loop(params, band, fine)
+    loop = loop_runs.tracking_loop(params, band, fine)
     phase = loop_model.simulate(loop, [loop.step_pct()], params["ring"]["noise"], cycles=cycles,
                                 seed=seed, start_ui=start_ui)[:, 0]
     return loop_model.error_figures(phase)
@@ -509,7 +510,7 @@ def lane(root, header, netlist, workdir, vdd, corner, noise_seed=None):
     result = {}
 
     # block runs and the model
-    params, figures = blocks_sims.run(root, header, netlist, workdir / "blocks", vdd, corner,
+    params, figures = block_runs.run(root, header, netlist, workdir / "blocks", vdd, corner,
                                       noise=noise_seed is not None)
     (workdir / "params.json").write_text(json.dumps(params) + "\n")
     result.update(figures)

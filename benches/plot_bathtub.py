@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from blocks import NOISE_MV, RJ_UI, SJ_UI  # noqa: E402  the stretch row's noise and jitter
+from loop_runs import NOISE_MV, RJ_UI, SJ_UI  # noqa: E402  the stretch row's noise and jitter
 from model import eye  # noqa: E402
 from model import params as model_params  # noqa: E402
 

@@ -12,7 +12,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-import blocks  # noqa: E402
+import loop_runs  # noqa: E402
+import tracking  # noqa: E402
 import jitter_tolerance as jtol  # noqa: E402
 import train  # noqa: E402
 from model import eye, params  # noqa: E402
@@ -163,9 +164,9 @@ def test_held_clock_gives_the_sj_as_phase_error(tmp_path, synthetic):
 
 def test_estimate_carries_the_sj_through_the_density(tmp_path, synthetic):
     # the sampled sinusoid gives the statistical eye's own SJ term
-    pulse, centre = blocks.code_eye(synthetic, 6)
+    pulse, centre = loop_runs.code_eye(synthetic, 6)
     point = (np.zeros(1), np.ones(1))
-    analytic = eye.ber_log10(pulse, blocks.NOISE_MV, blocks.RJ_UI, 0.6, centre=centre,
+    analytic = eye.ber_log10(pulse, loop_runs.NOISE_MV, loop_runs.RJ_UI, 0.6, centre=centre,
                              phase_error=point)
     figures = jtol.run_figures(synthetic, write_run(tmp_path, 0.6), tmp_path, 0.6)
     assert figures["ber_log10"] == pytest.approx(analytic, abs=0.3)
@@ -204,7 +205,7 @@ def test_run_without_the_sj_asked_for_fails(tmp_path, synthetic):
 
 
 # ----------------------------------------------------------------------------
-# Measurement and the blocks bench's figures
+# Measurement and the tracking bench's figures
 # ----------------------------------------------------------------------------
 
 def stub_points(monkeypatch, crossing):
@@ -214,29 +215,29 @@ def stub_points(monkeypatch, crossing):
     monkeypatch.setattr(jtol, "tracking_point", point)
 
 
-def test_blocks_figure_of_a_crossing(tmp_path, monkeypatch):
+def test_tracking_figure_of_a_crossing(tmp_path, monkeypatch):
     stub_points(monkeypatch, 0.3)
-    figures = blocks.jtol_figures(None, tmp_path, -30.0)
+    figures = tracking.jtol_figures(None, tmp_path, -30.0)
     assert figures["jtol_20mhz_uipp"] == pytest.approx(0.1 * 4 ** 0.75)
     assert figures["jtol_20mhz_met"] == 1 and figures["jtol_20mhz_runs"] == 8
-    kept = json.loads((tmp_path / blocks.JTOL_FILE).read_text())
+    kept = json.loads((tmp_path / tracking.JTOL_FILE).read_text())
     assert len(kept["runs_figures"]) == 8 and kept["frequency_mhz"] == 20
 
 
-def test_blocks_figure_when_nothing_meets(tmp_path, monkeypatch):
+def test_tracking_figure_when_nothing_meets(tmp_path, monkeypatch):
     stub_points(monkeypatch, 0.3)
-    figures = blocks.jtol_figures(None, tmp_path, -1.4)
+    figures = tracking.jtol_figures(None, tmp_path, -1.4)
     assert figures["jtol_20mhz_uipp"] == 0.0
     assert figures["jtol_20mhz_met"] == 0 and figures["jtol_20mhz_runs"] == 0
 
 
-def test_blocks_figure_fails_on_a_broken_run(tmp_path, monkeypatch):
+def test_tracking_figure_fails_on_a_broken_run(tmp_path, monkeypatch):
     def point(params, folder, amplitude, frequency_hz, updates=jtol.UPDATES):
         raise jtol.JitterToleranceError("the run did not lock")
 
     monkeypatch.setattr(jtol, "tracking_point", point)
     with pytest.raises(ValueError, match="did not lock"):
-        blocks.jtol_figures(None, tmp_path, -30.0)
+        tracking.jtol_figures(None, tmp_path, -30.0)
 
 
 def test_command_fails_on_a_missing_parameter_file(tmp_path):

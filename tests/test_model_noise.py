@@ -13,7 +13,7 @@ from scipy.special import ndtri
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-import blocks  # noqa: E402
+import loop_runs  # noqa: E402
 import harness  # noqa: E402
 import logic_params  # noqa: E402
 from model import eye, loop, params  # noqa: E402
@@ -171,11 +171,11 @@ def test_garbled_phase_error_fails():
 def test_tracking_share_of_typed_in_states():
     states = [(0.0, 3), (10.0, 4), (12.0, 5), (14.0, 6), (20.0, 3), (21.0, 4), (30.0, 6)]
     # from 11 to 31: 9 in 11..20, none in 20..21, 10 in 21..31
-    assert blocks.state_share(states, 11.0, 31.0) == pytest.approx(19 / 20)
-    assert blocks.state_share(states, 1.0, 11.0) == pytest.approx(1 / 10)
-    assert blocks.state_share(states, 20.0, 21.0) == 0.0
+    assert loop_runs.state_share(states, 11.0, 31.0) == pytest.approx(19 / 20)
+    assert loop_runs.state_share(states, 1.0, 11.0) == pytest.approx(1 / 10)
+    assert loop_runs.state_share(states, 20.0, 21.0) == 0.0
     with pytest.raises(ValueError):
-        blocks.state_share(states, 5.0, 5.0)
+        loop_runs.state_share(states, 5.0, 5.0)
 
 
 def test_tracking_window_starts_at_the_measurement(tmp_path):
@@ -184,13 +184,13 @@ def test_tracking_window_starts_at_the_measurement(tmp_path):
                         period_s=np.full(6, 1e-9), phase_ui=phase, fine=np.zeros(6))
     run = {"measure_start_ps": 2000, "measure_start_us": 2e-3, "measure_from": "lock",
            "end_us": 6e-3, "states": [(0.0, 6)], "lock_falls_us": [1e-3, 4.5e-3]}
-    figures, window = blocks.tracking_run_figures(run, tmp_path)
+    figures, window = loop_runs.tracking_run_figures(run, tmp_path)
     assert np.array_equal(window, phase[2:])
     assert figures["phase_error_peak_ui"] == pytest.approx(0.2)
     assert figures["phase_error_updates"] == 2
     assert figures["lock_losses_tracking"] == 1
     with pytest.raises(ValueError):
-        blocks.tracking_run_figures(run, tmp_path / "none")
+        loop_runs.tracking_run_figures(run, tmp_path / "none")
 
 
 def test_dither_ends_at_the_first_loss_of_lock(tmp_path):
@@ -199,7 +199,7 @@ def test_dither_ends_at_the_first_loss_of_lock(tmp_path):
                         period_s=np.full(8, 1e-9), phase_ui=phase, fine=np.zeros(8))
     run = {"measure_start_ps": 1000, "lock_falls_us": [0.5e-3, 5e-3, 6.5e-3], "lock_us": 0.9e-3,
            "freq_error_pct": -0.01}
-    figures = blocks.dither_figures(run, tmp_path)
+    figures = loop_runs.dither_figures(run, tmp_path)
     assert figures["dither_uipp"] == pytest.approx(0.035)
     assert figures["dither_updates"] == 2
     assert figures["lock_losses_noiseless"] == 2
