@@ -65,6 +65,8 @@ SLICER_DIFF = 0.01          # slicer input held 10 mV off so that each slicer de
 SUPPLY_STEP = 0.01
 LEVEL_MARGIN = 0.005        # vring levels of the DAC table beyond the runs' own
 REACH = {"3g6": 3.6e9, "4g4": 4.4e9}    # acquisition starts 10 % either side of 4 GHz
+TRACK_HZ = 4e9
+BAND_SEARCH_FINE = 256      # fine code of the logic's band search
 RING_START = {"p1": 0.0, "n1": 0.3, "p2": 0.3, "n2": 0.0,
               "p3": 0.0, "n3": 0.3, "p4": 0.3, "n4": 0.0}
 
@@ -842,6 +844,19 @@ def code_for_frequency(table, target):
     return best
 
 
+def tracking_code(table, target=TRACK_HZ):
+    """Band and fine code that the logic's search lands on for a target frequency.
+
+    The band is the one whose frequency at the band search's fine code lies
+    nearest the target, and the fine code the nearest within that band.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] <= BAND_SEARCH_FINE or not np.all(np.isfinite(table)):
+        raise BlockError("the ring table is not a finite band by fine code table")
+    band = int(np.argmin(np.abs(table[:, BAND_SEARCH_FINE] - target)))
+    return band, int(np.argmin(np.abs(table[band] - target)))
+
+
 def reach_figures(table, amps, voltage_of, vdd, targets=REACH):
     """Band, fine code and vring at each target, and the DAC source's headroom.
 
@@ -935,6 +950,9 @@ def ring_runs(bench, input_cm):
         "band_step_least_pct": band_step_least_pct(table),
     }
     figures.update(reach_figures(table, amps, voltage_of, bench.vdd))
+    track_band, track_fine = tracking_code(table)
+    figures.update(ring_track_band=track_band, ring_track_fine=track_fine,
+                   ring_vring_track_v=float(voltage_of(amps[track_band, track_fine])))
     return ring, figures
 
 

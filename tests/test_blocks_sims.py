@@ -561,3 +561,19 @@ def test_supply_power_must_be_drawn():
         blocks_sims.supply_power(waves, 0.7, 0.0, 1e-9)
     with pytest.raises(blocks_sims.BlockError):
         blocks_sims.supply_power({"time": waves["time"]}, 0.7, 0.0, 1e-9)
+
+
+def test_tracking_code_takes_the_band_search_rule():
+    # band 1 is nearest 4 GHz at fine 256, though band 2 also reaches it
+    table = np.outer([3.5e9, 3.95e9, 4.2e9], 1 + np.arange(1024) * 1e-4)
+    band, fine = blocks_sims.tracking_code(table)
+    assert band == 1
+    assert table[1, fine] == pytest.approx(4e9, rel=1e-4)
+    assert blocks_sims.tracking_code(table[::-1])[0] == 1
+
+
+def test_tracking_code_refuses_a_garbled_table():
+    with pytest.raises(blocks_sims.BlockError):
+        blocks_sims.tracking_code(np.ones((3, 100)))
+    with pytest.raises(blocks_sims.BlockError):
+        blocks_sims.tracking_code(np.full((3, 1024), np.nan))
