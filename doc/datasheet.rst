@@ -859,7 +859,7 @@ open at ff, where its cause lies in the fine DAC. The table below gives them. Th
      - The logic bench's channel_short and channel_long cases expect the CTLE search to end on
        code 0 and code 15. The least code is flat and the greatest code equalises twice the
        trace, so no trace that the loop still locks on ends the search at either end
-       (doc/notes/logic-end-code-cases.md). With the ring's noise on, 15 of 19 cases fail,
+       (doc/notes/logic-end-code-attempt-1.md to -3.md). With the ring's noise on, 15 of 19 cases fail,
        every case that needs the loop to hold lock.
    * - phase_error (own row)
      - 0.284 UI rms at ss

@@ -85,7 +85,7 @@ The table below lists every fault and its present cover.
        logic bench's channel_long case ends on code 10 and its channel_short case on code 3,
        because the least code is flat and the greatest code equalises twice the trace, so both
        fail their end-code checks and are listed as out of reach (pending
-       rx:spec:logic_failures, doc/notes/logic-end-code-cases.md). channel_short_typed ends on
+       rx:spec:logic_failures, doc/notes/logic-end-code-attempt-1.md to -3.md). channel_short_typed ends on
        code 0 with the flag on the typed-in CTLE, and the CTLE search's unit test drives both
        end codes and the time-out.
    * - DR7

@@ -751,7 +751,7 @@ the ring's wider bands and the CTLE's larger capacitor bank.
 
 channel_short and channel_long fail and stay in the bench as listed misses. Neither end of the
 search can be reached by a trace that the loop still locks on with the measured front end, so
-no trace length serves those two cases; doc/notes/logic-end-code-cases.md gives the analysis
+no trace length serves those two cases; doc/notes/logic-end-code-attempt-1.md to -3.md gives the analysis
 and the attempts. channel_short_typed shows the low end of the search with the typed-in CTLE of
 `model.params.synthetic()`, and the CTLE search's unit test in `tests/rtl` drives both end
 codes and the time-out.

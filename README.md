@@ -82,7 +82,7 @@ ff, where the loop toggled the fine DAC's five-bit carry (doc/notes/lane-ring-ma
 These rows stand open in `signoff/pending` with their figures. The logic bench's two end-code
 cases can't pass on the measured front end, whose least peaking code is flat and whose greatest
 code equalises twice the trace, and the locked limits record them as out of reach with three
-attempts (doc/notes/logic-end-code-cases.md). The lane's own start-phase row reads -0.038,
+attempts (doc/notes/logic-end-code-attempt-1.md to -3.md). The lane's own start-phase row reads -0.038,
 -0.051 and -0.026 UI against ±0.05 UI, because the slicers' kickback moves the lane's eye by
 0.04 UI from the model's, and it stays open until the kick is neutralised in the slicer
 (doc/notes/lane-start-phase-kickback.md).
