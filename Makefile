@@ -136,10 +136,13 @@ jtol: deps rtl
 	$(PYTHON) benches/plot_jtol.py $(JTOL_RUN)/jitter_tolerance.json doc/jitter_tolerance.png \
 	  doc/jitter_tolerance.rst
 
+# Each stage prints its wall time when it ends.
+STAGE = t=$$(date +%s); trap 'echo "== stage $(1): $$(( $$(date +%s) - t )) s wall"' EXIT;
+
 test: deps all
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/rx.toml
-	signoff run signoff/rx_crossed.toml
+	@$(call STAGE,pytest) $(PYTHON) -m pytest -q tests
+	@$(call STAGE,signoff rx) signoff run signoff/rx.toml
+	@$(call STAGE,signoff rx_crossed) signoff run signoff/rx_crossed.toml
 
 # ----------------------------------------------------------------------------
 # Leaf cells
