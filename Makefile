@@ -132,7 +132,7 @@ JTOL_RUN := $(BUILD)/jtol
 
 jtol: deps rtl
 	$(PYTHON) benches/jitter_tolerance.py $(TRACKING_RUN)/params.json --out $(JTOL_RUN) \
-	  --mhz $(JTOL_MHZ) --run $(TRACKING_RUN)
+	  --mhz $(JTOL_MHZ) --run "signoff sim signoff/rx.toml tracking --corner tt"
 	$(PYTHON) benches/plot_jtol.py $(JTOL_RUN)/jitter_tolerance.json doc/jitter_tolerance.png \
 	  doc/jitter_tolerance.rst
 

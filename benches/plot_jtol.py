@@ -157,8 +157,8 @@ def document(record, png_name, command):
     sections = [
         ("Jitter Tolerance of the Model", None, [
             f"This document is written by {command} from the search that "
-            f"benches/jitter_tolerance.py made on the parameters of the blocks run in "
-            f"{record['run']}, with the sources of revision {record['revision']}. Every figure "
+            f"benches/jitter_tolerance.py made on the parameters of a run of "
+            f"`{record['run']}`, with the sources of revision {record['revision']}. Every figure "
             "comes from the model and the logic, the real rx_logic in Icarus trained and "
             "tracking on the slice model. None comes from a schematic or a layout."]),
         ("1 Method", "=", [

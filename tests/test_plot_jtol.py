@@ -23,7 +23,7 @@ def row(mhz, met=1, tolerance=0.3, missed=0.35, beyond=0, bound=None):
 
 
 def record(rows):
-    return {"run": "runs/blocks/tt", "revision": "abc1234", "updates": 20000, "noise_mv": 1.0,
+    return {"run": "signoff sim signoff/rx.toml tracking --corner tt", "revision": "abc1234", "updates": 20000, "noise_mv": 1.0,
             "rj_ui": 0.01, "limit_log10": -12.0, "bracket_uipp": [0.1, 0.4, 1.6],
             "refine_points": [3, 2],
             "noise": {"ring_kappa_s": 1e-8, "dac_kappa_s": 3e-9, "dac_corner_hz": 8e7},
@@ -49,7 +49,7 @@ def test_table_and_plot_of_a_search(tmp_path):
             row(40, met=0, bound=0.1)]
     loaded = plot_jtol.load(write(tmp_path / "jtol.json", record(rows)))
     text = plot_jtol.document(loaded, "jitter_tolerance.png", "the plot step")
-    assert "runs/blocks/tt" in text and "abc1234" in text and "written by the plot step" in text
+    assert "`signoff sim signoff/rx.toml tracking --corner tt`" in text and "/tmp" not in text and "abc1234" in text and "written by the plot step" in text
     table = table_rows(text)
     assert table["1"][:4] == ["1.6,", "the", "most", "tried"]
     assert table["20"][:2] == ["0.141", "0.2"]
