@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import command  # noqa: E402
 import loop_runs  # noqa: E402
 import train  # noqa: E402
+from model import eye as eye_model  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model import params as model_params  # noqa: E402
 
@@ -140,7 +141,9 @@ def run_figures(params, run, folder, amplitude_uipp):
     """BER estimate and phase figures of one run with SJ, from its cycles file.
 
     The phase of each cycle is taken against the jittered data's eye, so
-    the SJ is inside the density and out of the statistical eye.
+    the SJ is inside the phase error and out of the statistical eye. The
+    part of the phase error at the SJ's frequency enters the estimate as a
+    sinusoid of its fitted amplitude, the rest as its mean and a Gaussian.
     """
     folder = Path(folder)
     if run.get("measure_from") != "lock" or not math.isfinite(run.get("lock_us", math.inf)):
@@ -163,11 +166,19 @@ def run_figures(params, run, folder, amplitude_uipp):
             f"the run in {folder} carried {2 * np.max(np.abs(sj)):.4g} UIpp of SJ, "
             f"not {amplitude_uipp:g}")
 
+    try:
+        applied = (1e-12 * kept_ps, sj) if amplitude_uipp > 0 else (None, None)
+        terms = eye_model.phase_error_terms(phase, *applied)
+    except ValueError as error:
+        raise JitterToleranceError(f"the phase error of the run in {folder}: {error}") from None
+
     error = loop_model.error_figures(phase)
     clock = loop_model.error_figures((phase - sj + 0.5) % 1.0 - 0.5)
     pulse, centre = loop_runs.code_eye(params, run["peak"])
     return {"amplitude_uipp":      amplitude_uipp,
-            "ber_log10":           loop_runs.ber_estimate(pulse, centre, phase, 0.0),
+            "ber_log10":           loop_runs.ber_estimate(pulse, centre, terms, 0.0),
+            **loop_runs.phase_error_figures(terms),
+            "ber_sj_fitted_uipp":  terms.sinusoid_uipp,
             "peak_code":           run["peak"],
             "lock_us":             run["lock_us"],
             "updates":             phase.size // loop_runs.UPDATE_CYCLES,
@@ -246,7 +257,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--mhz", type=float, nargs="+", default=list(FREQUENCIES_MHZ))
     parser.add_argument("--updates", type=int, default=UPDATES)
-    parser.add_argument("--run", help="name of the run that made params, for the records")
+    parser.add_argument("--run", required=True,
+                        help="the command that made params, for the records")
     args = parser.parse_args(argv)
     try:
         params = model_params.load(args.params)
@@ -266,7 +278,7 @@ def main(argv=None):
             OSError) as error:
         print(f"jitter_tolerance: {error}", file=sys.stderr)
         return 1
-    record = {"params": str(args.params.resolve()), "run": args.run or str(args.params.parent),
+    record = {"run": args.run,
               "revision": revision,
               "noise": params["ring"]["noise"], "noise_mv": loop_runs.NOISE_MV,
               "rj_ui": loop_runs.RJ_UI, "limit_log10": LIMIT_LOG10, "updates": args.updates,

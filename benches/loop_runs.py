@@ -171,34 +171,49 @@ def code_eye(params, peak):
     return pulse, eye_model.eye_centre(pulse, measure.prbs7(EYE_BITS, 0x7F))
 
 
-def ber_estimate(pulse, centre, phase_error, sj_ui):
-    """log10 BER with the input noise, RJ, sj_ui of SJ and the sampled phase error (UI)."""
-    density = eye_model.sample_density(phase_error)
+def ber_estimate(pulse, centre, terms, sj_ui):
+    """log10 BER with the input noise, RJ, sj_ui of SJ and the phase error's terms.
+
+    terms come from eye.phase_error_terms: the phase error enters as its
+    mean, a Gaussian of its rms and the sinusoid fitted at the SJ applied in
+    its run. A run that applied SJ carries it in terms, so sj_ui must be 0.
+    """
+    if terms.sinusoid_hz > 0 and sj_ui > 0:
+        raise ValueError("the run's phase error carries its applied SJ, so no SJ is added")
     return eye_model.ber_log10(pulse, noise_mv=NOISE_MV, rj_ui=RJ_UI, sj_ui=sj_ui,
-                               centre=centre, phase_error=density)
+                               centre=centre, phase_error=eye_model.phase_error_density(terms))
+
+
+def phase_error_figures(terms):
+    """The phase error's terms that the BER estimate takes."""
+    return {"ber_phase_error_mean_ui": terms.mean_ui,
+            "ber_phase_error_rms_ui":  terms.rms_ui,
+            "ber_independent_samples": terms.independent}
 
 
 def model_figures(params, peak, phase_error, sj_term_ui):
     """Model eye over one PRBS7 period, the BER estimate and the eye at 1e-12 at the trained code.
 
     The BER carries the input noise, RJ, SJ and the tracking run's phase
-    error, measured against the eye's middle, where the model samples.
+    error, measured against the eye's middle, where the model samples. The
+    run applied no SJ, so the SJ enters at its full amplitude.
     """
     pulse, centre = code_eye(params, peak)
     phase, opening = eye_model.eye(pulse, measure.prbs7(EYE_BITS, 0x7F))
     height, width, _ = eye_model.eye_height_width(phase, opening)
-    density = eye_model.sample_density(phase_error)
-    ber = ber_estimate(pulse, centre, phase_error, SJ_UI)
+    terms = eye_model.phase_error_terms(phase_error)
+    density = eye_model.phase_error_density(terms)
 
     # eye at 1e-12 and the budget's terms
     height_1e12, width_1e12 = eye_model.eye_at(pulse, NOISE_MV, RJ_UI, centre=centre)
     ring_term = eye_model.ring_noise_term(pulse, NOISE_MV, RJ_UI, density, centre=centre)
     offsets = (KICKBACK_SHIFT_UI, SPACING_UI, START_ERROR_UI)
     return {"model_eye_height_mv": 1e3 * height, "model_eye_width_ui": width,
-            "ber_log10": ber, "ber_log10_no_sj": ber_estimate(pulse, centre, phase_error, 0.0),
+            "ber_log10": ber_estimate(pulse, centre, terms, SJ_UI),
+            "ber_log10_no_sj": ber_estimate(pulse, centre, terms, 0.0),
             "ber_noise_mv": NOISE_MV, "ber_rj_ui": RJ_UI,
             "ber_sj_uipp": SJ_UI, "ber_sj_mhz": SJ_HZ / 1e6,
-            "ber_phase_error_rms_ui": eye_model.density_rms(density),
+            **phase_error_figures(terms),
             "ber_phase_error_updates": len(phase_error) // UPDATE_CYCLES,
             "ber_peak_code": peak,
             "eye_height_1e12_mv": 1e3 * height_1e12, "eye_width_1e12_ui": width_1e12,

@@ -37,13 +37,14 @@ def bathtub(params, peak, noise_mv=NOISE_MV, rj_ui=RJ_UI, sj_ui=SJ_UI, phase_err
 
 
 def load_phase_error(path):
-    """Phase-error samples (UI) that the blocks bench keeps, as a density."""
+    """Terms and density of the phase-error samples (UI) that the tracking bench keeps."""
     try:
         with np.load(path) as kept:
             samples = kept["phase_ui"]
     except (OSError, KeyError, ValueError) as error:
         raise ValueError(f"no phase-error samples in {path}: {error}") from None
-    return eye.sample_density(samples), float(np.sqrt(np.mean(samples ** 2)))
+    terms = eye.phase_error_terms(samples)
+    return terms, eye.phase_error_density(terms)
 
 
 def main(argv=None):
@@ -52,7 +53,7 @@ def main(argv=None):
     parser.add_argument("png", type=Path)
     parser.add_argument("--peak", type=int, required=True, help="trained peaking code")
     parser.add_argument("--phase-error", type=Path,
-                        help="phase_error.npz of a blocks run, the loop's measured phase error")
+                        help="phase_error.npz of a tracking run, the loop's measured phase error")
     parser.add_argument("--title", default="Bathtub of the model")
     args = parser.parse_args(argv)
     try:
@@ -62,7 +63,7 @@ def main(argv=None):
         measured = None if args.phase_error is None else load_phase_error(args.phase_error)
         clean = bathtub(params, args.peak, sj_ui=0.0)
         jittered = bathtub(params, args.peak)
-        looped = None if measured is None else bathtub(params, args.peak, phase_error=measured[0])
+        looped = None if measured is None else bathtub(params, args.peak, phase_error=measured[1])
     except (OSError, ValueError) as error:
         print(f"plot_bathtub: {error}", file=sys.stderr)
         return 1
@@ -75,7 +76,8 @@ def main(argv=None):
     axes.plot(*jittered, color="tab:red", linewidth=1.0, label=f"and {SJ_UI:g} UIpp SJ")
     if looped is not None:
         axes.plot(*looped, color="tab:purple", linewidth=1.0,
-                  label=f"and the loop's phase error, {measured[1]:.3f} UIrms")
+                  label=f"and the loop's phase error, {measured[0].mean_ui:+.3f} UI mean, "
+                        f"{measured[0].rms_ui:.3f} UIrms Gaussian")
         axes.axvline(0.0, color="grey", linewidth=0.6)
 
     # frame

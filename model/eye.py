@@ -4,6 +4,7 @@
 
 import functools
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +41,10 @@ BER_FLOOR_LOG10 = -40.0
 BER_TARGET = 1e-12
 THRESHOLD_STEPS = 24     # bisections of the decision threshold
 HEIGHT_RJ_STEP = 1 / 256  # UI, RJ cells of the height, which hardly moves with phase
+
+# phase error of the clock recovery
+LAG_SHARE = 0.25         # most lags of the autocorrelation summed, share of the samples
+SINUSOID_FIT = 0.01      # applied SJ's residual from a sinusoid, share of its amplitude
 
 
 # ----------------------------------------------------------------------------
@@ -313,12 +318,11 @@ def eye_centre(pulse, bits, unit=UNIT):
 # (noise_mv rms, differential). Jitter moves the sampling instant: Gaussian
 # RJ (rj_ui rms), sinusoidal SJ (sj_ui peak to peak, arcsine density) that
 # the clock recovery is taken not to track, so its frequency does not
-# enter, and a measured phase error of the clock recovery, given as a
-# density. The three are convolved on one grid of 1/1024 UI, and the BER is
-# averaged over the result along the phase axis. A measured density is used
-# as sampled, with no tail beyond its largest samples. A sample moved past
-# the bit's edge reads a neighbour and errs half the time, so the axis is
-# extended as far as the jitter reaches.
+# enter, and the phase error of the clock recovery, given as a density
+# (phase_error_density). The three are convolved on one grid of 1/1024 UI,
+# and the BER is averaged over the result along the phase axis. A sample
+# moved past the bit's edge reads a neighbour and errs half the time, so
+# the axis is extended as far as the jitter reaches.
 
 def spread(density, shift):
     """(D shifted by +shift + D shifted by -shift) / 2, each row by its own shift in bins.
@@ -445,14 +449,123 @@ def jitter_density(rj_ui=0.0, sj_ui=0.0, phase_error=None):
 def shifted(density, shift_ui, step=JITTER_STEP):
     """The density moved by shift_ui, rounded to the grid."""
     offsets, weights = density
-    cells = np.round((np.asarray(offsets) + shift_ui) / step)
+    cells = np.round(np.asarray(offsets) / step) + np.round(shift_ui / step)
     return cells * step, np.asarray(weights)
 
 
-def density_rms(density):
-    """rms about zero, UI."""
-    offsets, weights = density
-    return float(np.sqrt(np.sum(weights * np.asarray(offsets) ** 2)))
+# ----------------------------------------------------------------------------
+# Phase error of the clock recovery
+# ----------------------------------------------------------------------------
+# A run of 20,000 to 100,000 correlated updates reaches about 4 to 5 sigma
+# of its phase error, while 1e-12 needs about 7, so the samples give the
+# error's moments and not its tail. The samples phi_n at times t_n are split
+# by least squares as
+#
+#   phi_n = mu + a sin(w t_n) + b cos(w t_n) + r_n
+#
+# with w the frequency of the SJ applied in the run (a = b = 0 where none
+# was), and the phase error enters the BER as the density
+#
+#   p(x) = delta(x - mu) * arcsine(x; A) * N(x; 0, sigma^2)
+#   A = sqrt(a^2 + b^2),  sigma^2 = mean(r_n^2)
+#
+# where * is convolution, arcsine(x; A) = 1 / (pi sqrt(A^2 - x^2)). The rms
+# rests on N_ind = N / (1 + 2 sum_k rho_k) independent samples, rho_k being
+# the residual's autocorrelation at lag k, summed up to the lag before the
+# first negative rho_k and over at most a quarter of the samples.
+
+@dataclass(frozen=True)
+class PhaseErrorTerms:
+    mean_ui: float          # mu
+    rms_ui: float           # sigma, about the mean with the sinusoid taken out
+    sinusoid_uipp: float    # 2 A
+    sinusoid_hz: float      # applied SJ's frequency, 0 where none was applied
+    samples: int            # N
+    independent: float      # N_ind
+
+
+def sample_row(values, name):
+    """values as a row of two or more finite floats."""
+    row = np.asarray(values, dtype=float)
+    if row.ndim != 1 or row.size < 2 or not np.all(np.isfinite(row)):
+        raise ValueError(f"{name} must be one row of two or more finite values")
+    return row
+
+
+def independent_samples(values):
+    """N / (1 + 2 sum_k rho_k), up to the first negative rho_k; a constant row counts N."""
+    row = sample_row(values, "the samples")
+    centred = row - row.mean()
+    size = centred.size
+    if not np.any(centred):
+        return float(size)
+    spectrum = np.fft.rfft(centred, 2 * size)
+    correlation = np.fft.irfft(np.abs(spectrum) ** 2, 2 * size)[:size]
+    rho = correlation[1:max(1, int(LAG_SHARE * size)) + 1] / correlation[0]
+    negative = np.flatnonzero(rho < 0)
+    summed = rho[:negative[0]] if negative.size else rho
+    return float(size / (1 + 2 * np.sum(summed)))
+
+
+def sinusoid_frequency(time_s, values):
+    """Frequency (Hz) of a sampled sinusoid: a line through its zero crossings against their count.
+
+    Each crossing is interpolated linearly between the two samples about it.
+    """
+    above = values >= 0
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if index.size < 3:
+        raise ValueError("the applied SJ crosses zero fewer than three times")
+    before, after = values[index], values[index + 1]
+    crossing = time_s[index] + (time_s[index + 1] - time_s[index]) * before / (before - after)
+    half_period = np.polyfit(np.arange(index.size), crossing - crossing[0], 1)[0]
+    return float(1 / (2 * half_period))
+
+
+def sinusoid_fit(time_s, values, frequency_hz):
+    """(mu, a, b) and the residual of values = mu + a sin(w t) + b cos(w t) + residual."""
+    angle = 2 * np.pi * frequency_hz * (time_s - time_s[0])
+    basis = np.column_stack([np.ones(angle.size), np.sin(angle), np.cos(angle)])
+    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+    return coefficients, values - basis @ coefficients
+
+
+def phase_error_terms(samples_ui, time_s=None, applied_ui=None):
+    """mu, sigma, A and N_ind of phase-error samples (UI).
+
+    time_s and applied_ui are the time and the applied SJ (UI) of each
+    sample, for a run that applied SJ; the sinusoid is fitted at the
+    frequency of applied_ui.
+    """
+    samples = sample_row(samples_ui, "the phase error")
+    if (time_s is None) != (applied_ui is None):
+        raise ValueError("the applied SJ needs both its samples and their times")
+    if applied_ui is None:
+        mean, residual = float(np.mean(samples)), samples - np.mean(samples)
+        amplitude, frequency = 0.0, 0.0
+    else:
+        time = sample_row(time_s, "the sample times")
+        applied = sample_row(applied_ui, "the applied SJ")
+        if not time.shape == applied.shape == samples.shape:
+            raise ValueError(f"{samples.size} phase-error samples with {time.size} times and "
+                             f"{applied.size} SJ samples")
+        if not np.all(np.diff(time) > 0):
+            raise ValueError("the sample times must rise")
+        frequency = sinusoid_frequency(time, applied)
+        (_, *wave), left = sinusoid_fit(time, applied, frequency)
+        if not np.sqrt(np.mean(left ** 2)) <= SINUSOID_FIT * np.hypot(*wave):
+            raise ValueError("the applied SJ is not a sinusoid")
+        (mean, *wave), residual = sinusoid_fit(time, samples, frequency)
+        amplitude = float(np.hypot(*wave))
+    return PhaseErrorTerms(mean_ui=float(mean), rms_ui=float(np.sqrt(np.mean(residual ** 2))),
+                           sinusoid_uipp=2 * amplitude, sinusoid_hz=frequency,
+                           samples=samples.size, independent=independent_samples(residual))
+
+
+def phase_error_density(terms):
+    """p(x) of the phase error from its terms, on the jitter grid."""
+    spread = combine(sinusoid_density(terms.sinusoid_uipp), gaussian_density(terms.rms_ui))
+    return shifted(spread, terms.mean_ui)
 
 
 # ----------------------------------------------------------------------------
@@ -587,10 +700,11 @@ def ring_noise_term(pulse, noise_mv, rj_ui, phase_error, target=BER_TARGET, phas
                     centre=None, unit=UNIT):
     """Width (UI) that the loop's measured phase error takes from the eye at target.
 
-    The random part is the width lost when the phase-error density, its
-    mean taken out, is convolved with the eye of noise and RJ alone, so it
-    adds to RJ as random jitter does. The mean is the loop's offset from
-    the eye's middle and is added once, as the other offsets are.
+    phase_error is the density of phase_error_density. The random part is
+    the width lost when that density, its mean taken out, is convolved with
+    the eye of noise and RJ alone, so it adds to RJ as random jitter does.
+    The mean is the loop's offset from the eye's middle and is added once,
+    as the other offsets are.
     """
     centre = pulse_centre(pulse) if centre is None else centre
     offsets, weights = phase_error

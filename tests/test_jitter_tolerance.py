@@ -137,7 +137,7 @@ CYCLES = 4000
 
 
 def write_run(folder, amplitude_uipp, clock_ui=0.0, measure_from="lock", keys=None):
-    """A run whose clock holds still, SJ of amplitude_uipp at 20 MHz on the data."""
+    """A run whose clock is clock_ui (a value or one per cycle), SJ of amplitude_uipp at 20 MHz."""
     folder.mkdir(parents=True, exist_ok=True)
     time_ps = 1000 * np.arange(CYCLES + 100)
     sj = amplitude_uipp / 2 * np.sin(2 * np.pi * 20e6 * 1e-12 * time_ps)
@@ -160,10 +160,39 @@ def test_held_clock_gives_the_sj_as_phase_error(tmp_path, synthetic):
     assert figures["phase_error_rms_ui"] == pytest.approx(0.2 / math.sqrt(2), abs=1e-3)
     assert figures["clock_phase_pp_ui"] == pytest.approx(0.0, abs=1e-9)
     assert figures["updates"] == CYCLES // 2
+    assert figures["ber_sj_fitted_uipp"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["ber_phase_error_rms_ui"] < 1e-6
+
+
+def test_clock_that_follows_the_sj_leaves_its_share_and_the_noise(tmp_path, synthetic):
+    # the clock follows 0.4 UIpp with a lag, leaving 0.4 * 2 sin(0.3) UIpp
+    # at the SJ's frequency, and walks 0.02 UI rms with rho 0.9 besides
+    time_s = 1e-9 * np.arange(CYCLES + 100)
+    angle = 2 * np.pi * 20e6 * time_s
+    walk = np.zeros(time_s.size)
+    drawn = np.random.default_rng(5).standard_normal(time_s.size)
+    for index in range(1, time_s.size):
+        walk[index] = 0.9 * walk[index - 1] + math.sqrt(1 - 0.81) * 0.02 * drawn[index]
+    clock = -0.2 * np.sin(angle - 0.6) + walk
+    run = write_run(tmp_path, 0.4, clock_ui=clock)
+    figures = jtol.run_figures(synthetic, run, tmp_path, 0.4)
+    assert figures["ber_sj_fitted_uipp"] == pytest.approx(0.8 * math.sin(0.3), abs=0.01)
+    assert figures["ber_phase_error_rms_ui"] == pytest.approx(0.02, rel=0.1)
+    assert figures["ber_independent_samples"] == pytest.approx(CYCLES * 0.1 / 1.9, rel=0.35)
+
+
+def test_sj_that_is_no_sinusoid_fails(tmp_path, synthetic):
+    run = write_run(tmp_path, 0.4)
+    with np.load(tmp_path / train.CYCLES_FILE) as cycles:
+        arrays = dict(cycles)
+    arrays["sj_ui"] = np.clip(2 * arrays["sj_ui"], -0.2, 0.2)
+    np.savez(tmp_path / train.CYCLES_FILE, **arrays)
+    with pytest.raises(jtol.JitterToleranceError, match="not a sinusoid"):
+        jtol.run_figures(synthetic, run, tmp_path, 0.4)
 
 
 def test_estimate_carries_the_sj_through_the_density(tmp_path, synthetic):
-    # the sampled sinusoid gives the statistical eye's own SJ term
+    # the fitted sinusoid gives the statistical eye's own SJ term
     pulse, centre = loop_runs.code_eye(synthetic, 6)
     point = (np.zeros(1), np.ones(1))
     analytic = eye.ber_log10(pulse, loop_runs.NOISE_MV, loop_runs.RJ_UI, 0.6, centre=centre,
@@ -241,4 +270,5 @@ def test_tracking_figure_fails_on_a_broken_run(tmp_path, monkeypatch):
 
 
 def test_command_fails_on_a_missing_parameter_file(tmp_path):
-    assert jtol.main([str(tmp_path / "absent.json"), "--out", str(tmp_path / "out")]) == 1
+    assert jtol.main([str(tmp_path / "absent.json"), "--out", str(tmp_path / "out"),
+                      "--run", "make jtol"]) == 1

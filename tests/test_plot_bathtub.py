@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -50,7 +51,11 @@ def test_phase_error_file(tmp_path):
     good = tmp_path / "good.json"
     good.write_text(json.dumps(model_params.synthetic()))
     samples = tmp_path / "phase_error.npz"
-    np.savez(samples, phase_ui=np.random.default_rng(2).normal(0.0, 0.02, 5000))
+    np.savez(samples, phase_ui=np.random.default_rng(2).normal(0.01, 0.02, 5000))
+    terms, density = plot_bathtub.load_phase_error(samples)
+    assert terms.mean_ui == pytest.approx(0.01, abs=0.001)
+    assert terms.rms_ui == pytest.approx(0.02, rel=0.03)
+    assert np.sum(density[0] * density[1]) == pytest.approx(0.01, abs=1 / 1024)
     assert plot_bathtub.main([str(good), str(tmp_path / "d.png"), "--peak", "8",
                               "--phase-error", str(samples)]) == 0
     assert (tmp_path / "d.png").stat().st_size > 0
