@@ -52,8 +52,10 @@ def acquisition(runs):
         figures[f"ctle_peak_{start}"] = run["peak"]
         figures[f"phase_pp_2us_uipp_{start}"] = run.get("dither_uipp", float("nan"))
         figures[f"lock_losses_{start}"] = run["lock_losses"]
-    # A start that never locks reports the length of its run, past the limit.
-    figures["lock_us"] = max(min(run["lock_us"], run["end_us"]) for run in runs)
+    # A start that never locks reports its run's length or the training's
+    # time-out, whichever is longer, since a failed training stops early.
+    figures["lock_us"] = max(run["lock_us"] if math.isfinite(run["lock_us"])
+                             else max(run["end_us"], train.STOP_US) for run in runs)
     figures["locked_both"] = int(all(math.isfinite(run["lock_us"]) for run in runs))
     figures["freq_error_pct"] = max(abs(run["freq_error_pct"]) for run in runs)
     return figures
@@ -63,7 +65,7 @@ def acquisition(runs):
 # Loop model
 # ----------------------------------------------------------------------------
 
-def loop_model_figures(params, run, corner):
+def loop_model_figures(params, run):
     """Latency, step sweep and BER estimate of the loop model at the trained code.
 
     The BER estimate takes the loop model's phase error at the logic's own
@@ -93,7 +95,15 @@ def blocks(root, header, netlist, workdir, vdd, corner):
         {start: [row for row in runs[start].get("trace", [])
                  if row[0] <= runs[start]["releases_us"][0] + train.STOP_US]
          for start in STARTS}) + "\n")
-    result.update(loop_model_figures(params, runs["above"], corner))
+
+    # The loop model runs at the trained code, which a start that never
+    # locked does not give; its figures are then missing and their rows fail.
+    result["loop_model_run"] = result["locked_both"]
+    if result["locked_both"]:
+        result.update(loop_model_figures(params, runs["above"]))
+    else:
+        print("blocks: a start never locked, so the loop model, the BER estimate and the "
+              "eye at 1e-12 are not run", file=sys.stderr)
     return result
 
 
