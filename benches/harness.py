@@ -184,17 +184,15 @@ def handle(dut, path):
     return node
 
 
-def known(value):
-    text = str(value)
-    return all(bit in "01" for bit in text)
-
-
 def unknown_bits(value):
     return sum(1 for bit in str(value) if bit not in "01")
 
 
 def as_int(value, default=None):
-    return int(str(value), 2) if known(value) else default
+    try:
+        return int(str(value), 2)
+    except ValueError:
+        return default
 
 
 def trained_phase(model):
@@ -728,6 +726,14 @@ async def run_case(dut):
 # Driver
 # ----------------------------------------------------------------------------
 
+# build arguments by simulator
+BUILD_ARGS = {"icarus": ["-g2012"], "verilator": []}
+
+
+def build_folder(workdir, simulator):
+    return Path(workdir) / ("sim_build" if simulator == "icarus" else f"sim_build_{simulator}")
+
+
 def rtl_sources(rtl=None):
     folder = Path(rtl) if rtl else ROOT / "rtl"
     sources = sorted(folder.glob("*.sv"))
@@ -736,30 +742,38 @@ def rtl_sources(rtl=None):
     return sources
 
 
-def build(workdir, rtl=None):
-    """Icarus build of rx_logic in its own folder."""
+def build(workdir, rtl=None, simulator="icarus"):
+    """Build of rx_logic for the simulator in its own folder of workdir."""
     from cocotb_tools.runner import get_runner
 
+    if simulator not in BUILD_ARGS:
+        raise HarnessError(f"simulator must be one of {', '.join(BUILD_ARGS)}, not {simulator!r}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    runner = get_runner("icarus")
+    runner = get_runner(simulator)
     try:
-        runner.build(sources=rtl_sources(rtl), hdl_toplevel=TOP, build_args=["-g2012"],
-                     timescale=("1ns", "1ps"), build_dir=workdir / "sim_build",
+        runner.build(sources=rtl_sources(rtl), hdl_toplevel=TOP, build_args=BUILD_ARGS[simulator],
+                     timescale=("1ns", "1ps"), build_dir=build_folder(workdir, simulator),
                      log_file=workdir / "build.log", always=True)
     except (SystemExit, Exception) as error:
         log = (workdir / "build.log")
         tail = log.read_text(errors="replace")[-2000:] if log.is_file() else ""
-        raise HarnessError(f"Icarus build failed in {workdir}: {error}\n{tail}") from error
+        raise HarnessError(f"{simulator} build failed in {workdir}: {error}\n{tail}") from error
     return runner
 
 
-def simulate(case, workdir, rtl=None):
-    """Build and run one case in workdir; returns the measured dict."""
+def simulate(case, workdir, rtl=None, simulator="icarus"):
+    """Build and run one case in workdir; returns the measured dict.
+
+    Verilator has two-state logic, so the reset case, which counts unknown
+    outputs, runs on Icarus only.
+    """
     from cocotb_tools.check_results import get_results
 
+    if case.get("kind") == "reset" and simulator != "icarus":
+        raise HarnessError(f"the reset case needs four-state logic, which {simulator} lacks")
     workdir = Path(workdir).resolve()
-    runner = build(workdir, rtl)
+    runner = build(workdir, rtl, simulator)
     case = dict(case, result=str(workdir / "result.json"))
     if case.get("params") is not None:
         case["params"] = str(Path(case["params"]).resolve())
@@ -768,11 +782,15 @@ def simulate(case, workdir, rtl=None):
     result_file = Path(case["result"])
     result_file.unlink(missing_ok=True)
 
+    # cocotb rewrites the asserts of every module imported after it starts,
+    # NumPy's and scikit-rf's as well, which costs about 5 s a run
+    environment = {"RX_CASE": str(case_file), "COCOTB_REWRITE_ASSERTION_FILES": ""}
     try:
-        runner.test(test_module="harness", hdl_toplevel=TOP, build_dir=workdir / "sim_build",
-                    test_dir=workdir, extra_env={"RX_CASE": str(case_file)},
+        runner.test(test_module="harness", hdl_toplevel=TOP,
+                    build_dir=build_folder(workdir, simulator),
+                    test_dir=workdir, extra_env=environment,
                     log_file=workdir / "sim.log",
-                    results_xml="results.xml")
+                    results_xml=str(workdir / "results.xml"))
     except SystemExit as error:
         raise HarnessError(f"simulation of {case.get('name')} exited with {error.code}; "
                            f"see {workdir / 'sim.log'}") from error

@@ -37,10 +37,12 @@ def tracking_runs(params, workdir):
     jobs = {
         "track": lambda: train.train(params, workdir / "train_track", start="above",
                                      tx_ppm=loop_runs.TX_PPM,
-                                     measure_cycles=loop_runs.TRACK_UPDATES * cycles),
+                                     measure_cycles=loop_runs.TRACK_UPDATES * cycles,
+                                     simulator="verilator"),
         "quiet": lambda: train.train(params, workdir / "train_quiet", start="above",
                                      tx_ppm=loop_runs.TX_PPM, ring_noise=False,
-                                     measure_cycles=loop_runs.DITHER_UPDATES * cycles),
+                                     measure_cycles=loop_runs.DITHER_UPDATES * cycles,
+                                     simulator="verilator"),
     }
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}

@@ -80,7 +80,7 @@ def summary(result):
 def train(params, workdir, *, start="above", tx_ppm=300.0, stop_us=STOP_US, run_us=RUN_US,
           anchor=None, fine_step_pct=None, trace_length_scale=None, offsets_mv=None,
           noise_mv=1.0, seed=1, rtl=None, ring_noise=True, measure_cycles=None,
-          sj_uipp=None, sj_hz=None):
+          sj_uipp=None, sj_hz=None, simulator="icarus"):
     """One training of rx_logic on the model, from 10% above or below the target.
 
     start "measured" keeps the ring table as measured, which is how the lane
@@ -92,6 +92,8 @@ def train(params, workdir, *, start="above", tx_ppm=300.0, stop_us=STOP_US, run_
     Bench.measured) and keeps every cycle in cycles.npz of workdir.
     sj_uipp and sj_hz put the far end's sinusoidal jitter on the data, UI
     peak to peak and Hz; none is the default.
+    simulator names the logic simulator, "icarus" or "verilator". The two
+    give the same cycles, and Verilator runs a long training faster.
     """
     if start not in harness.START_ANCHOR and start != "measured" and anchor is None:
         raise ValueError(f"start must be 'above', 'below' or 'measured', not {start!r}")
@@ -122,7 +124,7 @@ def train(params, workdir, *, start="above", tx_ppm=300.0, stop_us=STOP_US, run_
         case["cycles_file"] = str((workdir / CYCLES_FILE).resolve())
 
     began = time.monotonic()
-    result = harness.simulate(case, workdir, rtl=rtl)
+    result = harness.simulate(case, workdir, rtl=rtl, simulator=simulator)
     figures = summary(result)
     figures["wall_s"] = time.monotonic() - began
     return figures
@@ -139,11 +141,13 @@ def main(argv=None):
     parser.add_argument("--start", choices=sorted(harness.START_ANCHOR), default="above")
     parser.add_argument("--tx-ppm", type=float, default=300.0)
     parser.add_argument("--trace", help="write the trace as JSON to this file")
+    parser.add_argument("--simulator", choices=sorted(harness.BUILD_ARGS), default="icarus")
     args = parser.parse_args(argv)
 
     params = None if args.params == "synthetic" else args.params
     try:
-        result = train(params, args.workdir, start=args.start, tx_ppm=args.tx_ppm)
+        result = train(params, args.workdir, start=args.start, tx_ppm=args.tx_ppm,
+                       simulator=args.simulator)
     except harness.HarnessError as error:
         print(f"training could not run: {error}", file=sys.stderr)
         return 1
