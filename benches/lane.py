@@ -87,26 +87,33 @@ SLICE = "xrx."          # the blocks run's clocking instance xck sits in the sli
 def noise_lines(record, seed, prefix=SLICE):
     """Seeded trrandom sources of a blocks run's measured noise in the slice's clocking block.
 
-    Each ring node takes a white current of its cycle-averaged device noise.
-    The DAC's white output noise reaches vring through a first-order low-pass
-    at its measured corner, made in the bench by 1 ohm and a capacitor.
+    Each ring node takes a white current of its cycle-averaged device noise,
+    the part of devices that return to ground from ground and the part of
+    devices whose sources sit on vring from vring. The DAC's white output
+    noise reaches vring through a first-order low-pass at its measured
+    corner, made in the bench by 1 ohm and a capacitor.
     """
     try:
         nodes = [prefix + node for node in record["nodes"]]
-        densities = {prefix + node: float(record["mean_densities_a2_per_hz"][node])
-                     for node in record["nodes"]}
+        ground = {prefix + node: float(record["ground_densities_a2_per_hz"][node])
+                  for node in record["nodes"]}
+        supply = {prefix + node: float(record["vring_densities_a2_per_hz"][node])
+                  for node in record["nodes"]}
         white = float(record["dac_white_a2_per_hz"])
         corner = float(record["dac_corner_hz"])
     except (KeyError, TypeError, ValueError) as error:
         raise LaneError(f"the noise record lacks an entry: {error}") from error
-    if not nodes or not all(value > 0 for value in densities.values()) \
+    densities = [*ground.values(), *supply.values()]
+    if not nodes or not all(value >= 0 for value in densities) or not sum(densities) > 0 \
             or not white > 0 or not corner > 0:
         raise LaneError("the noise record needs ring nodes and positive densities and corner")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise LaneError(f"the noise seed must be a positive whole number, not {seed!r}")
     sigma = np.sqrt(white / (2 * NOISE_HOLD))
     return [f".option seed={seed}",
-            *ring_noise.noise_sources(nodes, densities),
+            *ring_noise.noise_sources(nodes, ground),
+            *ring_noise.noise_sources(nodes, supply, source=prefix + ring_noise.VRING,
+                                      name="inoise_vring"),
             f"idac_noise 0 dac_noise dc 0 trrandom(2 {NOISE_HOLD:.3e} 0 {sigma:.6e} 0)",
             "rdac_noise dac_noise 0 1",
             f"cdac_noise dac_noise 0 {1 / (2 * np.pi * corner):.6e}",

@@ -163,7 +163,8 @@ def test_restart_offset_of_a_shifted_edge():
 
 def noise_record():
     return {"nodes": ["xck.p1", "xck.n1"],
-            "mean_densities_a2_per_hz": {"xck.p1": 4.0e-23, "xck.n1": 1.0e-23},
+            "ground_densities_a2_per_hz": {"xck.p1": 4.0e-23, "xck.n1": 1.0e-23},
+            "vring_densities_a2_per_hz": {"xck.p1": 9.0e-24, "xck.n1": 0.0},
             "dac_white_a2_per_hz": 8.0e-22, "dac_corner_hz": 80e6}
 
 
@@ -174,8 +175,11 @@ def source_sigma(line):
 def test_noise_lines_sizes_and_nodes():
     lines = lane.noise_lines(noise_record(), 3)
     assert lines[0] == ".option seed=3"
-    ring = [line for line in lines if line.startswith("inoise")]
-    assert [line.split()[2] for line in ring] == ["xrx.xck.p1", "xrx.xck.n1"]
+    ring = [line for line in lines if line.startswith("inoise") and "vring" not in line]
+    assert [line.split()[1:3] for line in ring] == [["0", "xrx.xck.p1"], ["0", "xrx.xck.n1"]]
+    supply = [line for line in lines if line.startswith("inoise_vring")]
+    assert [line.split()[1:3] for line in supply] == [["xrx.xck.vring", "xrx.xck.p1"]]
+    assert 2 * source_sigma(supply[0]) ** 2 * lane.NOISE_HOLD == pytest.approx(9.0e-24, rel=1e-5)
     hold = lane.NOISE_HOLD
     # a held gaussian of sigma and hold h has a one-sided density of 2 sigma^2 h
     assert 2 * source_sigma(ring[0]) ** 2 * hold == pytest.approx(4.0e-23, rel=1e-5)
@@ -189,7 +193,9 @@ def test_noise_lines_sizes_and_nodes():
 
 @pytest.mark.parametrize("change", [
     lambda record: record.pop("dac_corner_hz"),
-    lambda record: record["mean_densities_a2_per_hz"].pop("xck.n1"),
+    lambda record: record["ground_densities_a2_per_hz"].pop("xck.n1"),
+    lambda record: record.pop("vring_densities_a2_per_hz"),
+    lambda record: record["vring_densities_a2_per_hz"].update({"xck.p1": -1e-24}),
     lambda record: record.update(dac_white_a2_per_hz=-1.0),
     lambda record: record.update(nodes=[]),
     lambda record: record.update(dac_corner_hz="fast"),
