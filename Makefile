@@ -103,10 +103,10 @@ wire-load-study: deps all
 # ----------------------------------------------------------------------------
 # Seeded trrandom sources of the impulse-sensitivity run's device noise, in
 # 200 ns transients of the clocking block with its clock loads at tt. Each
-# run costs one to two CPU hours, so the seeds and the noiseless run go four
-# at a time.
+# run costs about 2.3 CPU hours, so the eight seeds and the noiseless run,
+# about 21 CPU hours, go four at a time.
 
-RING_NOISE_SEEDS := 1 2 3
+RING_NOISE_SEEDS := 1 2 3 4 5 6 7 8
 RING_NOISE_RUN   := $(BUILD)/ring_noise
 
 # The transistor lane with seeded trrandom sources of the ring's and the DAC's

@@ -66,6 +66,7 @@ SUPPLY_STEP = 0.01
 LEVEL_MARGIN = 0.005        # vring levels of the DAC table beyond the runs' own
 REACH = {"3g6": 3.6e9, "4g4": 4.4e9}    # acquisition starts 10 % either side of 4 GHz
 TRACK_HZ = 4e9
+SLOPE_CODES = 16            # loaded runs this far either side of the code near the target
 BAND_SEARCH_FINE = 256      # fine code of the logic's band search
 RING_START = {"p1": 0.0, "n1": 0.3, "p2": 0.3, "n2": 0.0,
               "p3": 0.0, "n3": 0.3, "p4": 0.3, "n4": 0.0}
@@ -610,14 +611,27 @@ def phase_errors(edges):
     return errors - errors.mean()
 
 
-def ring_loaded(bench, start, input_cm):
+def code_start(state, old_fine, new_fine):
+    """.ic entries of a ring state for another fine code, the switched legs left out.
+
+    The legs whose bits differ are left to the operating point, which puts
+    their drains where the new code has them.
+    """
+    changed = [bit for bit in range(10) if ((old_fine ^ new_fine) >> bit) & 1]
+    dropped = {f"v(xck.xdac.{node}{bit})" for bit in changed for node in ("rf", "fineb")}
+    return [entry for entry in state if entry.split("=")[0] not in dropped]
+
+
+def ring_loaded(bench, start, input_cm, name="ring_loaded", fine=None):
     """The ring with every clock load, from the end state of the clocking block alone.
 
     vbp starts at its operating point, so the ring starts near its steady
     state. The front end is left out and the slicer inputs are held near the
-    common mode through the CTLE's output resistance.
+    common mode through the CTLE's output resistance. fine, where given,
+    replaces the start's fine code.
     """
-    levels = code_levels(start["band"], start["fine"])
+    fine = start["fine"] if fine is None else fine
+    levels = code_levels(start["band"], fine)
     data = " ".join(f"data{bit}" for bit in range(16))
     edge = " ".join(f"edge{bit}" for bit in range(16))
     outputs = [f"data{bit}" for bit in range(16)] + [f"edge{bit}" for bit in range(16)] + ["clk1g"]
@@ -642,21 +656,22 @@ def ring_loaded(bench, start, input_cm):
     # name in a run of one step. The clocking block and the codes start from
     # their running state, which keeps the operating point short.
     names = body + [f".tran {STEP} 2e-12 0 {MAX_STEP} uic", ".control", "set filetype=binary",
-                    "run", "write ring_names.raw", f"echo {FINISHED}", ".endc"]
-    bench.run("ring_names", names)
-    rest = [f"v({node})=0" for node in nodes_under(waves_of(bench, "ring_names"), ["xdm."])]
-    ic = start["state"] + code_state(levels, bench.vdd) + rest
+                    "run", f"write {name}_names.raw", f"echo {FINISHED}", ".endc"]
+    bench.run(f"{name}_names", names)
+    rest = [f"v({node})=0" for node in nodes_under(waves_of(bench, f"{name}_names"), ["xdm."])]
+    ic = code_start(start["state"], start["fine"], fine) + code_state(levels, bench.vdd) + rest
     stop = max(LOADED_STOP, LOADED_SKIP + LOADED_PERIODS / start["frequency"])
-    bench.run("ring_loaded", body + bench.transient(stop, "ring_loaded.raw", ic=ic))
+    bench.run(name, body + bench.transient(stop, f"{name}.raw", ic=ic))
 
     # vbp hardly moves from its start, so the slopes come from the run alone
-    waves = waves_of(bench, "ring_loaded")
+    waves = waves_of(bench, name)
     run = ring_trend(waves, bench.vdd, LOADED_SKIP, start["slopes"])
     time_axis = waves["time"]
     edges = [measure.crossings(time_axis, vector(waves, f"ck{phase}"), bench.vdd / 2)
              for phase in range(8)]
     edges = [phase_edges[phase_edges >= LOADED_SKIP] for phase_edges in edges]
     run["phase_error_s"] = phase_errors(edges)
+    run.update(band=start["band"], fine=fine)
     return run
 
 
@@ -767,6 +782,24 @@ def at_level(values, levels, vring):
     values = np.asarray(values, dtype=float)
     weight = (np.asarray(vring, dtype=float) - low) / (high - low)
     return values[..., 0] + (values[..., 1] - values[..., 0]) * weight
+
+
+def local_exponent(minus, plus, currents, levels):
+    """Exponent of frequency against current between two runs of one band.
+
+    Each run's current is the DAC's at the run's own vring, between the two
+    held levels: alpha = ln(f+ / f-) / ln(I+ / I-).
+    """
+    if minus["band"] != plus["band"]:
+        raise BlockError("the exponent's runs lie in two bands")
+    amps = [float(at_level(np.asarray(currents)[run["band"], run["fine"]], levels, run["vring"]))
+            for run in (minus, plus)]
+    frequencies = [float(run["frequency"]) for run in (minus, plus)]
+    if not all(np.isfinite(value) and value > 0 for value in amps + frequencies):
+        raise BlockError(f"currents {amps} and frequencies {frequencies} must be positive")
+    if abs(np.log(amps[1] / amps[0])) < 1e-6:
+        raise BlockError("the exponent's runs draw the same current")
+    return float(np.log(frequencies[1] / frequencies[0]) / np.log(amps[1] / amps[0]))
 
 
 def ring_curves(points):
@@ -887,13 +920,19 @@ def ring_runs(bench, input_cm):
     frequency against its current, and one run with every clock load scales
     that curve; the phase buffers are AC-coupled, so the loads hardly move
     the ring. tau is the frequency's settling from the start of the run near
-    the target, which is vbp's own relaxation.
+    the target, which is vbp's own relaxation. Two more loaded runs either
+    side of that code give the local exponent of frequency against current,
+    and kicks of the fine code at the tracking code give its response.
     """
+    import ring_response    # builds on this module, so imported once it is loaded
+
     near = ring_alone(bench, "ring_alone", *CODE_NEAR_TARGET, ALONE_STOP)
     tau = near["tau"]
     runs = [near] + [ring_alone(bench, f"ring_shape_b{band}_f{fine}", band, fine, SHAPE_STOP)
                      for band, fine in SHAPE_CODES]
     loaded = ring_loaded(bench, near, input_cm)
+    sides = [ring_loaded(bench, near, input_cm, name=f"ring_loaded_f{near['fine'] + offset}",
+                         fine=near["fine"] + offset) for offset in (-SLOPE_CODES, SLOPE_CODES)]
 
     # DAC currents at two vring levels that span every run
     levels = (round(min(run["vring"] for run in runs) - LEVEL_MARGIN, 6),
@@ -912,6 +951,7 @@ def ring_runs(bench, input_cm):
     amps = operating_current(currents, levels, voltage_of)
     ratio = frequency_of(amps[band, fine] * 1.01) / frequency_of(amps[band, fine] / 1.01)
     exponent = float(np.log(ratio) / np.log(1.01 ** 2))
+    local = local_exponent(*sides, currents, levels)
     scale = loaded["frequency"] / frequency_of(amps[band, fine])
     table = frequency_of(amps) * scale
 
@@ -928,7 +968,8 @@ def ring_runs(bench, input_cm):
     phase_error_ui = loaded["phase_error_s"] / UNIT
     ring = {"frequency_hz": table.tolist(), "tau_s": float(tau),
             "supply_pct_per_mv": float(supply_pct_per_mv),
-            "phase_error_ui": phase_error_ui.tolist(), "dac_step_pct": step}
+            "phase_error_ui": phase_error_ui.tolist(), "dac_step_pct": step,
+            "current_exponent_local": local, "current_exponent_fit": exponent}
     figures = {
         "ring_min_ghz": table[0, 0] / 1e9,
         "ring_max_ghz": table[15, 1023] / 1e9,
@@ -942,6 +983,8 @@ def ring_runs(bench, input_cm):
         "ring_fit_error_pct": 100 * fit_error,
         "ring_current_ua": 1e6 * amps[band, fine],
         "ring_current_exponent": exponent,
+        "ring_current_exponent_local": local,
+        "ring_current_exponent_ratio": local / exponent,
         "dac_step_pct": step,
         "dac_step_least_pct": least,
         "dac_superposition_ppm": superposition_ppm,
@@ -953,6 +996,9 @@ def ring_runs(bench, input_cm):
     track_band, track_fine = tracking_code(table)
     figures.update(ring_track_band=track_band, ring_track_fine=track_fine,
                    ring_vring_track_v=float(voltage_of(amps[track_band, track_fine])))
+    ring["fine_response"], response_figures = ring_response.fine_response(
+        bench, near, track_band, track_fine, table, local / exponent, tau)
+    figures.update(response_figures)
     return ring, figures
 
 

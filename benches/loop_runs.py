@@ -15,6 +15,7 @@ import train  # noqa: E402
 from model import eye as eye_model  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model import params as model_params  # noqa: E402
+from model.ring import fine_response  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Acquisition and noise conditions
@@ -147,12 +148,19 @@ def dither_figures(run, folder):
 
 
 def tracking_loop(params, band, fine):
-    """The loop model at a band and fine code, the fine code kept one inside its ends."""
+    """The loop model at a band and fine code, the fine code kept one inside its ends.
+
+    The table follows the fitted curve of frequency against current, so its
+    local step is scaled by the local exponent over the fitted one. A set
+    without the exponents or the fine response fails.
+    """
     table = np.asarray(params["ring"]["frequency_hz"], dtype=float)
     fine = min(max(int(fine), 1), table.shape[1] - 2)
-    return loop_model.Loop(lsb_pct=train.harness.local_step_pct(table, int(band), fine),
+    local, fitted = model_params.current_exponents(params)
+    step = train.harness.local_step_pct(table, int(band), fine) * local / fitted
+    return loop_model.Loop(lsb_pct=step,
                            demux_cycles=int(params["demux"]["latency_cycles"]),
-                           tau_s=float(params["ring"]["tau_s"]))
+                           response=fine_response(params["ring"]))
 
 
 def loop_figures(params, run):

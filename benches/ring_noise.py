@@ -25,7 +25,11 @@ import rst  # noqa: E402
 # ----------------------------------------------------------------------------
 
 OFFSET_HZ = 1e6                 # phase noise offset of the figures
+F0_HZ = blocks_sims.TRACK_HZ    # carrier of L(1 MHz) and the figure of merit
 PS_PER_RTNS = 1e12 * math.sqrt(1e-9)
+LOCAL_EXPONENT = "ring_current_exponent_local"
+SLOW_TAU = "ring_tau_ns"
+SLOW_TAUS = 5                   # vring windows and the walk's memory, in slow time constants
 
 # DAC
 DAC_SWEEP = "dec 10 1e3 1e10"
@@ -52,13 +56,31 @@ STEP = "1p"
 MAX_STEP = "2p"
 WORKERS = 2
 
+# vring sensitivity
+# A charge on vring moves the frequency until vring and the mirror gate have
+# settled, so each charge gets a run of its own, read five slow time
+# constants later. The runs take the clocking block alone, a tenth of the
+# loaded deck's CPU a ns, since its loads sit behind the phase buffers. The
+# response barely depends on the instant, so two instants (p1 high and low)
+# show its spread: with the reference, three runs of 13 ns at tt, a quarter
+# of the stage runs' CPU.
+VRING = "xck.vring"
+VRING_CHARGE = 0.5e-15          # a few mV on vring's 100 fF and the PMOS sources
+VRING_PHASES = (0.25, 0.75)     # cycles after p1's rising crossing
+VRING_LEAD_CYCLES = 1
+
 # cross-check
-SEEDS = (1, 2, 3)
+# The walk sums five slow time constants of lags (44 cycles at tt), which
+# raises its standard error about 2.3 times over the earlier 8 lags. Eight
+# seeds of 200 ns bring it to 10 to 11 % in synthetic walks of that memory
+# and length, under the 12 % that the check needs.
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 CROSS_STOP = 200e-9
 RANDOM_STEP = 10e-12            # trrandom hold time; shorter holds cost more CPU than they add
 AGREEMENT = 0.30
+WALK_ERROR = AGREEMENT / 2.5    # standard error of the seeded kappa that the check needs
 MIN_WALK_CYCLES = 64
-WALK_MEMORY = 8                 # cycles of correlation summed in the walk's growth
+MEMORY_SPAN = 8                 # cycles a seed, in multiples of the walk's memory
 
 
 class NoiseError(measure.MeasureError):
@@ -88,6 +110,39 @@ def figure_of_merit(frequency, kappa, power, offset=OFFSET_HZ):
         raise NoiseError(f"ring power {power!r} W is not positive")
     return (-phase_noise_dbc(frequency, kappa, offset) + 20 * math.log10(frequency / offset)
             - 10 * math.log10(power / 1e-3))
+
+
+def phase_noise_figures(ring_kappa, dac_kappa, current, vdd, vring, frequency=F0_HZ):
+    """L(1 MHz) and figure of merit at the carrier, on the power that the ring takes.
+
+    The ring's power is the DAC's current from the supply; the core's, the
+    same current at vring, is given beside it.
+    """
+    if not (current > 0 and 0 < vring < vdd):
+        raise NoiseError(f"ring power needs a positive current and 0 < vring < vdd, not "
+                         f"{current!r} A, {vring!r} V, {vdd!r} V")
+    supply = current * vdd
+    return {
+        "ring_noise_f0_ghz":  frequency / 1e9,
+        "ring_l1mhz_dbc":     phase_noise_dbc(frequency, ring_kappa),
+        "total_l1mhz_dbc":    phase_noise_dbc(frequency, math.hypot(ring_kappa, dac_kappa)),
+        "ring_power_uw":      1e6 * supply,
+        "ring_core_power_uw": 1e6 * current * vring,
+        "ring_fom_db":        figure_of_merit(frequency, ring_kappa, supply),
+    }
+
+
+def positive_figure(figures, name, what):
+    """A figure of the ring runs that must be there, finite and positive."""
+    if name not in figures:
+        raise NoiseError(f"the ring runs give no {name} ({what})")
+    try:
+        value = float(figures[name])
+    except (TypeError, ValueError) as error:
+        raise NoiseError(f"{name} = {figures[name]!r} is not a number") from error
+    if not (math.isfinite(value) and value > 0):
+        raise NoiseError(f"{name} = {value!r} is not finite and positive")
+    return value
 
 
 # ----------------------------------------------------------------------------
@@ -441,28 +496,30 @@ def periodic_interpolation(phases, values, wanted):
     return np.interp(np.asarray(wanted, dtype=float) % 1.0, extended, extended_values)
 
 
-def cycle_kappa(phases, sensitivity, grid, densities):
-    """kappa over one cycle: kappa^2 = mean_t sum_n h(t)^2 S_n(t) / 2.
+def cycle_kappa(phases, sensitivity, grid, densities, offset=0.0):
+    """kappa over one cycle: kappa^2 = mean_t sum_n (h(t) - offset)^2 S_n(t) / 2.
 
     densities holds one row of one-sided noise density (A^2/Hz) per node,
     each sampled on grid, phases after that node's own rising crossing, at
     which the node's sensitivity equals the injected node's at the same phase.
+    A current that leaves another node as it enters takes that node's
+    sensitivity as the offset.
     """
     densities = np.atleast_2d(np.asarray(densities, dtype=float))
-    squared = periodic_interpolation(phases, sensitivity, grid) ** 2
+    squared = (periodic_interpolation(phases, sensitivity, grid) - offset) ** 2
     if densities.shape[1] != len(grid) or np.any(densities < 0):
         raise NoiseError("noise densities must be non-negative, one column a grid phase")
     return math.sqrt(float(np.sum(np.mean(squared * densities, axis=1))) / 2)
 
 
-def stationary_kappa(phases, sensitivity, grid, densities):
+def stationary_kappa(phases, sensitivity, grid, densities, offset=0.0):
     """kappa for stationary sources of each node's cycle-averaged density."""
     densities = np.atleast_2d(np.asarray(densities, dtype=float))
     averaged = np.repeat(densities.mean(axis=1, keepdims=True), len(grid), axis=1)
-    return cycle_kappa(phases, sensitivity, grid, averaged)
+    return cycle_kappa(phases, sensitivity, grid, averaged, offset)
 
 
-def held_source_kappa(phases, sensitivity, densities, frequency, hold):
+def held_source_kappa(phases, sensitivity, densities, frequency, hold, offset=0.0):
     """kappa for stationary sources of the given mean densities, each held for hold seconds.
 
     A Gaussian source held for TS has the one-sided density S sinc^2(f TS),
@@ -470,11 +527,36 @@ def held_source_kappa(phases, sensitivity, densities, frequency, hold):
     gives the white sources' kappa.
     """
     grid = np.arange(CYCLE_SAMPLES) / CYCLE_SAMPLES
-    coefficients = np.fft.fft(periodic_interpolation(phases, sensitivity, grid)) / CYCLE_SAMPLES
+    shape = periodic_interpolation(phases, sensitivity, grid) - offset
+    coefficients = np.fft.fft(shape) / CYCLE_SAMPLES
     harmonics = np.fft.fftfreq(CYCLE_SAMPLES, 1 / CYCLE_SAMPLES)
     weight = np.sinc(harmonics * frequency * hold) ** 2
     total = float(np.sum(np.asarray(densities, dtype=float)))
     return math.sqrt(float(np.sum(np.abs(coefficients) ** 2 * weight)) * total / 2)
+
+
+def split_kappa(phases, sensitivity, grid, ground, supply, vring_sensitivity):
+    """kappa of the stage nodes' devices with vring carried as a node of its own.
+
+    ground and supply hold each node's noise density through devices whose
+    other end is ground and vring, one row a node. A device between a node
+    and vring moves the edges by the difference of their sensitivities, so
+    the noise of a PMOS device that is on circulates through vring and
+    hardly moves them. Returns kappa, the part of it from the devices on
+    vring, the stage nodes' kappa with every device taken to ground, and
+    vring's own term sqrt(h_v^2 S_v / 2), all in sqrt(s).
+    """
+    ground = np.atleast_2d(np.asarray(ground, dtype=float))
+    supply = np.atleast_2d(np.asarray(supply, dtype=float))
+    if ground.shape != supply.shape:
+        raise NoiseError("ground and vring densities need one shape")
+    if not math.isfinite(vring_sensitivity):
+        raise NoiseError(f"vring sensitivity {vring_sensitivity!r} is not finite")
+    through = cycle_kappa(phases, sensitivity, grid, supply, vring_sensitivity)
+    kappa = math.hypot(cycle_kappa(phases, sensitivity, grid, ground), through)
+    stages = cycle_kappa(phases, sensitivity, grid, ground + supply)
+    own = abs(vring_sensitivity) * math.sqrt(float(np.sum(supply.mean(axis=1))) / 2)
+    return kappa, through, stages, own
 
 
 def linearity(small, large):
@@ -486,16 +568,51 @@ def linearity(small, large):
 
 
 # ----------------------------------------------------------------------------
+# vring sensitivity
+# ----------------------------------------------------------------------------
+
+def vring_schedule(first, period, tau, phases=VRING_PHASES):
+    """Pulse starts of the vring charges, the window before them, each one's windows, the stop.
+
+    first is the run's first rising crossing of p1; the charges sit at their
+    phases of the cycle VRING_LEAD_CYCLES later. Each charge is read in
+    one-cycle windows 1 to SLOW_TAUS slow time constants after it.
+    """
+    if not (period > 0 and tau > 0 and first >= 0):
+        raise NoiseError(f"vring schedule needs a period and time constant above zero, not "
+                         f"{period!r} and {tau!r} s")
+    cycle = first + VRING_LEAD_CYCLES * period
+    centres = cycle + np.asarray(phases, dtype=float) * period
+    starts = centres - PULSE_EDGE - PULSE_FLAT / 2
+    before = (cycle - period, cycle)
+    readings = [[(centre + count * tau, centre + count * tau + period)
+                 for count in range(1, SLOW_TAUS + 1)] for centre in centres]
+    stop = centres[-1] + SLOW_TAUS * tau + (1 + TAIL_CYCLES) * period
+    return starts, before, readings, stop
+
+
+def vring_sensitivity(reference, injected, before, readings, period, charge):
+    """vring's sensitivity (s/C) and the share of it read at each slow time constant."""
+    if not charge > 0:
+        raise NoiseError(f"vring charge {charge!r} C is not positive")
+    shifts = window_shifts(reference, injected, [before, *readings], period)
+    total = shifts[-1] - shifts[0]
+    if total == 0:
+        raise NoiseError("a charge on vring left the edges where they were")
+    return total / charge, (shifts[1:] - shifts[0]) / total
+
+
+# ----------------------------------------------------------------------------
 # Runs in the bench
 # ----------------------------------------------------------------------------
 
-def loaded_deck(bench):
-    """Element lines of the ring run with every clock load, and its end state."""
-    path = bench.workdir / "ring_loaded.sp"
+def deck_state(bench, name):
+    """Element lines of a blocks run, its clocking instance, its end state and waves."""
+    path = bench.workdir / f"{name}.sp"
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
-        raise NoiseError(f"no loaded ring deck: {error}") from error
+        raise NoiseError(f"no {name} deck: {error}") from error
     body = []
     for line in lines[1:]:
         if line.lower().startswith((".ic", ".nodeset", ".tran", ".control", ".end")):
@@ -505,7 +622,7 @@ def loaded_deck(bench):
     clocking = [line for line in body if line.split()[:1] == ["xck"]]
     if len(clocking) != 1:
         raise NoiseError(f"{path} holds {len(clocking)} clocking instances, not one")
-    waves = blocks_sims.waves_of(bench, "ring_loaded")
+    waves = blocks_sims.waves_of(bench, name)
     state = [f"v({key[2:-1]})={values[-1]:.6g}" for key, values in waves.items()
              if key.startswith("v(") and "#" not in key and "%" not in key]
     return body, clocking[0], state, waves
@@ -520,10 +637,14 @@ def transient_lines(state, stop, raw, saved):
 
 
 def injection_source(node, starts, charge):
-    """Trapezoid current pulses into a node; a zero charge keeps the same breakpoints."""
-    level = charge / (PULSE_FLAT + PULSE_EDGE)
+    """Trapezoid current pulses into a node; a zero charge keeps the same breakpoints.
+
+    charge is one charge for every pulse or one for each.
+    """
+    charges = np.broadcast_to(np.asarray(charge, dtype=float), (len(starts),))
     points = [(0.0, 0.0)]
-    for start in starts:
+    for start, each in zip(starts, charges):
+        level = each / (PULSE_FLAT + PULSE_EDGE)
         points += [(start, 0.0), (start + PULSE_EDGE, level),
                    (start + PULSE_EDGE + PULSE_FLAT, level),
                    (start + 2 * PULSE_EDGE + PULSE_FLAT, 0.0)]
@@ -543,18 +664,54 @@ def cycle_samples(waves, devices, node, level):
             for net in nets}
 
 
+def on_vring(nets):
+    """A device whose drain or source is vring."""
+    return VRING in (nets[0], nets[2])
+
+
 def device_noise(bench, waves, devices, levels):
-    """Noise current density of each ring node over its cycle, A^2/Hz."""
-    groups = {f"g{index}": (node, devices[node]) for index, node in enumerate(devices)}
-    samples = {group: cycle_samples(waves, node_devices, node, levels[node])
-               for group, (node, node_devices) in groups.items()}
+    """Noise current density of each ring node over its cycle, A^2/Hz, by return path.
+
+    Returns {node: (ground, supply)}: the noise of the node's devices whose
+    other end is ground or a stage's foot, and of those whose other end is
+    vring.
+    """
+    groups, owners = {}, {}
+    for index, node in enumerate(devices):
+        for path, tag in ((False, "g"), (True, "v")):
+            members = [device for device in devices[node] if on_vring(device[1]) == path]
+            if members:
+                groups[f"{tag}{index}"] = (node, members)
+                owners[f"{tag}{index}"] = (node, int(path))
+    samples = {group: cycle_samples(waves, members, node, levels[node])
+               for group, (node, members) in groups.items()}
     found = held_noise(bench, "noise_devices", groups, samples)
-    return {node: found[group] for group, (node, _) in groups.items()}
+    split = {node: [np.zeros(CYCLE_SAMPLES), np.zeros(CYCLE_SAMPLES)] for node in devices}
+    for group, (node, path) in owners.items():
+        split[node][path] = found[group]
+    return {node: tuple(pair) for node, pair in split.items()}
+
+
+def alone_deck(bench):
+    """The clocking block alone at the noise code: its deck lines, end state and first edge."""
+    name = "ring_alone_long" if (bench.workdir / "ring_alone_long.sp").is_file() else "ring_alone"
+    body, _, state, waves = deck_state(bench, name)
+    injected = f"xck.{INJECTED}"
+    level = mid_levels(waves, [injected], waves["time"][-1] / 2)[injected]
+    rising = node_edges(waves, injected, level)[True]
+    if len(rising) < 4:
+        raise NoiseError(f"{name}: the ring made fewer than three cycles")
+    period = float(np.mean(np.diff(rising[-4:])))
+    first = float((rising[-1] - waves["time"][-1]) % period)
+    return body, state, first, period
 
 
 def measure_noise(bench, ring_figures):
     """DAC and ring noise at the operating code; the model's noise entry and the figures."""
-    body, top_line, state, loaded = loaded_deck(bench)
+    exponent = positive_figure(ring_figures, LOCAL_EXPONENT,
+                               "the local exponent of frequency against current")
+    tau = 1e-9 * positive_figure(ring_figures, SLOW_TAU, "the slow time constant")
+    body, top_line, state, loaded = deck_state(bench, "ring_loaded")
     cell_text = Path(bench.netlist).read_text(errors="replace")
     clocking_text = (bench.root / "spice/clocking.sp").read_text(errors="replace")
     devices = ring_devices(cell_text, clocking_text, top_line)
@@ -563,7 +720,7 @@ def measure_noise(bench, ring_figures):
     if injected not in devices:
         raise NoiseError(f"{injected} is not a ring node")
 
-    # schedule from the loaded run's own period
+    # schedules from the loaded run's own period and the ring alone's
     loaded_levels = mid_levels(loaded, [injected], loaded["time"][-1] / 2)
     rising = node_edges(loaded, injected, loaded_levels[injected])[True]
     if len(rising) < 4:
@@ -571,25 +728,37 @@ def measure_noise(bench, ring_figures):
     period = float(np.mean(np.diff(rising[-4:])))
     starts, windows, stop = schedule(period)
     saved = {net for node in nodes for _, nets, _ in devices[node] for net in nets} - {"0"}
-    saved = sorted(saved | {"xck.vring"})
+    saved = sorted(saved | {VRING})
+    alone_body, alone_state, first, alone_period = alone_deck(bench)
+    vring_starts, before, readings, vring_stop = vring_schedule(first, alone_period, tau)
 
-    # reference, then the two charges, from the loaded run's end state
-    runs = {"noise_reference": 0.0, "noise_small": CHARGES[0], "noise_large": CHARGES[1]}
+    # stage runs from the loaded run's end state, vring runs from the ring alone's
+    runs = {name: body + [injection_source(injected, starts, charge)]
+            + transient_lines(state, stop, f"{name}.raw", saved)
+            for name, charge in (("noise_reference", 0.0), ("noise_small", CHARGES[0]),
+                                 ("noise_large", CHARGES[1]))}
+    vring_charges = {"noise_vring_reference": np.zeros(len(VRING_PHASES))}
+    vring_charges.update({f"noise_vring_{index}": VRING_CHARGE * np.eye(len(VRING_PHASES))[index]
+                          for index in range(len(VRING_PHASES))})
+    for name, charges in vring_charges.items():
+        runs[name] = alone_body + [injection_source(VRING, vring_starts, charges)] \
+            + transient_lines(alone_state, vring_stop, f"{name}.raw", nodes + [VRING])
 
     def one(item):
-        name, charge = item
-        lines = body + [injection_source(injected, starts, charge)]
-        lines += transient_lines(state, stop, f"{name}.raw", saved)
+        name, lines = item
         bench.run(name, lines)
         return name, blocks_sims.waves_of(bench, name)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         waves = dict(pool.map(one, runs.items()))
+
+    # stage sensitivities
     reference = waves["noise_reference"]
     levels = mid_levels(reference, nodes, starts[0] / 2)
+    stage_runs = ("noise_reference", "noise_small", "noise_large")
     edges = {name: {(node, rising): times for node in nodes
-                    for rising, times in node_edges(run, node, levels[node]).items()}
-             for name, run in waves.items()}
+                    for rising, times in node_edges(waves[name], node, levels[node]).items()}
+             for name in stage_runs}
     ref_rising = edges["noise_reference"][(injected, True)]
     period = float(np.mean(np.diff(ref_rising)))
     centres = starts + PULSE_EDGE + PULSE_FLAT / 2
@@ -606,56 +775,91 @@ def measure_noise(bench, ring_figures):
                       blocks_sims.vector(waves["noise_small"], injected))
             - np.interp(ends, reference["time"], blocks_sims.vector(reference, injected)))
 
-    # each node's device noise on its own cycle
-    densities = device_noise(bench, reference, devices, levels)
+    # vring sensitivity at each instant
+    vring_reference = waves["noise_vring_reference"]
+    vring_levels = mid_levels(vring_reference, nodes, before[0])
+    vring_edges = {name: {(node, rising): times for node in nodes for rising, times
+                          in node_edges(waves[name], node, vring_levels[node]).items()}
+                   for name in vring_charges}
+    vring_found = [vring_sensitivity(vring_edges["noise_vring_reference"],
+                                     vring_edges[f"noise_vring_{index}"], before, readings[index],
+                                     alone_period, VRING_CHARGE)
+                   for index in range(len(VRING_PHASES))]
+    vring_each = np.array([value for value, _ in vring_found])
+    vring_mean = float(np.mean(vring_each))
+    vring_rising = vring_edges["noise_vring_reference"][(injected, True)]
+    vring_phases = injection_phases(vring_starts + PULSE_EDGE + PULSE_FLAT / 2, vring_rising,
+                                    float(np.mean(np.diff(vring_rising))))
+
+    # each node's device noise on its own cycle, split by return path
+    split = device_noise(bench, reference, devices, levels)
     grid = np.arange(CYCLE_SAMPLES) / CYCLE_SAMPLES
-    table = np.array([densities[node] for node in nodes])
-    ring_kappa = cycle_kappa(phases, small, grid, table)
-    ring_stationary = stationary_kappa(phases, small, grid, table)
+    ground = np.array([split[node][0] for node in nodes])
+    supply = np.array([split[node][1] for node in nodes])
+    ring_kappa, through_kappa, stages_kappa, vring_own = split_kappa(phases, small, grid, ground,
+                                                                     supply, vring_mean)
+    ring_stationary = math.hypot(stationary_kappa(phases, small, grid, ground),
+                                 stationary_kappa(phases, small, grid, supply, vring_mean))
 
     # DAC at the ring's mean supply over the reference run's whole cycles
-    vring = measure.mean_over(reference["time"], blocks_sims.vector(reference, "xck.vring"),
+    vring = measure.mean_over(reference["time"], blocks_sims.vector(reference, VRING),
                               ref_rising[0], ref_rising[-1])
     current, frequency, power = dac_noise(bench, *blocks_sims.CODE_NEAR_TARGET, vring)
     white, corner = white_and_corner(frequency, power)
-    exponent = ring_figures.get("ring_current_exponent")
-    if exponent is None:
-        raise NoiseError("the ring runs give no current exponent")
     dac = dac_kappa(white, current, exponent)
 
     frequency_ring = 1 / period
-    ring_power = current * vring
     signatures = {node: device_signature(devices[node]) for node in nodes}
+    total = ground + supply
     figures = {
         "ring_kappa_ps_rtns": ps_per_rtns(ring_kappa),
+        "ring_kappa_stages_ps_rtns": ps_per_rtns(stages_kappa),
         "ring_kappa_stationary_ps_rtns": ps_per_rtns(ring_stationary),
+        "ring_kappa_vring_share_pct": 100 * (through_kappa / ring_kappa) ** 2,
+        "vring_isf_ps_per_fc": 1e-3 * vring_mean,
+        "vring_isf_spread_pct": 100 * float(np.ptp(vring_each)) / abs(vring_mean),
+        "vring_window_ns": 1e9 * SLOW_TAUS * tau,
         "dac_kappa_ps_rtns": ps_per_rtns(dac),
+        "dac_kappa_exponent_local": exponent,
         "dac_corner_mhz": corner / 1e6,
         "dac_noise_pa_rthz": 1e12 * math.sqrt(white),
         "dac_current_ua": 1e6 * current,
         "isf_linearity": linearity(small, large),
         "isf_kick_pct": 100 * float(np.mean(np.abs(kick))) / swing,
         "ring_noise_nodes": len(nodes),
-        "ring_l1mhz_dbc": phase_noise_dbc(frequency_ring, ring_kappa),
-        "total_l1mhz_dbc": phase_noise_dbc(frequency_ring, math.hypot(ring_kappa, dac)),
-        "ring_power_uw": 1e6 * ring_power,
-        "ring_fom_db": figure_of_merit(frequency_ring, ring_kappa, ring_power),
+        "ring_noise_code_ghz": frequency_ring / 1e9,
     }
+    figures.update(phase_noise_figures(ring_kappa, dac, current, bench.vdd, vring))
     record = {
         "ring_frequency_hz": frequency_ring, "period_s": period, "vring_v": vring,
+        "vdd_v": bench.vdd, "tau_s": tau,
         "injected": injected, "charges_c": list(CHARGES), "phases": phases.tolist(),
         "sensitivity_small_s_per_c": small.tolist(), "sensitivity_large_s_per_c": large.tolist(),
         "shifts_small_s": shifts["noise_small"].tolist(),
         "shifts_large_s": shifts["noise_large"].tolist(),
         "nodes": nodes, "grid": grid.tolist(),
-        "densities_a2_per_hz": {node: densities[node].tolist() for node in nodes},
-        "mean_densities_a2_per_hz": {node: float(densities[node].mean()) for node in nodes},
+        "densities_a2_per_hz": {node: total[index].tolist() for index, node in enumerate(nodes)},
+        "vring_cycle_densities_a2_per_hz": {node: supply[index].tolist()
+                                            for index, node in enumerate(nodes)},
+        "mean_densities_a2_per_hz": {node: float(total[index].mean())
+                                     for index, node in enumerate(nodes)},
+        "ground_densities_a2_per_hz": {node: float(ground[index].mean())
+                                       for index, node in enumerate(nodes)},
+        "vring_densities_a2_per_hz": {node: float(supply[index].mean())
+                                      for index, node in enumerate(nodes)},
+        "vring": {"node": VRING, "charge_c": VRING_CHARGE, "phases": vring_phases.tolist(),
+                  "sensitivity_s_per_c": vring_each.tolist(), "mean_s_per_c": vring_mean,
+                  "settled": [settled.tolist() for _, settled in vring_found],
+                  "window_s": SLOW_TAUS * tau, "period_s": alone_period,
+                  "through_kappa_s": through_kappa, "own_kappa_s": vring_own,
+                  "apart_kappa_s": math.hypot(stages_kappa, vring_own)},
         "devices": {node: [[name, nets, rest] for name, nets, rest in devices[node]]
                     for node in nodes},
         "device_sets": {node: signatures[node] for node in nodes},
-        "ring_kappa_s": ring_kappa, "ring_kappa_stationary_s": ring_stationary,
+        "ring_kappa_s": ring_kappa, "ring_kappa_stages_s": stages_kappa,
+        "ring_kappa_stationary_s": ring_stationary,
         "dac_kappa_s": dac, "dac_corner_hz": corner, "dac_white_a2_per_hz": white,
-        "dac_current_a": current, "ring_current_exponent": exponent,
+        "dac_current_a": current, "dac_exponent": {LOCAL_EXPONENT: exponent},
         "dac_spectrum": {"frequency_hz": frequency.tolist(), "a2_per_hz": power.tolist()},
         "figures": figures,
     }
@@ -668,34 +872,80 @@ def measure_noise(bench, ring_figures):
 # Walk from edge times
 # ----------------------------------------------------------------------------
 
-def walk_kappa(differences, period, memory=None, quiet=False):
+def walk_memory(tau, period, taus=SLOW_TAUS):
+    """Cycles of correlation that the walk sums: taus slow time constants, rounded up."""
+    if not (tau > 0 and period > 0 and math.isfinite(tau / period)):
+        raise NoiseError(f"the walk's memory needs a time constant and period above zero, not "
+                         f"{tau!r} and {period!r} s")
+    return math.ceil(taus * tau / period)
+
+
+def autocovariances(differences, period, memory):
+    """Autocovariances of the cycle-to-cycle changes at lags 0 to memory, all seeds together."""
+    differences = np.atleast_2d(np.asarray(differences, dtype=float))
+    cycles = differences.shape[1]
+    if isinstance(memory, bool) or not isinstance(memory, int) or memory < 1:
+        raise NoiseError(f"the walk's memory must be a whole number of cycles, not {memory!r}")
+    least = max(MIN_WALK_CYCLES, MEMORY_SPAN * memory)
+    if cycles < least:
+        raise NoiseError(f"the walk needs {least} cycles or more ({MEMORY_SPAN} times its "
+                         f"memory of {memory}), the runs give {cycles}")
+    if not np.all(np.isfinite(differences)) or not period > 0:
+        raise NoiseError("edge-time differences and period must be finite")
+    changes = np.diff(differences, axis=1)
+    changes -= changes.mean(axis=1, keepdims=True)
+    covariances = np.array([np.mean(changes ** 2)] +
+                           [np.mean(changes[:, lag:] * changes[:, :-lag])
+                            for lag in range(1, memory + 1)])
+
+    # Each seed's own mean lowers every lag by the growth over its length, so
+    # the sum over 2 memory + 1 lags is scaled back up, and its error with it.
+    scale = 1 / (1 - (2 * memory + 1) / changes.shape[1])
+    return scale * covariances, changes.size, scale
+
+
+def summed_growth(covariances):
+    return covariances[0] + 2 * np.sum(covariances[1:])
+
+
+def walk_kappa(differences, period, memory, quiet=False):
     """kappa from the cycle-to-cycle changes of edge-time differences.
 
     differences holds one row a seed of edge times, noisy less noiseless, one
     a cycle. For a walk the variance grows as kappa^2 T a cycle, which is the
     sum of the changes' autocovariances; lags up to memory cycles are summed,
-    which takes in the edges' white jitter (a negative first lag) and any
-    short memory of the amplitude. A quiet walk, such as a noiseless run's,
-    may show no growth and then gives zero.
+    which takes in the edges' white jitter (a negative first lag) and the
+    slow path's correlation, if memory spans its time constant several
+    times. A quiet walk, such as a noiseless run's, may show no growth and
+    then gives zero.
     """
-    differences = np.atleast_2d(np.asarray(differences, dtype=float))
-    cycles = differences.shape[1]
-    if cycles < MIN_WALK_CYCLES:
-        raise NoiseError(f"the walk needs {MIN_WALK_CYCLES} cycles or more, the runs give "
-                         f"{cycles}")
-    if not np.all(np.isfinite(differences)) or not period > 0:
-        raise NoiseError("edge-time differences and period must be finite")
-    memory = WALK_MEMORY if memory is None else memory
-    changes = np.diff(differences, axis=1)
-    changes -= changes.mean(axis=1, keepdims=True)
-    growth = np.mean(changes ** 2)
-    for lag in range(1, memory + 1):
-        growth += 2 * np.mean(changes[:, lag:] * changes[:, :-lag])
+    covariances, _, _ = autocovariances(differences, period, memory)
+    growth = summed_growth(covariances)
     if quiet and np.isfinite(growth):
         return math.sqrt(max(growth, 0.0) / period)
     if not growth > 0:
         raise NoiseError(f"the edge-time variance does not grow ({growth:.3g} s^2 a cycle)")
     return math.sqrt(growth / period)
+
+
+def walk_error(differences, period, memory):
+    """Relative standard error of walk_kappa's kappa.
+
+    Bartlett's approximation for a sum of autocovariances over lags -M to M
+    from N changes in all: N var = 2 sum_k (2M + 1 - |k|) R(k) over
+    |k| <= 2M, where R is the autocorrelation of the autocovariances, taken
+    as zero beyond lag M. For white changes that is (4M + 2) gamma_0^2.
+    kappa's relative error is half its square's.
+    """
+    covariances, count, scale = autocovariances(differences, period, memory)
+    growth = summed_growth(covariances)
+    if not growth > 0:
+        raise NoiseError(f"the edge-time variance does not grow ({growth:.3g} s^2 a cycle)")
+    both = np.concatenate((covariances[:0:-1], covariances))
+    products = np.correlate(both, both, mode="full")
+    weights = 2 * memory + 1 - np.abs(np.arange(-2 * memory, 2 * memory + 1))
+    variance = 2 * float(np.sum(weights * products)) / count
+    return 0.5 * scale * math.sqrt(max(variance, 0.0)) / growth
 
 
 def cycle_edges(edges, first, count, period):
@@ -724,13 +974,70 @@ def smooth_residual(times):
 # Cross-check with seeded sources
 # ----------------------------------------------------------------------------
 
-def noise_sources(nodes, densities, scale=1.0):
-    """One trrandom current source into each node, of its cycle-averaged density."""
+def noise_sources(nodes, densities, scale=1.0, source="0", name="inoise"):
+    """One trrandom current source into each node, of its cycle-averaged density.
+
+    The current comes from source, ground unless given; a zero density gives
+    no source.
+    """
     lines = []
     for index, node in enumerate(nodes):
+        if densities[node] == 0:
+            continue
         sigma = scale * math.sqrt(densities[node] / (2 * RANDOM_STEP))
-        lines.append(f"inoise{index} 0 {node} dc 0 trrandom(2 {RANDOM_STEP:.3e} 0 {sigma:.6e} 0)")
+        lines.append(f"{name}{index} {source} {node} dc 0 "
+                     f"trrandom(2 {RANDOM_STEP:.3e} 0 {sigma:.6e} 0)")
     return lines
+
+
+def record_inputs(record):
+    """The noise record's entries that the cross-check needs, checked."""
+    try:
+        nodes = list(record["nodes"])
+        inputs = {
+            "nodes": nodes,
+            "ground": {node: float(record["ground_densities_a2_per_hz"][node]) for node in nodes},
+            "vring": {node: float(record["vring_densities_a2_per_hz"][node]) for node in nodes},
+            "phases": [float(value) for value in record["phases"]],
+            "sensitivity": [float(value) for value in record["sensitivity_small_s_per_c"]],
+            "vring_sensitivity": float(record["vring"]["mean_s_per_c"]),
+            "frequency": float(record["ring_frequency_hz"]),
+            "period": float(record["period_s"]),
+            "tau": float(record["tau_s"]),
+            "kappas": {key: float(record[key]) for key in
+                       ("ring_kappa_s", "ring_kappa_stages_s", "ring_kappa_stationary_s")},
+            "figures": dict(record["figures"]),
+        }
+    except (KeyError, TypeError, ValueError) as error:
+        raise NoiseError(f"the noise record lacks an entry or holds a wrong one: "
+                         f"{error!r}") from error
+    densities = [*inputs["ground"].values(), *inputs["vring"].values()]
+    if not nodes or not all(math.isfinite(value) and value >= 0 for value in densities) \
+            or not sum(densities) > 0:
+        raise NoiseError("the noise record needs ring nodes with densities, none negative")
+    if len(inputs["phases"]) != len(inputs["sensitivity"]):
+        raise NoiseError("the noise record's phases and sensitivities differ in number")
+    if not (inputs["frequency"] > 0 and inputs["period"] > 0 and inputs["tau"] > 0
+            and math.isfinite(inputs["vring_sensitivity"])):
+        raise NoiseError("the noise record's frequency, period, time constant or vring "
+                         "sensitivity is not usable")
+    return inputs
+
+
+def split_sources(inputs, scale=1.0):
+    """Sources of each node's device noise, from ground and from vring, as they flow."""
+    return (noise_sources(inputs["nodes"], inputs["ground"], scale)
+            + noise_sources(inputs["nodes"], inputs["vring"], scale, VRING, "inoise_vring"))
+
+
+def held_prediction(inputs, hold=RANDOM_STEP):
+    """kappa that the impulse sensitivities predict for the held sources of split_sources."""
+    phases, sensitivity = inputs["phases"], inputs["sensitivity"]
+    ground = held_source_kappa(phases, sensitivity, list(inputs["ground"].values()),
+                               inputs["frequency"], hold)
+    vring = held_source_kappa(phases, sensitivity, list(inputs["vring"].values()),
+                              inputs["frequency"], hold, inputs["vring_sensitivity"])
+    return math.hypot(ground, vring)
 
 
 def cross_deck(reference_lines, seed, sources, stop, raw, saved):
@@ -772,17 +1079,16 @@ def cross_check(sims, out, seeds=SEEDS, stop=CROSS_STOP, jobs=4):
         spiceinit = (sims / ".spiceinit").read_text()
     except (OSError, ValueError) as error:
         raise NoiseError(f"the blocks run in {sims} left no noise record: {error}") from error
+    inputs = record_inputs(record)
     out.mkdir(parents=True, exist_ok=True)
     (out / ".spiceinit").write_text(spiceinit)
-    nodes = record["nodes"]
-    densities = record["mean_densities_a2_per_hz"]
     runs = {"noiseless": (seeds[0], 0.0)}
     runs.update({f"seeded_{seed}": (seed, 1.0) for seed in seeds})
 
     def one(item):
         name, (seed, scale) = item
-        lines = cross_deck(reference_lines, seed, noise_sources(nodes, densities, scale), stop,
-                           f"{name}.raw", nodes)
+        lines = cross_deck(reference_lines, seed, split_sources(inputs, scale), stop,
+                           f"{name}.raw", inputs["nodes"])
         return name, run_deck(out, name, lines)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -792,8 +1098,10 @@ def cross_check(sims, out, seeds=SEEDS, stop=CROSS_STOP, jobs=4):
 
 def cross_analysis(record, results, seeds, stop):
     """kappa of the seeded runs against the noiseless one, and the numerical walk."""
-    nodes = record["nodes"]
-    period = record["period_s"]
+    inputs = record_inputs(record)
+    nodes = inputs["nodes"]
+    period = inputs["period"]
+    memory = walk_memory(inputs["tau"], period)
 
     # edges of every node in both directions, at the noiseless run's half swing
     clean = results["noiseless"][0]
@@ -817,23 +1125,25 @@ def cross_analysis(record, results, seeds, stop):
                              "so edges can't be paired")
         differences.append(np.mean(noisy - clean_edges, axis=0))
     differences = np.array(differences)
-    measured = walk_kappa(differences, period)
-    per_seed = [walk_kappa(row, period) for row in differences]
+    measured = walk_kappa(differences, period, memory)
+    error = walk_error(differences, period, memory)
+    per_seed = [walk_kappa(row, period, memory) for row in differences]
     residual = np.mean([smooth_residual(row) for row in clean_edges], axis=0)
-    numerical = walk_kappa(residual, period, quiet=True)
-    predicted = held_source_kappa(record["phases"], record["sensitivity_small_s_per_c"],
-                                  list(record["mean_densities_a2_per_hz"].values()),
-                                  record["ring_frequency_hz"], RANDOM_STEP)
+    numerical = walk_kappa(residual, period, memory, quiet=True)
+    predicted = held_prediction(inputs)
     cpu = {name: result[1] for name, result in results.items()}
-    return {"measured_s": measured, "per_seed_s": per_seed, "predicted_held_s": predicted,
-            "predicted_stationary_s": record["ring_kappa_stationary_s"],
-            "cyclostationary_s": record["ring_kappa_s"],
+    return {"measured_s": measured, "measured_error": error, "per_seed_s": per_seed,
+            "predicted_held_s": predicted,
+            "predicted_stationary_s": inputs["kappas"]["ring_kappa_stationary_s"],
+            "cyclostationary_s": inputs["kappas"]["ring_kappa_s"],
+            "stages_s": inputs["kappas"]["ring_kappa_stages_s"],
             "ratio": measured / predicted, "numerical_rms_s": float(np.std(residual)),
             "numerical_kappa_s": numerical, "cycles": count, "period_s": period,
+            "memory_cycles": memory, "tau_s": inputs["tau"],
             "seeds": list(seeds), "stop_s": stop, "cpu_s": cpu, "nodes": nodes,
-            "figures": record["figures"],
-            "densities": record["mean_densities_a2_per_hz"],
-            "agree": abs(measured / predicted - 1) <= AGREEMENT}
+            "figures": inputs["figures"],
+            "agree": abs(measured / predicted - 1) <= AGREEMENT,
+            "precise": error <= WALK_ERROR}
 
 
 # ----------------------------------------------------------------------------
@@ -863,6 +1173,7 @@ def document(result, command, revision):
          ps(result["predicted_stationary_s"])),
         ("impulse sensitivity, cyclostationary device noise",
          ps(result["cyclostationary_s"])),
+        ("the same, every device taken to ground", ps(result["stages_s"])),
         ("noiseless run, its edges about a cubic fit", ps(result["numerical_kappa_s"])),
     ]
     width = max(len(label) for label, _ in rows)
@@ -878,38 +1189,48 @@ def document(result, command, revision):
     allowed = f"{100 * AGREEMENT:.0f} %"
     sections = [
         ("Ring Noise Cross-Check", None, [
-            f"This document is written by {command} from its own runs and the blocks run "
-            "before them. They are schematic transients of the clocking block with every clock "
-            f"load at tt, made from the sources of revision {revision}."]),
+            f"This document was generated by {command} at revision {revision}, from its own "
+            "runs and the blocks run before them. They are schematic transients of the clocking "
+            "block with every clock load at tt."]),
         ("1 Method", "=", [
             "The blocks bench measures the ring's own noise by impulse sensitivity. Three short "
             "noiseless runs of the clocking block, with the slicers, demux and divider on its "
             "phases, inject no charge, about 1 % and about 2 % of the swing into ring node p1 at "
             "16 instants of one cycle, each in its own cycle. The mean shift of the edges from "
             "half a cycle to one cycle after an injection, less the shift before it, gives the "
-            "node's sensitivity at that instant. Each ring node's device noise along the steady "
-            "cycle comes from .noise runs of its devices held at their voltages at 64 instants. "
-            "The bench's κ weights the squared sensitivity by that cyclostationary noise and sums "
-            f"the {len(result['nodes'])} ring nodes.",
-            f"The cross-check runs the same deck for {result['stop_s'] * 1e9:.0f} ns with a "
-            "seeded trrandom current source into each ring node, of that node's noise density "
-            "averaged over the cycle (sigma = √(S / (2 TS)), TS = "
+            "node's sensitivity at that instant.",
+            "A charge on the ring's supply node vring moves the frequency until vring and the "
+            "DAC's mirror gate have settled, with a time constant of "
+            f"{result['tau_s'] * 1e9:.2f} ns. Its sensitivity comes from runs of the clocking "
+            f"block alone with {VRING_CHARGE * 1e15:.1f} fC on vring at {len(VRING_PHASES)} "
+            f"instants of the cycle, each read {SLOW_TAUS} time constants "
+            f"({figures['vring_window_ns']:.1f} ns) after it. It is "
+            f"{figures['vring_isf_ps_per_fc']:.2f} ps/fC, and the instants differ by "
+            f"{figures['vring_isf_spread_pct']:.1f} %.",
+            "Each ring node's device noise along the steady cycle comes from .noise runs of its "
+            "devices held at their voltages at 64 instants, split between the devices whose "
+            "other end is ground and those whose other end is vring. A device between a node "
+            "and vring moves the edges by the difference of the two sensitivities, so the noise "
+            "of a PMOS device that is on mostly circulates through vring. The bench's κ weights "
+            "the squared sensitivities by that cyclostationary noise over the "
+            f"{len(result['nodes'])} ring nodes. The devices on vring give "
+            f"{figures['ring_kappa_vring_share_pct']:.0f} % of κ². With every device taken to "
+            f"ground instead, κ would be {ps_per_rtns(result['stages_s']):.2f} ps/√ns.",
+            "The stage windows are read within a cycle of each injection, while the part of its "
+            "shift that passes through vring settles over several ns. That part falls partly in "
+            "the windows of later injections and partly after the run, so the stage "
+            "sensitivities carry the slow path only in part.",
+            f"The cross-check runs the same deck for {result['stop_s'] * 1e9:.0f} ns with seeded "
+            "trrandom current sources of each node's device noise averaged over the cycle, one "
+            "from ground and one from vring into each ring node (sigma = √(S / (2 TS)), TS = "
             f"{RANDOM_STEP * 1e12:.0f} ps). A run of the same deck with every sigma at zero gives "
             "the noiseless edges. The noisy runs' edge times less the noiseless ones, averaged "
             "over the 16 edges of each cycle, form a walk whose variance grows by κ²T a cycle. "
             "That growth is the sum of the autocovariances of the walk's cycle-to-cycle changes, "
-            f"taken over lags up to {WALK_MEMORY} cycles so that the edges' white jitter and the "
-            f"amplitude's short memory cancel, over {result['cycles']} cycles a seed.",
-            "Part of each injection's shift comes through the ring's supply node and the DAC's "
-            "mirror gate and settles over a few ns, longer than the window that reads it. That "
-            "part passes on to the windows of later injections, and the share of the last "
-            "injections falls outside the run. The seeded runs take in the whole response.",
-            "Every noise current is taken as flowing from ground into its node, which is how the "
-            "sensitivity is measured and how the seeded sources are placed. A PMOS device's noise "
-            "flows between its node and the ring's supply node vring, which the DAC feeds as a "
-            "current source. While the node is high its charge reaches vring either way, so much "
-            "of that noise then circulates without moving the edges. Neither figure takes that "
-            "in, which needs the sensitivity at vring itself, and that is not measured."]),
+            f"taken over lags up to {result['memory_cycles']} cycles, {SLOW_TAUS} slow time "
+            f"constants, over {result['cycles']} cycles a seed. The lags take in the edges' "
+            "white jitter and the amplitude's short memory, and all but about e⁻⁵ of an "
+            "exponential correlation with the slow time constant."]),
         ("2 Results", "=", [
             "The table below gives κ from each source at tt. trrandom is stationary, so the "
             "seeded runs are compared with the impulse sensitivities' prediction for stationary "
@@ -920,11 +1241,16 @@ def document(result, command, revision):
             f"since the devices' noise is {weighting}.",
             "\n".join(table),
             f"The seeded runs give {result['ratio']:.2f} times the prediction for the held "
-            f"sources, {verdict} the {allowed} that the check allows.",
-            "The same blocks run gives the ring's own L(1 MHz) as "
-            f"{figures['ring_l1mhz_dbc']:.1f} dBc/Hz, a figure of merit of "
-            f"{figures['ring_fom_db']:.1f} dB on {figures['ring_power_uw']:.1f} µW, and the DAC's "
-            f"κ as {figures['dac_kappa_ps_rtns']:.2f} ps/√ns with a corner at "
+            f"sources, {verdict} the {allowed} that the check allows. The standard error of "
+            f"their κ is {100 * result['measured_error']:.1f} % by Bartlett's approximation, "
+            f"and the check needs {100 * WALK_ERROR:.0f} % or less.",
+            "The same blocks run gives the ring's own L(1 MHz) at "
+            f"{figures['ring_noise_f0_ghz']:.1f} GHz as {figures['ring_l1mhz_dbc']:.1f} dBc/Hz "
+            f"and a figure of merit of {figures['ring_fom_db']:.1f} dB on the "
+            f"{figures['ring_power_uw']:.1f} µW that the DAC's current draws from the supply "
+            f"({figures['ring_core_power_uw']:.1f} µW in the core at vring). The DAC's κ is "
+            f"{figures['dac_kappa_ps_rtns']:.2f} ps/√ns with a local exponent of frequency "
+            f"against current of {figures['dac_kappa_exponent_local']:.3f} and a corner at "
             f"{figures['dac_corner_mhz']:.0f} MHz, which the cross-check does not run."]),
         ("3 Seeds and Numerical Jitter", "=", [
             f"The seeds are {seeds}, each written as `.option seed=N` before the header include. "
@@ -958,14 +1284,22 @@ def main(argv=None):
         print(f"ring_noise: {error}", file=sys.stderr)
         return 1
     for key in ("measured_s", "predicted_held_s", "predicted_stationary_s", "cyclostationary_s",
-                "numerical_kappa_s"):
+                "stages_s", "numerical_kappa_s"):
         print(f"{key[:-2]}_ps_rtns = {ps_per_rtns(result[key]):.6g}")
+    print(f"measured_error_pct = {100 * result['measured_error']:.6g}")
+    print(f"memory_cycles = {result['memory_cycles']}")
     print(f"ratio = {result['ratio']:.6g}")
+    failed = 0
+    if not result["precise"]:
+        print(f"ring_noise: the seeded kappa's standard error is "
+              f"{100 * result['measured_error']:.1f} %, above {100 * WALK_ERROR:.0f} %: "
+              "more seeds or longer runs", file=sys.stderr)
+        failed = 1
     if not result["agree"]:
         print(f"ring_noise: the seeded runs are {result['ratio']:.3f} times the prediction, "
               f"beyond {AGREEMENT:.0%}", file=sys.stderr)
-        return 1
-    return 0
+        failed = 1
+    return failed
 
 
 if __name__ == "__main__":

@@ -21,6 +21,7 @@ def section_lines(sections, width=WIDTH):
         else:
             lines += [title, underline * len(title), ""]
         for paragraph in paragraphs:
-            wrapped = paragraph if paragraph.startswith("=") else textwrap.fill(paragraph, width)
+            wrapped = paragraph if paragraph.startswith("=") else \
+                textwrap.fill(paragraph, width, break_on_hyphens=False)
             lines += [wrapped, ""]
     return lines

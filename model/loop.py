@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .ring import RING_NOISE_SEED, RingNoise
+from .ring import RING_NOISE_SEED, FineResponse, RingNoise
 
 UNIT = 62.5e-12
 CYCLE_BITS = 16             # bits a clk1g cycle
@@ -33,7 +33,8 @@ START_UI = 0.02
 # after the newer half is captured, in cycle 2n + demux + 1 + logic. The
 # kick lasts kick_cycles there, at every kick_every-th update, and the
 # integral step reaches fine one cycle after the kick. The ring follows fine
-# with its first-order supply lag tau_s. The vote is the sign of the
+# with the fine code's measured response: a share of each change at once and
+# the rest with the tail's time constant. The vote is the sign of the
 # wrapped mean phase of the word's two halves, so a phase past half a UI
 # locks to the neighbouring bit, as the logic's votes do. The integrator's
 # fraction reaches the ring through the logic's sigma-delta, taken here at
@@ -43,7 +44,7 @@ START_UI = 0.02
 class Loop:
     lsb_pct: float                  # fine step at the trained code, % of frequency
     demux_cycles: int               # sampling cycle to the logic's capture
-    tau_s: float                    # ring's supply lag
+    response: FineResponse          # ring's response to a fine code change
     logic_cycles: int = 2           # newer half captured to fine
     kick_lsb: float = 1.0           # tracking kick
     kick_every: int = 2             # updates from one kick to the next
@@ -55,10 +56,10 @@ class Loop:
     def latency_ns(self):
         """Mean data sampling instant of the newer half to the ring's frequency, ns.
 
-        The ring's lag counts as its time constant.
+        The ring's part is the fine response's mean delay.
         """
         cycles = self.demux_cycles + 1 - DATA_POINT + self.logic_cycles
-        return 1e9 * (cycles * self.period_s + self.tau_s)
+        return 1e9 * (cycles * self.period_s + self.response.mean_delay_s())
 
     def step_pct(self):
         """The logic's own proportional step, % of frequency."""
@@ -97,8 +98,10 @@ def track(loop, step, terms, cycles, start_ui):
     """Unwrapped data phase error of every cycle at one proportional step (fraction)."""
     divisor, walk, jitter = terms
     period, unit = loop.period_s, loop.unit_s
-    decay = math.exp(-period / loop.tau_s) if loop.tau_s > 0 else 0.0
-    spread = loop.tau_s / period * (1 - decay) if loop.tau_s > 0 else 0.0
+    tau = loop.response.tau_s
+    lagging = 1 - loop.response.immediate
+    decay = math.exp(-period / tau)
+    spread = tau / period * (1 - decay)
     integral_step = loop.integral_lsb * loop.lsb_pct / 100
     delay = loop.demux_cycles + 1 + loop.logic_cycles
     horizon = cycles + delay + loop.kick_cycles + 2
@@ -106,14 +109,17 @@ def track(loop, step, terms, cycles, start_ui):
     integral = [0.0] * horizon
 
     phase = start_ui        # clk1g edge against the transmitter, UI
-    frequency = 0.0         # ring's fractional frequency at the cycle's start
+    lag = 0.0               # ring's fractional frequency less its target, at the cycle's start
     command = 0.0           # integrator's fractional frequency
+    target = 0.0
     samples = [0.0] * cycles
     for cycle in range(cycles):
         command += integral[cycle]
+        previous = target
         target = command + kicks[cycle]
-        mean = target + (frequency - target) * spread
-        frequency = target + (frequency - target) * decay
+        lag -= lagging * (target - previous)
+        mean = target + lag * spread
+        lag *= decay
         moved = (period / (1 + mean) / divisor[cycle] + walk[cycle] - period) / unit
         samples[cycle] = phase + DATA_POINT * moved - jitter[cycle]
         phase += moved

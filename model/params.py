@@ -13,11 +13,20 @@ BANDS = 16
 FINE_CODES = 1024
 RING_PHASES = 8
 NOISE_KEYS = ("ring_kappa_s", "dac_kappa_s", "dac_corner_hz")
+RESPONSE_KEYS = ("share", "tau_s", "kick_s")
+EXPONENT_KEYS = ("current_exponent_local", "current_exponent_fit")
 
 # A kappa of 1e-5 sqrt(s) walks 10 ns every microsecond, and no corner lies
 # outside 1 kHz to 1 THz, so a value past these was written in other units.
 KAPPA_MAX = 1e-5
 CORNER_RANGE = (1e3, 1e12)
+
+# A share outside these bounds comes from a fit gone wrong, a time of a
+# microsecond or more was written in other units, and no ring's frequency
+# rises with its current faster than the fifth power.
+SHARE_RANGE = (-1.0, 2.0)
+RESPONSE_TIME_MAX = 1e-6
+EXPONENT_MAX = 5.0
 
 
 # ----------------------------------------------------------------------------
@@ -29,6 +38,8 @@ CORNER_RANGE = (1e3, 1e12)
 # The boost at 8 GHz rises from 1.6 dB at code 0 to 14.3 dB at code 15.
 # The ring is linear in the fine code, 0.02 % per LSB, and 4 % per band:
 #   f = 4 GHz (1 + 0.04 (band - 8)) (1 + 0.0002 (fine - 256))
+# A one-cycle fine kick gains 80 % of its phase by its end and the rest with
+# 0.3 ns, and the local current exponent equals the fitted one.
 
 SYNTHETIC_ZERO = 8e9
 SYNTHETIC_POLES = (16e9, 24e9)
@@ -76,11 +87,14 @@ def synthetic():
             "input_cm_v":       0.45,
         },
         "ring": {
-            "frequency_hz":       table.tolist(),
-            "tau_s":              2.5e-9,
-            "supply_pct_per_mv":  0.3,
-            "phase_error_ui":     [0.0] * RING_PHASES,
-            "dac_step_pct":       float(100 * step.max()),
+            "frequency_hz":           table.tolist(),
+            "tau_s":                  2.5e-9,
+            "supply_pct_per_mv":      0.3,
+            "phase_error_ui":         [0.0] * RING_PHASES,
+            "dac_step_pct":           float(100 * step.max()),
+            "fine_response":          {"share": 0.8, "tau_s": 0.3e-9, "kick_s": 1e-9},
+            "current_exponent_local": 0.9,
+            "current_exponent_fit":   0.9,
         },
         "demux": {
             "latency_cycles": 2,
@@ -189,6 +203,10 @@ def check(params):
     _number(params, "ring.dac_step_pct", positive=True)
     if "noise" in params["ring"]:
         ring_noise(params)
+    if "fine_response" in params["ring"]:
+        fine_response(params)
+    if any(key in params["ring"] for key in EXPONENT_KEYS):
+        current_exponents(params)
 
     # demux
     _integer(params, "demux.latency_cycles", 1, 64)
@@ -215,6 +233,35 @@ def ring_noise(params):
     if "source" in noise:
         _text(params, "ring.noise.source")
     return noise
+
+
+def fine_response(params):
+    """The ring's fine response entry, checked; sets from older blocks runs have none."""
+    entry = field(params, "ring.fine_response")
+    if not isinstance(entry, dict):
+        raise ValueError("params: ring.fine_response is not an object")
+    extra = sorted(set(entry) - set(RESPONSE_KEYS))
+    if extra:
+        raise ValueError(f"params: ring.fine_response has unknown keys {extra}")
+    share = _number(params, "ring.fine_response.share")
+    if not SHARE_RANGE[0] < share < SHARE_RANGE[1]:
+        raise ValueError(f"params: ring.fine_response.share is not a share: {share!r}")
+    for key in ("tau_s", "kick_s"):
+        value = _number(params, f"ring.fine_response.{key}", positive=True)
+        if value >= RESPONSE_TIME_MAX:
+            raise ValueError(f"params: ring.fine_response.{key} is not a time in s: {value!r}")
+    return entry
+
+
+def current_exponents(params):
+    """Local and fitted exponents of the ring's frequency against its current, checked."""
+    values = []
+    for key in EXPONENT_KEYS:
+        value = _number(params, f"ring.{key}", positive=True)
+        if value >= EXPONENT_MAX:
+            raise ValueError(f"params: ring.{key} is not an exponent: {value!r}")
+        values.append(value)
+    return tuple(values)
 
 
 def load(path):

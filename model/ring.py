@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import signal
@@ -13,6 +14,7 @@ BAND_SEARCH_FINE = 256
 
 RING_NOISE_SEED = 2_718_281     # seed of the ring's and the DAC's noise draws
 NOISE_BLOCK = 4096              # draws taken from the generator at a time
+RESPONSE_KEYS = ("share", "tau_s", "kick_s")
 
 
 class RingModel:
@@ -87,6 +89,55 @@ class RingModel:
         ratio = measured_hz / self.frequency(band, fine)
         ring_params = dict(self.ring_params, frequency_hz=self.table * ratio)
         return RingModel(ring_params, self.scale)
+
+
+# ----------------------------------------------------------------------------
+# Fine code response
+# ----------------------------------------------------------------------------
+# A fine code step of d moves the ring frequency by s d at once and by the
+# rest with one time constant:
+#   f(t) = f_new - (1 - s) d exp(-t / tau)
+# A kick of length T gains by its end the share of its total phase d T
+#   share = 1 - (1 - s) tau (1 - exp(-T / tau)) / T
+# which is what the blocks bench measures, so s follows from share, tau and
+# T. The step's mean delay is (1 - s) tau.
+
+@dataclass(frozen=True)
+class FineResponse:
+    share: float        # phase of a kick gained by its end, fraction of its total
+    tau_s: float        # tail's time constant
+    kick_s: float       # length of the measured kick
+
+    def __post_init__(self):
+        values = (self.share, self.tau_s, self.kick_s)
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise ValueError(f"fine response terms must be finite numbers: {values!r}")
+        if not (self.tau_s > 0 and self.kick_s > 0):
+            raise ValueError(f"fine response times must be positive: {values!r}")
+        for name, value in zip(RESPONSE_KEYS, values):
+            object.__setattr__(self, name, float(value))
+
+    @property
+    def immediate(self):
+        """Share of a code step that the frequency takes at once."""
+        held = -math.expm1(-self.kick_s / self.tau_s)
+        return 1 - (1 - self.share) * self.kick_s / (self.tau_s * held)
+
+    def mean_delay_s(self):
+        return (1 - self.immediate) * self.tau_s
+
+
+def fine_response(ring_params, required=True):
+    """The ring entry's fine response; None where it has none and none is required."""
+    entry = ring_params.get("fine_response")
+    if entry is None:
+        if required:
+            raise ValueError("params: ring.fine_response is missing; the blocks runs that made "
+                             "this set predate the fine-code kick runs, so rerun them")
+        return None
+    if not isinstance(entry, dict) or set(entry) != set(RESPONSE_KEYS):
+        raise ValueError(f"params: ring.fine_response needs exactly {', '.join(RESPONSE_KEYS)}")
+    return FineResponse(**{key: entry[key] for key in RESPONSE_KEYS})
 
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from collections import deque
 import numpy as np
 
 from . import eye
-from .ring import RING_NOISE_SEED, RingModel, RingNoise
+from .ring import RING_NOISE_SEED, RingModel, RingNoise, fine_response
 
 STOPPED_PERIOD = 100e-9     # returned while ring_en is low
 RING_CYCLES = 4             # ring periods per clk1g period
@@ -75,7 +75,8 @@ class SliceModel:
     the gain code of the parameter set, so the gain argument is only checked.
     The ring carries the noise of the parameter set's ring.noise entry, drawn
     from ring_seed, unless ring_noise is false; a set without the entry has a
-    noiseless ring.
+    noiseless ring. A fine code change follows the set's ring.fine_response;
+    a set from blocks runs that predate it lags every change with tau_s.
     """
 
     def __init__(self, params, *, tx_ppm=0.0, ring_scale=1.0, offsets_mv=(0.0,) * 8,
@@ -88,6 +89,7 @@ class SliceModel:
         self.params = params
         self.unit = float(params["unit_s"])
         self.ring = RingModel(params["ring"], ring_scale)
+        self.response = fine_response(params["ring"], required=False)
         self.ring_noise = RingNoise(params["ring"].get("noise") if ring_noise else None, ring_seed)
         self.tx_hz = (1 + tx_ppm * 1e-6) / self.unit
         self.bit_period = 1 / self.tx_hz
@@ -114,6 +116,10 @@ class SliceModel:
         # state
         self.time_s = 0.0
         self.ring_hz = 0.0
+        self.code = None            # band and fine of the last cycle
+        self.target_hz = 0.0
+        self.fine_lag = 0.0         # frequency less its target at the cycle's start, Hz,
+        self.band_lag = 0.0         # from the fine response's tail and from tau_s
         self.phase_ui = math.nan
         self.sj_phase_ui = 0.0
         self.switch_bits = [0]
@@ -170,21 +176,40 @@ class SliceModel:
 
     # ------------------------------------------------------------------------
     # Ring
-    # A code step moves the ring frequency with a first-order lag:
-    #   f(t) = f_code + (f_0 - f_code) exp(-t / tau)
-    # and the clk1g period P holds four ring periods:
-    #   f_code P + (f_0 - f_code) tau (1 - exp(-P / tau)) = 4
-    # The noise then changes the cycle's duration but not the lag's state.
+    # The ring frequency is its code's target plus two first-order lags:
+    #   f(t) = f_code + a exp(-t / tau_fine) + b exp(-t / tau)
+    # A change of the fine code alone by d adds -(1 - s) d to a, s being the
+    # response's immediate share; any other change adds -d to b, so a band
+    # step keeps the bias's tau. The clk1g period P holds four ring periods:
+    #   f_code P + a tau_fine (1 - exp(-P / tau_fine)) + b tau (1 - exp(-P / tau)) = 4
+    # The noise then changes the cycle's duration but not the lags' state.
 
-    def ring_period(self, target):
-        start = self.ring_hz if self.ring_hz > 0 else target
-        tau = self.ring.tau_s
-        period = RING_CYCLES / start
+    def ring_period(self, band, fine):
+        target = self.ring.frequency(band, fine)
+        if self.code is None:
+            self.fine_lag = self.band_lag = 0.0
+        elif self.response is not None and band == self.code[0]:
+            self.fine_lag -= (1 - self.response.immediate) * (target - self.target_hz)
+        else:
+            self.band_lag -= target - self.target_hz
+        self.code = (band, fine)
+        self.target_hz = target
+
+        lags = [(self.band_lag, self.ring.tau_s)]
+        if self.response is not None:
+            lags.append((self.fine_lag, self.response.tau_s))
+        period = RING_CYCLES / (target + self.fine_lag + self.band_lag)
         for _ in range(4):
-            decay = math.exp(-period / tau)
-            error = target * period + (start - target) * tau * (1 - decay) - RING_CYCLES
-            period -= error / (target + (start - target) * decay)
-        self.ring_hz = target + (start - target) * math.exp(-period / tau)
+            turns, rate = target * period, target
+            for lag, tau in lags:
+                decay = math.exp(-period / tau)
+                turns += lag * tau * (1 - decay)
+                rate += lag * decay
+            period -= (turns - RING_CYCLES) / rate
+        self.band_lag *= math.exp(-period / self.ring.tau_s)
+        if self.response is not None:
+            self.fine_lag *= math.exp(-period / self.response.tau_s)
+        self.ring_hz = target + self.fine_lag + self.band_lag
         return period
 
     # ------------------------------------------------------------------------
@@ -197,11 +222,12 @@ class SliceModel:
         if not ring_en:
             self.time_s += STOPPED_PERIOD
             self.ring_hz = 0.0
+            self.code = None
             self.words = deque([(0, 0)] * self.latency)
             return STOPPED_PERIOD, 0, 0
 
         start = self.time_s
-        period = self.ring_noise.duration(self.ring_period(self.ring.frequency(band, fine)))
+        period = self.ring_noise.duration(self.ring_period(band, fine))
         code = self.equalised(int(peak))
 
         # sampling instants: ring phases, clock errors, jitter; the phases are

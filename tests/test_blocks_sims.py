@@ -408,6 +408,64 @@ def test_at_level_interpolates_in_vring():
     assert blocks_sims.at_level(values, (0.2, 0.4), 0.45) == pytest.approx([3.5, 2.0])
 
 
+def exponent_runs(alpha, slope=0.0):
+    """Two runs 32 codes apart in band 3 on f = k I^alpha, the DAC's current falling with vring."""
+    levels = (0.28, 0.29)
+    fine = np.arange(1024)
+    currents = np.zeros((16, 1024, 2))
+    for index, level in enumerate(levels):
+        currents[3, :, index] = 100e-6 * (1 + 3e-4 * fine) * (1 - slope * (level - 0.28))
+    runs = []
+    for code, vring in ((240, 0.2832), (272, 0.2851)):
+        amps = blocks_sims.at_level(currents[3, code], levels, vring)
+        runs.append({"band": 3, "fine": code, "vring": vring, "frequency": 4e13 * amps ** alpha})
+    return runs, currents, levels
+
+
+def test_local_exponent_known_answer_in_either_order():
+    for alpha in (0.9, 1.2):
+        runs, currents, levels = exponent_runs(alpha, slope=2.0)
+        assert blocks_sims.local_exponent(*runs, currents, levels) == pytest.approx(alpha,
+                                                                                    rel=1e-9)
+        assert blocks_sims.local_exponent(*runs[::-1], currents, levels) == pytest.approx(
+            alpha, rel=1e-9)
+
+
+def test_local_exponent_takes_each_run_at_its_own_vring():
+    # with the current read at one vring for both runs the exponent is off
+    runs, currents, levels = exponent_runs(0.9, slope=5.0)
+    same = [dict(run, vring=0.284) for run in runs]
+    assert abs(blocks_sims.local_exponent(*same, currents, levels) - 0.9) > 0.01
+
+
+def test_local_exponent_fails_on_garbled_runs():
+    runs, currents, levels = exponent_runs(0.9)
+    with pytest.raises(BlockError):
+        blocks_sims.local_exponent(runs[0], dict(runs[1], band=4), currents, levels)
+    with pytest.raises(BlockError):
+        blocks_sims.local_exponent(runs[0], dict(runs[1], fine=240, vring=0.2832), currents,
+                                   levels)
+    with pytest.raises(BlockError):
+        blocks_sims.local_exponent(runs[0], dict(runs[1], frequency=-1.0), currents, levels)
+    with pytest.raises(BlockError):
+        blocks_sims.local_exponent(runs[0], dict(runs[1], frequency=float("nan")), currents,
+                                   levels)
+
+
+def test_code_start_leaves_the_switched_legs_out():
+    state = ["v(xck.p1)=0.1", "v(xck.xdac.vbp)=0.49", "v(xck.xdac.rf4)=0.7",
+             "v(xck.xdac.fineb4)=0.7", "v(xck.xdac.rf8)=0.29", "v(xck.xdac.fineb8)=0",
+             "v(xck.xdac.rf0)=0.7"]
+    # 256 to 272 sets bit 4 alone
+    assert blocks_sims.code_start(state, 256, 272) == [
+        "v(xck.p1)=0.1", "v(xck.xdac.vbp)=0.49", "v(xck.xdac.rf8)=0.29",
+        "v(xck.xdac.fineb8)=0", "v(xck.xdac.rf0)=0.7"]
+    # 256 to 240 clears bit 8 and sets bits 4 to 7
+    assert blocks_sims.code_start(state, 256, 240) == [
+        "v(xck.p1)=0.1", "v(xck.xdac.vbp)=0.49", "v(xck.xdac.rf0)=0.7"]
+    assert blocks_sims.code_start(state, 256, 256) == state
+
+
 def band_rows(*bands):
     """Ring table with one linear fine range a band, from (lowest, step) pairs."""
     return np.array([low + step * np.arange(1024) for low, step in bands])

@@ -17,13 +17,15 @@ import loop_runs  # noqa: E402
 import harness  # noqa: E402
 import logic_params  # noqa: E402
 from model import eye, loop, params  # noqa: E402
-from model.ring import RingNoise  # noqa: E402
+from model.ring import FineResponse, RingNoise  # noqa: E402
 from model.slice import SliceModel  # noqa: E402
 
 UNIT = 62.5e-12
 PERIOD = 1e-9
 STEP = UNIT / 256
 TT_NOISE = {"ring_kappa_s": 3.0e-8, "dac_kappa_s": 1.7e-7, "dac_corner_hz": 90e6}
+STEP_RESPONSE = FineResponse(share=1.0, tau_s=0.3e-9, kick_s=1e-9)
+TT_RESPONSE = FineResponse(share=0.8, tau_s=0.335e-9, kick_s=1e-9)
 
 
 def noisy(noise):
@@ -247,15 +249,76 @@ def test_measurement_without_lock_waits_for_max_us():
 
 def plain_loop(demux_cycles):
     """Kick at every update over both cycles, no lag, no integrator."""
-    return loop.Loop(lsb_pct=0.03, demux_cycles=demux_cycles, tau_s=0.0, logic_cycles=0,
+    return loop.Loop(lsb_pct=0.03, demux_cycles=demux_cycles, response=STEP_RESPONSE,
+                     logic_cycles=0,
                      kick_every=1, kick_cycles=2, integral_lsb=0.0)
 
 
 def test_latency_in_ns():
-    # demux cycle, the rest of the sampling cycle, two logic cycles, the lag
-    made = loop.Loop(lsb_pct=0.03, demux_cycles=1, tau_s=2.4e-9)
-    assert made.latency_ns() == pytest.approx(1 + (1 - 0.46875) + 2 + 2.4)
+    # demux cycle, the rest of the sampling cycle, two logic cycles and the
+    # response's mean delay, 0.2 ns / (1 - exp(-1 / 0.335))
+    made = loop.Loop(lsb_pct=0.03, demux_cycles=1, response=TT_RESPONSE)
+    delay = 0.2 / (1 - math.exp(-1 / 0.335))
+    assert delay == pytest.approx(0.2107, abs=1e-4)
+    assert made.latency_ns() == pytest.approx(1 + (1 - 0.46875) + 2 + delay)
     assert made.step_pct() == pytest.approx(0.03)
+    stepped = loop.Loop(lsb_pct=0.03, demux_cycles=1, response=STEP_RESPONSE)
+    assert stepped.latency_ns() == pytest.approx(1 + (1 - 0.46875) + 2)
+
+
+def cycle_moves(samples, start_ui):
+    """Phase (UI) that each cycle moves, from samples taken DATA_POINT into their cycles."""
+    moves, phase = [], start_ui
+    for sample in samples:
+        moves.append((sample - phase) / loop.DATA_POINT)
+        phase += moves[-1]
+    return np.array(moves)
+
+
+def test_a_kick_follows_the_fine_response():
+    # The first update votes late and kicks one cycle by 0.01 %, and no
+    # other update kicks: 1 ns at 1e-4 moves the ring 16 (1 - 1 / 1.0001) UI.
+    # The kicked cycle takes the share, the next 0.2 (1 - exp(-1 / 0.335)).
+    cycles = 16
+    quiet = [1.0] * cycles, [0.0] * cycles, [0.0] * cycles
+    total = 16 * (1 - 1 / 1.0001)
+    moved = {}
+    for label, response in (("tt", TT_RESPONSE), ("step", STEP_RESPONSE)):
+        made = loop.Loop(lsb_pct=1.0, demux_cycles=1, response=response, integral_lsb=0.0,
+                         kick_every=1000)
+        moved[label] = -cycle_moves(loop.track(made, 1e-4, quiet, cycles, 1e-6), 1e-6)
+    assert np.sum(moved["step"]) == pytest.approx(total, rel=1e-9)
+    assert np.sum(moved["tt"]) == pytest.approx(total, rel=1e-4)
+    assert np.count_nonzero(np.abs(moved["step"]) > 1e-12) == 1
+    kick = int(np.argmax(moved["step"]))
+    assert kick == 1 + 1 + 1 + 2
+    assert moved["tt"][kick] / total == pytest.approx(0.8, abs=1e-3)
+    assert moved["tt"][kick + 1] / total == pytest.approx(0.2 * (1 - math.exp(-1 / 0.335)),
+                                                          abs=1e-3)
+    assert np.all(moved["tt"][:kick] == 0.0)
+
+
+def test_tracking_loop_takes_the_local_exponent_and_the_response():
+    # synthetic step at band 8, fine 256: 0.0002 / 1.0000 of the frequency
+    synthetic = params.synthetic()
+    made = loop_runs.tracking_loop(synthetic, 8, 256)
+    assert made.lsb_pct == pytest.approx(0.02, rel=1e-9)
+    assert made.response == FineResponse(share=0.8, tau_s=0.3e-9, kick_s=1e-9)
+    steeper = json.loads(json.dumps(synthetic))
+    steeper["ring"]["current_exponent_local"] = 1.125
+    assert loop_runs.tracking_loop(steeper, 8, 256).lsb_pct == pytest.approx(0.025, rel=1e-9)
+    shallower = json.loads(json.dumps(synthetic))
+    shallower["ring"]["current_exponent_fit"] = 1.8
+    assert loop_runs.tracking_loop(shallower, 8, 256).lsb_pct == pytest.approx(0.01, rel=1e-9)
+
+
+@pytest.mark.parametrize("key", ["fine_response", "current_exponent_local",
+                                 "current_exponent_fit"])
+def test_tracking_loop_fails_on_a_set_without_the_new_entries(key):
+    older = params.synthetic()
+    del older["ring"][key]
+    with pytest.raises(ValueError, match=f"ring.{key} is missing"):
+        loop_runs.tracking_loop(older, 8, 256)
 
 
 def test_noiseless_loop_leaves_its_dither():
@@ -268,13 +331,13 @@ def test_noiseless_loop_leaves_its_dither():
         swing = loop.error_figures(phase)["pp_ui"] / step
         assert 2 * updates + 1 <= swing <= 2 * updates + 2
     quiet = {"ring_kappa_s": 0.0, "dac_kappa_s": 0.0, "dac_corner_hz": 90e6}
-    made = loop.Loop(lsb_pct=0.03, demux_cycles=1, tau_s=2.4e-9)
+    made = loop.Loop(lsb_pct=0.03, demux_cycles=1, response=TT_RESPONSE)
     assert np.array_equal(loop.simulate(made, [0.03], quiet, 5000),
                           loop.simulate(made, [0.03], None, 5000))
 
 
 def test_open_loop_walks_with_kappa():
-    made = loop.Loop(lsb_pct=0.03, demux_cycles=1, tau_s=2.4e-9, integral_lsb=0.0)
+    made = loop.Loop(lsb_pct=0.03, demux_cycles=1, response=TT_RESPONSE, integral_lsb=0.0)
     noise = {"ring_kappa_s": 2e-8, "dac_kappa_s": 0.0, "dac_corner_hz": 90e6}
     phase = loop.simulate(made, [0.0], noise, 100_000)[:, 0]
     edges = np.unwrap(2 * np.pi * phase) / (2 * np.pi) * UNIT
@@ -298,7 +361,7 @@ def test_walk_held_by_the_loop_is_laplace():
 
 
 def test_sweep_finds_the_step_near_the_walk():
-    made = loop.Loop(lsb_pct=0.03, demux_cycles=1, tau_s=2.4e-9)
+    made = loop.Loop(lsb_pct=0.03, demux_cycles=1, response=TT_RESPONSE)
     noise = {"ring_kappa_s": 1e-8, "dac_kappa_s": 0.0, "dac_corner_hz": 90e6}
     swept = loop.sweep(made, noise, cycles=60_000)
     assert swept["best_rms_ui"] == pytest.approx(np.min(swept["rms_ui"]))

@@ -2,6 +2,7 @@
 # test_model_ring.py  ring frequency table of the slice model
 # ============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import params  # noqa: E402
-from model.ring import RingModel  # noqa: E402
+from model.ring import FineResponse, RingModel, fine_response  # noqa: E402
 
 
 def ring_params(table):
@@ -147,3 +148,60 @@ def test_with_slope_rejects_a_bad_ratio(synthetic, ratio):
 def test_with_slope_needs_two_codes(synthetic):
     with pytest.raises(ValueError):
         synthetic.with_slope(8, 400, 400, 1.001)
+
+
+# ----------------------------------------------------------------------------
+# Fine code response
+# ----------------------------------------------------------------------------
+
+def kick_share(immediate, tau, kick, steps=200_001):
+    """Phase of a one-kick pulse by its end over its total, by quadrature of the step response."""
+    time = np.linspace(0.0, kick, steps)
+    frequency = 1 - (1 - immediate) * np.exp(-time / tau)
+    return float(np.sum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time)) / kick)
+
+
+@pytest.mark.parametrize("immediate, tau", [(0.3, 0.3e-9), (0.0, 0.5e-9), (0.9, 0.1e-9),
+                                            (-0.2, 0.2e-9)])
+def test_immediate_share_inverts_the_kick_share(immediate, tau):
+    share = kick_share(immediate, tau, 1e-9)
+    response = FineResponse(share=share, tau_s=tau, kick_s=1e-9)
+    assert response.immediate == pytest.approx(immediate, abs=1e-6)
+    assert response.mean_delay_s() == pytest.approx((1 - immediate) * tau, rel=1e-5)
+
+
+def test_fine_response_known_answer():
+    # share 0.8 with 0.3 ns over 1 ns: 1 - 0.2 / (0.3 (1 - exp(-10 / 3))) = 0.3087,
+    # mean delay 0.2 / (1 - exp(-10 / 3)) ns = 0.2074 ns; a whole share is a step
+    response = FineResponse(share=0.8, tau_s=0.3e-9, kick_s=1e-9)
+    assert response.immediate == pytest.approx(0.30867, abs=1e-5)
+    assert response.mean_delay_s() == pytest.approx(0.20740e-9, rel=1e-4)
+    assert FineResponse(share=1.0, tau_s=0.3e-9, kick_s=1e-9).immediate == 1.0
+    assert FineResponse(share=1.0, tau_s=0.3e-9, kick_s=1e-9).mean_delay_s() == 0.0
+    doubled = FineResponse(share=0.8, tau_s=0.6e-9, kick_s=1e-9)
+    assert doubled.mean_delay_s() > 1.1 * response.mean_delay_s()
+    assert type(FineResponse(share=np.float64(0.8), tau_s=0.3e-9, kick_s=1e-9).share) is float
+
+
+def test_fine_response_of_the_typed_in_set():
+    response = fine_response(params.synthetic()["ring"])
+    assert (response.share, response.tau_s, response.kick_s) == (0.8, 0.3e-9, 1e-9)
+    assert math.isclose(response.immediate, 1 - 0.2 / (0.3 * (1 - math.exp(-1 / 0.3))))
+
+
+def test_fine_response_missing_fails_where_required():
+    ring = dict(params.synthetic()["ring"])
+    del ring["fine_response"]
+    assert fine_response(ring, required=False) is None
+    with pytest.raises(ValueError, match="ring.fine_response is missing"):
+        fine_response(ring)
+
+
+@pytest.mark.parametrize("entry", [{"share": 0.8, "tau_s": 0.3e-9},
+                                   {"share": 0.8, "tau_s": 0.0, "kick_s": 1e-9},
+                                   {"share": float("inf"), "tau_s": 0.3e-9, "kick_s": 1e-9},
+                                   {"share": "0.8", "tau_s": 0.3e-9, "kick_s": 1e-9},
+                                   [0.8, 0.3e-9, 1e-9]])
+def test_fine_response_garbled_fails(entry):
+    with pytest.raises(ValueError):
+        fine_response({"fine_response": entry})

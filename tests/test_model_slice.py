@@ -65,15 +65,63 @@ def test_faster_ring_moves_the_samples_early(synthetic):
     assert track[-1] - track[0] == pytest.approx(20 * (16 / 1.001 - 16), abs=1e-4)
 
 
-def test_code_step_settles_with_the_ring_time_constant(synthetic):
-    # 64 LSB of 0.02 %: 1.28 %; after 5 tau of 2.5 ns the rest is exp(-5)
+def test_band_step_settles_with_the_ring_time_constant(synthetic):
+    # one band of 4 %; after five cycles the rest is exp(-elapsed / 2.5 ns)
     model = SliceModel(synthetic)
     run(model, 2)
-    run(model, 5, fine=FINE + 64)
-    assert model.ring_hz == pytest.approx(4e9 * (1.0128 - 0.0128 * math.exp(-5 * 1e-9 / 2.5e-9)),
-                                          rel=2e-4)
-    run(model, 40, fine=FINE + 64)
-    assert model.ring_hz == pytest.approx(4e9 * 1.0128, rel=1e-9)
+    periods = [period for period, _, _ in run(model, 5, band=BAND + 1)]
+    rest = math.exp(-sum(periods) / 2.5e-9)
+    assert sum(periods) == pytest.approx(5e-9, rel=0.05)
+    assert model.ring_hz == pytest.approx(4e9 * (1.04 - 0.04 * rest), rel=1e-12)
+    run(model, 60, band=BAND + 1)
+    assert model.ring_hz == pytest.approx(4e9 * 1.04, rel=1e-9)
+
+
+def test_fine_step_follows_the_fine_response(synthetic):
+    # 64 LSB of 0.02 %: 1.28 %, the immediate share 1 - 0.2 / (0.3 (1 - exp(-1 / 0.3)))
+    # = 0.3087 at once and the rest with 0.3 ns
+    immediate = 1 - 0.2 / (0.3 * (1 - math.exp(-1 / 0.3)))
+    assert immediate == pytest.approx(0.3087, abs=1e-4)
+    model = SliceModel(synthetic)
+    run(model, 2)
+    period, _, _ = model.cycle(BAND, FINE + 64, PEAK, GAIN)
+    step = 4e9 * 0.0128
+    assert model.ring_hz == pytest.approx(4e9 * 1.0128 - (1 - immediate) * step
+                                          * math.exp(-period / 0.3e-9), rel=1e-12)
+
+    # the cycle holds four ring periods of the lagging frequency
+    time = np.linspace(0.0, period, 20001)
+    frequency = 4e9 * 1.0128 - (1 - immediate) * step * np.exp(-time / 0.3e-9)
+    turns = np.sum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))
+    assert turns == pytest.approx(4.0, abs=1e-8)
+    run(model, 10, fine=FINE + 64)
+    assert model.ring_hz == pytest.approx(4e9 * 1.0128, rel=1e-12)
+
+
+def test_one_cycle_kick_gains_the_measured_share(synthetic):
+    # kicked one LSB for the 1 ns cycle at 4 GHz, the ring gains 80 % of the
+    # kick's phase by the cycle's end and the rest in the tail
+    kicked, quiet = SliceModel(synthetic), SliceModel(synthetic)
+    for model in (kicked, quiet):
+        run(model, 3)
+    kicked.cycle(BAND, FINE + 1, PEAK, GAIN)
+    quiet.cycle(BAND, FINE, PEAK, GAIN)
+    early = quiet.time_s - kicked.time_s
+    for model in (kicked, quiet):
+        run(model, 20)
+    total = quiet.time_s - kicked.time_s
+    assert total == pytest.approx(1e-9 * 0.0002, rel=0.01)
+    assert early / total == pytest.approx(0.8, abs=0.005)
+
+
+def test_set_without_fine_response_lags_fine_steps_with_tau(synthetic):
+    older = json.loads(json.dumps(synthetic))
+    del older["ring"]["fine_response"]
+    model = SliceModel(older)
+    run(model, 2)
+    periods = [period for period, _, _ in run(model, 5, fine=FINE + 64)]
+    rest = math.exp(-sum(periods) / 2.5e-9)
+    assert model.ring_hz == pytest.approx(4e9 * (1.0128 - 0.0128 * rest), rel=1e-12)
 
 
 def test_trained_phase_is_the_recent_mean(synthetic):
@@ -233,6 +281,42 @@ def test_load_rejects_a_missing_key(tmp_path, synthetic):
     del broken["ring"]["tau_s"]
     with pytest.raises(ValueError, match="ring.tau_s is missing"):
         params.load(write(tmp_path / "params.json", broken))
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("text", "ring.fine_response is not an object"),
+    ({"share": 0.8, "tau_s": 0.3e-9}, "ring.fine_response.kick_s is missing"),
+    ({"share": 0.8, "tau_s": 0.3e-9, "kick_s": 1e-9, "gain": 4}, "unknown keys"),
+    ({"share": 3.0, "tau_s": 0.3e-9, "kick_s": 1e-9}, "is not a share"),
+    ({"share": 0.8, "tau_s": 0.3, "kick_s": 1e-9}, "tau_s is not a time"),
+    ({"share": 0.8, "tau_s": -0.3e-9, "kick_s": 1e-9}, "tau_s must be positive"),
+    ({"share": float("nan"), "tau_s": 0.3e-9, "kick_s": 1e-9}, "share is not a finite"),
+])
+def test_load_rejects_a_garbled_fine_response(tmp_path, synthetic, entry, message):
+    broken = json.loads(json.dumps(synthetic))
+    broken["ring"]["fine_response"] = entry
+    with pytest.raises(ValueError, match=message):
+        params.load(write(tmp_path / "params.json", broken))
+
+
+def test_load_takes_a_set_without_fine_response_or_exponents(tmp_path, synthetic):
+    older = json.loads(json.dumps(synthetic))
+    for key in ("fine_response", "current_exponent_local", "current_exponent_fit"):
+        del older["ring"][key]
+    assert "fine_response" not in params.load(write(tmp_path / "params.json", older))["ring"]
+
+
+def test_load_rejects_half_or_garbled_exponents(tmp_path, synthetic):
+    for key, value, message in (("current_exponent_fit", None, "current_exponent_fit is missing"),
+                                ("current_exponent_local", -0.9, "must be positive"),
+                                ("current_exponent_local", 90.0, "is not an exponent")):
+        broken = json.loads(json.dumps(synthetic))
+        if value is None:
+            del broken["ring"][key]
+        else:
+            broken["ring"][key] = value
+        with pytest.raises(ValueError, match=message):
+            params.load(write(tmp_path / "params.json", broken))
 
 
 def test_load_rejects_a_missing_code(tmp_path, synthetic):
