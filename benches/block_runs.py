@@ -7,12 +7,27 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks_sims  # noqa: E402
+import dac_linearity  # noqa: E402
 import frontend_post  # noqa: E402
 import measure  # noqa: E402
 import ring_noise  # noqa: E402
+import ring_response  # noqa: E402
 from blocks_sims import BlockError, Bench  # noqa: E402
+
+
+def ring_runs(bench, input_cm):
+    """The ring's runs and the fine code's response at the tracking code."""
+    ring, figures, near = blocks_sims.ring_runs(bench, input_cm)
+    ring["fine_response"], response = ring_response.fine_response(
+        bench, near, figures["ring_track_band"], figures["ring_track_fine"],
+        np.asarray(ring["frequency_hz"]),
+        ring["current_exponent_local"] / ring["current_exponent_fit"], ring["tau_s"])
+    figures.update(response)
+    return ring, figures
 
 
 def run(root, header, netlist, workdir, vdd, corner, noise=True):
@@ -29,7 +44,7 @@ def run(root, header, netlist, workdir, vdd, corner, noise=True):
 
         # ring runs beside the slicer and demux runs, two at a time
         with ThreadPoolExecutor(max_workers=1) as pool:
-            ring_future = pool.submit(blocks_sims.ring_runs, bench, input_cm)
+            ring_future = pool.submit(ring_runs, bench, input_cm)
             slicer, slicer_figures = blocks_sims.slicer_runs(bench, input_cm)
             demux, demux_figures = blocks_sims.demux_run(bench)
             ring, ring_figures = ring_future.result()
@@ -63,7 +78,8 @@ def ring_part(root, header, netlist, workdir, vdd, noise=False):
     bench = Bench(root, header, netlist, workdir, vdd)
     try:
         _, input_cm, _ = blocks_sims.frontend_run(bench)
-        _, figures = blocks_sims.ring_runs(bench, input_cm)
+        _, figures = ring_runs(bench, input_cm)
+        figures.update(dac_linearity.measure_linearity(bench, figures))
         if noise:
             figures.update(ring_noise.measure_noise(bench, figures)[1])
     except (measure.MeasureError, frontend_post.PostError) as error:

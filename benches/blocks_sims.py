@@ -880,13 +880,19 @@ def code_for_frequency(table, target):
 def tracking_code(table, target=TRACK_HZ):
     """Band and fine code that the logic's search lands on for a target frequency.
 
-    The band is the one whose frequency at the band search's fine code lies
-    nearest the target, and the fine code the nearest within that band.
+    The band search sets the band bits from the top down at the search's
+    fine code and keeps each bit while the ring stays at or below the
+    target, so it ends on the highest band that does, or band 0. The fine
+    code is then the nearest within that band.
     """
     table = np.asarray(table, dtype=float)
     if table.ndim != 2 or table.shape[1] <= BAND_SEARCH_FINE or not np.all(np.isfinite(table)):
         raise BlockError("the ring table is not a finite band by fine code table")
-    band = int(np.argmin(np.abs(table[:, BAND_SEARCH_FINE] - target)))
+    band = 0
+    for bit in reversed(range(int(table.shape[0]).bit_length() - 1)):
+        trial = band | (1 << bit)
+        if trial < table.shape[0] and table[trial, BAND_SEARCH_FINE] <= target:
+            band = trial
     return band, int(np.argmin(np.abs(table[band] - target)))
 
 
@@ -924,8 +930,6 @@ def ring_runs(bench, input_cm):
     side of that code give the local exponent of frequency against current,
     and kicks of the fine code at the tracking code give its response.
     """
-    import ring_response    # builds on this module, so imported once it is loaded
-
     near = ring_alone(bench, "ring_alone", *CODE_NEAR_TARGET, ALONE_STOP)
     tau = near["tau"]
     runs = [near] + [ring_alone(bench, f"ring_shape_b{band}_f{fine}", band, fine, SHAPE_STOP)
@@ -996,10 +1000,7 @@ def ring_runs(bench, input_cm):
     track_band, track_fine = tracking_code(table)
     figures.update(ring_track_band=track_band, ring_track_fine=track_fine,
                    ring_vring_track_v=float(voltage_of(amps[track_band, track_fine])))
-    ring["fine_response"], response_figures = ring_response.fine_response(
-        bench, near, track_band, track_fine, table, local / exponent, tau)
-    figures.update(response_figures)
-    return ring, figures
+    return ring, figures, near
 
 
 # ----------------------------------------------------------------------------

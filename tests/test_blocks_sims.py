@@ -622,12 +622,17 @@ def test_supply_power_must_be_drawn():
 
 
 def test_tracking_code_takes_the_band_search_rule():
-    # band 1 is nearest 4 GHz at fine 256, though band 2 also reaches it
-    table = np.outer([3.5e9, 3.95e9, 4.2e9], 1 + np.arange(1024) * 1e-4)
+    # bands 3.0 to 4.5 GHz at the search's fine code: the search keeps the
+    # highest band at or below 4 GHz, band 10, though band 11 lies nearer
+    bands = 3.0e9 + 0.1e9 * np.arange(16)
+    table = np.outer(bands, 1 + (np.arange(1024) - 256) * 2e-4)
     band, fine = blocks_sims.tracking_code(table)
-    assert band == 1
-    assert table[1, fine] == pytest.approx(4e9, rel=1e-4)
-    assert blocks_sims.tracking_code(table[::-1])[0] == 1
+    assert band == 10
+    assert table[10, fine] == pytest.approx(4e9, rel=2e-4)
+    assert blocks_sims.tracking_code(table, 4.06e9)[0] == 10
+    assert blocks_sims.tracking_code(table, 4.1e9)[0] == 11
+    assert blocks_sims.tracking_code(table, 2.9e9)[0] == 0
+    assert blocks_sims.tracking_code(table, 9e9)[0] == 15
 
 
 def test_tracking_code_refuses_a_garbled_table():
