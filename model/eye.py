@@ -407,17 +407,6 @@ def sinusoid_density(pp_ui, step=JITTER_STEP):
     return cells * step, weights / weights.sum()
 
 
-def sample_density(samples_ui, step=JITTER_STEP):
-    """Histogram of phase-error samples (UI) on the jitter grid."""
-    samples = np.asarray(samples_ui, dtype=float).ravel()
-    if samples.size == 0 or not np.all(np.isfinite(samples)):
-        raise ValueError("a phase-error density needs finite samples")
-    cells = np.round(samples / step).astype(np.int64)
-    low = int(cells.min())
-    counts = np.bincount(cells - low)
-    return (low + np.arange(counts.size)) * step, counts / samples.size
-
-
 def combine(*densities, step=JITTER_STEP):
     """Density of the sum of independent jitters, each given as (offsets, weights) on the grid."""
     first, weights = 0, np.ones(1)

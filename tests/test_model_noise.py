@@ -388,9 +388,6 @@ def test_gaussian_phase_error_adds_to_the_rj():
         added = eye.ber_log10(pulse, 1.0, rj_ui=math.hypot(0.03, sigma), centre=0.0,
                               phase_error=eye.gaussian_density(0.0))
         assert convolved == pytest.approx(added, abs=0.01)
-    drawn = np.random.default_rng(4).normal(0.0, 0.05, 200_000)
-    assert eye.ber_log10(pulse, 1.0, rj_ui=0.03, centre=0.0,
-                         phase_error=eye.sample_density(drawn)) == pytest.approx(added, abs=0.05)
 
 
 def test_phase_error_is_taken_where_the_loop_samples():
@@ -411,8 +408,6 @@ def test_garbled_phase_error_density_fails():
                     (np.array([0.0, 1 / 1024]), np.array([1.5, -0.5]))):
         with pytest.raises(ValueError):
             eye.jitter_density(0.01, 0.0, garbled)
-    with pytest.raises(ValueError):
-        eye.sample_density([0.1, float("nan")])
 
 
 def test_height_at_1e12_of_a_clean_pulse():
