@@ -8,7 +8,8 @@ the plan added four cases (SR1 to SR4), and a review of the training chain again
 lane added five (TR1 to TR5). Runs at crossed corners found that the ring's reach and the
 CTLE's boost failed there (CR1, CR4), and a review of the fixes from the specification and the
 changed plan alone added a faster crossing to CR1 and found CR2 and CR3. A review of the noise,
-timing and trim plan after the flow and the AMI model were built found RN1 to RN8. This table keeps each fault, its failing case, its severity, the
+timing and trim plan after the flow and the AMI model were built found RN1 to RN8, and a review of
+the noise figures as built found RN9 to RN14. This table keeps each fault, its failing case, its severity, the
 fix and the test or run that covers it. A fix that waits for a part not built yet says so and has
 a row in signoff/pending. Figures in the failing cases come from that arithmetic. Figures in the
 last column name the run that made them: `signoff sim signoff/rx.toml BENCH --corner tt,ss,ff`
@@ -297,3 +298,60 @@ The table below lists every fault and its present cover.
        bar and a title (`make layout-plot`), and the blocks bench prints the eye at 1e-12 and the
        width left beside the BER estimate.
      - doc/logic_layout.png from the flow bench's run, and the figures of RN5.
+   * - RN9
+     - The BER took the phase error's histogram. 20,000 correlated updates reach about 4 sigma,
+       while 1e-12 needs about 7, so a Gaussian phase error of 0.06 UI rms read 10^-35.6 to
+       10^-40 instead of 10^-11.9.
+     - high
+     - The phase error enters as its mean and a Gaussian of its rms, with the part at an applied
+       SJ's frequency fitted out as a sinusoid, and the count of independent samples is printed
+       (doc/notes/ber-phase-error-tail.md).
+     - tests/test_phase_error_ber.py: 0.06 UI rms on a known eye gives 10^-11.83 against
+       10^-11.82 by direct integration. Blocks and tracking benches print
+       `ber_independent_samples`, 14,822 of 200,000 samples at tt (model and logic).
+   * - RN10
+     - The loop's latency took the mirror bias's settling, 2.4 ns at tt, while a fine bit
+       switches a leg straight onto vring.
+     - medium
+     - The ring runs kick fine by one LSB for one clk1g cycle, at bit 0 and across a five-bit
+       carry, and the loop and slice models take the measured share and tail; tau stays for band
+       changes. The kicks also found the fine legs' charge dump into vring
+       (doc/notes/ring-dac-leg-charge-dump.md), owed by the DAC's redesign.
+     - Ring bench: bit 0 share 0.78, 0.77 and 0.86 with tails of 0.40, 0.51 and 0.14 ns, and a
+       phase 4.2 to 4.6 times the static step's. Blocks bench: latency 3.78, 3.80 and 3.67 ns at
+       tt, ss and ff, against 5.9, 7.8 and 6.1 ns before (schematic and model).
+   * - RN11
+     - The frequency's exponent against current came from a global fit, which a lane run found
+       1.25 to 1.31 times too shallow.
+     - medium
+     - Two loaded runs at fine ±16 about the noise code give α at each run's own vring; the
+       DAC's κ and the loop's LSB step use it (doc/notes/dac-kappa-local-slope.md).
+     - Ring bench: α 0.802, 0.755 and 0.869 against the fit's 0.807, 0.764 and 0.858. Blocks
+       bench: DAC κ 4.74, 4.91 and 4.62 ps/√ns (schematic).
+   * - RN12
+     - L(1 MHz) and the figure of merit were quoted at the noise code's 3.6 to 4.0 GHz and on
+       the ring's current times vring.
+     - medium
+     - Both at 4 GHz, on the DAC's current times VDD, with the core's power beside it; the row
+       names f0 and its power (doc/notes/ring-noise-4ghz-supply-power.md).
+     - Row `ring_noise_floor`: 162.8, 161.8 and 162.0 dB on 73.8, 63.1 and 96.7 µW from the
+       supply; L(1 MHz) -79.4 and -64.3 dBc/Hz at tt, ring alone and with the DAC (blocks bench,
+       schematic).
+   * - RN13
+     - The cross-check's walk summed 8 cycles while the slow path settles in 2.4 ns, and the
+       impulse sensitivity left vring out.
+     - low
+     - vring's sensitivity is measured and each PMOS's noise is weighted by the stage node's
+       less vring's; the walk sums five time constants with eight seeds
+       (doc/notes/ring-noise-vring-node.md).
+     - Blocks bench: vring -7.05, -7.44 and -6.05 ps/fC, ring κ 0.85, 1.02 and 0.81 ps/√ns
+       against 1.73, 1.87 and 1.61 before (schematic). `make ring-noise` has not been rerun with
+       the longer walk, and doc/ring_noise.rst says so.
+   * - RN14
+     - No circuit fault moved a row of the model.
+     - high
+     - The blocks bench makes the block runs, the fit and acquisition alone, and the tracking
+       run moved to a tracking bench. A fault reverses ring_dac's fine bus
+       (doc/notes/fault-model-row.md).
+     - Fault `fine_bus_reversed` on row `acquisition_lock`: in a patched copy at tt both starts
+       failed training, reading 60 µs and a frequency 3.47 % off (blocks bench, model and logic).

@@ -19,4 +19,6 @@ the 512-fin leg. In the same run the training failed at both starts with the fre
 in an error, because the loop model at the failed training's code met a falling fine step; the
 bench now runs the loop model only after both starts have locked, and a start that never locks
 reads at least the training's time-out (60 us) instead of the 5.3 us at which a failed training
-stops. The fault entry fine_bus_reversed names acquisition_frequency.
+stops. The fault entry fine_bus_reversed names acquisition_lock, which every corner meets
+without the fault (13.9 to 17.4 us), since acquisition_frequency itself misses at tt and ss
+with the ring's noise on and would leave the fault only ff to be judged at.
