@@ -226,7 +226,12 @@ this release. Each figure's row names its bench, and the bench names its run.
      - schematic lane, with the model and logic; AMI through pyibis-ami
    * - blocks
      - `signoff sim signoff/rx.toml blocks --corner tt,ss,ff`
-     - schematic block runs; lock, frequency error and BER from the model and logic
+     - schematic block runs and noise; lock and frequency error from the model and logic; loop
+       latency, step sweep and BER from the loop model
+   * - tracking
+     - `signoff sim signoff/rx.toml tracking --corner tt,ss,ff`
+     - the same block runs; phase error, BER, eye at 1e-12 and jitter tolerance from the model
+       and logic (Verilator)
    * - frontend
      - `signoff sim signoff/rx.toml frontend --corner tt,ss,ff --at wire_cap=0.15e-15`, the run of `make wire-load-study` at 0.15 fF (the deck is unchanged since)
      - schematic
@@ -243,7 +248,8 @@ this release. Each figure's row names its bench, and the bench names its run.
      - `python3 benches/flow.py`, the command of bench `flow`
      - the logic's layout
    * - ring
-     - `signoff sim signoff/rx.toml ring --corner tt,ss,ff`, the blocks bench's ring and DAC runs alone
+     - `signoff sim signoff/rx.toml ring --corner tt,ss,ff`, the blocks bench's ring and DAC runs
+       alone, with the fine DAC's linearity
      - schematic
    * - crossed
      - `signoff sim signoff/rx_crossed.toml frontend blocks ringstart` (doc/crossed_corners.rst, run CB)
@@ -333,15 +339,20 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 3.72 %
      - 4.56 %
      - 2 % or more (own row)
+   * - Fine DAC monotonic at every code, band of the tracking code (ring, schematic)
+     - yes
+     - yes
+     - yes
+     - yes (own row)
    * - Frequency error after lock, 10 % above and below, 300 ppm off, ring noise on (blocks, model and logic)
-     - 0.038 %
-     - 0.082 %
-     - 0.159 %
-     - 0.05 % or less, open at ss and ff (section 9)
+     - 0.076 %
+     - 0.071 %
+     - 0.044 %
+     - 0.05 % or less, open at tt and ss (section 9)
    * - Time to lock, worse of the two starts, ring noise on (blocks, model and logic)
      - 17.30 µs
-     - 17.39 µs
-     - 14.20 µs
+     - 13.94 µs
+     - 17.44 µs
      - 40 µs or less
    * - Model eye height against the transistors (lane)
      - 6.9 %
@@ -363,10 +374,10 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 7.4 %
      - 2.2 %
      - 20 % or less
-   * - BER estimate at the eye middle with 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop's phase error (blocks, model and logic)
-     - 10^-1.38
-     - 10^-1.47
-     - 10^-1.41
+   * - BER estimate at the eye middle with 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop model's phase error (blocks, model)
+     - 10^-0.98
+     - 10^-1.19
+     - 10^-0.99
      - 1e-12 or less (stretch)
    * - Failed checks of the logic bench, ring noise on (logic, model)
      - 15
@@ -595,13 +606,18 @@ by `make wire-load-study` (schematic), and its failures.
 
 ngspice's transients are noiseless, so the blocks bench measures the ring's noise apart. A
 .noise run of `ring_dac` alone, with the ring's supply node held at its operating voltage, gives
-the DAC's output current noise, which the ring's measured frequency against current turns into
-frequency noise. The ring's own κ comes from its impulse sensitivity, read from the edge shifts
-of charges injected at 16 instants of one cycle in short noiseless runs at two charge sizes, and
-from each device's noise current along the steady cycle. The model adds both as a seeded walk in
-every clk1g cycle, and the real `rx_logic` tracks on it for 100,000 updates after lock. The
-figures are given below (`signoff sim signoff/rx.toml blocks --corner tt,ss,ff`, schematic for
-the noise, model and logic for the loop).
+the DAC's output current noise, which the ring's frequency against current turns into frequency
+noise. The exponent of that curve comes from two loaded runs at fine ±16 about the noise code,
+each with the DAC's current at its own vring. The ring's own κ comes from its impulse
+sensitivity, read from the edge shifts of charges injected at 16 instants of one cycle in short
+noiseless runs at two charge sizes, and from each device's noise current along the steady
+cycle. vring has a sensitivity of its own, read five of the ring's time constants after a charge,
+and the noise of each device whose source sits on vring moves the edges by its stage node's
+sensitivity less vring's. Phase noise and the figure of merit are quoted at 4 GHz, on the power
+that the DAC draws from the supply. The model adds both walks in every clk1g cycle. The blocks
+bench gives the noise, the loop model and acquisition, and the tracking bench runs the real
+`rx_logic` on the same model for 100,000 updates after lock (`signoff sim signoff/rx.toml blocks
+tracking --corner tt,ss,ff`, schematic for the noise, model and logic for the loop).
 
 .. list-table::
    :header-rows: 1
@@ -612,75 +628,88 @@ the noise, model and logic for the loop).
      - ss
      - ff
    * - Ring's own κ (schematic)
-     - 1.73 ps/√ns
-     - 1.87 ps/√ns
-     - 1.61 ps/√ns
+     - 0.85 ps/√ns
+     - 1.02 ps/√ns
+     - 0.81 ps/√ns
+   * - Share of the ring's κ² from devices on vring
+     - 48 %
+     - 54 %
+     - 44 %
    * - DAC's κ and its filter corner (schematic)
-     - 4.77 ps/√ns, 82 MHz
-     - 4.97 ps/√ns, 51 MHz
-     - 4.56 ps/√ns, 139 MHz
+     - 4.74 ps/√ns, 82 MHz
+     - 4.91 ps/√ns, 51 MHz
+     - 4.62 ps/√ns, 139 MHz
+   * - Frequency exponent against current, local and from the global fit
+     - 0.802, 0.807
+     - 0.755, 0.764
+     - 0.869, 0.858
    * - Impulse sensitivity at twice the charge, per coulomb, against once
      - 0.997
      - 0.996
      - 0.992
-   * - Phase noise at 1 MHz, ring alone and with the DAC
-     - -74.0, -64.6 dBc/Hz
-     - -73.5, -64.4 dBc/Hz
-     - -73.9, -64.4 dBc/Hz
-   * - Ring's power and figure of merit (own row 165 dB or less)
-     - 29.8 µW, 160.5 dB
-     - 23.6 µW, 160.8 dB
-     - 40.1 µW, 159.8 dB
-   * - Loop latency from the sampling instant to the ring's frequency
-     - 5.9 ns
-     - 7.8 ns
-     - 6.1 ns
-   * - Sampling-phase error, rms and peak, 100,000 updates (own row 0.020 UI rms)
-     - 0.286, 0.50 UI
-     - 0.284, 0.50 UI
-     - 0.286, 0.50 UI
+   * - Phase noise at 1 MHz from 4 GHz, ring alone and with the DAC
+     - -79.4, -64.3 dBc/Hz
+     - -77.7, -64.0 dBc/Hz
+     - -79.8, -64.5 dBc/Hz
+   * - Ring's power from the supply, in its core, and figure of merit (own row 165 dB or less)
+     - 73.8, 29.8 µW, 162.8 dB
+     - 63.1, 23.6 µW, 161.8 dB
+     - 96.7, 40.1 µW, 162.0 dB
+   * - Fine kick of one LSB for 1 ns at bit 0: share by its end, tail, phase against the static step
+     - 0.78, 0.40 ns, 4.6 times
+     - 0.77, 0.51 ns, 4.2 times
+     - 0.86, 0.14 ns, 4.3 times
+   * - Loop latency from the sampling instant to the ring's frequency (model)
+     - 3.78 ns
+     - 3.80 ns
+     - 3.67 ns
+   * - Loop model: rms error at the logic's step, best step and its rms error
+     - 0.285 UI, 0.76 %, 0.216 UI
+     - 0.285 UI, 0.70 %, 0.209 UI
+     - 0.285 UI, 0.62 %, 0.221 UI
+   * - Sampling-phase error of the logic, rms and peak, 100,000 updates (own row 0.020 UI rms)
+     - TRACK_TT
+     - TRACK_SS
+     - TRACK_FF
    * - Whole-UI slips in those updates
-     - 6,353
-     - 5,781
-     - 7,067
+     - SLIPS_TT
+     - SLIPS_SS
+     - SLIPS_FF
    * - Tracking dither without noise
-     - 0.043 UIpp
-     - 0.038 UIpp
-     - 0.029 UIpp
-   * - Best proportional step of the loop model and its rms error
-     - 0.77 %, 0.244 UI
-     - 0.71 %, 0.252 UI
-     - 0.61 %, 0.244 UI
-   * - Eye height and width at 1e-12 with 1 mVrms noise and 0.01 UIrms RJ (model)
-     - 101 mV, 0.61 UI
-     - 124 mV, 0.71 UI
-     - 107 mV, 0.65 UI
-   * - Width left at 1e-12 after the jitter budget's terms
-     - -0.32 UI
-     - -0.32 UI
-     - -0.32 UI
+     - DITHER_TT
+     - DITHER_SS
+     - DITHER_FF
 
-The jitter tolerance is the amplitude of the far end's sinusoidal jitter that keeps the BER
-estimate at 1e-12, searched with the real rx_logic on the model with the ring's noise on
-(benches/jitter_tolerance.py, 20,000 updates a point). The blocks bench prints it at 20 MHz, and
-`make jtol` at 1, 4, 10, 20 and 40 MHz at tt (doc/jitter_tolerance.rst and
+The fine kicks show that a fine leg dumps its drain's charge into vring when it turns on, so a
+one-LSB kick gains four times the phase of the static step and a kick across the five-bit carry
+nine to thirteen times (doc/notes/ring-dac-leg-charge-dump.md). The model takes the response's
+shape, its share and tail scaled to the static step, and not that excess, which the DAC's
+redesign must remove. The fine DAC's current, solved at every code at the band of the tracking
+code with vring held, is monotonic at every corner, with its largest DNL at the run's numerical
+floor (ring bench: 0.069, 0.091 and 0.056 LSB against floors of 0.055, 0.079 and 0.059 LSB).
+
+The BER estimate takes the phase error as its mean and a Gaussian of its rms, never its
+histogram, and both benches print the count of independent samples behind it. The blocks bench
+gives it from the loop model's phase error at the logic's step, the tracking bench from the
+logic's. The jitter tolerance is the amplitude of the far end's sinusoidal jitter that keeps the
+BER estimate at 1e-12, searched with the real rx_logic on the model with the ring's noise on
+(benches/jitter_tolerance.py, 20,000 updates a point). The tracking bench prints it at 20 MHz,
+and `make jtol` at 1, 4, 10, 20 and 40 MHz at tt (doc/jitter_tolerance.rst and
 doc/jitter_tolerance.png). With today's ring and DAC the tracking run without SJ already misses
 1e-12, so the tolerance is 0 UIpp at every frequency against the specification's 0.2 UIpp at
 20 MHz, and the row stays open.
 
 A cross-check at tt (`make ring-noise`, doc/ring_noise.rst, schematic) put seeded trrandom
-sources of the same densities into 200 ns transients of the clocking block with its clock
-loads. Over three seeds the edges walked 1.95 ps/√ns, 0.98 times the 1.99 ps/√ns that the
-impulse sensitivity predicts for those sources, and the noiseless run's own walk was
-0.10 ps/√ns. The bench's 1.73 ps/√ns weights the same sensitivity by the devices'
-cyclostationary noise, which the stationary sources do not carry.
+sources into 200 ns transients of the clocking block with its clock loads, every source to
+ground. Over three seeds the edges walked 1.95 ps/√ns, 0.98 times the 1.99 ps/√ns that the
+impulse sensitivity predicted for those sources, and the noiseless run's own walk was
+0.10 ps/√ns. That run summed 8 cycles of the walk's correlation and had no sources returning to
+vring. The make target now sums five of the ring's time constants over eight seeds, with the
+vring devices' sources on vring, and has not been rerun.
 
 The DAC's reference, a 3.9 µA current through 125 kΩ, sets most of the walk, and the tracking
 gear moves the phase by at most 0.3 ps every 4 ns, so the loop loses the phase and slips whole
-UIs (doc/notes/ring-noise-loop.md). The width left subtracts from the 1e-12 width the sinusoidal
-jitter left by the closed loop, the loop's phase error, the 0.04 UI kickback shift and the
-0.02 and 0.05 UI spacing and start terms. The noiseless tracking at tt lost lock once in its
-20,000 updates (doc/notes/logic-noiseless-lock-loss.md).
+UIs (doc/notes/ring-noise-loop.md).
 
 The transistor lane was also run at tt with seeded trrandom sources of the same noise in its
 transient (`signoff sim signoff/rx_lane_noise.toml lane --corner tt`, seed 1, schematic with the

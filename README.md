@@ -23,11 +23,12 @@ flow, and an IBIS-AMI model in C++ is checked against the transistors at each co
 ## 1 Results
 
 The table below gives the figures of the slice as built, at the specification's rows. The lane
-figures come from `signoff sim signoff/rx.toml lane --corner tt,ss,ff`, the blocks figures from
-`signoff sim signoff/rx.toml blocks --corner tt,ss,ff`, the mismatch figures from `signoff sim
+figures come from `signoff sim signoff/rx.toml lane --corner tt,ss,ff`, the blocks, tracking and
+ring figures from `signoff sim signoff/rx.toml blocks tracking ring --corner tt,ss,ff`, the mismatch figures from `signoff sim
 signoff/rx.toml mismatch --corner tt,ss,ff` and the frontend figures from `signoff sim
-signoff/rx.toml frontend --corner tt,ss,ff`, each made on this machine. The lane, blocks, logic
-and flow figures come from the sources of this commit. The frontend and mismatch figures come
+signoff/rx.toml frontend --corner tt,ss,ff`, each made on this machine. The lane, blocks, tracking, ring
+and logic figures come from the sources of this commit, and the flow figures from the clean-clone
+CI run named below. The frontend and mismatch figures come
 from the previous release's runs, whose decks this commit leaves as they were. Every analog figure is a schematic simulation in ngspice, with the model and logic
 where a row says so. The flow figures come from the logic's layout. doc/datasheet.rst gives
 every figure with its run, the power by block, the crossed corners, the wire-load study and the
@@ -46,21 +47,23 @@ IBIS-AMI model.
 | Offset at the slicer input before trim, sigma over 20 seeds and 8 slicers (mismatch, schematic) | 4.89 mV | 4.83 mV | 4.81 mV | 8 mV |
 | Resolve time, 10 mV beyond each slicer's offset, worst (mismatch, schematic) | 31.5 ps | 42.0 ps | 23.9 ps | 100 ps at ss |
 | Largest fine DAC step (blocks, schematic) | 0.031 % | 0.029 % | 0.029 % | 0.1 % |
-| Frequency error after lock, 10 % above and below, 300 ppm, ring noise on (blocks, model and logic) | 0.038 % | 0.082 % | 0.159 % | 0.05 % |
-| Time to lock, worse of the two starts, ring noise on (blocks, model and logic) | 17.30 µs | 17.39 µs | 14.20 µs | 40 µs |
+| Fine DAC monotonic at every code, largest DNL, numerical floor (ring, schematic) | yes, 0.069, 0.055 LSB | yes, 0.091, 0.079 LSB | yes, 0.056, 0.059 LSB | monotonic (own) |
+| Frequency error after lock, 10 % above and below, 300 ppm, ring noise on (blocks, model and logic) | 0.076 % | 0.071 % | 0.044 % | 0.05 % |
+| Time to lock, worse of the two starts, ring noise on (blocks, model and logic) | 17.30 µs | 13.94 µs | 17.44 µs | 40 µs |
 | Model eye height and width against the transistors (lane) | 6.9, 6.5 % | 5.6, 7.4 % | 0.5, 2.2 % | 20 % |
 | AMI eye height and width against the transistors (lane) | 6.3, 6.0 % | 5.3, 7.4 % | 0.5, 2.2 % | 20 % |
-| BER estimate at the eye middle, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop's phase error (blocks, model and logic) | 10^-1.4 | 10^-1.5 | 10^-1.4 | 1e-12 (stretch) |
+| BER estimate at the eye middle, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop model's phase error as its mean and rms (blocks, model) | 10^-0.98 | 10^-1.19 | 10^-0.99 | 1e-12 (stretch) |
 | Eye height and width at 1e-12, 1 mVrms noise and 0.01 UIrms RJ (blocks, model) | 101 mV, 0.61 UI | 124 mV, 0.71 UI | 107 mV, 0.65 UI | |
 | Width left at 1e-12 after the jitter budget's terms (blocks, model and logic) | -0.32 UI | -0.32 UI | -0.32 UI | positive (plan) |
-| Ring's own and DAC's phase walk κ (blocks, schematic) | 1.73, 4.77 ps/√ns | 1.87, 4.97 ps/√ns | 1.61, 4.56 ps/√ns | |
-| Ring's κ from seeded sources, three 200 ns runs, against the impulse sensitivity's prediction (make ring-noise, schematic) | 1.95, 1.99 ps/√ns | | | within 30 % (plan) |
-| Phase noise at 1 MHz, ring alone and with the DAC (blocks, schematic) | -74.0, -64.6 dBc/Hz | -73.5, -64.4 dBc/Hz | -73.9, -64.4 dBc/Hz | |
-| Ring's power and figure of merit (blocks, schematic) | 29.8 µW, 160.5 dB | 23.6 µW, 160.8 dB | 40.1 µW, 159.8 dB | 165 dB or less (own) |
+| Ring's own and DAC's phase walk κ, vring carried as a node of its own (blocks, schematic) | 0.85, 4.74 ps/√ns | 1.02, 4.91 ps/√ns | 0.81, 4.62 ps/√ns | |
+| Ring's κ from seeded sources to ground, three 200 ns runs, 8 cycles of memory, against the impulse sensitivity's prediction (make ring-noise at revision 387da91, schematic; not rerun with vring and five time constants) | 1.95, 1.99 ps/√ns | | | within 30 % (plan) |
+| Phase noise at 1 MHz from 4 GHz, ring alone and with the DAC (blocks, schematic) | -79.4, -64.3 dBc/Hz | -77.7, -64.0 dBc/Hz | -79.8, -64.5 dBc/Hz | |
+| Ring's power from the supply and figure of merit on it, core power (blocks, schematic) | 73.8 µW, 162.8 dB, 29.8 µW | 63.1 µW, 161.8 dB, 23.6 µW | 96.7 µW, 162.0 dB, 40.1 µW | 165 dB or less (own) |
 | Sampling-phase error over 100,000 updates, rms and peak, ring noise on (blocks, model and logic) | 0.286, 0.50 UI | 0.284, 0.50 UI | 0.286, 0.50 UI | 0.020 UI rms (own) |
 | Jitter tolerance at 20 MHz, the SJ amplitude that keeps the BER estimate at 1e-12 (blocks, model and logic) | 0 UIpp | 0 UIpp | 0 UIpp | 0.2 UIpp (own, the specification's SJ) |
 | Tracking dither without noise (blocks, model and logic) | 0.043 UIpp | 0.038 UIpp | 0.029 UIpp | |
-| Loop latency, sampling instant to the ring's frequency (blocks, model) | 5.9 ns | 7.8 ns | 6.1 ns | |
+| Loop latency, sampling instant to the ring's frequency, from the measured fine kick (blocks, schematic and model) | 3.78 ns | 3.80 ns | 3.67 ns | |
+| Loop model's best proportional step and its rms error (blocks, model) | 0.76 %, 0.216 UI | 0.70 %, 0.209 UI | 0.62 %, 0.221 UI | |
 | Logic bench: failed checks, cases, unknown outputs after reset, ring noise on (logic, model) | 15, 19, 0 | | | 0, 6 or more, 0 |
 | Routing violations of the logic (flow, layout) | 0 | | | 0 |
 | Setup and hold slack, slow corner, 5 % derate (flow, layout) | +0.005, +0.045 ns | | | 0 ns or more |
