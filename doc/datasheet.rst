@@ -668,17 +668,25 @@ tracking --corner tt,ss,ff`, schematic for the noise, model and logic for the lo
      - 0.285 UI, 0.70 %, 0.209 UI
      - 0.285 UI, 0.62 %, 0.221 UI
    * - Sampling-phase error of the logic, rms and peak, 100,000 updates (own row 0.020 UI rms)
-     - TRACK_TT
-     - TRACK_SS
-     - TRACK_FF
+     - 0.284, 0.50 UI
+     - 0.282, 0.50 UI
+     - 0.282, 0.50 UI
    * - Whole-UI slips in those updates
-     - SLIPS_TT
-     - SLIPS_SS
-     - SLIPS_FF
+     - 5,691
+     - 4,831
+     - 6,485
    * - Tracking dither without noise
-     - DITHER_TT
-     - DITHER_SS
-     - DITHER_FF
+     - 0.037 UIpp
+     - 0.039 UIpp
+     - 0.030 UIpp
+   * - Peaking code that the tracking run trained to with the noise on, and its eye at 1e-12
+     - 1, closed
+     - 1, closed
+     - 14, 159 mV and 0.60 UI
+   * - Width left at 1e-12 after the jitter budget's terms (tracking bench)
+     - -0.32 UI
+     - -0.32 UI
+     - -0.32 UI
 
 The fine kicks show that a fine leg dumps its drain's charge into vring when it turns on, so a
 one-LSB kick gains four times the phase of the static step and a kick across the five-bit carry

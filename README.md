@@ -53,15 +53,16 @@ IBIS-AMI model.
 | Model eye height and width against the transistors (lane) | 6.9, 6.5 % | 5.6, 7.4 % | 0.5, 2.2 % | 20 % |
 | AMI eye height and width against the transistors (lane) | 6.3, 6.0 % | 5.3, 7.4 % | 0.5, 2.2 % | 20 % |
 | BER estimate at the eye middle, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop model's phase error as its mean and rms (blocks, model) | 10^-0.98 | 10^-1.19 | 10^-0.99 | 1e-12 (stretch) |
-| Eye height and width at 1e-12, 1 mVrms noise and 0.01 UIrms RJ (blocks, model) | 101 mV, 0.61 UI | 124 mV, 0.71 UI | 107 mV, 0.65 UI | |
-| Width left at 1e-12 after the jitter budget's terms (blocks, model and logic) | -0.32 UI | -0.32 UI | -0.32 UI | positive (plan) |
+| Eye height and width at 1e-12, 1 mVrms noise and 0.01 UIrms RJ, at the peaking code that the tracking run trained to with the noise on (tracking, model) | closed (code 1) | closed (code 1) | 159 mV, 0.60 UI (code 14) | |
+| Width left at 1e-12 after the jitter budget's terms (tracking, model and logic) | -0.32 UI | -0.32 UI | -0.32 UI | positive (plan) |
 | Ring's own and DAC's phase walk κ, vring carried as a node of its own (blocks, schematic) | 0.85, 4.74 ps/√ns | 1.02, 4.91 ps/√ns | 0.81, 4.62 ps/√ns | |
 | Ring's κ from seeded sources to ground, three 200 ns runs, 8 cycles of memory, against the impulse sensitivity's prediction (make ring-noise at revision 387da91, schematic; not rerun with vring and five time constants) | 1.95, 1.99 ps/√ns | | | within 30 % (plan) |
 | Phase noise at 1 MHz from 4 GHz, ring alone and with the DAC (blocks, schematic) | -79.4, -64.3 dBc/Hz | -77.7, -64.0 dBc/Hz | -79.8, -64.5 dBc/Hz | |
 | Ring's power from the supply and figure of merit on it, core power (blocks, schematic) | 73.8 µW, 162.8 dB, 29.8 µW | 63.1 µW, 161.8 dB, 23.6 µW | 96.7 µW, 162.0 dB, 40.1 µW | 165 dB or less (own) |
-| Sampling-phase error over 100,000 updates, rms and peak, ring noise on (blocks, model and logic) | 0.286, 0.50 UI | 0.284, 0.50 UI | 0.286, 0.50 UI | 0.020 UI rms (own) |
-| Jitter tolerance at 20 MHz, the SJ amplitude that keeps the BER estimate at 1e-12 (blocks, model and logic) | 0 UIpp | 0 UIpp | 0 UIpp | 0.2 UIpp (own, the specification's SJ) |
-| Tracking dither without noise (blocks, model and logic) | 0.043 UIpp | 0.038 UIpp | 0.029 UIpp | |
+| Sampling-phase error over 100,000 updates, rms and peak, ring noise on (tracking, model and logic) | 0.284, 0.50 UI | 0.282, 0.50 UI | 0.282, 0.50 UI | 0.020 UI rms (own) |
+| BER estimate with the logic's phase error as its mean and rms, and the count of independent samples (tracking, model and logic) | 10^-1.18, 15,758 | 10^-1.25, 15,436 | 10^-1.00, 16,703 | |
+| Jitter tolerance at 20 MHz, the SJ amplitude that keeps the BER estimate at 1e-12 (tracking, model and logic) | 0 UIpp | 0 UIpp | 0 UIpp | 0.2 UIpp (own, the specification's SJ) |
+| Tracking dither without noise (tracking, model and logic) | 0.037 UIpp | 0.039 UIpp | 0.030 UIpp | |
 | Loop latency, sampling instant to the ring's frequency, from the measured fine kick (blocks, schematic and model) | 3.78 ns | 3.80 ns | 3.67 ns | |
 | Loop model's best proportional step and its rms error (blocks, model) | 0.76 %, 0.216 UI | 0.70 %, 0.209 UI | 0.62 %, 0.221 UI | |
 | Logic bench: failed checks, cases, unknown outputs after reset, ring noise on (logic, model) | 15, 19, 0 | | | 0, 6 or more, 0 |
@@ -73,15 +74,18 @@ A transient of 400 UI cannot show a low error rate, so the bit counts above prov
 those bits were right. ngspice's transients are noiseless, so the ring's and the DAC's noise is
 measured apart by the blocks bench, from a .noise run of `ring_dac` and from the ring's impulse
 sensitivity in short runs, and carried by the model. With it, the logic's tracking gear loses the
-phase: the loop model's best step still leaves 0.24 UI rms, and the BER estimate, the model's
-statistical figure with the noise and jitter named in its row, is far from 1e-12. The acquisition
-rows miss at ss and ff with the noise on, and the logic bench fails every case that needs the
-loop to hold lock (doc/notes/ring-noise-loop.md). The transistor lane runs noiseless in CI and
+phase: the loop model's best step still leaves 0.21 to 0.22 UI rms, and the BER estimate, the
+model's statistical figure with the noise and jitter named in its row, is far from 1e-12. The
+frequency row misses at tt and ss with the noise on, and the logic bench fails every case that
+needs the loop to hold lock (doc/notes/ring-noise-loop.md). The ring bench's one-LSB fine kicks
+show that each fine leg dumps its drain's charge into vring when it turns on, four times the
+static step's phase (doc/notes/ring-dac-leg-charge-dump.md). The transistor lane runs noiseless in CI and
 trains on a noiseless model. With seeded sources of the measured noise in its transient (`make
 lane-noise`, schematic lane with the model and logic), one run at tt carried its 336 bits without error, but its phase drifted 0.23 UI
 and three of its own rows missed (doc/notes/lane-noise-today.md). The routed logic meets setup and hold at both corners with
 every data path register on clk1g (doc/notes/flow-vote-path.md). The lane's ring row misses at
-ff, where the loop toggled the fine DAC's five-bit carry (doc/notes/lane-ring-major-carry.md).
+ff, where the loop toggled the fine DAC's five-bit carry and so its legs' charge dump
+(doc/notes/lane-ring-major-carry.md).
 These rows stand open in `signoff/pending` with their figures. The logic bench's two end-code
 cases can't pass on the measured front end, whose least peaking code is flat and whose greatest
 code equalises twice the trace, and the locked limits record them as out of reach with three
@@ -114,9 +118,10 @@ Verilator and `signoff`, two commands do all the set-up.
 `make lane-noise` runs the lane at tt, ss and ff with seeded trrandom sources of the ring's and
 the DAC's noise in its transient, at the densities that the bench's own block runs measure.
 `make ring-noise` runs the blocks bench at tt and then the cross-check of the ring's noise, with
-seeded sources in 200 ns transients of the clocking block (doc/ring_noise.rst). `make jtol`
-searches the jitter tolerance of the model with the real rx_logic at 1, 4, 10, 20 and 40 MHz on
-the parameters of a blocks run at tt and writes doc/jitter_tolerance.rst and its plot. None of
+seeded sources in 200 ns transients of the clocking block over eight seeds (doc/ring_noise.rst,
+whose figures come from an earlier run with three seeds). `make jtol` searches the jitter
+tolerance of the model with the real rx_logic at 1, 4, 10, 20 and 40 MHz on the parameters of a
+tracking run at tt and writes doc/jitter_tolerance.rst and its plot. None of
 the three is part of CI.
 
 `make wire-load-study` runs the frontend, blocks, mismatch and lane benches at 0.15 and 0.3 fF of
@@ -140,7 +145,7 @@ The folders below hold the sources.
 | `rtl/` | the receiver logic `rx_logic` in SystemVerilog, and `lane_loop`, its phase loop for the lane |
 | `flow/` | the logic's flow script, configuration and constraints for the stock OpenROAD flow |
 | `ami/` | the IBIS-AMI model in C++, with its example `.ami` and `.ibs` files |
-| `benches/` | the frontend, blocks, ring, mismatch, lane, logic, flow and ringstart benches, the block runs, the training harness, the AMI writer and loader, measurement code, the wire-load table and plots |
+| `benches/` | the frontend, blocks, tracking, ring, mismatch, lane, logic, flow and ringstart benches, the block runs, the training harness, the AMI writer and loader, measurement code, the wire-load table and plots |
 | `model/` | the channel model, and the NumPy model of the slice (eye, statistical eye, ring, cycle model) |
 | `signoff/` | the sign-off configuration, the configurations of the crossed corners and of the lane with noise, the locked limits and the pending list |
 | `doc/` | datasheet, design review, logic description, crossed corners, wire-load study, design notes and plots |
