@@ -4,9 +4,9 @@ Jitter Tolerance of the Model
 
 This document is written by benches/plot_jtol.py, the second step of `make jtol`, from the
 search that benches/jitter_tolerance.py made on the parameters of a run of `signoff sim
-signoff/rx.toml tracking --corner tt`, with the sources of revision 3e6333a-dirty. Every figure
-comes from the model and the logic, the real rx_logic in Icarus trained and tracking on the
-slice model. None comes from a schematic or a layout.
+signoff/rx.toml tracking --corner tt`, with the sources of revision 8c0b3f3. Every figure comes
+from the model and the logic, the real rx_logic in Icarus trained and tracking on the slice
+model. None comes from a schematic or a layout.
 
 1 Method
 ========
