@@ -235,14 +235,14 @@ The table below lists every fault and its present cover.
      - The ring's and the DAC's noise are measured at each corner by the blocks bench and carried
        by the model, training, the logic bench, the AMI model and the BER estimate. The loop
        itself is not fixed yet.
-     - Row `phase_error`: 0.286, 0.284 and 0.286 UI rms at tt, ss and ff, peak 0.5 UI, open in
-       signoff/pending (blocks bench, model and logic).
+     - Row `phase_error`: 0.284, 0.282 and 0.282 UI rms at tt, ss and ff, peak 0.5 UI, open in
+       signoff/pending (tracking bench, model and logic).
    * - RN2
      - The DAC's reference, 3.9 µA through 125 kΩ filtered near 90 MHz, sets κ near 1.7e-7 √s,
        and the ring moves 0.23 %/mV with its supply.
      - high
-     - Measured: a .noise run of `ring_dac` alone gives κ of 4.56 to 4.97 ps/√ns (1.44e-7 to
-       1.57e-7 √s) with its corner at 51 to 139 MHz. The quiet reference is not built yet.
+     - Measured: a .noise run of `ring_dac` alone gives κ of 4.62 to 4.91 ps/√ns (1.46e-7 to
+       1.55e-7 √s) with its corner at 51 to 139 MHz. The quiet reference is not built yet.
      - Blocks bench figures `dac_kappa_ps_rtns`, `dac_corner_mhz` and `ring_supply_pct_per_mv`
        (0.226 %/mV at tt), schematic. Owed by the reference's redesign.
    * - RN3
@@ -250,28 +250,32 @@ The table below lists every fault and its present cover.
      - high
      - A NumPy model of the tracking gear (model/loop.py) sweeps the step at the measured
        latency and κ and prints the best one, and the dither is printed on its own.
-     - Blocks bench: best step 0.77, 0.71 and 0.61 % leaving 0.244, 0.252 and 0.244 UI rms, and
-       a noiseless dither of 0.043, 0.038 and 0.029 UIpp at tt, ss and ff (model and logic).
+     - Blocks bench at the latency of RN10: best step 0.76, 0.70 and 0.62 % leaving 0.216, 0.209
+       and 0.221 UI rms (model). Tracking bench: a noiseless dither of 0.037, 0.039 and
+       0.030 UIpp at tt, ss and ff (model and logic).
    * - RN4
      - A .noise run of the ring linearises a metastable point, and a 200 ns noisy transient
        costs 25 to 45 CPU minutes a seed.
      - high
      - The DAC by .noise of `ring_dac` alone, the ring by its impulse sensitivity at two charge
        sizes in short runs, and a seeded trrandom cross-check as `make ring-noise`, outside CI.
-     - Ring κ 1.61 to 1.87 ps/√ns, linearity 0.992 to 0.997, figure of merit 159.8 to 160.8 dB
-       against the own row of 165 dB (blocks bench, schematic). The cross-check of `make
+     - Ring κ 0.81 to 1.02 ps/√ns with vring carried (RN13), linearity 0.992 to 0.997, figure
+       of merit 161.8 to 162.8 dB on the supply's power against the own row of 165 dB (blocks
+       bench, schematic). The cross-check of `make
        ring-noise` at tt, three seeds of 200 ns, gave 1.95 ps/√ns from the seeded sources
        against 1.99 ps/√ns predicted by the impulse sensitivity for the same held sources, 0.98
        times, within the 30 % allowed; the noiseless run's numerical walk was 0.10 ps/√ns
-       (doc/ring_noise.rst, schematic, 549 CPU minutes).
+       (doc/ring_noise.rst, schematic, 549 CPU minutes). That run predates RN13 and has not
+       been rerun.
    * - RN5
      - The jitter budget started from the noiseless width at zero opening.
      - medium
      - The budget starts from the statistical eye at 1e-12 and subtracts the closed loop's
        sinusoidal term, the loop's phase error, the kickback shift and the spacing and start
        terms.
-     - Blocks bench: eye at 1e-12 of 101, 124 and 107 mV and 0.61, 0.71 and 0.65 UI, width left
-       -0.32 UI at tt, ss and ff (model and logic).
+     - Tracking bench: width left -0.32 UI at tt, ss and ff; the eye at 1e-12 is closed at tt
+       and ss, whose noisy training ended on peaking code 1, and 159 mV and 0.60 UI at ff (model
+       and logic).
    * - RN6
      - Trimming one slicer with its neighbours deciding one way cancels their kick with the
        offset, a ±20 mV trim can't step the threshold far enough for margining, and a vote bias
@@ -295,8 +299,8 @@ The table below lists every fault and its present cover.
        about margin.
      - low
      - The layout is drawn from the flow's GDS with coloured metal, die and core outlines, a scale
-       bar and a title (`make layout-plot`), and the blocks bench prints the eye at 1e-12 and the
-       width left beside the BER estimate.
+       bar and a title (`make layout-plot`), and the tracking bench prints the eye at 1e-12 and
+       the width left beside the BER estimate.
      - doc/logic_layout.png from the flow bench's run, and the figures of RN5.
    * - RN9
      - The BER took the phase error's histogram. 20,000 correlated updates reach about 4 sigma,

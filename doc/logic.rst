@@ -291,8 +291,11 @@ The latency is counted on clk1g rising edges. The older word of a pair is captur
 and the newer on n+1. Their counts are registered on n+1 and n+2, and `fine` moves on n+3
 with the unregistered vote. The proportional path therefore moves `fine` 3 ns after the
 older word enters `word_mux` and 2 ns after the newer word, as before the data path was moved
-onto clk1g. The demux latency, the sampling instants and the ring's own supply lag (about
-2.5 ns) come on top of this.
+onto clk1g. The demux latency, the sampling instants and the ring's response to a fine step
+come on top of this. The ring takes 0.78 of a one-LSB step within the clk1g cycle and the rest
+with a 0.40 ns tail at tt (ring bench, schematic), so from the mean data sampling instant to the
+ring's frequency the loop's latency is 3.78, 3.80 and 3.67 ns at tt, ss and ff (blocks bench,
+schematic and model).
 
 Without the carry, the integer code sat up to a whole LSB off the transmitter and the tracking
 kicks ran one way for several updates to hold the phase, which gave 0.06 to 0.09 UIpp of
