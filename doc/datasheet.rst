@@ -285,7 +285,7 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 328
      - 254 or more
    * - Eye height at the slicer input, slicers loading it (lane, schematic)
-     - 150 mV
+     - 155 mV
      - 124 mV
      - 198 mV
      - 70 mVppd or more at ss
@@ -355,23 +355,23 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 17.44 µs
      - 40 µs or less
    * - Model eye height against the transistors (lane)
-     - 6.9 %
-     - 5.6 %
+     - 3.1 %
+     - 5.7 %
      - 0.5 %
      - 20 % or less
    * - Model eye width against the transistors (lane)
-     - 6.5 %
-     - 7.4 %
+     - 6.0 %
+     - 8.0 %
      - 2.2 %
      - 20 % or less
    * - AMI eye height against the transistors (lane)
-     - 6.3 %
+     - 2.5 %
      - 5.3 %
      - 0.5 %
      - 20 % or less
    * - AMI eye width against the transistors (lane)
-     - 6.0 %
-     - 7.4 %
+     - 5.5 %
+     - 8.0 %
      - 2.2 %
      - 20 % or less
    * - BER estimate at the eye middle with 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop model's phase error (blocks, model)
@@ -435,12 +435,12 @@ the lane's own figures and the project's rows that hold them.
      - ff
      - Own row
    * - Trained band, fine code and peaking code
-     - 11, 677.77, 3
-     - 12, 407.84, 2
+     - 11, 677.82, 3
+     - 12, 407.86, 2
      - 11, 304.78, 6
      -
    * - Fine codes the loop visited over the compared bits, passing codes included
-     - 676 to 678
+     - 676 to 679
      - 400 to 415
      - 288 to 319
      -
@@ -450,14 +450,14 @@ the lane's own figures and the project's rows that hold them.
      - 1.25
      -
    * - Ring frequency against the corrected model
-     - -0.018 %
-     - 0.019 %
-     - 0.048 %
+     - -0.001 %
+     - 0.026 %
+     - 0.040 %
      - ±0.03 % (open at ff)
    * - Phase drift over the compared bits
-     - 0.073 UI
-     - -0.009 UI
-     - -0.082 UI
+     - 0.035 UI
+     - -0.021 UI
+     - -0.055 UI
      - ±0.1 UI
    * - Sampling phase less the trained phase, first compared bit, against each eye's middle
      - -0.038 UI
@@ -465,9 +465,9 @@ the lane's own figures and the project's rows that hold them.
      - -0.026 UI
      - ±0.05 UI (open)
    * - CPU seconds of the bench in its run, beside the flow and other benches
-     - 1,521
-     - 1,601
-     - 1,627
+     - 843
+     - 848
+     - 904
      - 1,500 (plan)
 
 The eye at the slicer input at tt is shown below, over the compared bits.
@@ -877,12 +877,13 @@ noise on, the conditions of the stretch BER row. It comes from the blocks bench'
 9 Open Items
 ============
 
-Five rows stand in `signoff/pending`. The two end-code failures of logic_failures are out of
-reach on this front end, as the analysis and three recorded attempts show, and the rest of
-that row fails with the ring's noise on. lane_start_phase waits for the slicers' kickback to be
-neutralised. The phase error and the acquisition row that miss with the ring's noise
-on wait for a quiet reference and a loop designed for the measured noise. The lane's ring row is
-open at ff, where its cause lies in the fine DAC. The table below gives them. The flow bench also takes about 51 CPU minutes against the plan's 10.
+Six rows of the specification and of the project stand in `signoff/pending`. The two end-code failures of logic_failures are out of
+reach on this front end, as the analysis and three recorded attempts show, and the rest of that
+row fails with the ring's noise on. lane_start_phase waits for the slicers' kickback to be
+neutralised. The phase error, the jitter tolerance and the frequency row that miss with the
+ring's noise on wait for a quiet reference and a loop designed for the measured noise. The lane's
+ring row is open at ff, where the fine legs' charge dump into vring lies behind it. The table
+below gives them. The flow bench also takes about 51 CPU minutes against the plan's 10.
 
 .. list-table::
    :header-rows: 1
@@ -899,13 +900,16 @@ open at ff, where its cause lies in the fine DAC. The table below gives them. Th
        (doc/notes/logic-end-code-attempt-1.md to -3.md). With the ring's noise on, 15 of 19 cases fail,
        every case that needs the loop to hold lock.
    * - phase_error (own row)
-     - 0.284 UI rms at ss
+     - 0.282 UI rms at ss and ff
      - The tracking gear can't follow the DAC's and the ring's walk (section 4.6,
        doc/notes/ring-noise-loop.md).
    * - acquisition_frequency (specification)
-     - 0.082 % at ss, 0.159 % at ff
+     - 0.076 % at tt, 0.071 % at ss
      - With the ring's noise on, the loop loses lock and the frequency over the last 2 µs
        follows the DAC's walk. Without noise it reads 0.00002 %.
+   * - jitter_tolerance (own row)
+     - 0 UIpp at 20 MHz
+     - The tracking run without SJ already misses 1e-12, so no SJ amplitude meets it.
    * - lane_start_phase (own row)
      - -0.051 UI at ss
      - The slicers' kickback moves the lane's eye 0.04 UI from the model's. The model carries
@@ -913,7 +917,8 @@ open at ff, where its cause lies in the fine DAC. The table below gives them. Th
        over its budget. Open until the kick is neutralised in the slicer
        (doc/notes/lane-start-phase-kickback.md).
    * - lane_ring_error (own row)
-     - 0.048 % at ff
-     - The loop visited fine codes 303 to 305 and so toggled the fine DAC's five-bit carry
-       between 303 and 304, where the ring ran about 1.5 steps faster than the static runs
-       that correct the model give (doc/notes/lane-ring-major-carry.md).
+     - 0.040 % at ff
+     - The loop visited fine codes 288 to 319 and so crossed the fine DAC's five-bit carry,
+       where each leg that turns on dumps its drain's charge into vring and the ring runs faster
+       than the static runs that correct the model give (doc/notes/lane-ring-major-carry.md,
+       doc/notes/ring-dac-leg-charge-dump.md).

@@ -38,7 +38,7 @@ IBIS-AMI model.
 |---|---|---|---|---|
 | PRBS7 bit errors through pads and channel (lane, schematic) | 0 | 0 | 0 | 0 |
 | Bits compared (lane, schematic) | 336 | 320 | 328 | 254 or more |
-| Eye height at the slicer input, slicers loading it (lane, schematic) | 150 mV | 124 mV | 198 mV | 70 mVppd or more at ss |
+| Eye height at the slicer input, slicers loading it (lane, schematic) | 155 mV | 124 mV | 198 mV | 70 mVppd or more at ss |
 | Eye width at the slicer input (lane, schematic) | 0.78 UI | 0.73 UI | 0.88 UI | 0.45 UI or more at ss |
 | Energy, termination to 16-bit outputs (lane, schematic) | 0.204 pJ/bit | 0.160 pJ/bit | 0.277 pJ/bit | 1.0 pJ/bit at tt |
 | CTLE boost at 8 GHz, least peaking code (frontend, schematic) | 0.34 dB | 0.41 dB | 0.26 dB | 3 dB or less at ss |
@@ -50,8 +50,8 @@ IBIS-AMI model.
 | Fine DAC monotonic at every code, largest DNL, numerical floor (ring, schematic) | yes, 0.069, 0.055 LSB | yes, 0.091, 0.079 LSB | yes, 0.056, 0.059 LSB | monotonic (own) |
 | Frequency error after lock, 10 % above and below, 300 ppm, ring noise on (blocks, model and logic) | 0.076 % | 0.071 % | 0.044 % | 0.05 % |
 | Time to lock, worse of the two starts, ring noise on (blocks, model and logic) | 17.30 µs | 13.94 µs | 17.44 µs | 40 µs |
-| Model eye height and width against the transistors (lane) | 6.9, 6.5 % | 5.6, 7.4 % | 0.5, 2.2 % | 20 % |
-| AMI eye height and width against the transistors (lane) | 6.3, 6.0 % | 5.3, 7.4 % | 0.5, 2.2 % | 20 % |
+| Model eye height and width against the transistors (lane) | 3.1, 6.0 % | 5.7, 8.0 % | 0.5, 2.2 % | 20 % |
+| AMI eye height and width against the transistors (lane) | 2.5, 5.5 % | 5.3, 8.0 % | 0.5, 2.2 % | 20 % |
 | BER estimate at the eye middle, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop model's phase error as its mean and rms (blocks, model) | 10^-0.98 | 10^-1.19 | 10^-0.99 | 1e-12 (stretch) |
 | Eye height and width at 1e-12, 1 mVrms noise and 0.01 UIrms RJ, at the peaking code that the tracking run trained to with the noise on (tracking, model) | closed (code 1) | closed (code 1) | 159 mV, 0.60 UI (code 14) | |
 | Width left at 1e-12 after the jitter budget's terms (tracking, model and logic) | -0.32 UI | -0.32 UI | -0.32 UI | positive (plan) |
