@@ -118,26 +118,19 @@ def main(argv=None):
                              "ring's and the DAC's static runs alone (reach, steps, supply); "
                              "ring-noise: those and the noise runs")
     args = parser.parse_args(argv)
-    clock = command.CpuClock()
-    try:
-        env = command.environment()
+
+    def measured(env):
         if args.part in ("ring", "ring-noise"):
-            result = block_runs.ring_part(Path.cwd(), env["header"], env["netlist"],
-                                          env["workdir"], env["vdd"],
-                                          noise=args.part == "ring-noise")
-        else:
-            result = blocks(Path.cwd(), env["header"], env["netlist"], env["workdir"],
-                            env["vdd"], env["corner"])
-    except command.CommandError as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        return 2
-    except (blocks_sims.BlockError, train.harness.HarnessError, measure.MeasureError,
-            ValueError, KeyError, TypeError) as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        return 1
-    result["cpu_seconds"] = clock.seconds()
-    command.print_figures(result)
-    return 0
+            return block_runs.ring_part(Path.cwd(), env["header"], env["netlist"],
+                                        env["workdir"], env["vdd"],
+                                        noise=args.part == "ring-noise")
+        return blocks(Path.cwd(), env["header"], env["netlist"], env["workdir"], env["vdd"],
+                      env["corner"])
+
+    return command.run_bench(
+        "blocks", measured,
+        (blocks_sims.BlockError, train.harness.HarnessError, measure.MeasureError, ValueError,
+         KeyError, TypeError))
 
 
 if __name__ == "__main__":

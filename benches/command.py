@@ -4,6 +4,7 @@
 
 import os
 import resource
+import sys
 import time
 
 KEYS = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
@@ -45,3 +46,19 @@ class CpuClock:
 def print_figures(result):
     for name, value in result.items():
         print(f"{name} = {float(value):.6g}")
+
+
+def run_bench(name, measure, errors):
+    """Run measure(environment) as a command bench; 2 for a bad environment, 1 for errors."""
+    clock = CpuClock()
+    try:
+        result = measure(environment())
+    except CommandError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    result["cpu_seconds"] = clock.seconds()
+    print_figures(result)
+    return 0

@@ -107,21 +107,12 @@ def tracking(root, header, netlist, workdir, vdd, corner):
 def main(argv=None):
     argparse.ArgumentParser(description="phase error and jitter tolerance of the logic on "
                                         "the model").parse_args(argv)
-    clock = command.CpuClock()
-    try:
-        env = command.environment()
-        result = tracking(Path.cwd(), env["header"], env["netlist"], env["workdir"],
-                          env["vdd"], env["corner"])
-    except command.CommandError as error:
-        print(f"tracking: {error}", file=sys.stderr)
-        return 2
-    except (blocks_sims.BlockError, train.harness.HarnessError, measure.MeasureError,
-            ValueError, KeyError, TypeError) as error:
-        print(f"tracking: {error}", file=sys.stderr)
-        return 1
-    result["cpu_seconds"] = clock.seconds()
-    command.print_figures(result)
-    return 0
+    return command.run_bench(
+        "tracking",
+        lambda env: tracking(Path.cwd(), env["header"], env["netlist"], env["workdir"],
+                             env["vdd"], env["corner"]),
+        (blocks_sims.BlockError, train.harness.HarnessError, measure.MeasureError, ValueError,
+         KeyError, TypeError))
 
 
 if __name__ == "__main__":

@@ -37,3 +37,28 @@ def test_environment_garbled_supply_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7V")
     with pytest.raises(command.CommandError):
         command.environment()
+
+
+def test_run_bench_prints_figures_and_cpu(monkeypatch, capsys):
+    for key, value in FULL.items():
+        monkeypatch.setenv(key, value)
+    assert command.run_bench("bench", lambda env: {"vdd_seen": env["vdd"]}, (ValueError,)) == 0
+    out = capsys.readouterr().out
+    assert "vdd_seen = 0.665" in out and "cpu_seconds = " in out
+
+
+def test_run_bench_exit_codes(monkeypatch, capsys):
+    for key, value in FULL.items():
+        monkeypatch.setenv(key, value)
+
+    def broken(env):
+        raise ValueError("no ring")
+
+    assert command.run_bench("bench", broken, (ValueError,)) == 1
+    assert "bench: no ring" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert command.run_bench("bench", lambda env: {}, (ValueError,)) == 2
+    with pytest.raises(KeyError):
+        for key, value in FULL.items():
+            monkeypatch.setenv(key, value)
+        command.run_bench("bench", lambda env: {}["missing"], (ValueError,))
