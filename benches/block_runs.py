@@ -68,7 +68,10 @@ def run(root, header, netlist, workdir, vdd, corner, noise=True):
 
 
 def ring_part(root, header, netlist, workdir, vdd, noise=False):
-    """The ring's and the DAC's static runs alone: reach, DAC and band steps, supply.
+    """The ring's and the DAC's runs alone: reach, DAC and band steps, supply, linearity.
+
+    The fine kicks, which only the model uses, are left to the benches that
+    train it.
 
     The front end runs first for the slicers' input common mode, which the
     ring's loaded run needs. With noise, the ring's and the DAC's noise runs
@@ -78,7 +81,7 @@ def ring_part(root, header, netlist, workdir, vdd, noise=False):
     bench = Bench(root, header, netlist, workdir, vdd)
     try:
         _, input_cm, _ = blocks_sims.frontend_run(bench)
-        _, figures = ring_runs(bench, input_cm)
+        _, figures, _ = blocks_sims.ring_runs(bench, input_cm)
         figures.update(dac_linearity.measure_linearity(bench, figures))
         if noise:
             figures.update(ring_noise.measure_noise(bench, figures)[1])

@@ -317,11 +317,11 @@ The table below lists every fault and its present cover.
      - The loop's latency took the mirror bias's settling, 2.4 ns at tt, while a fine bit
        switches a leg straight onto vring.
      - medium
-     - The ring runs kick fine by one LSB for one clk1g cycle, at bit 0 and across a five-bit
+     - The blocks bench's ring runs kick fine by one LSB for one clk1g cycle, at bit 0 and across a five-bit
        carry, and the loop and slice models take the measured share and tail; tau stays for band
        changes. The kicks also found the fine legs' charge dump into vring
        (doc/notes/ring-dac-leg-charge-dump.md), owed by the DAC's redesign.
-     - Ring bench: bit 0 share 0.78, 0.77 and 0.86 with tails of 0.40, 0.51 and 0.14 ns, and a
+     - Blocks bench: bit 0 share 0.78, 0.77 and 0.86 with tails of 0.40, 0.51 and 0.14 ns, and a
        phase 4.2 to 4.6 times the static step's. Blocks bench: latency 3.78, 3.80 and 3.67 ns at
        tt, ss and ff, against 5.9, 7.8 and 6.1 ns before (schematic and model).
    * - RN11

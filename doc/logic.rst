@@ -293,7 +293,7 @@ with the unregistered vote. The proportional path therefore moves `fine` 3 ns af
 older word enters `word_mux` and 2 ns after the newer word, as before the data path was moved
 onto clk1g. The demux latency, the sampling instants and the ring's response to a fine step
 come on top of this. The ring takes 0.78 of a one-LSB step within the clk1g cycle and the rest
-with a 0.40 ns tail at tt (ring bench, schematic), so from the mean data sampling instant to the
+with a 0.40 ns tail at tt (blocks bench, schematic), so from the mean data sampling instant to the
 ring's frequency the loop's latency is 3.78, 3.80 and 3.67 ns at tt, ss and ff (blocks bench,
 schematic and model).
 

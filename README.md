@@ -77,7 +77,7 @@ sensitivity in short runs, and carried by the model. With it, the logic's tracki
 phase: the loop model's best step still leaves 0.21 to 0.22 UI rms, and the BER estimate, the
 model's statistical figure with the noise and jitter named in its row, is far from 1e-12. The
 frequency row misses at tt and ss with the noise on, and the logic bench fails every case that
-needs the loop to hold lock (doc/notes/ring-noise-loop.md). The ring bench's one-LSB fine kicks
+needs the loop to hold lock (doc/notes/ring-noise-loop.md). The blocks bench's one-LSB fine kicks
 show that each fine leg dumps its drain's charge into vring when it turns on, four times the
 static step's phase (doc/notes/ring-dac-leg-charge-dump.md). The transistor lane runs noiseless in CI and
 trains on a noiseless model. With seeded sources of the measured noise in its transient (`make
