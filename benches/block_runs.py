@@ -20,13 +20,24 @@ from blocks_sims import BlockError, Bench  # noqa: E402
 
 
 def ring_runs(bench, input_cm):
-    """The ring's runs and the fine code's response at the tracking code."""
+    """The ring's runs and the fine code's response at the tracking code.
+
+    A kick whose edges can't be read gives no response: the ring entry then
+    has none, ring_fine_response_valid reads 0 and fails its row, and the
+    loop model, which needs the response, refuses to run.
+    """
     ring, figures, near = blocks_sims.ring_runs(bench, input_cm)
-    ring["fine_response"], response = ring_response.fine_response(
-        bench, near, figures["ring_track_band"], figures["ring_track_fine"],
-        np.asarray(ring["frequency_hz"]),
-        ring["current_exponent_local"] / ring["current_exponent_fit"], ring["tau_s"])
+    try:
+        ring["fine_response"], response = ring_response.fine_response(
+            bench, near, figures["ring_track_band"], figures["ring_track_fine"],
+            np.asarray(ring["frequency_hz"]),
+            ring["current_exponent_local"] / ring["current_exponent_fit"], ring["tau_s"])
+    except ring_response.ResponseError as error:
+        print(f"blocks: the fine kicks give no response: {error}", file=sys.stderr)
+        figures["ring_fine_response_valid"] = 0
+        return ring, figures
     figures.update(response)
+    figures["ring_fine_response_valid"] = 1
     return ring, figures
 
 

@@ -42,3 +42,27 @@ def test_a_start_that_never_locks_reads_past_the_limit():
 def test_a_missing_start_fails():
     with pytest.raises(KeyError):
         blocks.acquisition({"above": start(17.3, 0.0003)})
+
+
+def test_unreadable_kick_leaves_no_response_and_a_failing_flag(monkeypatch):
+    import block_runs
+    import ring_response
+
+    ring = {"frequency_hz": [[4e9]], "current_exponent_local": 0.8,
+            "current_exponent_fit": 0.8, "tau_s": 2.4e-9}
+    figures = {"ring_track_band": 11, "ring_track_fine": 675}
+    monkeypatch.setattr(block_runs.blocks_sims, "ring_runs",
+                        lambda bench, cm: (dict(ring), dict(figures), {}))
+
+    def unreadable(*args):
+        raise ring_response.ResponseError("an edge moved 232.0 ps")
+
+    monkeypatch.setattr(ring_response, "fine_response", unreadable)
+    got_ring, got = block_runs.ring_runs(None, 0.4)
+    assert "fine_response" not in got_ring and got["ring_fine_response_valid"] == 0
+
+    monkeypatch.setattr(ring_response, "fine_response",
+                        lambda *args: ({"share": 0.8, "tau_s": 4e-10, "kick_s": 1e-9},
+                                       {"ring_fine_bit0_share": 0.8}))
+    got_ring, got = block_runs.ring_runs(None, 0.4)
+    assert got_ring["fine_response"]["share"] == 0.8 and got["ring_fine_response_valid"] == 1
