@@ -344,6 +344,11 @@ right, since a transient of 400 UI cannot show a low error rate.
      - yes
      - yes
      - yes (own row)
+   * - Ring's response to a one-LSB fine kick read from its edges (blocks, schematic)
+     - yes
+     - yes
+     - yes
+     - yes (own row)
    * - Frequency error after lock, 10 % above and below, 300 ppm off, ring noise on (blocks, model and logic)
      - 0.076 %
      - 0.071 %
