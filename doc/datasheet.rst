@@ -888,8 +888,9 @@ row fails with the ring's noise on. lane_start_phase waits for the slicers' kick
 neutralised. The phase error, the jitter tolerance and the frequency row that miss with the
 ring's noise on wait for a quiet reference and a loop designed for the measured noise. The lane's
 ring row is open at ff, where the fine legs' charge dump into vring lies behind it. The table
-below gives them. The flow bench also took 23 CPU minutes in that CI run against the plan's 10, and a
-clean-clone run of `.ci/run` took 46 minutes against the aim of 30 (doc/notes/ci-wall-time.md).
+below gives them. In the clean-clone run of `.ci/run` at commit c561e99 the flow bench took 23 CPU
+minutes against the plan's 10, and the whole run 46 minutes against the aim of 30
+(doc/notes/ci-wall-time.md).
 
 .. list-table::
    :header-rows: 1
