@@ -10,7 +10,8 @@ CELLS  := $(basename $(notdir $(wildcard cells/*.sch)))
 NETS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 
 .PHONY: all deps cells kit channel channel-plot rtl ami ami-example lane blocks eye-plot training-plot layout-plot \
-        bathtub-plot model-params test wire-load-study ring-noise lane-noise jtol clean
+        bathtub-plot model-params test test-pytest test-signoff-rx test-signoff-crossed \
+        wire-load-study ring-noise lane-noise jtol clean
 
 all: cells kit channel rtl ami
 
@@ -117,7 +118,8 @@ lane-noise: deps all
 ring-noise: deps all
 	signoff sim signoff/rx.toml blocks --corner tt --out $(RING_NOISE_RUN)/blocks \
 	  > $(RING_NOISE_RUN).log 2>&1 || echo "blocks at tt: rows missed or run failed"
-	$(PYTHON) benches/ring_noise.py $(RING_NOISE_RUN)/blocks/spec/blocks/tt/sims \
+	$(PYTHON) benches/ring_noise.py \
+	  $$(sed -n 's/^block runs of this corner: //p' $(RING_NOISE_RUN)/blocks/spec/blocks/tt/block_runs.txt) \
 	  --out $(RING_NOISE_RUN)/tt --seeds $(RING_NOISE_SEEDS) --jobs 4 --doc doc/ring_noise.rst
 
 # ----------------------------------------------------------------------------
@@ -139,9 +141,18 @@ jtol: deps rtl
 # Each stage prints its wall time when it ends.
 STAGE = t=$$(date +%s); trap 'echo "== stage $(1): $$(( $$(date +%s) - t )) s wall"' EXIT;
 
+# The tests, the slice's sign-off and the crossed corners' sign-off run side
+# by side; each target's output comes whole when it ends.
 test: deps all
+	@$(MAKE) --no-print-directory -j3 -Otarget test-pytest test-signoff-rx test-signoff-crossed
+
+test-pytest:
 	@$(call STAGE,pytest) $(PYTHON) -m pytest -q tests
+
+test-signoff-rx:
 	@$(call STAGE,signoff rx) signoff run signoff/rx.toml
+
+test-signoff-crossed:
 	@$(call STAGE,signoff rx_crossed) signoff run signoff/rx_crossed.toml
 
 # ----------------------------------------------------------------------------

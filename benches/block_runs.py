@@ -2,6 +2,9 @@
 # block_runs.py  every block run of one corner, with the ring's noise
 # ============================================================================
 
+import fcntl
+import hashlib
+import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +20,8 @@ import measure  # noqa: E402
 import ring_noise  # noqa: E402
 import ring_response  # noqa: E402
 from blocks_sims import BlockError, Bench  # noqa: E402
+
+SHARED = "block_runs"     # folder of one signoff run that its benches' block runs share
 
 
 def ring_runs(bench, input_cm):
@@ -76,6 +81,65 @@ def run(root, header, netlist, workdir, vdd, corner, noise=True):
     figures.update(blocks_sims.cpu_figures(bench.cpu))
     figures["wall_blocks_s"] = time.monotonic() - started
     return params, {name: float(value) for name, value in figures.items()}
+
+
+def shared_folder(bench_dir):
+    """The folder where the benches of one signoff run share their block runs.
+
+    signoff gives each bench RUN/spec/BENCH/CORNER; outside such a folder a
+    bench keeps its runs to itself.
+    """
+    bench_dir = Path(bench_dir).resolve()
+    if len(bench_dir.parents) > 2 and bench_dir.parents[1].name == "spec":
+        return bench_dir.parents[2] / SHARED
+    return bench_dir / SHARED
+
+
+def inputs_key(root, header, netlist, vdd, corner):
+    """A digest of everything that the block runs read: decks, models' header, supply, corner.
+
+    SPICE comment lines are left out: signoff heads each bench's netlist
+    with a comment that names the bench.
+    """
+    digest = hashlib.sha256()
+    paths = [header, netlist, *[Path(root) / block for block in blocks_sims.BLOCKS],
+             Path(root) / blocks_sims.KIT, Path(root) / blocks_sims.CHANNEL]
+    for path in paths:
+        if not Path(path).is_file():
+            raise BlockError(f"missing input {path}")
+        lines = Path(path).read_bytes().splitlines()
+        digest.update(b"\n".join(line for line in lines if not line.lstrip().startswith(b"*")))
+        digest.update(b"\0")
+    digest.update(f"{float(vdd)!r} {corner}".encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_run(root, header, netlist, bench_dir, vdd, corner):
+    """Every block run at one corner, made once for the benches that need them.
+
+    The blocks and the tracking benches make the same runs on the same
+    inputs. The first to come makes them in the shared folder under a lock,
+    and the other waits and reads its parameters and figures. A failed run
+    leaves no result, so the next bench makes the runs again and fails the
+    same way. Returns params, figures and the folder of the runs.
+    """
+    folder = shared_folder(bench_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    key = inputs_key(root, header, netlist, vdd, corner)
+    result = folder / f"{corner}_{key}.json"
+    with open(folder / f"{corner}_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.is_file():
+            stored = json.loads(result.read_text())
+            print(f"blocks: block runs read from {stored['folder']}", file=sys.stderr)
+            return stored["params"], stored["figures"], Path(stored["folder"])
+        sims = folder / f"{corner}_{key}"
+        params, figures = run(root, header, netlist, sims, vdd, corner)
+        partial = result.with_suffix(".part")
+        partial.write_text(json.dumps({"params": params, "figures": figures,
+                                       "folder": str(sims)}) + "\n")
+        partial.rename(result)
+        return params, figures, sims
 
 
 def ring_part(root, header, netlist, workdir, vdd, noise=False):

@@ -83,7 +83,8 @@ def loop_model_figures(params, run):
 
 def blocks(root, header, netlist, workdir, vdd, corner):
     workdir = Path(workdir)
-    params, result = block_runs.run(root, header, netlist, workdir / "sims", vdd, corner)
+    params, result, sims = block_runs.shared_run(root, header, netlist, workdir, vdd, corner)
+    (workdir / "block_runs.txt").write_text(f"block runs of this corner: {sims}\n")
     result["ring_noise_measured"] = int(loop_runs.ring_noise(params))
     result.update(loop_runs.noise_figures(params["ring"]["noise"]))
     (workdir / "params.json").write_text(json.dumps(params) + "\n")

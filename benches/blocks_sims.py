@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -66,6 +67,7 @@ SUPPLY_STEP = 0.01
 LEVEL_MARGIN = 0.005        # vring levels of the DAC table beyond the runs' own
 REACH = {"3g6": 3.6e9, "4g4": 4.4e9}    # acquisition starts 10 % either side of 4 GHz
 TRACK_HZ = 4e9
+CORNER_WORKERS = 4          # ngspice runs side by side within one corner, one thread each
 SLOPE_CODES = 16            # loaded runs this far either side of the code near the target
 BAND_SEARCH_FINE = 256      # fine code of the logic's band search
 RING_START = {"p1": 0.0, "n1": 0.3, "p2": 0.3, "n2": 0.0,
@@ -930,13 +932,20 @@ def ring_runs(bench, input_cm):
     side of that code give the local exponent of frequency against current,
     and kicks of the fine code at the tracking code give its response.
     """
-    near = ring_alone(bench, "ring_alone", *CODE_NEAR_TARGET, ALONE_STOP)
-    tau = near["tau"]
-    runs = [near] + [ring_alone(bench, f"ring_shape_b{band}_f{fine}", band, fine, SHAPE_STOP)
-                     for band, fine in SHAPE_CODES]
-    loaded = ring_loaded(bench, near, input_cm)
-    sides = [ring_loaded(bench, near, input_cm, name=f"ring_loaded_f{near['fine'] + offset}",
-                         fine=near["fine"] + offset) for offset in (-SLOPE_CODES, SLOPE_CODES)]
+    # the shape runs beside the run near the target, then the loaded runs,
+    # which start from its end state, side by side
+    with ThreadPoolExecutor(max_workers=CORNER_WORKERS) as pool:
+        shapes = [pool.submit(ring_alone, bench, f"ring_shape_b{band}_f{fine}", band, fine,
+                              SHAPE_STOP) for band, fine in SHAPE_CODES]
+        near = ring_alone(bench, "ring_alone", *CODE_NEAR_TARGET, ALONE_STOP)
+        tau = near["tau"]
+        runs = [near] + [shape.result() for shape in shapes]
+        loaded = pool.submit(ring_loaded, bench, near, input_cm)
+        sides = [pool.submit(ring_loaded, bench, near, input_cm,
+                             name=f"ring_loaded_f{near['fine'] + offset}",
+                             fine=near["fine"] + offset)
+                 for offset in (-SLOPE_CODES, SLOPE_CODES)]
+        loaded, sides = loaded.result(), [side.result() for side in sides]
 
     # DAC currents at two vring levels that span every run
     levels = (round(min(run["vring"] for run in runs) - LEVEL_MARGIN, 6),

@@ -4,6 +4,7 @@
 
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -266,15 +267,17 @@ def fine_response(bench, start, band, fine, table, step_scale, slow_tau):
     codes = dict(zip(("bit0", "carry"), kick_codes(fine, table.shape[1])))
     stop = KICK_AT + KICK_S + TAIL_WINDOW + STOP_MARGIN
     period = 1 / table[band, fine]
-    runs = {}
-    for label, base in codes.items():
-        for kind, during in (("reference", base), ("kick", base + 1)):
-            runs[label, kind] = kick_run(bench, f"ring_fine_{label}_{kind}", start, band, base,
-                                         during, KICK_AT, stop)
-
+    # the four kicks and their references side by side, and beside them the
     # floor: the bit-0 reference against itself on another time grid
-    null = kick_run(bench, "ring_fine_bit0_null", start, band, codes["bit0"], codes["bit0"],
-                    KICK_AT + NULL_SHIFT, stop)
+    with ThreadPoolExecutor(max_workers=blocks_sims.CORNER_WORKERS) as pool:
+        futures = {(label, kind): pool.submit(kick_run, bench, f"ring_fine_{label}_{kind}",
+                                              start, band, base, during, KICK_AT, stop)
+                   for label, base in codes.items()
+                   for kind, during in (("reference", base), ("kick", base + 1))}
+        null = pool.submit(kick_run, bench, "ring_fine_bit0_null", start, band, codes["bit0"],
+                           codes["bit0"], KICK_AT + NULL_SHIFT, stop)
+        runs = {key: future.result() for key, future in futures.items()}
+        null = null.result()
     times, lead = lead_of(runs["bit0", "reference"], null, period)
     floor = floor_of(times, lead, KICK_AT)
 

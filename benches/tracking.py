@@ -81,7 +81,8 @@ def jtol_figures(params, workdir, no_sj_log10):
 
 def tracking(root, header, netlist, workdir, vdd, corner):
     workdir = Path(workdir)
-    params, blocks = block_runs.run(root, header, netlist, workdir / "sims", vdd, corner)
+    params, blocks, sims = block_runs.shared_run(root, header, netlist, workdir, vdd, corner)
+    (workdir / "block_runs.txt").write_text(f"block runs of this corner: {sims}\n")
     result = {"ring_noise_measured": int(loop_runs.ring_noise(params))}
     result.update(loop_runs.noise_figures(params["ring"]["noise"]))
     result["cpu_blocks_s"] = blocks["cpu_blocks_s"]
