@@ -141,19 +141,28 @@ jtol: deps rtl
 # Each stage prints its wall time when it ends.
 STAGE = t=$$(date +%s); trap 'echo "== stage $(1): $$(( $$(date +%s) - t )) s wall"' EXIT;
 
-# The tests, the slice's sign-off and the crossed corners' sign-off run side
-# by side; each target's output comes whole when it ends.
+# The tests and the crossed corners' sign-off run beside the slice's sign-off
+# at a lower priority, so that they take the cores its rows leave idle; each
+# target's output comes whole when it ends. signoff starts its own make runs
+# (the flow's among them), so the jobserver's flags are not passed on.
 test: deps all
 	@$(MAKE) --no-print-directory -j3 -Otarget test-pytest test-signoff-rx test-signoff-crossed
 
+NO_JOBSERVER = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES
+
+# signoff starts its jobs in the order of the rows that use them, so the
+# flow, whose rows come late, gets a slot of its own at the start only with
+# more jobs than the lanes', the mismatch and the blocks benches' nine.
+SIGNOFF_JOBS ?= 12
+
 test-pytest:
-	@$(call STAGE,pytest) $(PYTHON) -m pytest -q tests
+	@$(call STAGE,pytest) $(NO_JOBSERVER) nice -n 10 $(PYTHON) -m pytest -q tests
 
 test-signoff-rx:
-	@$(call STAGE,signoff rx) signoff run signoff/rx.toml
+	@$(call STAGE,signoff rx) $(NO_JOBSERVER) signoff run -j $(SIGNOFF_JOBS) signoff/rx.toml
 
 test-signoff-crossed:
-	@$(call STAGE,signoff rx_crossed) signoff run signoff/rx_crossed.toml
+	@$(call STAGE,signoff rx_crossed) $(NO_JOBSERVER) nice -n 10 signoff run signoff/rx_crossed.toml
 
 # ----------------------------------------------------------------------------
 # Leaf cells

@@ -517,13 +517,18 @@ def lane(root, header, netlist, workdir, vdd, corner, noise_seed=None):
     result = {}
 
     # block runs and the model
-    params, figures = block_runs.run(root, header, netlist, workdir / "blocks", vdd, corner,
-                                      noise=noise_seed is not None)
+    # The runs are shared with the blocks and tracking benches, so they carry
+    # the ring's noise; a lane without the noise sources drops it from the
+    # model, whose training then runs noiseless as the transient does.
+    params, figures, sims = block_runs.shared_run(root, header, netlist, workdir, vdd, corner)
+    (workdir / "block_runs.txt").write_text(f"block runs of this corner: {sims}\n")
+    if noise_seed is None:
+        params["ring"].pop("noise", None)
     (workdir / "params.json").write_text(json.dumps(params) + "\n")
     result.update(figures)
     sources = []
     if noise_seed is not None:
-        record = json.loads((workdir / "blocks" / NOISE_RECORD).read_text())
+        record = json.loads((sims / NOISE_RECORD).read_text())
         sources = noise_lines(record, noise_seed)
     result["lane_noise_seed"] = noise_seed or 0
 
