@@ -11,9 +11,11 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks_sims  # noqa: E402
@@ -34,6 +36,10 @@ SLOW_TAUS = 5                   # vring windows and the walk's memory, in slow t
 # DAC
 DAC_SWEEP = "dec 10 1e3 1e10"
 FLAT_SLOPE = 0.2                # log-log slope of power density that still counts as white
+FLOOR_SHARE = 0.5               # share of the spectrum past the reference's corner that shows a floor
+FIT_ERROR = 0.25                # largest |ln(fit / measured)| of the DAC fit, about 1.1 dB
+CORNER_STARTS = (-1.0, 0.0, 1.0)    # fit starts about the 3 dB point, in ln(f)
+FLOOR_STARTS = (0.0, 1.0, 30.0)     # fit starts of (top / f_w)^2
 
 # ring nodes and their noise
 RING_CELL = "ring_cell"
@@ -272,34 +278,109 @@ def read_spectrum(path):
     return frequency, density ** 2
 
 
-def white_and_corner(frequency, power):
-    """White level (A^2/Hz) and its -3 dB corner (Hz) of a low-pass current noise.
+@dataclass(frozen=True)
+class DacSpectrum:
+    level: float            # reference plateau, A^2/Hz
+    corner: float           # reference corner, Hz
+    floor: float            # floor, A^2/Hz; 0 where the spectrum never flattens past the corner
+    floor_corner: float     # floor's corner, Hz; inf where it is white to the sweep's top
+    error: float            # largest |ln(fit / measured)| over the fitted points
 
-    The white level is taken where the spectrum is flattest below its
-    steepest fall; the corner is where it has fallen to half that level,
-    interpolated in log-log.
+
+def plateau_start(frequency, power):
+    """Index of the flattest point of the first white run, above any flicker."""
+    slope = np.gradient(np.log(power), np.log(frequency))
+    flat = np.abs(slope) <= FLAT_SLOPE
+    if not flat.any():
+        raise NoiseError(f"no white plateau: flattest log slope {np.min(np.abs(slope)):.2f}")
+    first = int(np.argmax(flat))
+    ends = np.nonzero(~flat[first:])[0]
+    last = first + (int(ends[0]) if len(ends) else len(flat) - first)
+    return first + int(np.argmin(np.abs(slope[first:last])))
+
+
+def spectrum_model(frequency, level, corner, floor, floor_corner):
+    """Reference and floor parts of the fitted DAC noise at each frequency, A^2/Hz."""
+    frequency = np.asarray(frequency, dtype=float)
+    reference = level / (1 + (frequency / corner) ** 2)
+    floor_part = floor / (1 + (frequency / floor_corner) ** 2) if math.isfinite(floor_corner) \
+        else np.full_like(frequency, floor)
+    return reference, floor_part
+
+
+def reference_and_floor(frequency, power):
+    """Filtered reference and white floor of the DAC's current noise.
+
+    The one-sided spectrum above the flicker is fitted in log-log as
+
+        S(f) = S_r / (1 + (f / f_r)^2) + S_w / (1 + (f / f_w)^2)
+
+    with S_r and f_r the filtered reference's plateau and corner, and S_w
+    the output legs' floor, white to the sweep's top (f_w infinite) unless
+    its own corner f_w lies within the sweep. The part with the lower
+    corner is the reference. Where either part is nowhere FLOOR_SHARE of
+    the fit, the spectrum falls to the top without flattening: the floor
+    is zero and the reference is fitted alone.
     """
     frequency = np.asarray(frequency, dtype=float)
     power = np.asarray(power, dtype=float)
-    logs_f, logs_p = np.log(frequency), np.log(power)
-    slope = np.gradient(logs_p, logs_f)
-    steepest = int(np.argmin(slope))
-    if steepest == 0 or slope[steepest] > -1:
-        raise NoiseError(f"the spectrum does not fall like a low-pass (steepest log slope "
-                         f"{slope[steepest]:.2f})")
-    flattest = int(np.argmin(np.abs(slope[:steepest])))
-    if abs(slope[flattest]) > FLAT_SLOPE:
-        raise NoiseError(f"no white plateau below the fall: flattest log slope "
-                         f"{slope[flattest]:.2f}")
-    white = float(power[flattest])
-    below = np.nonzero(power[flattest:] <= white / 2)[0]
-    if len(below) == 0:
-        raise NoiseError("the spectrum does not fall 3 dB below its white level")
-    upper = flattest + int(below[0])
-    lower = upper - 1
-    weight = (math.log(white / 2) - logs_p[lower]) / (logs_p[upper] - logs_p[lower])
-    corner = math.exp(logs_f[lower] + weight * (logs_f[upper] - logs_f[lower]))
-    return white, float(corner)
+    if frequency.shape != power.shape or frequency.ndim != 1 or len(frequency) < 8 \
+            or not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))) \
+            or np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0) or np.any(power <= 0):
+        raise NoiseError("the DAC spectrum needs eight or more rising frequencies and positive, "
+                         "finite densities")
+    start = plateau_start(frequency, power)
+    logs_f, logs_p = np.log(frequency[start:]), np.log(power[start:])
+    fallen = np.nonzero(logs_p <= logs_p[0] - math.log(2))[0]
+    if len(fallen) == 0:
+        raise NoiseError("the DAC spectrum does not fall 3 dB below its plateau")
+
+    # floor corner as u = (top / f_w)^2, so that u = 0 is a floor white to the top
+    top = logs_f[-1]
+    low = np.array([logs_p[0] - math.log(1e3), logs_f[0], logs_p.min() - math.log(1e6), 0.0])
+    high = np.array([logs_p[0] + math.log(2), top, logs_p[0] + math.log(2),
+                     math.exp(2 * (top - logs_f[0]))])
+
+    def residual(x):
+        x = np.concatenate([x, [-np.inf, 0.0][len(x) - 2:]])
+        total = np.exp(x[0]) / (1 + np.exp(2 * (logs_f - x[1]))) \
+            + np.exp(x[2]) / (1 + x[3] * np.exp(2 * (logs_f - top)))
+        return np.log(total) - logs_p
+
+    def best(terms):
+        found = None
+        for shift in CORNER_STARTS:
+            for floor_start in (FLOOR_STARTS if terms == 4 else (0.0,)):
+                guess = np.array([logs_p[0], logs_f[fallen[0]] + shift, logs_p[-1],
+                                  floor_start])[:terms]
+                guess = np.clip(guess, low[:terms] + 1e-6, high[:terms] - 1e-6)
+                fit = optimize.least_squares(residual, guess, bounds=(low[:terms], high[:terms]))
+                if found is None or fit.cost < found.cost:
+                    found = fit
+        return found
+
+    # floor with a corner, white where that corner lies past the top, or none
+    fit = best(4)
+    if fit.x[3] < 1:
+        fit = best(3)
+    values = np.concatenate([fit.x, [0.0][len(fit.x) - 3:]])
+    level, corner, floor = math.exp(values[0]), math.exp(values[1]), math.exp(values[2])
+    floor_corner = math.exp(top) / math.sqrt(values[3]) if values[3] > 0 else math.inf
+    parts = spectrum_model(frequency[start:], level, corner, floor, floor_corner)
+    if min(np.max(part / sum(parts)) for part in parts) < FLOOR_SHARE:
+        fit = best(2)
+        level, corner, floor, floor_corner = math.exp(fit.x[0]), math.exp(fit.x[1]), 0.0, \
+            math.inf
+    elif floor_corner < corner:
+        level, corner, floor, floor_corner = floor, floor_corner, level, corner
+
+    error = float(np.max(np.abs(fit.fun)))
+    if error > FIT_ERROR:
+        raise NoiseError(f"the DAC spectrum is no low-pass and floor: the fit is off by up to "
+                         f"{100 * math.expm1(error):.0f} %")
+    if not frequency[start] < corner < frequency[-1]:
+        raise NoiseError(f"the DAC reference's corner {corner:.3e} Hz lies outside the sweep")
+    return DacSpectrum(level, corner, floor, floor_corner, error)
 
 
 def dac_kappa(white, current, exponent):
@@ -805,8 +886,9 @@ def measure_noise(bench, ring_figures):
     vring = measure.mean_over(reference["time"], blocks_sims.vector(reference, VRING),
                               ref_rising[0], ref_rising[-1])
     current, frequency, power = dac_noise(bench, *blocks_sims.CODE_NEAR_TARGET, vring)
-    white, corner = white_and_corner(frequency, power)
-    dac = dac_kappa(white, current, exponent)
+    spectrum = reference_and_floor(frequency, power)
+    dac = dac_kappa(spectrum.level, current, exponent)
+    floor = dac_kappa(spectrum.floor, current, exponent) if spectrum.floor > 0 else 0.0
 
     frequency_ring = 1 / period
     signatures = {node: device_signature(devices[node]) for node in nodes}
@@ -821,8 +903,11 @@ def measure_noise(bench, ring_figures):
         "vring_window_ns": 1e9 * SLOW_TAUS * tau,
         "dac_kappa_ps_rtns": ps_per_rtns(dac),
         "dac_kappa_exponent_local": exponent,
-        "dac_corner_mhz": corner / 1e6,
-        "dac_noise_pa_rthz": 1e12 * math.sqrt(white),
+        "dac_corner_mhz": spectrum.corner / 1e6,
+        "dac_noise_pa_rthz": 1e12 * math.sqrt(spectrum.level),
+        "dac_floor_kappa_ps_rtns": ps_per_rtns(floor),
+        "dac_floor_pa_rthz": 1e12 * math.sqrt(spectrum.floor),
+        "dac_fit_error_pct": 100 * math.expm1(spectrum.error),
         "dac_current_ua": 1e6 * current,
         "isf_linearity": linearity(small, large),
         "isf_kick_pct": 100 * float(np.mean(np.abs(kick))) / swing,
@@ -858,13 +943,17 @@ def measure_noise(bench, ring_figures):
         "device_sets": {node: signatures[node] for node in nodes},
         "ring_kappa_s": ring_kappa, "ring_kappa_stages_s": stages_kappa,
         "ring_kappa_stationary_s": ring_stationary,
-        "dac_kappa_s": dac, "dac_corner_hz": corner, "dac_white_a2_per_hz": white,
+        "dac_kappa_s": dac, "dac_corner_hz": spectrum.corner,
+        "dac_white_a2_per_hz": spectrum.level, "dac_floor_kappa_s": floor,
+        "dac_floor_a2_per_hz": spectrum.floor,
+        "dac_floor_corner_hz": spectrum.floor_corner if math.isfinite(spectrum.floor_corner)
+        else None,
         "dac_current_a": current, "dac_exponent": {LOCAL_EXPONENT: exponent},
         "dac_spectrum": {"frequency_hz": frequency.tolist(), "a2_per_hz": power.tolist()},
         "figures": figures,
     }
     (bench.workdir / "noise_isf.json").write_text(json.dumps(record, indent=1) + "\n")
-    noise = {"ring_kappa_s": ring_kappa, "dac_kappa_s": dac, "dac_corner_hz": corner}
+    noise = {"ring_kappa_s": ring_kappa, "dac_kappa_s": dac, "dac_corner_hz": spectrum.corner}
     return noise, figures
 
 

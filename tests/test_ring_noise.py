@@ -72,18 +72,88 @@ def test_held_noise_output_missing_or_garbled_fails():
 # DAC
 # ----------------------------------------------------------------------------
 
-def test_dac_spectrum_white_level_and_three_db_corner():
+SWEEP = np.logspace(3, 10, 71)
+
+
+def test_dac_spectrum_one_plateau():
+    found = ring_noise.reference_and_floor(SWEEP, 8e-22 / (1 + (SWEEP / 80e6) ** 2))
+    assert found.level == pytest.approx(8e-22, rel=1e-3)
+    assert found.corner == pytest.approx(80e6, rel=1e-3)
+    assert found.floor == 0.0 and found.floor_corner == math.inf
+
+
+@pytest.mark.parametrize("reference, floor", [((1e-20, 300e3), (4e-23, 3e9)),
+                                              ((2e-21, 1e6), (2e-22, 500e6))])
+def test_dac_spectrum_two_plateaus(reference, floor):
+    power = reference[0] / (1 + (SWEEP / reference[1]) ** 2) \
+        + floor[0] / (1 + (SWEEP / floor[1]) ** 2)
+    found = ring_noise.reference_and_floor(SWEEP, power)
+    assert found.level == pytest.approx(reference[0], rel=0.1)
+    assert found.corner == pytest.approx(reference[1], rel=0.1)
+    assert found.floor == pytest.approx(floor[0], rel=0.1)
+    assert found.floor_corner == pytest.approx(floor[1], rel=0.1)
+
+
+def test_dac_spectrum_floor_that_never_falls():
+    flicker = 1e-17 / SWEEP
+    found = ring_noise.reference_and_floor(SWEEP, flicker + 1e-20 / (1 + (SWEEP / 1e6) ** 2)
+                                           + 3e-23)
+    assert found.level == pytest.approx(1e-20, rel=0.1)
+    assert found.corner == pytest.approx(1e6, rel=0.1)
+    assert found.floor == pytest.approx(3e-23, rel=0.1)
+    assert found.floor_corner == math.inf
+
+    # a tenfold floor is ten times the density, the reference unmoved
+    louder = ring_noise.reference_and_floor(SWEEP, flicker + 1e-20 / (1 + (SWEEP / 1e6) ** 2)
+                                            + 3e-22)
+    assert louder.floor == pytest.approx(10 * found.floor, rel=0.02)
+    assert louder.corner == pytest.approx(found.corner, rel=0.02)
+
+
+def test_dac_spectrum_parts_of_flicker_reference_and_floor():
     frequency, power = ring_noise.read_spectrum(CASES / "ring_noise_dac_spectrum.dat")
-    white, corner = ring_noise.white_and_corner(frequency, power)
+    found = ring_noise.reference_and_floor(frequency, power)
 
     # the file holds flicker, a 70 MHz first-order white term and a floor
-    fine = np.logspace(5, 9, 400001)
-    total = 2.2e-18 / fine + 2.8e-11 ** 2 / (1 + (fine / 70e6) ** 2) + 5.6e-12 ** 2
-    slope = np.gradient(np.log(total), np.log(fine))
-    plateau = total[np.argmin(np.abs(slope[fine < 3e7]))]
-    assert white == pytest.approx(plateau, rel=0.01)
-    assert corner == pytest.approx(fine[np.argmax(total <= plateau / 2)], rel=0.03)
-    assert 70e6 < corner < 85e6
+    assert math.sqrt(found.level) == pytest.approx(2.8e-11, rel=0.01)
+    assert found.corner == pytest.approx(70e6, rel=0.02)
+    assert math.sqrt(found.floor) == pytest.approx(5.6e-12, rel=0.01)
+    assert found.floor_corner == math.inf
+
+
+def test_dac_spectrum_of_the_tt_run():
+    # ring_dac's .noise run of the blocks bench at tt, before the reference's redesign
+    frequency, power = ring_noise.read_spectrum(CASES / "ring_noise_dac_tt.dat")
+    found = ring_noise.reference_and_floor(frequency, power)
+    plateau = power[np.argmin(np.abs(frequency - 2e6))]
+    assert found.level + found.floor == pytest.approx(plateau, rel=0.01)
+    assert math.sqrt(found.floor) == pytest.approx(math.sqrt(power[frequency > 1e9].min()),
+                                                   rel=0.02)
+    assert 75e6 < found.corner < 82e6
+    assert found.error < 0.1
+
+
+def test_dac_spectrum_without_plateau_or_fall_fails():
+    with pytest.raises(NoiseError, match="does not fall"):
+        ring_noise.reference_and_floor(SWEEP, 1e-22 * np.ones_like(SWEEP))
+    with pytest.raises(NoiseError, match="plateau"):
+        ring_noise.reference_and_floor(SWEEP, 1e-10 / SWEEP ** 1.5)
+    with pytest.raises(NoiseError, match="no low-pass and floor"):
+        ring_noise.reference_and_floor(SWEEP, 8e-22 / (1 + (SWEEP / 80e6) ** 4))
+
+
+@pytest.mark.parametrize("change", [
+    lambda frequency, power: (frequency, power * (1 + 0.6 * np.sin(np.arange(71)) ** 2)),
+    lambda frequency, power: (frequency, np.where(frequency > 1e8, np.nan, power)),
+    lambda frequency, power: (frequency, -power),
+    lambda frequency, power: (frequency[::-1], power),
+    lambda frequency, power: (frequency[:5], power[:5]),
+    lambda frequency, power: (frequency, power[:-1]),
+])
+def test_dac_spectrum_garbled_fails(change):
+    frequency, power = change(SWEEP, 8e-22 / (1 + (SWEEP / 80e6) ** 2) + 3e-23)
+    with pytest.raises(NoiseError):
+        ring_noise.reference_and_floor(frequency, power)
 
 
 def test_dac_spectrum_missing_or_garbled_fails(tmp_path):
@@ -91,14 +161,6 @@ def test_dac_spectrum_missing_or_garbled_fails(tmp_path):
         ring_noise.read_spectrum(CASES / "ring_noise_dac_garbled.dat")
     with pytest.raises(blocks_sims.BlockError):
         ring_noise.read_spectrum(tmp_path / "absent.dat")
-
-
-def test_dac_spectrum_without_plateau_or_fall_fails():
-    frequency = np.logspace(3, 10, 71)
-    with pytest.raises(NoiseError, match="low-pass"):
-        ring_noise.white_and_corner(frequency, 1e-22 * np.ones_like(frequency))
-    with pytest.raises(NoiseError, match="plateau"):
-        ring_noise.white_and_corner(frequency, 1e-10 / frequency ** 1.5)
 
 
 def test_dac_kappa_known_answer():
