@@ -953,7 +953,8 @@ def measure_noise(bench, ring_figures):
         "figures": figures,
     }
     (bench.workdir / "noise_isf.json").write_text(json.dumps(record, indent=1) + "\n")
-    noise = {"ring_kappa_s": ring_kappa, "dac_kappa_s": dac, "dac_corner_hz": spectrum.corner}
+    noise = {"ring_kappa_s": ring_kappa, "dac_kappa_s": dac, "dac_corner_hz": spectrum.corner,
+             "dac_floor_kappa_s": floor}
     return noise, figures
 
 

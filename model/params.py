@@ -12,7 +12,7 @@ PEAK_CODES = 16
 BANDS = 16
 FINE_CODES = 1024
 RING_PHASES = 8
-NOISE_KEYS = ("ring_kappa_s", "dac_kappa_s", "dac_corner_hz")
+NOISE_KEYS = ("ring_kappa_s", "dac_kappa_s", "dac_corner_hz", "dac_floor_kappa_s")
 RESPONSE_KEYS = ("share", "tau_s", "kick_s")
 EXPONENT_KEYS = ("current_exponent_local", "current_exponent_fit")
 
@@ -223,7 +223,10 @@ def ring_noise(params):
     extra = sorted(set(noise) - set(NOISE_KEYS) - {"source"})
     if extra:
         raise ValueError(f"params: ring.noise has unknown keys {extra}")
-    for key in ("ring_kappa_s", "dac_kappa_s"):
+    # sets from blocks runs before the floor was fitted have no floor
+    kappas = ("ring_kappa_s", "dac_kappa_s") + (("dac_floor_kappa_s",)
+                                                if "dac_floor_kappa_s" in noise else ())
+    for key in kappas:
         value = _number(params, f"ring.noise.{key}")
         if not 0 <= value < KAPPA_MAX:
             raise ValueError(f"params: ring.noise.{key} is not a kappa in sqrt(s): {value!r}")

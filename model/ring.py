@@ -143,14 +143,17 @@ def fine_response(ring_params, required=True):
 # ----------------------------------------------------------------------------
 # Ring noise
 # ----------------------------------------------------------------------------
-# Each clk1g cycle of nominal duration P gets the ring's own walk, an
-# independent Gaussian term of sigma K_r sqrt(P), and is divided by 1 + y,
+# Each clk1g cycle of nominal duration P gets a white walk, an independent
+# Gaussian term of sigma K_w sqrt(P), and is divided by 1 + y,
 # the DAC's fractional frequency deviation, a first-order low-pass process
 # with corner f_c:
 #   y[k+1] = a y[k] + sqrt(1 - a^2) sigma_y w[k],  a = exp(-2 pi f_c P)
 #   sigma_y^2 = S_y pi f_c / 2,  S_y = 2 K_d^2
+# The white walk holds the ring's own noise and the DAC's floor, which is
+# white frequency noise past the reference's corner:
+#   K_w^2 = K_r^2 + K_f^2
 # Over times long against 1 / (2 pi f_c) the edge-time variance grows as
-# (K_r^2 + K_d^2) tau. y starts from its stationary distribution.
+# (K_w^2 + K_d^2) tau. y starts from its stationary distribution.
 
 class RingNoise:
     """Seeded noise of the ring's clk1g cycles from its own devices and its DAC."""
@@ -159,13 +162,15 @@ class RingNoise:
         noise = noise or {}
         self.ring_kappa = float(noise.get("ring_kappa_s", 0.0))
         self.dac_kappa = float(noise.get("dac_kappa_s", 0.0))
+        self.floor_kappa = float(noise.get("dac_floor_kappa_s", 0.0))
         self.corner_hz = float(noise.get("dac_corner_hz", 1.0))
         if not all(math.isfinite(value) and value >= 0
-                   for value in (self.ring_kappa, self.dac_kappa)):
+                   for value in (self.ring_kappa, self.dac_kappa, self.floor_kappa)):
             raise ValueError(f"ring noise kappas must be finite and not negative: {noise!r}")
         if not (math.isfinite(self.corner_hz) and self.corner_hz > 0):
             raise ValueError(f"ring noise corner must be positive: {noise!r}")
-        self.active = self.ring_kappa > 0 or self.dac_kappa > 0
+        self.walk_kappa = math.hypot(self.ring_kappa, self.floor_kappa)
+        self.active = self.walk_kappa > 0 or self.dac_kappa > 0
         self.sigma_y = self.dac_kappa * math.sqrt(math.pi * self.corner_hz)
         self.rng = np.random.default_rng(seed)
         self.draws = np.zeros((0, 2))
@@ -185,7 +190,7 @@ class RingNoise:
         if not self.active:
             return period
         ring, dac = self.draw()
-        noisy = period / (1 + self.y) + self.ring_kappa * math.sqrt(period) * ring
+        noisy = period / (1 + self.y) + self.walk_kappa * math.sqrt(period) * ring
         decay = math.exp(-2 * math.pi * self.corner_hz * period)
         self.y = decay * self.y + math.sqrt(1 - decay * decay) * self.sigma_y * dac
         return noisy
@@ -199,7 +204,7 @@ class RingNoise:
         return float(period) / divisor + walk
 
     def terms(self, period, cycles):
-        """(1 + y, the ring's own walk in s) of cycles of nominal duration period, as arrays."""
+        """(1 + y, the white walk in s) of cycles of nominal duration period, as arrays."""
         period = float(period)
         if not self.active:
             return np.ones(cycles), np.zeros(cycles)
@@ -221,4 +226,4 @@ class RingNoise:
         y[0] = self.y
         y[1:] = signal.lfilter([1.0], [1.0, -decay], drive, zi=[decay * self.y])[0]
         self.y = float(y[-1])
-        return 1 + y[:-1], self.ring_kappa * math.sqrt(period) * draws[:, 0]
+        return 1 + y[:-1], self.walk_kappa * math.sqrt(period) * draws[:, 0]

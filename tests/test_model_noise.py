@@ -66,6 +66,49 @@ def test_kappas_add_as_variances():
     assert kappa_from_walk(durations, 200) == pytest.approx(math.hypot(3.0e-8, 1.7e-7), rel=0.1)
 
 
+def test_floor_walks_like_white_frequency_noise():
+    # the floor alone: twice its kappa, twice the walk's growth in rms
+    found = []
+    for floor in (4e-8, 8e-8):
+        noise = {"ring_kappa_s": 0.0, "dac_kappa_s": 0.0, "dac_corner_hz": 90e6,
+                 "dac_floor_kappa_s": floor}
+        found.append(kappa_from_walk(RingNoise(noise, seed=7).durations(PERIOD, 400_000), 200))
+    assert found[0] == pytest.approx(4e-8, rel=0.1)
+    assert found[1] / found[0] == pytest.approx(2.0, rel=1e-9)
+
+    # beside the ring's own walk and the DAC's low-pass, in quadrature
+    noise = {**TT_NOISE, "dac_floor_kappa_s": 5e-8}
+    total = math.sqrt(3.0e-8 ** 2 + 5e-8 ** 2 + 1.7e-7 ** 2)
+    durations = RingNoise(noise, seed=11).durations(PERIOD, 400_000)
+    assert kappa_from_walk(durations, 200) == pytest.approx(total, rel=0.1)
+
+
+def test_zero_floor_keeps_the_draws():
+    plain = RingNoise(TT_NOISE, seed=11).durations(PERIOD, 20_000)
+    zero = RingNoise({**TT_NOISE, "dac_floor_kappa_s": 0.0}, seed=11).durations(PERIOD, 20_000)
+    assert np.array_equal(plain, zero)
+    floored = RingNoise({**TT_NOISE, "dac_floor_kappa_s": 2e-8}, seed=11)
+    assert not np.array_equal(plain, floored.durations(PERIOD, 20_000))
+
+    # a floor alone turns the noise on, on the same draws as a ring walk of that kappa
+    alone = {"ring_kappa_s": 0.0, "dac_kappa_s": 0.0, "dac_corner_hz": 90e6}
+    assert np.array_equal(RingNoise({**alone, "dac_floor_kappa_s": 2e-8}).durations(PERIOD, 300),
+                          RingNoise({**alone, "ring_kappa_s": 2e-8}).durations(PERIOD, 300))
+    assert not np.all(RingNoise({**alone, "dac_floor_kappa_s": 2e-8}).durations(PERIOD, 300)
+                      == PERIOD)
+
+
+def test_floor_key_is_optional_and_checked():
+    assert params.check(noisy(TT_NOISE))["ring"]["noise"] == TT_NOISE
+    floored = {**TT_NOISE, "dac_floor_kappa_s": 3e-8}
+    assert params.check(noisy(floored))["ring"]["noise"] == floored
+    for value in (-1e-9, float("nan"), "3e-8", True, 2e-5):
+        with pytest.raises(ValueError, match="dac_floor_kappa_s"):
+            params.check(noisy({**TT_NOISE, "dac_floor_kappa_s": value}))
+    with pytest.raises(ValueError):
+        RingNoise({**TT_NOISE, "dac_floor_kappa_s": -1e-9})
+
+
 def test_cycle_by_cycle_draws_match_the_array():
     one, other = RingNoise(TT_NOISE), RingNoise(TT_NOISE)
     single = np.array([one.duration(PERIOD) for _ in range(5000)])
