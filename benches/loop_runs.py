@@ -69,9 +69,10 @@ def ring_noise(params):
 def noise_figures(noise):
     """The noise the model runs with, in ps per root ns and MHz."""
     per_root_ns = 1e12 / math.sqrt(1e9)
-    return {"model_ring_kappa_ps_rtns": noise["ring_kappa_s"] * per_root_ns,
-            "model_dac_kappa_ps_rtns":  noise["dac_kappa_s"] * per_root_ns,
-            "model_dac_corner_mhz":     noise["dac_corner_hz"] / 1e6}
+    return {"model_ring_kappa_ps_rtns":      noise["ring_kappa_s"] * per_root_ns,
+            "model_dac_kappa_ps_rtns":       noise["dac_kappa_s"] * per_root_ns,
+            "model_dac_floor_kappa_ps_rtns": noise.get("dac_floor_kappa_s", 0.0) * per_root_ns,
+            "model_dac_corner_mhz":          noise["dac_corner_hz"] / 1e6}
 
 
 # ----------------------------------------------------------------------------

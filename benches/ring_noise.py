@@ -118,11 +118,29 @@ def figure_of_merit(frequency, kappa, power, offset=OFFSET_HZ):
             - 10 * math.log10(power / 1e-3))
 
 
-def phase_noise_figures(ring_kappa, dac_kappa, current, vdd, vring, frequency=F0_HZ):
+def kappa_at_offset(ring_kappa, dac_parts, offset=OFFSET_HZ):
+    """kappa of white frequency noise with the spectrum's density at offset.
+
+    The ring's own noise is white; each DAC part (kappa, corner) is a
+    first-order low-pass, white where its corner is infinite:
+
+        K(df)^2 = K_r^2 + sum K_i^2 / (1 + (df / f_i)^2)
+    """
+    square = ring_kappa ** 2
+    for kappa, corner in dac_parts:
+        if not (kappa >= 0 and corner > 0):
+            raise NoiseError(f"a DAC noise part needs a kappa of zero or more and a positive "
+                             f"corner, not {kappa!r} and {corner!r}")
+        square += kappa ** 2 / (1 + (offset / corner) ** 2)
+    return math.sqrt(square)
+
+
+def phase_noise_figures(ring_kappa, dac_parts, current, vdd, vring, frequency=F0_HZ):
     """L(1 MHz) and figure of merit at the carrier, on the power that the ring takes.
 
-    The ring's power is the DAC's current from the supply; the core's, the
-    same current at vring, is given beside it.
+    dac_parts are the DAC's reference and floor as (kappa, corner) pairs,
+    taken at 1 MHz. The ring's power is the DAC's current from the supply;
+    the core's, the same current at vring, is given beside it.
     """
     if not (current > 0 and 0 < vring < vdd):
         raise NoiseError(f"ring power needs a positive current and 0 < vring < vdd, not "
@@ -131,7 +149,7 @@ def phase_noise_figures(ring_kappa, dac_kappa, current, vdd, vring, frequency=F0
     return {
         "ring_noise_f0_ghz":  frequency / 1e9,
         "ring_l1mhz_dbc":     phase_noise_dbc(frequency, ring_kappa),
-        "total_l1mhz_dbc":    phase_noise_dbc(frequency, math.hypot(ring_kappa, dac_kappa)),
+        "total_l1mhz_dbc":    phase_noise_dbc(frequency, kappa_at_offset(ring_kappa, dac_parts)),
         "ring_power_uw":      1e6 * supply,
         "ring_core_power_uw": 1e6 * current * vring,
         "ring_fom_db":        figure_of_merit(frequency, ring_kappa, supply),
@@ -914,7 +932,9 @@ def measure_noise(bench, ring_figures):
         "ring_noise_nodes": len(nodes),
         "ring_noise_code_ghz": frequency_ring / 1e9,
     }
-    figures.update(phase_noise_figures(ring_kappa, dac, current, bench.vdd, vring))
+    figures.update(phase_noise_figures(ring_kappa, [(dac, spectrum.corner),
+                                                    (floor, spectrum.floor_corner)],
+                                       current, bench.vdd, vring))
     record = {
         "ring_frequency_hz": frequency_ring, "period_s": period, "vring_v": vring,
         "vdd_v": bench.vdd, "tau_s": tau,
@@ -1341,7 +1361,9 @@ def document(result, command, revision):
             f"({figures['ring_core_power_uw']:.1f} µW in the core at vring). The DAC's κ is "
             f"{figures['dac_kappa_ps_rtns']:.2f} ps/√ns with a local exponent of frequency "
             f"against current of {figures['dac_kappa_exponent_local']:.3f} and a corner at "
-            f"{figures['dac_corner_mhz']:.0f} MHz, which the cross-check does not run."]),
+            f"{figures['dac_corner_mhz']:.0f} MHz, and its floor's "
+            f"{figures['dac_floor_kappa_ps_rtns']:.2f} ps/√ns "
+            f"({figures['dac_floor_pa_rthz']:.2f} pA/√Hz); the cross-check runs neither."]),
         ("3 Seeds and Numerical Jitter", "=", [
             f"The seeds are {seeds}, each written as `.option seed=N` before the header include. "
             f"The noiseless run's edges lie {result['numerical_rms_s'] * 1e15:.2f} fs rms about a "

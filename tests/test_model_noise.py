@@ -109,6 +109,14 @@ def test_floor_key_is_optional_and_checked():
         RingNoise({**TT_NOISE, "dac_floor_kappa_s": -1e-9})
 
 
+def test_model_figures_name_the_floor():
+    floored = loop_runs.noise_figures({**TT_NOISE, "dac_floor_kappa_s": 3e-8})
+    assert floored["model_dac_floor_kappa_ps_rtns"] == pytest.approx(0.9487, rel=1e-3)
+    assert floored["model_dac_kappa_ps_rtns"] == pytest.approx(5.376, rel=1e-3)
+    assert floored["model_ring_kappa_ps_rtns"] == pytest.approx(0.9487, rel=1e-3)
+    assert loop_runs.noise_figures(TT_NOISE)["model_dac_floor_kappa_ps_rtns"] == 0.0
+
+
 def test_cycle_by_cycle_draws_match_the_array():
     one, other = RingNoise(TT_NOISE), RingNoise(TT_NOISE)
     single = np.array([one.duration(PERIOD) for _ in range(5000)])

@@ -57,6 +57,11 @@ def test_table_and_plot_of_a_search(tmp_path):
     flat = " ".join(text.split())
     assert "largest amplitude met is 0.141 UIpp, short of the specification's 0.2 UIpp" in flat
     assert "The search took 31.0 CPU minutes" in text
+    assert "the DAC's 0.0949 ps/√ns below its corner and its floor's 0 ps/√ns" in flat
+    floored = record(rows)
+    floored["noise"]["dac_floor_kappa_s"] = 2e-8
+    text = plot_jtol.document(plot_jtol.load(write(tmp_path / "floor.json", floored)), "a.png", "x")
+    assert "its floor's 0.632 ps/√ns" in " ".join(text.split())
     png = tmp_path / "jtol.png"
     plot_jtol.plot(loaded, png, "title")
     assert 0 < png.stat().st_size < 100_000

@@ -199,9 +199,36 @@ def test_phase_noise_and_figure_of_merit():
         ring_noise.figure_of_merit(4e9, 3.0e-8, 0.0)
 
 
+WHITE_DAC = [(1.5081e-7, math.inf)]
+
+
+def test_dac_noise_at_one_megahertz():
+    # a reference past its corner counts by 1 / (1 + (1 MHz / f_c)^2), a white floor whole
+    assert ring_noise.kappa_at_offset(3e-8, []) == 3e-8
+    assert ring_noise.kappa_at_offset(0.0, [(1e-7, 1e6)]) == pytest.approx(1e-7 / math.sqrt(2))
+    assert ring_noise.kappa_at_offset(0.0, [(1e-7, 250e3)]) == pytest.approx(1e-7 / math.sqrt(17))
+    assert ring_noise.kappa_at_offset(3e-8, [(1e-7, 250e3), (4e-8, math.inf)]) == \
+        pytest.approx(math.sqrt(3e-8 ** 2 + 1e-7 ** 2 / 17 + 4e-8 ** 2))
+    assert ring_noise.kappa_at_offset(0.0, [(4e-8, 2e6)], offset=4e6) == \
+        pytest.approx(4e-8 / math.sqrt(5))
+    for part in ((-1e-8, 1e6), (1e-8, 0.0), (1e-8, float("nan"))):
+        with pytest.raises(NoiseError):
+            ring_noise.kappa_at_offset(3e-8, [part])
+
+    # the figure takes both parts at 1 MHz
+    figures = ring_noise.phase_noise_figures(3e-8, [(1e-7, 250e3), (4e-8, math.inf)], 1e-4,
+                                             0.7, 0.3)
+    assert figures["total_l1mhz_dbc"] == pytest.approx(ring_noise.phase_noise_dbc(
+        4e9, math.sqrt(3e-8 ** 2 + 1e-7 ** 2 / 17 + 4e-8 ** 2)))
+    louder = ring_noise.phase_noise_figures(3e-8, [(1e-7, 250e3), (8e-8, math.inf)], 1e-4,
+                                            0.7, 0.3)
+    assert louder["total_l1mhz_dbc"] > figures["total_l1mhz_dbc"] + 2.0
+    assert louder["ring_fom_db"] == figures["ring_fom_db"]
+
+
 def test_figures_at_four_gigahertz_on_the_supply_power():
     # the tt noise record: 5.477e-8 sqrt(s) at 3.662 GHz, 105.392 uA at 0.2825 V from 0.7 V
-    figures = ring_noise.phase_noise_figures(5.477e-8, 1.5081e-7, 105.392e-6, 0.7, 0.28246)
+    figures = ring_noise.phase_noise_figures(5.477e-8, WHITE_DAC, 105.392e-6, 0.7, 0.28246)
     assert figures["ring_noise_f0_ghz"] == 4.0
     assert figures["ring_l1mhz_dbc"] == pytest.approx(-73.19, abs=0.01)
     assert figures["ring_power_uw"] == pytest.approx(73.77, abs=0.01)
@@ -211,14 +238,14 @@ def test_figures_at_four_gigahertz_on_the_supply_power():
         ring_noise.phase_noise_dbc(4e9, math.hypot(5.477e-8, 1.5081e-7)))
 
     # carrier moves L alone
-    half = ring_noise.phase_noise_figures(5.477e-8, 1.5081e-7, 105.392e-6, 0.7, 0.28246, 2e9)
+    half = ring_noise.phase_noise_figures(5.477e-8, WHITE_DAC, 105.392e-6, 0.7, 0.28246, 2e9)
     assert figures["ring_l1mhz_dbc"] - half["ring_l1mhz_dbc"] == pytest.approx(6.0206, abs=1e-4)
     assert half["ring_fom_db"] == pytest.approx(figures["ring_fom_db"])
 
     # supply power sets the figure of merit
-    double = ring_noise.phase_noise_figures(5.477e-8, 1.5081e-7, 2 * 105.392e-6, 0.7, 0.28246)
+    double = ring_noise.phase_noise_figures(5.477e-8, WHITE_DAC, 2 * 105.392e-6, 0.7, 0.28246)
     assert figures["ring_fom_db"] - double["ring_fom_db"] == pytest.approx(3.0103, abs=1e-4)
-    lower = ring_noise.phase_noise_figures(5.477e-8, 1.5081e-7, 105.392e-6, 0.7, 0.14)
+    lower = ring_noise.phase_noise_figures(5.477e-8, WHITE_DAC, 105.392e-6, 0.7, 0.14)
     assert lower["ring_fom_db"] == figures["ring_fom_db"]
     assert lower["ring_core_power_uw"] == pytest.approx(figures["ring_core_power_uw"] / 2.0176,
                                                         rel=1e-3)
@@ -228,7 +255,7 @@ def test_figures_need_a_current_and_vring_below_the_supply():
     for current, vdd, vring in ((0.0, 0.7, 0.28), (-1e-4, 0.7, 0.28), (1e-4, 0.7, 0.7),
                                 (1e-4, 0.7, 0.0), (1e-4, 0.28, 0.7)):
         with pytest.raises(NoiseError):
-            ring_noise.phase_noise_figures(3e-8, 1e-7, current, vdd, vring)
+            ring_noise.phase_noise_figures(3e-8, [(1e-7, 80e6)], current, vdd, vring)
 
 
 def test_ring_figures_missing_or_garbled_fail():
@@ -769,7 +796,8 @@ def cross_result():
                "ring_kappa_vring_share_pct": 27.0,
                "ring_noise_f0_ghz": 4.0, "ring_l1mhz_dbc": -73.19, "ring_fom_db": 156.55,
                "ring_power_uw": 73.77, "ring_core_power_uw": 29.77, "dac_kappa_ps_rtns": 5.9,
-               "dac_kappa_exponent_local": 1.0, "dac_corner_mhz": 82.0}
+               "dac_kappa_exponent_local": 1.0, "dac_corner_mhz": 82.0,
+               "dac_floor_kappa_ps_rtns": 0.95, "dac_floor_pa_rthz": 5.56}
     return {"measured_s": 6e-8, "measured_error": 0.105, "per_seed_s": [5.5e-8, 6.5e-8],
             "predicted_held_s": 6.1e-8, "predicted_stationary_s": 6.2e-8,
             "cyclostationary_s": 5.5e-8, "stages_s": 5.6e-8, "ratio": 0.98,
@@ -792,5 +820,6 @@ def test_document_names_its_run_and_its_memory():
     assert "standard error of their κ is 10.5 %" in flat
     assert "The devices on vring give 27 % of κ²" in flat
     assert "κ would be 1.77 ps/√ns" in flat
+    assert "corner at 82 MHz, and its floor's 0.95 ps/√ns (5.56 pA/√Hz)" in flat
     with pytest.raises(KeyError):
         ring_noise.document({**cross_result(), "figures": {}}, "make ring-noise", "abc1234")
