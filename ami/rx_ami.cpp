@@ -296,20 +296,25 @@ private:
 // Ring noise
 // ----------------------------------------------------------------------------
 // Each clk1g cycle, whose noiseless duration P is four ring periods at the
-// ring's present rate, takes the ring's own walk w[k] of sigma
-// ring_kappa sqrt(P) and the DAC's fractional frequency deviation y[k], a
+// ring's present rate, takes a white walk w[k] of sigma walk_kappa sqrt(P)
+// and the DAC's fractional frequency deviation y[k], a
 // first-order low-pass of corner f_c started from its stationary spread:
 //   y[k] = a y[k-1] + sqrt(1 - a^2) sigma_y d[k],  a = exp(-2 pi f_c P)
 //   sigma_y^2 = S_y pi f_c / 2,  S_y = 2 dac_kappa^2
 // The cycle then lasts P / (1 + y[k]) + w[k], spread evenly over its
-// sixteen ticks. Over times long against 1 / (2 pi f_c) the edge-time
-// variance grows as (ring_kappa^2 + dac_kappa^2) tau. Holding y over a cycle
+// sixteen ticks. The white walk holds the ring's own noise and the DAC's
+// floor, white frequency noise past the reference's corner:
+//   walk_kappa^2 = ring_kappa^2 + dac_floor_kappa^2
+// Over times long against 1 / (2 pi f_c) the edge-time variance grows as
+// (walk_kappa^2 + dac_kappa^2) tau. Holding y over a cycle
 // makes the DAC's share pi f_c P (1 + a) / (1 - a) dac_kappa^2, 2.7 % above
 // dac_kappa^2 at 90 MHz and 1 ns.
 
 struct NoiseSettings {
-    double        ring_kappa = 0, dac_kappa = 0, dac_corner = 0;
+    double        ring_kappa = 0, dac_kappa = 0, dac_corner = 0, dac_floor_kappa = 0;
     std::uint64_t seed = 0;
+
+    double walk_kappa() const { return std::hypot(ring_kappa, dac_floor_kappa); }
 };
 
 class RingNoise {
@@ -318,7 +323,7 @@ public:
 
     explicit RingNoise(const NoiseSettings &settings)
         : settings_(settings), random_(settings.seed),
-          on_(settings.ring_kappa > 0 || settings.dac_kappa > 0)
+          walk_kappa_(settings.walk_kappa()), on_(walk_kappa_ > 0 || settings.dac_kappa > 0)
     {
         double density = 2 * settings.dac_kappa * settings.dac_kappa;
         sigma_y_ = std::sqrt(density * PI * settings.dac_corner / 2);
@@ -337,7 +342,7 @@ public:
         deviation_ = started_ ? a * deviation_ + std::sqrt(1 - a * a) * sigma_y_ * dac : sigma_y_ * dac;
         started_ = true;
         stretch_ = 1 / (1 + deviation_);
-        walk_ = settings_.ring_kappa * std::sqrt(duration) * ring / BITS_PER_CYCLE;
+        walk_ = walk_kappa_ * std::sqrt(duration) * ring / BITS_PER_CYCLE;
     }
 
 private:
@@ -354,6 +359,7 @@ private:
 
     NoiseSettings   settings_;
     std::mt19937_64 random_;
+    double          walk_kappa_ = 0;
     bool            on_ = false, started_ = false;
     double          sigma_y_ = 0, deviation_ = 0, stretch_ = 1, walk_ = 0;
 };
@@ -578,11 +584,14 @@ LoopSettings loop_settings(const Node &root)
 
 // A parameter file without the ring noise's four parameters runs noiseless,
 // and AMI_Init's message says so. A file with some of them must hold all.
+// dac_floor_kappa may be left out, as files written before the DAC's floor
+// was measured have none; alone it needs the four.
 const char *const NOISE_NAMES[] = {"ring_kappa", "dac_kappa", "dac_corner", "noise_seed"};
+const char *const FLOOR_NAME    = "dac_floor_kappa";
 
 bool has_noise(const Node &root)
 {
-    int found = 0;
+    int found = find(root, FLOOR_NAME) ? 1 : 0;
     for (const char *name : NOISE_NAMES)
         found += find(root, name) ? 1 : 0;
     if (found == 0)
@@ -609,13 +618,14 @@ NoiseSettings noise_settings(const Node &root, double unit)
     noise.ring_kappa = not_negative(root, "ring_kappa");
     noise.dac_kappa  = not_negative(root, "dac_kappa");
     noise.dac_corner = not_negative(root, "dac_corner");
+    noise.dac_floor_kappa = find(root, FLOOR_NAME) ? not_negative(root, FLOOR_NAME) : 0;
     noise.seed       = static_cast<std::uint64_t>(integer(root, "", "noise_seed", 0, SEED_MAX));
     if (noise.dac_kappa > 0 && !(noise.dac_corner > 0))
         throw ParameterError("parameter dac_corner must be positive where dac_kappa is not zero");
 
     // Each cycle's stretch must stay far from zero, or a tick could run backwards.
     double cycle = BITS_PER_CYCLE * unit;
-    double walk = noise.ring_kappa / std::sqrt(cycle);
+    double walk = noise.walk_kappa() / std::sqrt(cycle);
     double deviation = noise.dac_kappa * std::sqrt(PI * noise.dac_corner);
     if (!(walk <= NOISE_LIMIT && deviation <= NOISE_LIMIT))
         throw ParameterError("ring noise of " + shown(walk) + " and DAC noise of " + shown(deviation) +
@@ -625,10 +635,11 @@ NoiseSettings noise_settings(const Node &root, double unit)
 
 std::string noise_text(const NoiseSettings &noise)
 {
-    if (!(noise.ring_kappa > 0 || noise.dac_kappa > 0))
+    if (!(noise.walk_kappa() > 0 || noise.dac_kappa > 0))
         return "noiseless ring";
     return "ring noise of " + shown(noise.ring_kappa) + " sqrt(s), DAC noise of " + shown(noise.dac_kappa) +
-           " sqrt(s) below " + shown(noise.dac_corner) + " Hz, seed " + std::to_string(noise.seed);
+           " sqrt(s) below " + shown(noise.dac_corner) + " Hz and a DAC floor of " +
+           shown(noise.dac_floor_kappa) + " sqrt(s), seed " + std::to_string(noise.seed);
 }
 
 }  // namespace

@@ -49,7 +49,10 @@ NOISE = {
     "ring_kappa": ("ring_kappa_s", "ring's own white frequency noise as timing walk kappa, sqrt(s)"),
     "dac_kappa":  ("dac_kappa_s", "DAC's low-pass frequency noise as long-term timing walk kappa, sqrt(s)"),
     "dac_corner": ("dac_corner_hz", "corner of the DAC's first-order low-pass frequency noise, Hz"),
+    "dac_floor_kappa": ("dac_floor_kappa_s", "DAC's floor, white frequency noise past its corner, "
+                        "as timing walk kappa, sqrt(s)"),
 }
+FLOOR = "dac_floor_kappa"   # sets from blocks runs before the floor was fitted have none
 
 
 class FitError(ValueError):
@@ -279,12 +282,20 @@ def field(params, path):
 
 
 def ring_noise(params):
-    """ring_kappa, dac_kappa (sqrt(s)) and dac_corner (Hz) from ring.noise, zeros where there is none."""
+    """ring_kappa, dac_kappa, dac_floor_kappa (sqrt(s)) and dac_corner (Hz) from ring.noise.
+
+    All are zero where there is no noise entry, and the floor is zero where
+    the entry has none.
+    """
     if "noise" not in params["ring"]:
         return {name: 0.0 for name in NOISE}
+    noise = params["ring"]["noise"]
     values = {}
     for name, (key, _) in NOISE.items():
         path = f"ring.noise.{key}"
+        if name == FLOOR and isinstance(noise, dict) and key not in noise:
+            values[name] = 0.0
+            continue
         value = field(params, path)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
             raise FitError(f"params: {path} is not a finite number: {value!r}")

@@ -780,10 +780,11 @@ corners in IBIS's typ, min and max columns, and names the `.ami` file and the li
 trained code by default) and the corner's parameters: each code's CTLE as a gain with 6 poles
 and up to 6 zeros fitted to the measured front end, the slicers' sampling delay, the ring's DAC
 step and time constant, the loop's gears and the unit interval. It also carries the ring's
-noise as the blocks bench measured it at each corner (ring_kappa and dac_kappa in √s,
-dac_corner in Hz) and a noise seed, so that GetWave adds the ring's own walk and the DAC's
-low-pass walk in every clk1g cycle, the same seed giving the same clock times. Zero kappas give
-a noiseless ring.
+noise as the blocks bench measured it at each corner (ring_kappa, dac_kappa and
+dac_floor_kappa in √s, dac_corner in Hz) and a noise seed, so that GetWave adds the ring's own
+walk, the DAC's low-pass walk and the DAC's white floor in every clk1g cycle, the same seed
+giving the same clock times. The floor adds to the ring's own walk in quadrature; a file without
+dac_floor_kappa runs with none. Zero kappas give a noiseless ring.
 
 AMI_Init applies the CTLE at the chosen code to the channel's impulse response.
 AMI_GetWave applies the same CTLE to a waveform, runs the bang-bang phase loop with the logic's

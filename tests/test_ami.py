@@ -4,6 +4,7 @@
 
 import copy
 import ctypes
+import re
 import shutil
 import subprocess
 import sys
@@ -374,6 +375,44 @@ def test_open_loop_walk_adds_both_terms(raw):
         np.hypot(RING_KAPPA, DAC_KAPPA * np.sqrt(np.pi * DAC_CORNER * CYCLE)), rel=0.1)
 
 
+def test_open_loop_walk_takes_the_dac_floor(raw):
+    floor = 4.0e-8
+    ticks, message = open_walk(raw, 16 * 32768, dac_kappa=0, dac_floor_kappa=floor)
+    assert "a DAC floor of 4e-08 sqrt(s)" in message
+    for cycles in (1, 16, 64):
+        assert walk_kappa(ticks, cycles) == pytest.approx(np.hypot(RING_KAPPA, floor), rel=0.1)
+
+    # the same draws: the floor raises the ring's walk by hypot over its own, at every tick
+    plain, _ = open_walk(raw, 16 * 4096, dac_kappa=0)
+    raised, _ = open_walk(raw, 16 * 4096, dac_kappa=0, dac_floor_kappa=floor)
+    size = min(plain.size, raised.size)
+    plain_error = plain[:size] - plain[0] - np.arange(size) * UNIT
+    raised_error = raised[:size] - raised[0] - np.arange(size) * UNIT
+    assert raised_error == pytest.approx(plain_error * np.hypot(RING_KAPPA, floor) / RING_KAPPA,
+                                         rel=1e-6, abs=1e-18)
+
+    # alone, the floor walks as the ring would at its kappa
+    alone, _ = open_walk(raw, 16 * 4096, ring_kappa=0, dac_kappa=0, dac_floor_kappa=RING_KAPPA)
+    assert np.array_equal(alone, plain)
+
+
+def test_zero_floor_or_none_gives_the_same_clock_times(raw):
+    interval = UNIT / 16
+    impulse, _ = unit_impulse(interval, 64)
+    wave = alternating(1500, UNIT * (1 + 1e-4), interval)
+    with_floor = parameter_text("ring_noise.ami", ctle_peak=5, clock_start=0.2)
+    without = with_floor.replace("(dac_floor_kappa 0.0)", "")
+    assert "dac_floor_kappa" in with_floor and "dac_floor_kappa" not in without
+    runs = []
+    for text in (with_floor, without):
+        status, message, _, memory = raw.init(text, impulse, interval)
+        assert status == 1, message
+        assert "a DAC floor of 0 sqrt(s)" in message
+        runs.append(raw.getwave(memory, wave, 16, 1000)[1])
+        raw.lib.AMI_Close(memory)
+    assert np.array_equal(runs[0], runs[1])
+
+
 def test_zero_kappas_give_the_noiseless_clock_times(raw):
     recorded = np.loadtxt(CASES / "noiseless_clock_times.txt")
     interval = UNIT / 16
@@ -426,12 +465,25 @@ def test_raw_init_fails_on_garbled_noise_parameter(raw):
         ("(dac_corner 90000000.0)", "", "parameter dac_corner is missing"),
         ("(ring_kappa 3e-08)", "(ring_kappa 3e-05)", "exceed the model's 0.05"),
         ("(dac_kappa 1.7e-07)", "(dac_kappa 3e-06)", "exceed the model's 0.05"),
+        ("(dac_floor_kappa 0.0)", "(dac_floor_kappa -1e-08)", "dac_floor_kappa must not be negative"),
+        ("(dac_floor_kappa 0.0)", "(dac_floor_kappa nan)", "dac_floor_kappa is not a number: 'nan'"),
+        ("(dac_floor_kappa 0.0)", "(dac_floor_kappa 3e-05)", "exceed the model's 0.05"),
     ]
     for old, new, expected in cases:
         assert old in text
         status, message, _, memory = raw.init(text.replace(old, new, 1), impulse, UNIT / 64)
         raw.lib.AMI_Close(memory)
         assert status == 0 and expected in message, message
+
+
+def test_raw_init_needs_the_noise_parameters_beside_a_floor(raw):
+    impulse, _ = unit_impulse(UNIT / 64, 64)
+    text = parameter_text("ring_noise.ami")
+    for name in ("ring_kappa", "dac_kappa", "dac_corner"):
+        text = re.sub(rf"\({name} [^)]*\)", "", text)
+    status, message, _, memory = raw.init(text, impulse, UNIT / 64)
+    raw.lib.AMI_Close(memory)
+    assert status == 0 and "parameter ring_kappa is missing" in message, message
 
 
 def test_python_fails_on_garbled_noise_parameter(package):
@@ -573,35 +625,39 @@ def test_corner_files_load_in_pyibis_ami(library, tmp_path):
         assert np.sum(model.initOut) * UNIT / 64 == pytest.approx(gain, rel=1e-4)
 
 
-def with_noise(each, ring_kappa, dac_kappa, dac_corner):
+def with_noise(each, ring_kappa, dac_kappa, dac_corner, dac_floor_kappa=None):
     each = copy.deepcopy(each)
     each["ring"]["noise"] = {"ring_kappa_s": ring_kappa, "dac_kappa_s": dac_kappa, "dac_corner_hz": dac_corner}
+    if dac_floor_kappa is not None:
+        each["ring"]["noise"]["dac_floor_kappa_s"] = dac_floor_kappa
     return each
 
 
 def test_corner_files_carry_the_ring_noise(library, tmp_path):
-    figures = [(3.0e-8, 1.7e-7, 90e6), (4.0e-8, 2.2e-7, 70e6), (2.5e-8, 1.4e-7, 110e6)]
+    figures = [(3.0e-8, 1.7e-7, 90e6, 3.0e-8), (4.0e-8, 2.2e-7, 70e6, 3.5e-8), (2.5e-8, 1.4e-7, 110e6, 2.8e-8)]
     sets = [with_noise(each, *noise) for each, noise in zip(three_corners(), figures)]
     ami_model.write(tmp_path, sets, 5, ["test set"], poles=2)
     shutil.copyfile(library, tmp_path / ami_model.LIBRARY)
     _, configurator, path = ami_eye.load(tmp_path / "rx.ibs")
-    for corner, (ring_kappa, dac_kappa, dac_corner) in zip(("typ", "min", "max"), figures):
+    for corner, (ring_kappa, dac_kappa, dac_corner, floor) in zip(("typ", "min", "max"), figures):
         configurator.sim_corner = corner
         values = configurator.input_ami_params
         assert values["ring_kappa"] == pytest.approx(ring_kappa, rel=1e-9)
         assert values["dac_kappa"] == pytest.approx(dac_kappa, rel=1e-9)
         assert values["dac_corner"] == pytest.approx(dac_corner, rel=1e-9)
+        assert values["dac_floor_kappa"] == pytest.approx(floor, rel=1e-9)
         assert values["noise_seed"] == ami_model.NOISE_SEED
 
         impulse, _ = unit_impulse(UNIT / 64)
         model = ami_eye.initialise(path, configurator, impulse, UNIT / 64, UNIT, {})
         assert f"ring noise of {ring_kappa:.6g} sqrt(s), DAC noise of {dac_kappa:.6g}".encode() in model.msg
+        assert f"a DAC floor of {floor:.6g} sqrt(s)".encode() in model.msg
 
 
 def test_corner_files_without_noise_write_zeros(library, tmp_path):
     ami_model.write(tmp_path, [params.synthetic()], 5, ["test set"], poles=2)
     text = (tmp_path / "rx.ami").read_text()
-    for name in ("ring_kappa", "dac_kappa", "dac_corner"):
+    for name in ("ring_kappa", "dac_kappa", "dac_corner", "dac_floor_kappa"):
         assert f"({name:<16} (Usage In) (Type Float) (Value 0)" in text
     shutil.copyfile(library, tmp_path / ami_model.LIBRARY)
     _, configurator, path = ami_eye.load(tmp_path / "rx.ibs")
@@ -619,6 +675,8 @@ def test_corner_files_fail_on_garbled_noise():
         (with_noise(synthetic, "3e-8", 1.7e-7, 90e6), "ring.noise.ring_kappa_s is not a finite number"),
         (with_noise(synthetic, 3e-8, True, 90e6), "ring.noise.dac_kappa_s is not a finite number"),
         (with_noise(synthetic, 3e-8, 1.7e-7, 0), "dac_corner_hz must be positive"),
+        (with_noise(synthetic, 3e-8, 1.7e-7, 90e6, -1e-8), "ring.noise.dac_floor_kappa_s must not be negative"),
+        (with_noise(synthetic, 3e-8, 1.7e-7, 90e6, "1e-8"), "ring.noise.dac_floor_kappa_s is not a finite number"),
     ]
     missing = with_noise(synthetic, 3e-8, 1.7e-7, 90e6)
     del missing["ring"]["noise"]["dac_corner_hz"]
@@ -696,7 +754,7 @@ def test_noise_taken_from_blocks_sets_by_corner():
     ami_model.take_noise(quiet, noisy)
     for each, (ring_kappa, dac_kappa, dac_corner) in zip(quiet, figures):
         assert ami_model.ring_noise(each) == {"ring_kappa": ring_kappa, "dac_kappa": dac_kappa,
-                                              "dac_corner": dac_corner}
+                                              "dac_corner": dac_corner, "dac_floor_kappa": 0.0}
 
 
 def test_noise_from_blocks_sets_fails_on_mismatch():

@@ -1,5 +1,6 @@
 | Typed-in AMI parameters for tests/test_ami.py: pole_zero.ami with the
-| ring noise at the plan's tt figures (3.0e-8 and 1.7e-7 sqrt(s), 90 MHz).
+| ring noise at the plan's tt figures (3.0e-8 and 1.7e-7 sqrt(s), 90 MHz)
+| and no DAC floor.
 (rx_test
  (Reserved_Parameters
   (AMI_Version          (Usage Info) (Type String)  (Value "7.1"))
@@ -22,6 +23,7 @@
   (ring_kappa      (Usage In) (Type Float)   (Value 3e-8))
   (dac_kappa       (Usage In) (Type Float)   (Value 1.7e-7))
   (dac_corner      (Usage In) (Type Float)   (Value 9e7))
+  (dac_floor_kappa (Usage In) (Type Float)   (Value 0))
   (noise_seed      (Usage In) (Type Integer) (Range 1 0 2147483647))
   (ctle
    (code_0
