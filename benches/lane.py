@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -84,14 +85,24 @@ NOISE_HOLD = ring_noise.RANDOM_STEP
 SLICE = "xrx."          # the blocks run's clocking instance xck sits in the slice
 
 
+def low_pass_source(name, sigma, corner, node):
+    """A held trrandom current into node through a first-order low-pass of 1 ohm and a capacitor."""
+    return [f"i{name} 0 {name} dc 0 trrandom(2 {NOISE_HOLD:.3e} 0 {sigma:.6e} 0)",
+            f"r{name} {name} 0 1",
+            f"c{name} {name} 0 {1 / (2 * np.pi * corner):.6e}",
+            f"g{name} 0 {node} {name} 0 1"]
+
+
 def noise_lines(record, seed, prefix=SLICE):
     """Seeded trrandom sources of a blocks run's measured noise in the slice's clocking block.
 
     Each ring node takes a white current of its cycle-averaged device noise,
     the part of devices that return to ground from ground and the part of
-    devices whose sources sit on vring from vring. The DAC's white output
-    noise reaches vring through a first-order low-pass at its measured
-    corner, made in the bench by 1 ohm and a capacitor.
+    devices whose sources sit on vring from vring. The DAC's filtered
+    reference reaches vring through a first-order low-pass at its measured
+    corner, and its floor goes straight into vring, or through a low-pass
+    of its own where its corner lies within the .noise sweep. A zero floor
+    gives no source.
     """
     try:
         nodes = [prefix + node for node in record["nodes"]]
@@ -101,23 +112,28 @@ def noise_lines(record, seed, prefix=SLICE):
                   for node in record["nodes"]}
         white = float(record["dac_white_a2_per_hz"])
         corner = float(record["dac_corner_hz"])
+        floor = float(record["dac_floor_a2_per_hz"])
+        floor_corner = record["dac_floor_corner_hz"]
+        floor_corner = math.inf if floor_corner is None else float(floor_corner)
     except (KeyError, TypeError, ValueError) as error:
         raise LaneError(f"the noise record lacks an entry: {error}") from error
     densities = [*ground.values(), *supply.values()]
     if not nodes or not all(value >= 0 for value in densities) or not sum(densities) > 0 \
-            or not white > 0 or not corner > 0:
-        raise LaneError("the noise record needs ring nodes and positive densities and corner")
+            or not white > 0 or not corner > 0 or not floor >= 0 or not floor_corner > 0:
+        raise LaneError("the noise record needs ring nodes and positive densities and corners")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise LaneError(f"the noise seed must be a positive whole number, not {seed!r}")
-    sigma = np.sqrt(white / (2 * NOISE_HOLD))
-    return [f".option seed={seed}",
-            *ring_noise.noise_sources(nodes, ground),
-            *ring_noise.noise_sources(nodes, supply, source=prefix + ring_noise.VRING,
-                                      name="inoise_vring"),
-            f"idac_noise 0 dac_noise dc 0 trrandom(2 {NOISE_HOLD:.3e} 0 {sigma:.6e} 0)",
-            "rdac_noise dac_noise 0 1",
-            f"cdac_noise dac_noise 0 {1 / (2 * np.pi * corner):.6e}",
-            f"gdac_noise 0 {prefix}xck.vring dac_noise 0 1"]
+    vring = prefix + ring_noise.VRING
+    lines = [f".option seed={seed}",
+             *ring_noise.noise_sources(nodes, ground),
+             *ring_noise.noise_sources(nodes, supply, source=vring, name="inoise_vring"),
+             *low_pass_source("dac_noise", np.sqrt(white / (2 * NOISE_HOLD)), corner, vring)]
+    floor_sigma = np.sqrt(floor / (2 * NOISE_HOLD))
+    if floor > 0 and math.isfinite(floor_corner):
+        lines += low_pass_source("dac_floor", floor_sigma, floor_corner, vring)
+    elif floor > 0:
+        lines.append(f"idac_floor 0 {vring} dc 0 trrandom(2 {NOISE_HOLD:.3e} 0 {floor_sigma:.6e} 0)")
+    return lines
 
 
 def model_phase_error(params, band, fine, seed, cycles, start_ui):

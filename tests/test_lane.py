@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -165,7 +166,8 @@ def noise_record():
     return {"nodes": ["xck.p1", "xck.n1"],
             "ground_densities_a2_per_hz": {"xck.p1": 4.0e-23, "xck.n1": 1.0e-23},
             "vring_densities_a2_per_hz": {"xck.p1": 9.0e-24, "xck.n1": 0.0},
-            "dac_white_a2_per_hz": 8.0e-22, "dac_corner_hz": 80e6}
+            "dac_white_a2_per_hz": 8.0e-22, "dac_corner_hz": 80e6,
+            "dac_floor_a2_per_hz": 3.1e-23, "dac_floor_corner_hz": None}
 
 
 def source_sigma(line):
@@ -189,6 +191,48 @@ def test_noise_lines_sizes_and_nodes():
     capacitor = next(line for line in lines if line.startswith("cdac_noise")).split()
     assert 1 / (2 * np.pi * 1.0 * float(capacitor[3])) == pytest.approx(80e6, rel=1e-5)
     assert next(line for line in lines if line.startswith("gdac_noise")).split()[2] == "xrx.xck.vring"
+    floor = next(line for line in lines if line.startswith("idac_floor"))
+    assert floor.split()[1:3] == ["0", "xrx.xck.vring"]
+    assert 2 * source_sigma(floor) ** 2 * hold == pytest.approx(3.1e-23, rel=1e-5)
+
+
+def test_noise_lines_floor_with_a_corner_or_none():
+    record = dict(noise_record(), dac_floor_corner_hz=3e9)
+    lines = lane.noise_lines(record, 2)
+    source = next(line for line in lines if line.startswith("idac_floor"))
+    assert source.split()[1:3] == ["0", "dac_floor"]
+    assert 2 * source_sigma(source) ** 2 * lane.NOISE_HOLD == pytest.approx(3.1e-23, rel=1e-5)
+    capacitor = next(line for line in lines if line.startswith("cdac_floor")).split()
+    assert 1 / (2 * np.pi * float(capacitor[3])) == pytest.approx(3e9, rel=1e-5)
+    assert next(line for line in lines if line.startswith("gdac_floor")).split()[1:5] == \
+        ["0", "xrx.xck.vring", "dac_floor", "0"]
+    quiet = lane.noise_lines(dict(noise_record(), dac_floor_a2_per_hz=0.0), 2)
+    assert not any("dac_floor" in line for line in quiet)
+    assert len(quiet) == len(lane.noise_lines(noise_record(), 2)) - 1
+
+
+def floor_run(folder, seed, density=3.1e-23, stop=100e-9):
+    """Current of the floor's source from noise_lines through 1 ohm, on the hold's middles."""
+    lines = lane.noise_lines(dict(noise_record(), dac_floor_a2_per_hz=density), seed)
+    floor = next(line for line in lines if line.startswith("idac_floor"))
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "floor.sp"
+    deck.write_text("\n".join(["* floor source", lines[0], floor, "rload xrx.xck.vring 0 1",
+                               f".tran 1p {stop:.3e} 0 1p", ".control", "run",
+                               "wrdata floor.dat v(xrx.xck.vring)", ".endc", ".end"]) + "\n")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, check=True, capture_output=True)
+    table = np.loadtxt(folder / "floor.dat")
+    middles = (np.arange(int(stop / lane.NOISE_HOLD) - 1) + 0.5) * lane.NOISE_HOLD
+    return np.interp(middles, table[:, 0], table[:, 1])
+
+
+def test_floor_source_density_and_seed_in_ngspice(tmp_path):
+    # a held gaussian of sigma and hold h has a one-sided density of 2 sigma^2 h
+    held = floor_run(tmp_path / "first", 3)
+    assert 2 * np.var(held) * lane.NOISE_HOLD == pytest.approx(3.1e-23, rel=0.1)
+    assert abs(np.corrcoef(held[1:], held[:-1])[0, 1]) < 0.05
+    assert np.array_equal(held, floor_run(tmp_path / "again", 3))
+    assert not np.allclose(held, floor_run(tmp_path / "other", 4))
 
 
 @pytest.mark.parametrize("change", [
@@ -199,6 +243,12 @@ def test_noise_lines_sizes_and_nodes():
     lambda record: record.update(dac_white_a2_per_hz=-1.0),
     lambda record: record.update(nodes=[]),
     lambda record: record.update(dac_corner_hz="fast"),
+    lambda record: record.pop("dac_floor_a2_per_hz"),
+    lambda record: record.pop("dac_floor_corner_hz"),
+    lambda record: record.update(dac_floor_a2_per_hz=-1e-24),
+    lambda record: record.update(dac_floor_a2_per_hz=float("nan")),
+    lambda record: record.update(dac_floor_corner_hz=0.0),
+    lambda record: record.update(dac_floor_corner_hz="white"),
 ])
 def test_noise_lines_fail_on_garbled_record(change):
     record = noise_record()
