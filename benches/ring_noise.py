@@ -36,7 +36,7 @@ SLOW_TAUS = 5                   # vring windows and the walk's memory, in slow t
 # DAC
 DAC_SWEEP = "dec 10 1e3 1e10"
 FLAT_SLOPE = 0.2                # log-log slope of power density that still counts as white
-FLOOR_SHARE = 0.5               # share of the spectrum past the reference's corner that shows a floor
+FLOOR_SHARE = 0.5               # share of the fit that each DAC part must reach somewhere
 FIT_ERROR = 0.25                # largest |ln(fit / measured)| of the DAC fit, about 1.1 dB
 CORNER_STARTS = (-1.0, 0.0, 1.0)    # fit starts about the 3 dB point, in ln(f)
 FLOOR_STARTS = (0.0, 1.0, 30.0)     # fit starts of (top / f_w)^2
@@ -359,6 +359,7 @@ def reference_and_floor(frequency, power):
     high = np.array([logs_p[0] + math.log(2), top, logs_p[0] + math.log(2),
                      math.exp(2 * (top - logs_f[0]))])
 
+    # two terms: no floor; three: a white floor
     def residual(x):
         x = np.concatenate([x, [-np.inf, 0.0][len(x) - 2:]])
         total = np.exp(x[0]) / (1 + np.exp(2 * (logs_f - x[1]))) \

@@ -612,14 +612,19 @@ by `make wire-load-study` (schematic), and its failures.
 ngspice's transients are noiseless, so the blocks bench measures the ring's noise apart. A
 .noise run of `ring_dac` alone, with the ring's supply node held at its operating voltage, gives
 the DAC's output current noise, which the ring's frequency against current turns into frequency
-noise. The exponent of that curve comes from two loaded runs at fine ±16 about the noise code,
+noise. That spectrum is fitted as the sum of the filtered reference, a first-order low-pass with
+its plateau and corner, and the output legs' floor, white to the top of the sweep unless its own
+corner lies within it. The DAC's κ and corner are the reference's; the floor, which no loop can
+follow, is given as a κ and a density of its own. The exponent of that curve comes from two loaded runs at fine ±16 about the noise code,
 each with the DAC's current at its own vring. The ring's own κ comes from its impulse
 sensitivity, read from the edge shifts of charges injected at 16 instants of one cycle in short
 noiseless runs at two charge sizes, and from each device's noise current along the steady
 cycle. vring has a sensitivity of its own, read five of the ring's time constants after a charge,
 and the noise of each device whose source sits on vring moves the edges by its stage node's
 sensitivity less vring's. Phase noise and the figure of merit are quoted at 4 GHz, on the power
-that the DAC draws from the supply. The model adds both walks in every clk1g cycle. The blocks
+that the DAC draws from the supply, and L(1 MHz) with the DAC takes the reference and the floor
+at 1 MHz. The model adds the ring's own walk and the DAC's low-pass walk in every clk1g cycle, and
+the floor as white frequency noise in quadrature with the ring's own walk. The blocks
 bench gives the noise, the loop model and acquisition, and the tracking bench runs the real
 `rx_logic` on the same model for 100,000 updates after lock (`signoff sim signoff/rx.toml blocks
 tracking --corner tt,ss,ff`, schematic for the noise, model and logic for the loop).
