@@ -72,18 +72,88 @@ def test_held_noise_output_missing_or_garbled_fails():
 # DAC
 # ----------------------------------------------------------------------------
 
-def test_dac_spectrum_white_level_and_three_db_corner():
+SWEEP = np.logspace(3, 10, 71)
+
+
+def test_dac_spectrum_one_plateau():
+    found = ring_noise.reference_and_floor(SWEEP, 8e-22 / (1 + (SWEEP / 80e6) ** 2))
+    assert found.level == pytest.approx(8e-22, rel=1e-3)
+    assert found.corner == pytest.approx(80e6, rel=1e-3)
+    assert found.floor == 0.0 and found.floor_corner == math.inf
+
+
+@pytest.mark.parametrize("reference, floor", [((1e-20, 300e3), (4e-23, 3e9)),
+                                              ((2e-21, 1e6), (2e-22, 500e6))])
+def test_dac_spectrum_two_plateaus(reference, floor):
+    power = reference[0] / (1 + (SWEEP / reference[1]) ** 2) \
+        + floor[0] / (1 + (SWEEP / floor[1]) ** 2)
+    found = ring_noise.reference_and_floor(SWEEP, power)
+    assert found.level == pytest.approx(reference[0], rel=0.1)
+    assert found.corner == pytest.approx(reference[1], rel=0.1)
+    assert found.floor == pytest.approx(floor[0], rel=0.1)
+    assert found.floor_corner == pytest.approx(floor[1], rel=0.1)
+
+
+def test_dac_spectrum_floor_that_never_falls():
+    flicker = 1e-17 / SWEEP
+    found = ring_noise.reference_and_floor(SWEEP, flicker + 1e-20 / (1 + (SWEEP / 1e6) ** 2)
+                                           + 3e-23)
+    assert found.level == pytest.approx(1e-20, rel=0.1)
+    assert found.corner == pytest.approx(1e6, rel=0.1)
+    assert found.floor == pytest.approx(3e-23, rel=0.1)
+    assert found.floor_corner == math.inf
+
+    # a tenfold floor is ten times the density, the reference unmoved
+    louder = ring_noise.reference_and_floor(SWEEP, flicker + 1e-20 / (1 + (SWEEP / 1e6) ** 2)
+                                            + 3e-22)
+    assert louder.floor == pytest.approx(10 * found.floor, rel=0.02)
+    assert louder.corner == pytest.approx(found.corner, rel=0.02)
+
+
+def test_dac_spectrum_parts_of_flicker_reference_and_floor():
     frequency, power = ring_noise.read_spectrum(CASES / "ring_noise_dac_spectrum.dat")
-    white, corner = ring_noise.white_and_corner(frequency, power)
+    found = ring_noise.reference_and_floor(frequency, power)
 
     # the file holds flicker, a 70 MHz first-order white term and a floor
-    fine = np.logspace(5, 9, 400001)
-    total = 2.2e-18 / fine + 2.8e-11 ** 2 / (1 + (fine / 70e6) ** 2) + 5.6e-12 ** 2
-    slope = np.gradient(np.log(total), np.log(fine))
-    plateau = total[np.argmin(np.abs(slope[fine < 3e7]))]
-    assert white == pytest.approx(plateau, rel=0.01)
-    assert corner == pytest.approx(fine[np.argmax(total <= plateau / 2)], rel=0.03)
-    assert 70e6 < corner < 85e6
+    assert math.sqrt(found.level) == pytest.approx(2.8e-11, rel=0.01)
+    assert found.corner == pytest.approx(70e6, rel=0.02)
+    assert math.sqrt(found.floor) == pytest.approx(5.6e-12, rel=0.01)
+    assert found.floor_corner == math.inf
+
+
+def test_dac_spectrum_of_the_tt_run():
+    # ring_dac's .noise run of the blocks bench at tt, before the reference's redesign
+    frequency, power = ring_noise.read_spectrum(CASES / "ring_noise_dac_tt.dat")
+    found = ring_noise.reference_and_floor(frequency, power)
+    plateau = power[np.argmin(np.abs(frequency - 2e6))]
+    assert found.level + found.floor == pytest.approx(plateau, rel=0.01)
+    assert math.sqrt(found.floor) == pytest.approx(math.sqrt(power[frequency > 1e9].min()),
+                                                   rel=0.02)
+    assert 75e6 < found.corner < 82e6
+    assert found.error < 0.1
+
+
+def test_dac_spectrum_without_plateau_or_fall_fails():
+    with pytest.raises(NoiseError, match="does not fall"):
+        ring_noise.reference_and_floor(SWEEP, 1e-22 * np.ones_like(SWEEP))
+    with pytest.raises(NoiseError, match="plateau"):
+        ring_noise.reference_and_floor(SWEEP, 1e-10 / SWEEP ** 1.5)
+    with pytest.raises(NoiseError, match="no low-pass and floor"):
+        ring_noise.reference_and_floor(SWEEP, 8e-22 / (1 + (SWEEP / 80e6) ** 4))
+
+
+@pytest.mark.parametrize("change", [
+    lambda frequency, power: (frequency, power * (1 + 0.6 * np.sin(np.arange(71)) ** 2)),
+    lambda frequency, power: (frequency, np.where(frequency > 1e8, np.nan, power)),
+    lambda frequency, power: (frequency, -power),
+    lambda frequency, power: (frequency[::-1], power),
+    lambda frequency, power: (frequency[:5], power[:5]),
+    lambda frequency, power: (frequency, power[:-1]),
+])
+def test_dac_spectrum_garbled_fails(change):
+    frequency, power = change(SWEEP, 8e-22 / (1 + (SWEEP / 80e6) ** 2) + 3e-23)
+    with pytest.raises(NoiseError):
+        ring_noise.reference_and_floor(frequency, power)
 
 
 def test_dac_spectrum_missing_or_garbled_fails(tmp_path):
@@ -91,14 +161,6 @@ def test_dac_spectrum_missing_or_garbled_fails(tmp_path):
         ring_noise.read_spectrum(CASES / "ring_noise_dac_garbled.dat")
     with pytest.raises(blocks_sims.BlockError):
         ring_noise.read_spectrum(tmp_path / "absent.dat")
-
-
-def test_dac_spectrum_without_plateau_or_fall_fails():
-    frequency = np.logspace(3, 10, 71)
-    with pytest.raises(NoiseError, match="low-pass"):
-        ring_noise.white_and_corner(frequency, 1e-22 * np.ones_like(frequency))
-    with pytest.raises(NoiseError, match="plateau"):
-        ring_noise.white_and_corner(frequency, 1e-10 / frequency ** 1.5)
 
 
 def test_dac_kappa_known_answer():
@@ -137,9 +199,36 @@ def test_phase_noise_and_figure_of_merit():
         ring_noise.figure_of_merit(4e9, 3.0e-8, 0.0)
 
 
+WHITE_DAC = [(1.5081e-7, math.inf)]
+
+
+def test_dac_noise_at_one_megahertz():
+    # a reference past its corner counts by 1 / (1 + (1 MHz / f_c)^2), a white floor whole
+    assert ring_noise.kappa_at_offset(3e-8, []) == 3e-8
+    assert ring_noise.kappa_at_offset(0.0, [(1e-7, 1e6)]) == pytest.approx(1e-7 / math.sqrt(2))
+    assert ring_noise.kappa_at_offset(0.0, [(1e-7, 250e3)]) == pytest.approx(1e-7 / math.sqrt(17))
+    assert ring_noise.kappa_at_offset(3e-8, [(1e-7, 250e3), (4e-8, math.inf)]) == \
+        pytest.approx(math.sqrt(3e-8 ** 2 + 1e-7 ** 2 / 17 + 4e-8 ** 2))
+    assert ring_noise.kappa_at_offset(0.0, [(4e-8, 2e6)], offset=4e6) == \
+        pytest.approx(4e-8 / math.sqrt(5))
+    for part in ((-1e-8, 1e6), (1e-8, 0.0), (1e-8, float("nan"))):
+        with pytest.raises(NoiseError):
+            ring_noise.kappa_at_offset(3e-8, [part])
+
+    # the figure takes both parts at 1 MHz
+    figures = ring_noise.phase_noise_figures(3e-8, [(1e-7, 250e3), (4e-8, math.inf)], 1e-4,
+                                             0.7, 0.3)
+    assert figures["total_l1mhz_dbc"] == pytest.approx(ring_noise.phase_noise_dbc(
+        4e9, math.sqrt(3e-8 ** 2 + 1e-7 ** 2 / 17 + 4e-8 ** 2)))
+    louder = ring_noise.phase_noise_figures(3e-8, [(1e-7, 250e3), (8e-8, math.inf)], 1e-4,
+                                            0.7, 0.3)
+    assert louder["total_l1mhz_dbc"] > figures["total_l1mhz_dbc"] + 2.0
+    assert louder["ring_fom_db"] == figures["ring_fom_db"]
+
+
 def test_figures_at_four_gigahertz_on_the_supply_power():
     # the tt noise record: 5.477e-8 sqrt(s) at 3.662 GHz, 105.392 uA at 0.2825 V from 0.7 V
-    figures = ring_noise.phase_noise_figures(5.477e-8, 1.5081e-7, 105.392e-6, 0.7, 0.28246)
+    figures = ring_noise.phase_noise_figures(5.477e-8, WHITE_DAC, 105.392e-6, 0.7, 0.28246)
     assert figures["ring_noise_f0_ghz"] == 4.0
     assert figures["ring_l1mhz_dbc"] == pytest.approx(-73.19, abs=0.01)
     assert figures["ring_power_uw"] == pytest.approx(73.77, abs=0.01)
@@ -149,14 +238,14 @@ def test_figures_at_four_gigahertz_on_the_supply_power():
         ring_noise.phase_noise_dbc(4e9, math.hypot(5.477e-8, 1.5081e-7)))
 
     # carrier moves L alone
-    half = ring_noise.phase_noise_figures(5.477e-8, 1.5081e-7, 105.392e-6, 0.7, 0.28246, 2e9)
+    half = ring_noise.phase_noise_figures(5.477e-8, WHITE_DAC, 105.392e-6, 0.7, 0.28246, 2e9)
     assert figures["ring_l1mhz_dbc"] - half["ring_l1mhz_dbc"] == pytest.approx(6.0206, abs=1e-4)
     assert half["ring_fom_db"] == pytest.approx(figures["ring_fom_db"])
 
     # supply power sets the figure of merit
-    double = ring_noise.phase_noise_figures(5.477e-8, 1.5081e-7, 2 * 105.392e-6, 0.7, 0.28246)
+    double = ring_noise.phase_noise_figures(5.477e-8, WHITE_DAC, 2 * 105.392e-6, 0.7, 0.28246)
     assert figures["ring_fom_db"] - double["ring_fom_db"] == pytest.approx(3.0103, abs=1e-4)
-    lower = ring_noise.phase_noise_figures(5.477e-8, 1.5081e-7, 105.392e-6, 0.7, 0.14)
+    lower = ring_noise.phase_noise_figures(5.477e-8, WHITE_DAC, 105.392e-6, 0.7, 0.14)
     assert lower["ring_fom_db"] == figures["ring_fom_db"]
     assert lower["ring_core_power_uw"] == pytest.approx(figures["ring_core_power_uw"] / 2.0176,
                                                         rel=1e-3)
@@ -166,7 +255,7 @@ def test_figures_need_a_current_and_vring_below_the_supply():
     for current, vdd, vring in ((0.0, 0.7, 0.28), (-1e-4, 0.7, 0.28), (1e-4, 0.7, 0.7),
                                 (1e-4, 0.7, 0.0), (1e-4, 0.28, 0.7)):
         with pytest.raises(NoiseError):
-            ring_noise.phase_noise_figures(3e-8, 1e-7, current, vdd, vring)
+            ring_noise.phase_noise_figures(3e-8, [(1e-7, 80e6)], current, vdd, vring)
 
 
 def test_ring_figures_missing_or_garbled_fail():
@@ -707,7 +796,8 @@ def cross_result():
                "ring_kappa_vring_share_pct": 27.0,
                "ring_noise_f0_ghz": 4.0, "ring_l1mhz_dbc": -73.19, "ring_fom_db": 156.55,
                "ring_power_uw": 73.77, "ring_core_power_uw": 29.77, "dac_kappa_ps_rtns": 5.9,
-               "dac_kappa_exponent_local": 1.0, "dac_corner_mhz": 82.0}
+               "dac_kappa_exponent_local": 1.0, "dac_corner_mhz": 82.0,
+               "dac_floor_kappa_ps_rtns": 0.95, "dac_floor_pa_rthz": 5.56}
     return {"measured_s": 6e-8, "measured_error": 0.105, "per_seed_s": [5.5e-8, 6.5e-8],
             "predicted_held_s": 6.1e-8, "predicted_stationary_s": 6.2e-8,
             "cyclostationary_s": 5.5e-8, "stages_s": 5.6e-8, "ratio": 0.98,
@@ -730,5 +820,6 @@ def test_document_names_its_run_and_its_memory():
     assert "standard error of their κ is 10.5 %" in flat
     assert "The devices on vring give 27 % of κ²" in flat
     assert "κ would be 1.77 ps/√ns" in flat
+    assert "corner at 82 MHz, and its floor's 0.95 ps/√ns (5.56 pA/√Hz)" in flat
     with pytest.raises(KeyError):
         ring_noise.document({**cross_result(), "figures": {}}, "make ring-noise", "abc1234")
