@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import ami_model  # noqa: E402
 import measure  # noqa: E402
 import train  # noqa: E402
 from model import eye as eye_model  # noqa: E402
@@ -161,7 +162,8 @@ def tracking_loop(params, band, fine):
     step = train.harness.local_step_pct(table, int(band), fine) * local / fitted
     return loop_model.Loop(lsb_pct=step,
                            demux_cycles=int(params["demux"]["latency_cycles"]),
-                           response=fine_response(params["ring"]))
+                           response=fine_response(params["ring"]),
+                           kick_lsb=float(ami_model.loop_gears()["kick_track"]))
 
 
 def loop_figures(params, run):
