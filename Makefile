@@ -141,10 +141,11 @@ jtol: deps rtl
 # Each stage prints its wall time when it ends.
 STAGE = t=$$(date +%s); trap 'echo "== stage $(1): $$(( $$(date +%s) - t )) s wall"' EXIT;
 
-# The tests and the crossed corners' sign-off run beside the slice's sign-off
-# at a lower priority, so that they take the cores its rows leave idle; each
-# target's output comes whole when it ends. signoff starts its own make runs
-# (the flow's among them), so the jobserver's flags are not passed on.
+# The tests, at a lower priority, and the crossed corners' sign-off run beside
+# the slice's sign-off; each target's output comes whole when it ends. A
+# sign-off at a lower priority would miss its benches' time-outs. signoff
+# starts make runs of its own (the flow's among them), so the jobserver's
+# flags are not passed on.
 test: deps all
 	@$(MAKE) --no-print-directory -j3 -Otarget test-pytest test-signoff-rx test-signoff-crossed
 
@@ -162,7 +163,7 @@ test-signoff-rx:
 	@$(call STAGE,signoff rx) $(NO_JOBSERVER) signoff run -j $(SIGNOFF_JOBS) signoff/rx.toml
 
 test-signoff-crossed:
-	@$(call STAGE,signoff rx_crossed) $(NO_JOBSERVER) nice -n 10 signoff run signoff/rx_crossed.toml
+	@$(call STAGE,signoff rx_crossed) $(NO_JOBSERVER) signoff run signoff/rx_crossed.toml
 
 # ----------------------------------------------------------------------------
 # Leaf cells
