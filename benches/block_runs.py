@@ -1,5 +1,5 @@
 # ============================================================================
-# block_runs.py  every block run of one corner, with the ring's noise
+# block_runs.py  block runs of one corner, shared by the benches
 # ============================================================================
 
 import fcntl
@@ -46,15 +46,13 @@ def ring_runs(bench, input_cm):
     return ring, figures
 
 
-def run(root, header, netlist, workdir, vdd, corner, noise=True):
-    """Every block run at one corner; returns the model's parameters and the figures.
+def run(root, header, netlist, workdir, vdd, corner):
+    """Every block run at one corner but the noise runs; the model's parameters and the figures.
 
-    With noise False the ring's and the DAC's noise runs are left out, and
-    the ring entry has no noise: for a bench whose model runs noiseless.
+    The ring entry has no noise: noise_run adds it.
     """
     started = time.monotonic()
     bench = Bench(root, header, netlist, workdir, vdd)
-    noise_figures = {}
     try:
         frontend, input_cm, frontend_power = blocks_sims.frontend_run(bench)
 
@@ -64,8 +62,6 @@ def run(root, header, netlist, workdir, vdd, corner, noise=True):
             slicer, slicer_figures = blocks_sims.slicer_runs(bench, input_cm)
             demux, demux_figures = blocks_sims.demux_run(bench)
             ring, ring_figures = ring_future.result()
-        if noise:
-            ring["noise"], noise_figures = ring_noise.measure_noise(bench, ring_figures)
     except (measure.MeasureError, frontend_post.PostError) as error:
         raise BlockError(str(error)) from error
 
@@ -76,11 +72,39 @@ def run(root, header, netlist, workdir, vdd, corner, noise=True):
     figures["power_frontend_mw"] = 1e3 * frontend_power
     figures.update(slicer_figures)
     figures.update(ring_figures)
-    figures.update(noise_figures)
     figures.update(demux_figures)
     figures.update(blocks_sims.cpu_figures(bench.cpu))
     figures["wall_blocks_s"] = time.monotonic() - started
     return params, {name: float(value) for name, value in figures.items()}
+
+
+def noise_run(root, header, netlist, workdir, vdd, figures):
+    """The ring's and the DAC's noise runs in the folder of the other block runs.
+
+    They start from the loaded ring run's deck and state there. Returns the
+    ring's noise entry and its figures, with their CPU and wall seconds.
+    """
+    started = time.monotonic()
+    bench = Bench(root, header, netlist, workdir, vdd)
+    try:
+        entry, noise_figures = ring_noise.measure_noise(bench, figures)
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from error
+    noise_figures = {name: float(value) for name, value in noise_figures.items()}
+    noise_figures["cpu_noise_s"] = float(sum(bench.cpu.values()))
+    noise_figures["wall_noise_s"] = time.monotonic() - started
+    return entry, noise_figures
+
+
+def with_noise(params, figures, entry, noise_figures):
+    """The model's parameters and the figures with the noise stage's added."""
+    params = json.loads(json.dumps(params))
+    params["ring"]["noise"] = entry
+    merged = dict(figures)
+    merged.update(noise_figures)
+    merged["cpu_blocks_s"] = figures["cpu_blocks_s"] + noise_figures["cpu_noise_s"]
+    merged["wall_blocks_s"] = figures["wall_blocks_s"] + noise_figures["wall_noise_s"]
+    return params, merged
 
 
 def shared_folder(bench_dir):
@@ -114,32 +138,71 @@ def inputs_key(root, header, netlist, vdd, corner):
     return digest.hexdigest()[:16]
 
 
-def shared_run(root, header, netlist, bench_dir, vdd, corner):
+def once(folder, name, make):
+    """make() once for every bench of a signoff run, under a lock; its stored result.
+
+    The first bench to come runs make() and stores its result in
+    folder/name.json, and the others wait on the lock and read it. A failed
+    make() leaves no result, so the next bench runs it again and fails the
+    same way.
+    """
+    result = folder / f"{name}.json"
+    with open(folder / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.is_file():
+            print(f"blocks: {name} read from {folder}", file=sys.stderr)
+            return json.loads(result.read_text())
+        made = make()
+        partial = result.with_suffix(".part")
+        partial.write_text(json.dumps(made) + "\n")
+        partial.rename(result)
+        return made
+
+
+def shared_run(root, header, netlist, bench_dir, vdd, corner, noise=True):
     """Every block run at one corner, made once for the benches that need them.
 
-    The blocks and the tracking benches make the same runs on the same
-    inputs. The first to come makes them in the shared folder under a lock,
-    and the other waits and reads its parameters and figures. A failed run
-    leaves no result, so the next bench makes the runs again and fails the
-    same way. Returns params, figures and the folder of the runs.
+    The blocks, tracking and lane benches make the same runs on the same
+    inputs, in two stages: the runs that the model needs, then the ring's
+    and the DAC's noise runs. A lane without noise sources takes the first
+    stage alone and goes on while another bench makes the noise runs.
+    Returns params, figures and the folder of the runs.
     """
     folder = shared_folder(bench_dir)
     folder.mkdir(parents=True, exist_ok=True)
-    key = inputs_key(root, header, netlist, vdd, corner)
-    result = folder / f"{corner}_{key}.json"
-    with open(folder / f"{corner}_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if result.is_file():
-            stored = json.loads(result.read_text())
-            print(f"blocks: block runs read from {stored['folder']}", file=sys.stderr)
-            return stored["params"], stored["figures"], Path(stored["folder"])
-        sims = folder / f"{corner}_{key}"
+    name = f"{corner}_{inputs_key(root, header, netlist, vdd, corner)}"
+    sims = folder / name
+
+    def model():
         params, figures = run(root, header, netlist, sims, vdd, corner)
-        partial = result.with_suffix(".part")
-        partial.write_text(json.dumps({"params": params, "figures": figures,
-                                       "folder": str(sims)}) + "\n")
-        partial.rename(result)
-        return params, figures, sims
+        return {"params": params, "figures": figures, "folder": str(sims)}
+
+    stored = once(folder, name, model)
+    params, figures = stored["params"], stored["figures"]
+    if noise:
+        made = once(folder, f"{name}_noise", lambda: dict(zip(
+            ("entry", "figures"), noise_run(root, header, netlist, sims, vdd, figures))))
+        params, figures = with_noise(params, figures, made["entry"], made["figures"])
+    return params, figures, Path(stored["folder"])
+
+
+def ring_shared(root, header, netlist, bench_dir, vdd, corner):
+    """The ring part's figures from the block runs that a signoff run's benches share.
+
+    Inside a sign-off run the lanes make the ring's runs anyway, so the ring
+    bench reads them and adds the fine DAC's linearity, which only it runs.
+    """
+    started = time.monotonic()
+    _, figures, sims = shared_run(root, header, netlist, bench_dir, vdd, corner, noise=False)
+    bench = Bench(root, header, netlist, Path(bench_dir) / "linearity", vdd)
+    figures = dict(figures)
+    try:
+        figures.update(dac_linearity.measure_linearity(bench, figures))
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from error
+    (Path(bench_dir) / "block_runs.txt").write_text(f"block runs of this corner: {sims}\n")
+    figures["wall_ring_s"] = time.monotonic() - started
+    return {name: float(value) for name, value in figures.items()}
 
 
 def ring_part(root, header, netlist, workdir, vdd, noise=False):

@@ -83,6 +83,10 @@ def loop_model_figures(params, run):
 
 def blocks(root, header, netlist, workdir, vdd, corner):
     workdir = Path(workdir)
+    # The model's block runs set when the lanes start; the noise runs and the
+    # model's own work wait for nothing else.
+    block_runs.shared_run(root, header, netlist, workdir, vdd, corner, noise=False)
+    command.background()
     params, result, sims = block_runs.shared_run(root, header, netlist, workdir, vdd, corner)
     (workdir / "block_runs.txt").write_text(f"block runs of this corner: {sims}\n")
     result["ring_noise_measured"] = int(loop_runs.ring_noise(params))
@@ -114,13 +118,19 @@ def blocks(root, header, netlist, workdir, vdd, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block runs, model fit and acquisition")
-    parser.add_argument("--part", choices=("all", "ring", "ring-noise"), default="all",
+    parser.add_argument("--part", choices=("all", "ring", "ring-shared", "ring-noise"),
+                        default="all",
                         help="all: every block run, the model and acquisition; ring: the "
                              "ring's and the DAC's static runs alone (reach, steps, supply); "
-                             "ring-noise: those and the noise runs")
+                             "ring-shared: the same figures from the block runs that the "
+                             "benches of one signoff run share; ring-noise: the ring's runs "
+                             "and the noise runs")
     args = parser.parse_args(argv)
 
     def measured(env):
+        if args.part == "ring-shared":
+            return block_runs.ring_shared(Path.cwd(), env["header"], env["netlist"],
+                                          env["workdir"], env["vdd"], env["corner"])
         if args.part in ("ring", "ring-noise"):
             return block_runs.ring_part(Path.cwd(), env["header"], env["netlist"],
                                         env["workdir"], env["vdd"],

@@ -14,6 +14,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import command  # noqa: E402
 import harness  # noqa: E402
 
 ROOT = harness.ROOT
@@ -362,12 +363,14 @@ def run_case(case, folder):
     began = time.monotonic()
     name = case["name"]
     workdir = Path(folder) / name
+    # Verilator runs the loop cases several times faster; the reset case
+    # counts unknown outputs, which needs Icarus's four-state logic.
     if case.get("kind") == "reset":
         result = {"held": harness.simulate(dict(case, clk1g_running=False), workdir / "held"),
                   "running": harness.simulate(dict(case, clk1g_running=True),
                                               workdir / "running")}
     else:
-        result = harness.simulate(case, workdir)
+        result = harness.simulate(case, workdir, simulator="verilator")
     return name, result, time.monotonic() - began
 
 
@@ -387,6 +390,7 @@ def main(argv=None):
     parser.add_argument("--quiet-ring", action="store_true",
                         help="run every case without the parameter file's ring noise")
     args = parser.parse_args(argv)
+    command.background()
     if not args.folder:
         print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
         return 2

@@ -243,7 +243,7 @@ this release. Each figure's row names its bench, and the bench names its run.
      - schematic
    * - logic
      - `python3 benches/logic.py`, the command of bench `logic`
-     - logic in Icarus around the model
+     - logic in Verilator around the model (the reset case in Icarus)
    * - flow
      - `python3 benches/flow.py`, the command of bench `flow`
      - the logic's layout

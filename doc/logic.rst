@@ -656,7 +656,8 @@ loop's start value and latency. The closed loop with the slice model is run by t
 ==============
 
 The logic bench (`benches/logic.py`, bench `logic` of signoff/rx.toml) runs `rx_logic` in
-Icarus through cocotb, with its loops closed around the slice model built from the blocks runs
+Verilator through cocotb (the reset case in Icarus, for its unknown values), with its loops
+closed around the slice model built from the blocks runs
 at tt (tests/cases/model_params_tt.json, made by `make model-params`). The transmitter runs
 300 ppm above the reference unless a case says otherwise, the model adds 1 mVrms of input
 noise, and each case checks its own figures. Every case that must lock also checks that the
