@@ -33,7 +33,8 @@ def acquisition_runs(params, workdir):
     workdir = Path(workdir)
     with ThreadPoolExecutor(max_workers=len(STARTS)) as pool:
         futures = {start: pool.submit(train.train, params, workdir / f"train_{start}",
-                                      start=start, tx_ppm=loop_runs.TX_PPM)
+                                      start=start, tx_ppm=loop_runs.TX_PPM,
+                                      simulator="verilator")
                    for start in STARTS}
         return {start: future.result() for start, future in futures.items()}
 

@@ -547,7 +547,7 @@ def lane(root, header, netlist, workdir, vdd, corner, noise_seed=None):
     # carries no noise sources, so the model that trains it carries none
     training_clock = command.CpuClock()
     first = train.train(params, workdir / "train_model", start="measured", tx_ppm=0.0,
-                        ring_noise=False)
+                        ring_noise=False, simulator="verilator")
     training_cpu = training_clock.seconds()
     if first["train_fail"]:
         raise LaneError(f"training on the block model failed, code {first['fail_code']}")
@@ -571,7 +571,7 @@ def lane(root, header, netlist, workdir, vdd, corner, noise_seed=None):
     (workdir / "params_corrected.json").write_text(json.dumps(params) + "\n")
     training_clock = command.CpuClock()
     trained = train.train(params, workdir / "train_lane", start="measured", tx_ppm=0.0,
-                          ring_noise=False)
+                          ring_noise=False, simulator="verilator")
     training_cpu += training_clock.seconds()
     if trained["train_fail"]:
         raise LaneError(f"training on the corrected model failed, code {trained['fail_code']}")
