@@ -1,27 +1,48 @@
-# CI: 46 minutes against the aim of 30
+# CI: the slice's sign-off ran past the aim of 30 minutes
 
-A clean-clone run of `.ci/run` of c561e99 (CI=true, empty HOME, nothing beside the clone, no
-other load) took 2,762 s: pytest 63 s, `signoff run signoff/rx.toml` 2,444 s (rows 1,251 s,
-faults 1,191 s) and `signoff run signoff/rx_crossed.toml` 245 s, one after another.
+A clean-clone run of `.ci/run` of c561e99 took 2,762 s, with the sign-offs one after another.
+Three causes were fixed then: the benches of one corner made the same block runs (they now
+share them in the sign-off run's folder `block_runs/`, keyed by a digest of their inputs and
+made under a lock), signoff started the flow about ten minutes late (`make test` gives it
+twelve jobs), and the jobserver's flags broke the flow's own make (the sign-off recipes unset
+MAKEFLAGS). The clean-clone CI run of the following release still took 2,041 s.
 
-Three causes were found in that run and the two runs after it.
+A run of `signoff run -j 12 signoff/rx.toml` in a clean clone of c07731c, with other work on
+up to four of the eight cores, took 46 minutes and 18,069 CPU seconds: rows 33 minutes and
+faults 792 s. The table below gives where the CPU went, from the benches' own figures of that
+run.
 
-1. The blocks and tracking benches made the same block runs at each corner, and the lane made
-   them again without the noise runs. The runs of one corner are now made once in the sign-off
-   run's folder `block_runs/`, keyed by a digest of every input that they read (SPICE comments
-   left out), under a lock, and read by the other benches. Within a corner they run four at a
-   time (shape runs, loaded runs, fine kicks, noise runs), which took the blocks bench's runs at
-   tt from 309 s to 139 s of wall time on a quiet machine with the same figures.
-2. signoff starts its jobs in the order of the rows that use them, eight at a time, so the flow,
-   whose rows come late, started about ten minutes into the run. `make test` now gives signoff
-   twelve jobs, and the flow starts at once.
-3. `make test` first ran the sign-offs under a parallel make, which passed the jobserver's flags
-   to the flow's own make, and the flow stopped at its floorplan ("No rule to make target
-   2_1_floorplan.sdc"). The sign-off recipes now unset MAKEFLAGS.
+| Part | CPU seconds |
+|---|---|
+| Block runs, three corners (model's runs and noise runs) | 2,905 |
+| Lanes beyond their block runs | 2,863 |
+| Mismatch | 1,323 |
+| Flow | about 1,240 |
+| Logic cases (Icarus) | about 1,300 |
+| Ring bench, three corners, which made its own ring runs again | 1,001 |
+| Tracking beyond its block runs | 636 |
+| Blocks bench beyond its block runs | 593 |
+| Faults (the blocks bench at three corners for the fine-bus fault, the ring bench at three for the band fault) | about 5,000 |
 
-The run of 69aeb5f (other work on about two cores) took 1,669 s: the slice's sign-off 1,661 s,
-rows 21 minutes and faults 413 s, with pytest and the crossed corners beside it. That run gave
-the crossed corners' sign-off and the tests a lower priority (nice 10), and the crossed ring and
-ringstart runs, starved of the cores, missed their time-outs. The crossed sign-off runs at full
-priority again, as in the run before, where it passed in 506 s beside the slice's. No whole run
-of that configuration has been timed, so the row stays open.
+Twelve jobs started at once, so the block runs of each corner took 11 minutes instead of two,
+and the lanes, which waited for every block run including the noise runs, started their
+transients 21 minutes into the run.
+
+The fixes:
+1. The shared block runs come in two stages, each made once under its own lock: the runs that
+   the model needs, then the ring's and the DAC's noise runs. A lane without noise sources
+   takes the first stage alone and goes on while the blocks or tracking bench makes the noise
+   runs (`block_runs.shared_run`, tests/test_block_runs.py).
+2. Benches whose figures nothing waits for lower their own priority (`command.background`):
+   the mismatch and logic benches from their start, and the blocks and tracking benches once
+   the model's runs are made. The lanes, the flow and the model's runs keep the cores.
+3. Inside the sign-off run the ring bench reads the lanes' ring runs and adds only the fine
+   DAC's linearity (`--part ring-shared`); the crossed corners still run `--part ring`.
+4. The logic cases run in Verilator (the reset case in Icarus, for its unknown values), and
+   so do the blocks bench's acquisition runs and the lane's trainings. The logic bench took
+   204 s instead of 823 s with the same 15 failing cases, and the blocks bench at tt gave
+   the same lock times and frequency errors to the last digit.
+
+With them, a run of `signoff sim signoff/rx.toml ring lane --corner tt` started the lane's
+transient six minutes in and ended in 17 minutes with the figures of the run before (0 errors
+in 336 bits, eye 155 mV, ring -0.0005 %, start -0.038 UI, drift 0.035 UI).
