@@ -84,10 +84,6 @@ def loop_model_figures(params, run):
 
 def blocks(root, header, netlist, workdir, vdd, corner):
     workdir = Path(workdir)
-    # The model's block runs set when the lanes start; the noise runs and the
-    # model's own work wait for nothing else.
-    block_runs.shared_run(root, header, netlist, workdir, vdd, corner, noise=False)
-    command.background()
     params, result, sims = block_runs.shared_run(root, header, netlist, workdir, vdd, corner)
     (workdir / "block_runs.txt").write_text(f"block runs of this corner: {sims}\n")
     result["ring_noise_measured"] = int(loop_runs.ring_noise(params))

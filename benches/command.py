@@ -8,7 +8,6 @@ import sys
 import time
 
 KEYS = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-BACKGROUND_NICE = 10    # benches off the lanes' path yield the cores to them
 
 
 class CommandError(RuntimeError):
@@ -27,18 +26,6 @@ def environment():
     return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
             "workdir": os.environ["SIGNOFF_DIR"], "vdd": vdd,
             "corner": os.environ["SIGNOFF_CORNER"]}
-
-
-def background():
-    """Lower this process's priority, and its later children's, to BACKGROUND_NICE.
-
-    The lanes' transients set a sign-off run's length, so a bench whose
-    figures nothing waits for gives way to them. Its result is unchanged.
-    """
-    now = os.nice(0)
-    if now < BACKGROUND_NICE:
-        os.nice(BACKGROUND_NICE - now)
-    return os.nice(0)
 
 
 class CpuClock:

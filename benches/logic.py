@@ -14,7 +14,6 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import command  # noqa: E402
 import harness  # noqa: E402
 
 ROOT = harness.ROOT
@@ -390,7 +389,6 @@ def main(argv=None):
     parser.add_argument("--quiet-ring", action="store_true",
                         help="run every case without the parameter file's ring noise")
     args = parser.parse_args(argv)
-    command.background()
     if not args.folder:
         print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
         return 2

@@ -851,7 +851,6 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help="first seeds only, for a quick look")
     args = parser.parse_args(argv)
-    command.background()
     clock = command.CpuClock()
     try:
         env = command.environment()

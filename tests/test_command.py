@@ -2,8 +2,6 @@
 # test_command.py  command bench environment
 # ============================================================================
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -65,13 +63,3 @@ def test_run_bench_exit_codes(monkeypatch, capsys):
             monkeypatch.setenv(key, value)
         command.run_bench("bench", lambda env: {}["missing"], (ValueError,))
 
-
-def test_background_lowers_the_priority_once(tmp_path):
-    script = ("import os, sys; sys.path.insert(0, 'benches'); import command; "
-              "first = command.background(); second = command.background(); "
-              "print(first, second, os.nice(0))")
-    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
-                          cwd=Path(__file__).resolve().parents[1], check=True)
-    start = os.nice(0)
-    level = max(start, command.BACKGROUND_NICE)
-    assert done.stdout.split() == [str(level)] * 3

@@ -130,7 +130,7 @@ part of CI.
 
 `.ci/run` installs the system packages it uses and runs `make test`. The Python packages are
 pinned in `requirements.txt`. scikit-rf is served and is used as the specification names it.
-cocotb 2.1 runs the logic in Icarus, and pyibis-ami 10.1.0 loads the IBIS-AMI model as a board
+cocotb 2.1 runs the logic in Verilator and Icarus, and pyibis-ami 10.1.0 loads the IBIS-AMI model as a board
 team would. `make ami` builds the model's library with the system compiler, and the stock
 OpenROAD-flow-scripts at `FLOW_HOME` place and route the logic.
 
