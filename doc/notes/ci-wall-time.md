@@ -33,12 +33,9 @@ The fixes:
    the model needs, then the ring's and the DAC's noise runs. A lane without noise sources
    takes the first stage alone and goes on while the blocks or tracking bench makes the noise
    runs (`block_runs.shared_run`, tests/test_block_runs.py).
-2. Benches whose figures nothing waits for lower their own priority (`command.background`):
-   the mismatch and logic benches from their start, and the blocks and tracking benches once
-   the model's runs are made. The lanes, the flow and the model's runs keep the cores.
-3. Inside the sign-off run the ring bench reads the lanes' ring runs and adds only the fine
+2. Inside the sign-off run the ring bench reads the lanes' ring runs and adds only the fine
    DAC's linearity (`--part ring-shared`); the crossed corners still run `--part ring`.
-4. The logic cases run in Verilator (the reset case in Icarus, for its unknown values), and
+3. The logic cases run in Verilator (the reset case in Icarus, for its unknown values), and
    so do the blocks bench's acquisition runs and the lane's trainings. The logic bench took
    204 s instead of 823 s with the same 15 failing cases, and the blocks bench at tt gave
    the same lock times and frequency errors to the last digit.
@@ -46,3 +43,12 @@ The fixes:
 With them, a run of `signoff sim signoff/rx.toml ring lane --corner tt` started the lane's
 transient six minutes in and ended in 17 minutes with the figures of the run before (0 errors
 in 336 bits, eye 155 mV, ring -0.0005 %, start -0.038 UI, drift 0.035 UI).
+
+A fourth change was tried and taken out. The benches whose figures nothing waits for (the
+mismatch and logic benches, the blocks and tracking benches after the model's runs) lowered
+their own priority so that the lanes kept the cores. In the clean-clone CI run of fcb22b3 the
+sign-off is CPU-bound, so those benches starved: the blocks bench missed its 20 minutes and the
+mismatch bench its 25 at every corner, and the fine-bus fault, whose row then had no value
+without the fault either, failed. signoff's time-outs are wall time, so no bench may run below
+the others' priority. That run took 2,901 s, with another worker's ring and DAC runs on four
+of the eight cores for most of it, and its lanes started their transients 18 minutes in.
