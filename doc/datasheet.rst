@@ -895,7 +895,8 @@ neutralised. The phase error, the jitter tolerance and the frequency row that mi
 ring's noise on wait for a quiet reference and a loop designed for the measured noise. The lane's
 ring row is open at ff, where the fine legs' charge dump into vring lies behind it. The table
 below gives them. In the clean-clone run of `.ci/run` at commit c561e99 the flow bench took 23 CPU
-minutes against the plan's 10, and the whole run 46 minutes against the aim of 30
+minutes against the plan's 10, and the whole run 46 minutes against the aim of 30. The later
+runs, of fcb22b3 and after, took 48 minutes and more beside another worker's runs
 (doc/notes/ci-wall-time.md).
 
 .. list-table::

@@ -28,7 +28,7 @@ ring figures from `signoff sim signoff/rx.toml blocks tracking ring --corner tt,
 signoff/rx.toml mismatch --corner tt,ss,ff` and the frontend figures from `signoff sim
 signoff/rx.toml frontend --corner tt,ss,ff`, each made on this machine. The lane, blocks, tracking, ring
 and logic figures come from the sources of this commit, and the flow figures from the clean-clone
-run of `.ci/run` at commit c561e99, which took 46 minutes (doc/notes/ci-wall-time.md). The frontend and mismatch figures come
+run of `.ci/run` at commit c561e99 (doc/notes/ci-wall-time.md gives the later runs' wall times, all over the aim of 30 minutes). The frontend and mismatch figures come
 from the previous release's runs, whose decks this commit leaves as they were. Every analog figure is a schematic simulation in ngspice, with the model and logic
 where a row says so. The flow figures come from the logic's layout. doc/datasheet.rst gives
 every figure with its run, the power by block, the crossed corners, the wire-load study and the

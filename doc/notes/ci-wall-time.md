@@ -52,3 +52,10 @@ mismatch bench its 25 at every corner, and the fine-bus fault, whose row then ha
 without the fault either, failed. signoff's time-outs are wall time, so no bench may run below
 the others' priority. That run took 2,901 s, with another worker's ring and DAC runs on four
 of the eight cores for most of it, and its lanes started their transients 18 minutes in.
+
+The clean-clone CI run of the commit that took the lower priority out ran beside the same
+other worker, reniced only after 20 minutes. The crossed corners' sign-off failed there: its
+ring and ringstart runs at slow_cold missed their 15 and 10 minutes, where the run of fcb22b3
+had passed them in 714 s. A crossed corner's ring bench makes every ring run again at five
+corners, about 330 CPU seconds each, beside the slice's rows, so those time-outs hold little
+margin in a loaded run. No run of this configuration was made on a quiet machine.
