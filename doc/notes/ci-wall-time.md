@@ -59,3 +59,5 @@ ring and ringstart runs at slow_cold missed their 15 and 10 minutes, where the r
 had passed them in 714 s. A crossed corner's ring bench makes every ring run again at five
 corners, about 330 CPU seconds each, beside the slice's rows, so those time-outs hold little
 margin in a loaded run. No run of this configuration was made on a quiet machine.
+The crossed configuration's ring bench now waits 30 minutes and its ringstart deck 20, since
+CI runs that sign-off beside the slice's; no run has been made with these waits.
