@@ -533,11 +533,12 @@ def lane(root, header, netlist, workdir, vdd, corner, noise_seed=None):
     result = {}
 
     # block runs and the model
-    # The runs are shared with the blocks and tracking benches. The model
-    # that trains the lane runs noiseless, as the transient does, so the
-    # noise runs are waited for only where the transient takes their sources.
-    params, figures, sims = block_runs.shared_run(root, header, netlist, workdir, vdd, corner,
-                                                  noise=False)
+    # The runs are shared with the blocks and tracking benches, and the lane
+    # waits for their noise runs too: going on beside them took the cores
+    # from the blocks bench, which then missed its time-out in a loaded run.
+    # The model that trains the lane runs noiseless, as the transient does.
+    params, figures, sims = block_runs.shared_run(root, header, netlist, workdir, vdd, corner)
+    noise_entry = params["ring"].pop("noise", None)
     (workdir / "block_runs.txt").write_text(f"block runs of this corner: {sims}\n")
     (workdir / "params.json").write_text(json.dumps(params) + "\n")
     result.update(figures)
@@ -604,10 +605,7 @@ def lane(root, header, netlist, workdir, vdd, corner, noise_seed=None):
     # ring and DAC noise sources
     sources = []
     if noise_seed is not None:
-        noisy, noise_figures, _ = block_runs.shared_run(root, header, netlist, workdir, vdd,
-                                                        corner)
-        params["ring"]["noise"] = noisy["ring"]["noise"]
-        result.update(noise_figures)
+        params["ring"]["noise"] = noise_entry
         record = json.loads((sims / NOISE_RECORD).read_text())
         sources = noise_lines(record, noise_seed)
 

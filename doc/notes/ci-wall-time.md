@@ -30,9 +30,10 @@ transients 21 minutes into the run.
 
 The fixes:
 1. The shared block runs come in two stages, each made once under its own lock: the runs that
-   the model needs, then the ring's and the DAC's noise runs. A lane without noise sources
-   takes the first stage alone and goes on while the blocks or tracking bench makes the noise
-   runs (`block_runs.shared_run`, tests/test_block_runs.py).
+   the model needs, then the ring's and the DAC's noise runs (`block_runs.shared_run`,
+   tests/test_block_runs.py). The ring bench takes the first stage alone. A lane that went on
+   after the first stage took the cores from the blocks bench, which then missed its 20 minutes
+   at every corner in the loaded CI run below, so the lane waits for the noise runs again.
 2. Inside the sign-off run the ring bench reads the lanes' ring runs and adds only the fine
    DAC's linearity (`--part ring-shared`); the crossed corners still run `--part ring`.
 3. The logic cases run in Verilator (the reset case in Icarus, for its unknown values), and
