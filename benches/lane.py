@@ -533,15 +533,19 @@ def lane(root, header, netlist, workdir, vdd, corner, noise_seed=None):
     result = {}
 
     # block runs and the model
-    # The runs are shared with the blocks and tracking benches, and the lane
-    # waits for their noise runs too: going on beside them took the cores
-    # from the blocks bench, which then missed its time-out in a loaded run.
-    # The model that trains the lane runs noiseless, as the transient does.
+    # The runs are shared with the blocks and tracking benches, so they carry
+    # the ring's noise; a lane without the noise sources drops it from the
+    # model, whose training then runs noiseless as the transient does.
     params, figures, sims = block_runs.shared_run(root, header, netlist, workdir, vdd, corner)
-    noise_entry = params["ring"].pop("noise", None)
     (workdir / "block_runs.txt").write_text(f"block runs of this corner: {sims}\n")
+    if noise_seed is None:
+        params["ring"].pop("noise", None)
     (workdir / "params.json").write_text(json.dumps(params) + "\n")
     result.update(figures)
+    sources = []
+    if noise_seed is not None:
+        record = json.loads((sims / NOISE_RECORD).read_text())
+        sources = noise_lines(record, noise_seed)
     result["lane_noise_seed"] = noise_seed or 0
 
     # first training, then the whole slice at its code; the transistor lane
@@ -601,13 +605,6 @@ def lane(root, header, netlist, workdir, vdd, corner, noise_seed=None):
     stop = MAIN_STOP
     count = int(np.ceil((stop - start) / UNIT))
     sent = measure.prbs7(count, SEED)
-
-    # ring and DAC noise sources
-    sources = []
-    if noise_seed is not None:
-        params["ring"]["noise"] = noise_entry
-        record = json.loads((sims / NOISE_RECORD).read_text())
-        sources = noise_lines(record, noise_seed)
 
     # transistor lane with its loop closed
     loop_clock = command.CpuClock()
