@@ -153,8 +153,10 @@ NO_JOBSERVER = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES
 
 # signoff starts its jobs in the order of the rows that use them, so the
 # flow, whose rows come late, gets a slot of its own at the start only with
-# more jobs than the lanes', the mismatch and the blocks benches' nine.
-SIGNOFF_JOBS ?= 12
+# more jobs than the lanes', the mismatch and the blocks benches' nine; and
+# it gives each of the five faults a fifth of the jobs, so fifteen let a
+# fault's copy run the three corners of its row side by side.
+SIGNOFF_JOBS ?= 15
 
 test-pytest:
 	@$(call STAGE,pytest) $(NO_JOBSERVER) nice -n 10 $(PYTHON) -m pytest -q tests

@@ -205,6 +205,34 @@ def ring_shared(root, header, netlist, bench_dir, vdd, corner):
     return {name: float(value) for name, value in figures.items()}
 
 
+def band_part(root, header, netlist, workdir, vdd):
+    """The band steps alone, from the clocking block alone and the DAC's currents."""
+    started = time.monotonic()
+    bench = Bench(root, header, netlist, workdir, vdd)
+    try:
+        figures = blocks_sims.band_figures(bench)
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from error
+    figures.update(blocks_sims.cpu_figures(bench.cpu))
+    figures["wall_band_s"] = time.monotonic() - started
+    return {name: float(value) for name, value in figures.items()}
+
+
+def reach_part(root, header, netlist, workdir, vdd):
+    """The ring's reach and steps from its own runs, without the runs either side of the
+    code near the target (the local exponent) or the fine DAC's linearity."""
+    started = time.monotonic()
+    bench = Bench(root, header, netlist, workdir, vdd)
+    try:
+        _, input_cm, _ = blocks_sims.frontend_run(bench)
+        _, figures, _ = blocks_sims.ring_runs(bench, input_cm, with_sides=False)
+    except (measure.MeasureError, frontend_post.PostError) as error:
+        raise BlockError(str(error)) from error
+    figures.update(blocks_sims.cpu_figures(bench.cpu))
+    figures["wall_blocks_s"] = time.monotonic() - started
+    return {name: float(value) for name, value in figures.items()}
+
+
 def ring_part(root, header, netlist, workdir, vdd, noise=False):
     """The ring's and the DAC's runs alone: reach, DAC and band steps, supply, linearity.
 

@@ -115,19 +115,27 @@ def blocks(root, header, netlist, workdir, vdd, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block runs, model fit and acquisition")
-    parser.add_argument("--part", choices=("all", "ring", "ring-shared", "ring-noise"),
-                        default="all",
+    parser.add_argument("--part", default="all",
+                        choices=("all", "ring", "ring-shared", "ring-noise", "reach", "band"),
                         help="all: every block run, the model and acquisition; ring: the "
-                             "ring's and the DAC's static runs alone (reach, steps, supply); "
-                             "ring-shared: the same figures from the block runs that the "
-                             "benches of one signoff run share; ring-noise: the ring's runs "
-                             "and the noise runs")
+                             "ring's and the DAC's static runs alone (reach, steps, supply, "
+                             "linearity); ring-shared: the same figures from the block runs "
+                             "that the benches of one signoff run share; ring-noise: the "
+                             "ring's runs and the noise runs; reach: the ring's reach and "
+                             "steps alone; band: the band steps alone, from the clocking "
+                             "block alone and the DAC's currents")
     args = parser.parse_args(argv)
 
     def measured(env):
         if args.part == "ring-shared":
             return block_runs.ring_shared(Path.cwd(), env["header"], env["netlist"],
                                           env["workdir"], env["vdd"], env["corner"])
+        if args.part == "band":
+            return block_runs.band_part(Path.cwd(), env["header"], env["netlist"],
+                                        env["workdir"], env["vdd"])
+        if args.part == "reach":
+            return block_runs.reach_part(Path.cwd(), env["header"], env["netlist"],
+                                         env["workdir"], env["vdd"])
         if args.part in ("ring", "ring-noise"):
             return block_runs.ring_part(Path.cwd(), env["header"], env["netlist"],
                                         env["workdir"], env["vdd"],

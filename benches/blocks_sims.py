@@ -921,50 +921,80 @@ def reach_figures(table, amps, voltage_of, vdd, targets=REACH):
     return figures
 
 
-def ring_runs(bench, input_cm):
+def alone_runs(bench, pool):
+    """The clocking block alone near the target and at the shape codes; the near run and all."""
+    shapes = [pool.submit(ring_alone, bench, f"ring_shape_b{band}_f{fine}", band, fine,
+                          SHAPE_STOP) for band, fine in SHAPE_CODES]
+    near = ring_alone(bench, "ring_alone", *CODE_NEAR_TARGET, ALONE_STOP)
+    return near, [near] + [shape.result() for shape in shapes]
+
+
+def dac_table(bench, runs):
+    """DAC currents at two vring levels that span every run: levels, currents, supply runs.
+
+    Each run's current is set on its entry, at the run's own vring.
+    """
+    levels = (round(min(run["vring"] for run in runs) - LEVEL_MARGIN, 6),
+              round(max(run["vring"] for run in runs) + LEVEL_MARGIN, 6))
+    off, increments, supply = dac_run(bench, levels, CODE_NEAR_TARGET)
+    currents = np.moveaxis(np.array([dac_currents(off[:, level], increments[:, :, level])
+                                     for level in range(2)]), 0, -1)
+    for run in runs:
+        run["current"] = float(at_level(currents[run["band"], run["fine"]], levels, run["vring"]))
+    return levels, currents, supply
+
+
+def band_figures(bench):
+    """The band steps from the clocking block alone and the DAC's currents.
+
+    The clock loads scale every code's frequency by one factor, which drops
+    out of the ratio of one band to the next, so no loaded run is needed.
+    """
+    with ThreadPoolExecutor(max_workers=CORNER_WORKERS) as pool:
+        _, runs = alone_runs(bench, pool)
+    levels, currents, _ = dac_table(bench, runs)
+    voltage_of, frequency_of = ring_curves(runs)
+    table = frequency_of(operating_current(currents, levels, voltage_of))
+    return {"band_step_least_pct": band_step_least_pct(table),
+            "band_step_most_pct": 100 * float(np.max(table[1:, 0] / table[:-1, 0] - 1))}
+
+
+def ring_runs(bench, input_cm, with_sides=True):
     """Ring table from DAC currents and a few transients, and the ring's figures.
 
     The clocking block alone at five codes gives the ring's vring and
     frequency against its current, and one run with every clock load scales
     that curve; the phase buffers are AC-coupled, so the loads hardly move
     the ring. tau is the frequency's settling from the start of the run near
-    the target, which is vbp's own relaxation. Two more loaded runs either
-    side of that code give the local exponent of frequency against current,
-    and kicks of the fine code at the tracking code give its response.
+    the target, which is vbp's own relaxation. With with_sides, two more loaded
+    runs either side of that code give the local exponent of frequency
+    against current, which the noise runs and the kicks need and the reach
+    does not.
     """
     # the shape runs beside the run near the target, then the loaded runs,
     # which start from its end state, side by side
     with ThreadPoolExecutor(max_workers=CORNER_WORKERS) as pool:
-        shapes = [pool.submit(ring_alone, bench, f"ring_shape_b{band}_f{fine}", band, fine,
-                              SHAPE_STOP) for band, fine in SHAPE_CODES]
-        near = ring_alone(bench, "ring_alone", *CODE_NEAR_TARGET, ALONE_STOP)
+        near, runs = alone_runs(bench, pool)
         tau = near["tau"]
-        runs = [near] + [shape.result() for shape in shapes]
         loaded = pool.submit(ring_loaded, bench, near, input_cm)
         sides = [pool.submit(ring_loaded, bench, near, input_cm,
                              name=f"ring_loaded_f{near['fine'] + offset}",
                              fine=near["fine"] + offset)
-                 for offset in (-SLOPE_CODES, SLOPE_CODES)]
+                 for offset in (-SLOPE_CODES, SLOPE_CODES)] if with_sides else []
         loaded, sides = loaded.result(), [side.result() for side in sides]
 
     # DAC currents at two vring levels that span every run
-    levels = (round(min(run["vring"] for run in runs) - LEVEL_MARGIN, 6),
-              round(max(run["vring"] for run in runs) + LEVEL_MARGIN, 6))
-    off, increments, supply = dac_run(bench, levels, CODE_NEAR_TARGET)
-    currents = np.moveaxis(np.array([dac_currents(off[:, level], increments[:, :, level])
-                                     for level in range(2)]), 0, -1)
+    levels, currents, supply = dac_table(bench, runs)
     band, fine = CODE_NEAR_TARGET
     superposition_ppm = 1e6 * float(np.max(np.abs(currents[band, fine] / supply["nominal"] - 1)))
 
     # frequency against current from the runs, scaled to the loaded ring
-    for run in runs:
-        run["current"] = float(at_level(currents[run["band"], run["fine"]], levels, run["vring"]))
     voltage_of, frequency_of = ring_curves(runs)
     fit_error = max(abs(frequency_of(run["current"]) / run["frequency"] - 1) for run in runs)
     amps = operating_current(currents, levels, voltage_of)
     ratio = frequency_of(amps[band, fine] * 1.01) / frequency_of(amps[band, fine] / 1.01)
     exponent = float(np.log(ratio) / np.log(1.01 ** 2))
-    local = local_exponent(*sides, currents, levels)
+    local = local_exponent(*sides, currents, levels) if sides else None
     scale = loaded["frequency"] / frequency_of(amps[band, fine])
     table = frequency_of(amps) * scale
 
@@ -982,7 +1012,7 @@ def ring_runs(bench, input_cm):
     ring = {"frequency_hz": table.tolist(), "tau_s": float(tau),
             "supply_pct_per_mv": float(supply_pct_per_mv),
             "phase_error_ui": phase_error_ui.tolist(), "dac_step_pct": step,
-            "current_exponent_local": local, "current_exponent_fit": exponent}
+            "current_exponent_fit": exponent}
     figures = {
         "ring_min_ghz": table[0, 0] / 1e9,
         "ring_max_ghz": table[15, 1023] / 1e9,
@@ -996,8 +1026,6 @@ def ring_runs(bench, input_cm):
         "ring_fit_error_pct": 100 * fit_error,
         "ring_current_ua": 1e6 * amps[band, fine],
         "ring_current_exponent": exponent,
-        "ring_current_exponent_local": local,
-        "ring_current_exponent_ratio": local / exponent,
         "dac_step_pct": step,
         "dac_step_least_pct": least,
         "dac_superposition_ppm": superposition_ppm,
@@ -1005,6 +1033,9 @@ def ring_runs(bench, input_cm):
         "band_step_most_pct": 100 * float(np.max(table[1:, 0] / table[:-1, 0] - 1)),
         "band_step_least_pct": band_step_least_pct(table),
     }
+    if local is not None:
+        ring["current_exponent_local"] = local
+        figures.update(ring_current_exponent_local=local, ring_current_exponent_ratio=local / exponent)
     figures.update(reach_figures(table, amps, voltage_of, bench.vdd))
     track_band, track_fine = tracking_code(table)
     figures.update(ring_track_band=track_band, ring_track_fine=track_fine,

@@ -3,6 +3,8 @@
 # ============================================================================
 
 import bisect
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -728,6 +730,7 @@ async def run_case(dut):
 
 # build arguments by simulator
 BUILD_ARGS = {"icarus": ["-g2012"], "verilator": []}
+SHARED_BUILDS = "logic_builds"   # folder of one signoff run where its benches share the builds
 
 
 def build_folder(workdir, simulator):
@@ -742,24 +745,70 @@ def rtl_sources(rtl=None):
     return sources
 
 
+def shared_builds(workdir):
+    """The folder where the benches of one signoff run share their builds, or None.
+
+    signoff gives each bench RUN/spec/BENCH/CORNER, and the benches' runs lie
+    below it; outside such a folder every run builds for itself.
+    """
+    for folder in Path(workdir).resolve().parents:
+        if folder.name == "spec":
+            return folder.parent / SHARED_BUILDS
+    return None
+
+
+def build_key(sources, simulator):
+    """A digest of what a build reads: the simulator, its arguments, and each source's name and text."""
+    digest = hashlib.sha256(f"{simulator} {' '.join(BUILD_ARGS[simulator])} "
+                            f"cocotb {cocotb.__version__}\0".encode())
+    for source in sources:
+        digest.update(Path(source).name.encode() + b"\0" + Path(source).read_bytes() + b"\0")
+    return digest.hexdigest()[:16]
+
+
 def build(workdir, rtl=None, simulator="icarus"):
-    """Build of rx_logic for the simulator in its own folder of workdir."""
+    """Build of rx_logic for the simulator; returns the runner and its build folder.
+
+    Inside a signoff run the build is made once for every run of the same
+    sources, under a lock, in the run's shared folder: a Verilator build
+    takes about 45 CPU seconds. A later run builds again into that folder
+    without forcing, which finds the build up to date (Verilator skips
+    identical sources, Icarus an output newer than its sources) and sets up
+    the runner in a fraction of a second. Elsewhere the build goes in its own
+    folder of workdir.
+    """
     from cocotb_tools.runner import get_runner
 
     if simulator not in BUILD_ARGS:
         raise HarnessError(f"simulator must be one of {', '.join(BUILD_ARGS)}, not {simulator!r}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    runner = get_runner(simulator)
+    sources = rtl_sources(rtl)
+    shared = shared_builds(workdir)
+    if shared is None:
+        return _build(get_runner(simulator), sources, simulator,
+                      build_folder(workdir, simulator), workdir / "build.log", True)
+    shared.mkdir(parents=True, exist_ok=True)
+    folder = shared / f"{simulator}_{build_key(sources, simulator)}"
+    with open(folder.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / "built"
+        made = not done.is_file()
+        runner, folder = _build(get_runner(simulator), sources, simulator, folder,
+                                workdir / "build.log", made)
+        if made:
+            done.write_text("built\n")
+    return runner, folder
+
+
+def _build(runner, sources, simulator, folder, log, always):
     try:
-        runner.build(sources=rtl_sources(rtl), hdl_toplevel=TOP, build_args=BUILD_ARGS[simulator],
-                     timescale=("1ns", "1ps"), build_dir=build_folder(workdir, simulator),
-                     log_file=workdir / "build.log", always=True)
+        runner.build(sources=sources, hdl_toplevel=TOP, build_args=BUILD_ARGS[simulator],
+                     timescale=("1ns", "1ps"), build_dir=folder, log_file=log, always=always)
     except (SystemExit, Exception) as error:
-        log = (workdir / "build.log")
         tail = log.read_text(errors="replace")[-2000:] if log.is_file() else ""
-        raise HarnessError(f"{simulator} build failed in {workdir}: {error}\n{tail}") from error
-    return runner
+        raise HarnessError(f"{simulator} build failed in {folder}: {error}\n{tail}") from error
+    return runner, folder
 
 
 def simulate(case, workdir, rtl=None, simulator="icarus"):
@@ -773,7 +822,7 @@ def simulate(case, workdir, rtl=None, simulator="icarus"):
     if case.get("kind") == "reset" and simulator != "icarus":
         raise HarnessError(f"the reset case needs four-state logic, which {simulator} lacks")
     workdir = Path(workdir).resolve()
-    runner = build(workdir, rtl, simulator)
+    runner, build_dir = build(workdir, rtl, simulator)
     case = dict(case, result=str(workdir / "result.json"))
     if case.get("params") is not None:
         case["params"] = str(Path(case["params"]).resolve())
@@ -787,7 +836,7 @@ def simulate(case, workdir, rtl=None, simulator="icarus"):
     environment = {"RX_CASE": str(case_file), "COCOTB_REWRITE_ASSERTION_FILES": ""}
     try:
         runner.test(test_module="harness", hdl_toplevel=TOP,
-                    build_dir=build_folder(workdir, simulator),
+                    build_dir=build_dir,
                     test_dir=workdir, extra_env=environment,
                     log_file=workdir / "sim.log",
                     results_xml=str(workdir / "results.xml"))

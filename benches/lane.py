@@ -533,10 +533,12 @@ def lane(root, header, netlist, workdir, vdd, corner, noise_seed=None):
     result = {}
 
     # block runs and the model
-    # The runs are shared with the blocks and tracking benches, so they carry
-    # the ring's noise; a lane without the noise sources drops it from the
-    # model, whose training then runs noiseless as the transient does.
-    params, figures, sims = block_runs.shared_run(root, header, netlist, workdir, vdd, corner)
+    # The runs are shared with the blocks and tracking benches. A lane without
+    # the noise sources takes the runs that the model needs and goes on while
+    # another bench makes the ring's and the DAC's noise runs; its model and
+    # training run noiseless, as its transient does.
+    params, figures, sims = block_runs.shared_run(root, header, netlist, workdir, vdd, corner,
+                                                  noise=noise_seed is not None)
     (workdir / "block_runs.txt").write_text(f"block runs of this corner: {sims}\n")
     if noise_seed is None:
         params["ring"].pop("noise", None)

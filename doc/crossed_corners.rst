@@ -16,10 +16,10 @@ boost, and both were mended in the cells. Every figure below is a pre-layout fig
 
 The crossings are defined in the table below. They are the corners of the configuration
 `signoff/rx_crossed.toml`, which includes no locked limits and holds the project's own rows for
-the cases that failed here. CI runs it after `signoff/rx.toml`, with the frontend and ringstart
-benches and the ring bench, which is the blocks bench's ring and DAC runs alone (`python3
-benches/blocks.py --part ring`), since the rows there judge the ring's reach and not the
-model's training. The figures below come from the runs named with them, which ran the whole
+the cases that failed here. CI runs it beside `signoff/rx.toml`, with the frontend and ringstart
+benches and the ring bench, which is the blocks bench's ring and DAC runs alone without the
+loaded runs either side of the code near the target (`python3 benches/blocks.py --part
+reach`), since the rows there judge the ring's reach and not the model's training. The figures below come from the runs named with them, which ran the whole
 blocks bench. ff_hot_high, the fastest case of the ring, was
 added after a review of the first band change (doc/design_review.rst, CR1).
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -640,3 +641,70 @@ def test_tracking_code_refuses_a_garbled_table():
         blocks_sims.tracking_code(np.ones((3, 100)))
     with pytest.raises(blocks_sims.BlockError):
         blocks_sims.tracking_code(np.full((3, 1024), np.nan))
+
+
+# ----------------------------------------------------------------------------
+# Band steps from the ring alone and the DAC's currents
+# ----------------------------------------------------------------------------
+
+def synthetic_band_runs(monkeypatch, band_amps, exponent=0.8):
+    """Ring runs with f = k I^exponent and vring = 0.3 (I / 50 uA)^0.2, and DAC
+    currents that do not move with vring: band b draws band_amps[b] at fine 0."""
+    def frequency(amps):
+        return 4e9 * (amps / 50e-6) ** exponent
+
+    def vring(amps):
+        return 0.3 * (amps / 50e-6) ** 0.2
+
+    def current(band, fine):
+        return band_amps[band] * (1 + fine / 2048)
+
+    def ring_alone(bench, name, band, fine, stop):
+        amps = current(band, fine)
+        return {"band": band, "fine": fine, "frequency": frequency(amps), "vring": vring(amps),
+                "tau": 50e-9, "power": 1e-4}
+
+    def dac_run(bench, levels, code):
+        off = np.array([[band_amps[band]] * 2 for band in range(16)])
+        increments = np.array([[[band_amps[band] * (1 << bit) / 2048] * 2 for bit in range(10)]
+                               for band in range(16)])
+        return off, increments, {"minus": 1.0, "nominal": 1.0, "plus": 1.0}
+
+    monkeypatch.setattr(blocks_sims, "ring_alone", ring_alone)
+    monkeypatch.setattr(blocks_sims, "dac_run", dac_run)
+
+
+def test_band_figures_known_answer(monkeypatch):
+    band_amps = [20e-6 * 1.1 ** band for band in range(16)]
+    band_amps[7] = band_amps[6] * 1.05
+    band_amps[8:] = [band_amps[7] * 1.1 ** (band - 7) for band in range(8, 16)]
+    synthetic_band_runs(monkeypatch, band_amps)
+    figures = blocks_sims.band_figures(None)
+    assert figures["band_step_least_pct"] == pytest.approx(100 * (1.05 ** 0.8 - 1), rel=1e-6)
+    assert figures["band_step_most_pct"] == pytest.approx(100 * (1.1 ** 0.8 - 1), rel=1e-6)
+
+
+def test_band_figures_negative_for_swapped_bands(monkeypatch):
+    band_amps = [20e-6 * 1.1 ** band for band in range(16)]
+    band_amps[3], band_amps[4] = band_amps[4], band_amps[3]
+    synthetic_band_runs(monkeypatch, band_amps)
+    figures = blocks_sims.band_figures(None)
+    assert figures["band_step_least_pct"] == pytest.approx(100 * (1.1 ** -0.8 - 1), rel=1e-6)
+
+
+def test_reach_without_the_side_runs(monkeypatch):
+    band_amps = [20e-6 * 1.1 ** band for band in range(16)]
+    synthetic_band_runs(monkeypatch, band_amps)
+    loaded_runs = []
+
+    def ring_loaded(bench, start, input_cm, name="ring_loaded", fine=None):
+        loaded_runs.append(name)
+        return {"frequency": 0.99 * start["frequency"], "phase_error_s": np.zeros(8)}
+
+    monkeypatch.setattr(blocks_sims, "ring_loaded", ring_loaded)
+    bench = SimpleNamespace(vdd=0.7)
+    ring, figures, _ = blocks_sims.ring_runs(bench, 0.4, with_sides=False)
+    assert loaded_runs == ["ring_loaded"]
+    assert "ring_current_exponent_local" not in figures
+    assert "current_exponent_local" not in ring
+    assert figures["ring_min_ghz"] == pytest.approx(0.99 * 4 * (20 / 50) ** 0.8, rel=1e-6)

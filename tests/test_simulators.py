@@ -61,3 +61,52 @@ def test_reset_case_stays_on_four_state_logic(tmp_path):
     with pytest.raises(harness.HarnessError):
         harness.simulate({"kind": "reset", "name": "reset_unknown"}, tmp_path,
                          simulator="verilator")
+
+
+# ----------------------------------------------------------------------------
+# Builds shared within a signoff run
+# ----------------------------------------------------------------------------
+
+def test_shared_builds_only_inside_a_run_folder(tmp_path):
+    assert harness.shared_builds(tmp_path / "run" / "spec" / "logic" / "tt" / "case") \
+        == (tmp_path / "run" / harness.SHARED_BUILDS).resolve()
+    assert harness.shared_builds(tmp_path / "lane" / "tt") is None
+
+
+def test_build_key_follows_each_source(tmp_path):
+    sources = harness.rtl_sources()
+    copied = []
+    for source in sources:
+        copied.append(tmp_path / source.name)
+        copied[-1].write_bytes(source.read_bytes())
+    assert harness.build_key(copied, "icarus") == harness.build_key(sources, "icarus")
+    assert harness.build_key(sources, "icarus") != harness.build_key(sources, "verilator")
+    copied[0].write_bytes(copied[0].read_bytes() + b"\n// one more line\n")
+    assert harness.build_key(copied, "icarus") != harness.build_key(sources, "icarus")
+
+
+def test_one_build_for_the_runs_of_a_signoff_run(tmp_path):
+    run = tmp_path / "run" / "spec" / "logic" / "tt"
+    first, folder = harness.build(run / "first", simulator="verilator")
+    made = (folder / "rx_logic").stat().st_mtime_ns
+    second, again = harness.build(run / "second", simulator="verilator")
+    assert folder == again
+    assert folder.parent == (tmp_path / "run" / harness.SHARED_BUILDS).resolve()
+    assert (folder / "rx_logic").stat().st_mtime_ns == made
+    assert "Nothing to be done" in (run / "second" / "build.log").read_text()
+    assert "Nothing to be done" not in (run / "first" / "build.log").read_text()
+
+
+def test_a_case_runs_on_a_shared_build(tmp_path):
+    run = tmp_path / "run" / "spec" / "blocks" / "tt"
+    first = train.train(None, run / "first", start="above", tx_ppm=300.0,
+                        measure_cycles=MEASURE_CYCLES, simulator="verilator")
+    second = train.train(None, run / "second", start="above", tx_ppm=300.0,
+                         measure_cycles=MEASURE_CYCLES, simulator="verilator")
+    assert math.isfinite(first["lock_us"])
+    assert first["lock_us"] == second["lock_us"] and first["band"] == second["band"]
+
+
+def test_missing_sources_fail(tmp_path):
+    with pytest.raises(harness.HarnessError):
+        harness.build(tmp_path / "run" / "spec" / "logic" / "tt", rtl=tmp_path / "none")
