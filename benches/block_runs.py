@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks_sims  # noqa: E402
+import command  # noqa: E402
 import dac_linearity  # noqa: E402
 import frontend_post  # noqa: E402
 import measure  # noqa: E402
@@ -173,8 +174,10 @@ def shared_run(root, header, netlist, bench_dir, vdd, corner, noise=True):
     name = f"{corner}_{inputs_key(root, header, netlist, vdd, corner)}"
     sims = folder / name
 
+    # the lanes wait on the model's runs, so those run ahead of the other benches
     def model():
-        params, figures = run(root, header, netlist, sims, vdd, corner)
+        with command.ahead():
+            params, figures = run(root, header, netlist, sims, vdd, corner)
         return {"params": params, "figures": figures, "folder": str(sims)}
 
     stored = once(folder, name, model)

@@ -625,18 +625,18 @@ def code_start(state, old_fine, new_fine):
 
 
 def ring_loaded(bench, start, input_cm, name="ring_loaded", fine=None):
-    """The ring with every clock load, from the end state of the clocking block alone.
+    """The ring with the slicers on its phases, from the end state of the clocking block alone.
 
     vbp starts at its operating point, so the ring starts near its steady
     state. The front end is left out and the slicer inputs are held near the
-    common mode through the CTLE's output resistance. fine, where given,
-    replaces the start's fine code.
+    common mode through the CTLE's output resistance. The demux and divider
+    are left out too: behind the phase buffers they moved the ring by 0.004 %
+    and its phases by 0.1 ps at tt, and cost three quarters of the run
+    (doc/notes/ring-runs-without-demux.md). fine, where given, replaces the
+    start's fine code.
     """
     fine = start["fine"] if fine is None else fine
     levels = code_levels(start["band"], fine)
-    data = " ".join(f"data{bit}" for bit in range(16))
-    edge = " ".join(f"edge{bit}" for bit in range(16))
-    outputs = [f"data{bit}" for bit in range(16)] + [f"edge{bit}" for bit in range(16)] + ["clk1g"]
     body = bench.supplies() + [
         f"vslp cmp 0 dc {input_cm + SLICER_DIFF / 2:.6f}",
         f"vsln cmn 0 dc {input_cm - SLICER_DIFF / 2:.6f}",
@@ -644,24 +644,16 @@ def ring_loaded(bench, start, input_cm, name="ring_loaded", fine=None):
         f"rsln cmn sln {CTLE_LOAD}",
         f"xsl slp sln {CLOCKS} d0 d1 d2 d3 e0 e1 e2 e3 vdd_rx 0 slicers",
         f"xck {BAND_PINS} {FINE_PINS} ring_en {CLOCKS} vdd_rx 0 clocking",
-        f"xdm d0 d1 d2 d3 e0 e1 e2 e3 {CLOCKS} {data} {edge} clk1g vdd_rx 0 demux",
     ]
     local = ["slp", "sln"] + [f"ck{phase}" for phase in range(8)]
     local += [f"d{index}" for index in range(4)] + [f"e{index}" for index in range(4)]
     body += [f"cw_{net} {net} 0 {{wire_cap}}" for net in local]
-    body += [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
-    body += [f"cw_{net} {net} 0 {{wire_cap}}" for net in outputs + list(levels)]
+    body += [f"cw_{net} {net} 0 {{wire_cap}}" for net in levels]
     body += bench.static_drivers(levels)
 
-    # The demux's single-phase flops have nodes with no DC path while the
-    # clocks are held, so the operating point holds them at zero, found by
-    # name in a run of one step. The clocking block and the codes start from
-    # their running state, which keeps the operating point short.
-    names = body + [f".tran {STEP} 2e-12 0 {MAX_STEP} uic", ".control", "set filetype=binary",
-                    "run", f"write {name}_names.raw", f"echo {FINISHED}", ".endc"]
-    bench.run(f"{name}_names", names)
-    rest = [f"v({node})=0" for node in nodes_under(waves_of(bench, f"{name}_names"), ["xdm."])]
-    ic = code_start(start["state"], start["fine"], fine) + code_state(levels, bench.vdd) + rest
+    # The clocking block and the codes start from their running state, which
+    # keeps the operating point short.
+    ic = code_start(start["state"], start["fine"], fine) + code_state(levels, bench.vdd)
     stop = max(LOADED_STOP, LOADED_SKIP + LOADED_PERIODS / start["frequency"])
     bench.run(name, body + bench.transient(stop, f"{name}.raw", ic=ic))
 

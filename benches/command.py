@@ -2,6 +2,7 @@
 # command.py  environment and figures of signoff command benches
 # ============================================================================
 
+import contextlib
 import os
 import resource
 import sys
@@ -41,6 +42,33 @@ class CpuClock:
 
     def seconds(self):
         return self.now() - self.start
+
+
+# Niceness of the work on a sign-off run's longest paths, the lanes with the
+# block runs that they wait on, and the flow: the other benches have slack.
+AHEAD = -5
+
+
+@contextlib.contextmanager
+def ahead(niceness=AHEAD):
+    """Runs the body, and the threads and processes that it starts, at a higher priority.
+
+    A priority is only the order in which the scheduler serves the runs, so
+    no figure depends on it. Raising it needs root; elsewhere the body runs
+    at the priority it had, and a line says so.
+    """
+    before = os.getpriority(os.PRIO_PROCESS, 0)
+    try:
+        os.setpriority(os.PRIO_PROCESS, 0, min(before, niceness))
+        raised = True
+    except PermissionError:
+        print(f"priority {before} kept: {niceness} needs root", file=sys.stderr)
+        raised = False
+    try:
+        yield
+    finally:
+        if raised:
+            os.setpriority(os.PRIO_PROCESS, 0, before)
 
 
 def print_figures(result):

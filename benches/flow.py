@@ -313,31 +313,33 @@ def main(argv=None):
     began = time.monotonic()
     clock = command.CpuClock()
 
-    try:
-        run([str(FLOW_SCRIPT), str(work), "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"],
-            folder / "flow_variables.log")
-        variables = flow_variables((folder / "flow_variables.log").read_text(),
-                                   ["SLOW_LIB_FILES", "FAST_LIB_FILES"])
-        if not args.timing_only:
-            run([str(FLOW_SCRIPT), str(work)], folder / "flow.log")
-        for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
-            if not (results / name).is_file():
-                raise FlowError(f"flow left no {name} in {results}")
+    # the flow is one of the sign-off run's longest paths
+    with command.ahead():
+        try:
+            run([str(FLOW_SCRIPT), str(work), "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"],
+                folder / "flow_variables.log")
+            variables = flow_variables((folder / "flow_variables.log").read_text(),
+                                       ["SLOW_LIB_FILES", "FAST_LIB_FILES"])
+            if not args.timing_only:
+                run([str(FLOW_SCRIPT), str(work)], folder / "flow.log")
+            for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
+                if not (results / name).is_file():
+                    raise FlowError(f"flow left no {name} in {results}")
 
-        libraries = {"slow": variables["SLOW_LIB_FILES"], "fast": variables["FAST_LIB_FILES"]}
-        conditions = {corner: corner_conditions(libraries[corner]) for corner in CORNERS}
-        check_corner_order(conditions)
-        timing = {corner: time_corner(corner, libraries[corner], results, folder)
-                  for corner in CORNERS}
+            libraries = {"slow": variables["SLOW_LIB_FILES"], "fast": variables["FAST_LIB_FILES"]}
+            conditions = {corner: corner_conditions(libraries[corner]) for corner in CORNERS}
+            check_corner_order(conditions)
+            timing = {corner: time_corner(corner, libraries[corner], results, folder)
+                      for corner in CORNERS}
 
-        route_metrics = json.loads((logs / "5_2_route.json").read_text())
-        violations = route_violations((reports / "5_route_drc.rpt").read_text(), route_metrics)
-        figures = {"route_violations": violations, **slack_figures(timing),
-                   "slow_vdd_v": conditions["slow"][0], "fast_vdd_v": conditions["fast"][0],
-                   **timing["slow"]["design"]}
-    except (FlowError, OSError, ValueError) as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
+            route_metrics = json.loads((logs / "5_2_route.json").read_text())
+            violations = route_violations((reports / "5_route_drc.rpt").read_text(), route_metrics)
+            figures = {"route_violations": violations, **slack_figures(timing),
+                       "slow_vdd_v": conditions["slow"][0], "fast_vdd_v": conditions["fast"][0],
+                       **timing["slow"]["design"]}
+        except (FlowError, OSError, ValueError) as error:
+            print(f"flow: {error}", file=sys.stderr)
+            return 1
 
     figures["cpu_s"] = clock.seconds()
     figures["wall_s"] = time.monotonic() - began

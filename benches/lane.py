@@ -788,8 +788,9 @@ def main(argv=None):
     clock = command.CpuClock()
     try:
         env = command.environment()
-        result = lane(Path.cwd(), env["header"], env["netlist"], env["workdir"], env["vdd"],
-                      env["corner"], noise_seed=args.noise_seed)
+        with command.ahead():
+            result = lane(Path.cwd(), env["header"], env["netlist"], env["workdir"], env["vdd"],
+                          env["corner"], noise_seed=args.noise_seed)
     except command.CommandError as error:
         print(f"lane: {error}", file=sys.stderr)
         return 2

@@ -334,7 +334,7 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 0.029 %
      - 0.029 %
      - 0.1 % or less
-   * - Least rise from one band code to the next, fine code 0 (ring, schematic)
+   * - Least rise from one band code to the next, fine code 0 (band bench, schematic)
      - 4.45 %
      - 3.72 %
      - 4.56 %

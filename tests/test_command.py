@@ -63,3 +63,40 @@ def test_run_bench_exit_codes(monkeypatch, capsys):
             monkeypatch.setenv(key, value)
         command.run_bench("bench", lambda env: {}["missing"], (ValueError,))
 
+
+
+# ----------------------------------------------------------------------------
+# Priority of the longest paths
+# ----------------------------------------------------------------------------
+
+def test_ahead_raises_the_priority_for_the_body_and_its_children(monkeypatch):
+    import os
+    import subprocess
+    before = os.getpriority(os.PRIO_PROCESS, 0)
+    wanted = before - 3 if os.geteuid() == 0 else before
+    with command.ahead(before - 3):
+        assert os.getpriority(os.PRIO_PROCESS, 0) == wanted
+        child = subprocess.run(["sh", "-c", "nice"], capture_output=True, text=True, check=True)
+        assert int(child.stdout) == wanted
+    assert os.getpriority(os.PRIO_PROCESS, 0) == before
+
+
+def test_ahead_never_lowers_the_priority(monkeypatch):
+    import os
+    before = os.getpriority(os.PRIO_PROCESS, 0)
+    with command.ahead(before + 5):
+        assert os.getpriority(os.PRIO_PROCESS, 0) == before
+    assert os.getpriority(os.PRIO_PROCESS, 0) == before
+
+
+def test_ahead_without_root_keeps_the_priority_and_says_so(monkeypatch, capsys):
+    import os
+    before = os.getpriority(os.PRIO_PROCESS, 0)
+
+    def refused(which, who, value):
+        raise PermissionError("not root")
+
+    monkeypatch.setattr(os, "setpriority", refused)
+    with command.ahead(before - 3):
+        assert os.getpriority(os.PRIO_PROCESS, 0) == before
+    assert "needs root" in capsys.readouterr().err
