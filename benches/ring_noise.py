@@ -60,7 +60,7 @@ TAIL_CYCLES = 0.1
 MIN_WINDOW_EDGES = 4
 STEP = "1p"
 MAX_STEP = "2p"
-WORKERS = blocks_sims.CORNER_WORKERS   # the three stage runs first, the longest
+WORKERS = 6                     # every noise run side by side, the three stage runs the longest
 
 # vring sensitivity
 # A charge on vring moves the frequency until vring and the mirror gate have

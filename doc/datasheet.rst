@@ -428,7 +428,8 @@ The transistor lane is trained before its transient. The blocks runs feed the mo
 ring curve is corrected for its level and its slope where the lane runs, and the logic trains
 again. The lane then starts from the trained band, fine code with its fraction and CTLE code,
 with the logic's phase loop running in d_cosim on the transistor clk1g. The table below gives
-the lane's own figures and the project's rows that hold them.
+the lane's own figures and the project's rows that hold them, from the clean-clone CI run of
+24e38ea.
 
 .. list-table::
    :header-rows: 1
@@ -441,8 +442,8 @@ the lane's own figures and the project's rows that hold them.
      - Own row
    * - Trained band, fine code and peaking code
      - 11, 677.82, 3
-     - 12, 407.86, 2
-     - 11, 304.78, 6
+     - 12, 407.80, 2
+     - 11, 304.79, 6
      -
    * - Fine codes the loop visited over the compared bits, passing codes included
      - 676 to 679
@@ -455,24 +456,24 @@ the lane's own figures and the project's rows that hold them.
      - 1.25
      -
    * - Ring frequency against the corrected model
-     - -0.001 %
-     - 0.026 %
-     - 0.040 %
-     - ±0.03 % (open at ff)
+     - 0.0004 %
+     - 0.017 %
+     - 0.022 %
+     - ±0.03 %
    * - Phase drift over the compared bits
-     - 0.035 UI
+     - 0.030 UI
      - -0.021 UI
-     - -0.055 UI
+     - -0.011 UI
      - ±0.1 UI
    * - Sampling phase less the trained phase, first compared bit, against each eye's middle
-     - -0.038 UI
-     - -0.051 UI
-     - -0.026 UI
+     - -0.037 UI
+     - -0.052 UI
+     - -0.030 UI
      - ±0.05 UI (open)
    * - CPU seconds of the bench in its run, beside the flow and other benches
-     - 843
-     - 848
-     - 904
+     - 874
+     - 1,150
+     - 944
      - 1,500 (plan)
 
 The eye at the slicer input at tt is shown below, over the compared bits.
@@ -888,15 +889,14 @@ noise on, the conditions of the stretch BER row. It comes from the blocks bench'
 9 Open Items
 ============
 
-Six rows of the specification and of the project stand in `signoff/pending`. The two end-code failures of logic_failures are out of
+Five rows of the specification and of the project stand in `signoff/pending`. The two end-code failures of logic_failures are out of
 reach on this front end, as the analysis and three recorded attempts show, and the rest of that
 row fails with the ring's noise on. lane_start_phase waits for the slicers' kickback to be
 neutralised. The phase error, the jitter tolerance and the frequency row that miss with the
-ring's noise on wait for a quiet reference and a loop designed for the measured noise. The lane's
-ring row is open at ff, where the fine legs' charge dump into vring lies behind it. The table
-below gives them. In the clean-clone run of `.ci/run` at commit c561e99 the flow bench took 23 CPU
-minutes against the plan's 10, and the whole run 46 minutes against the aim of 30. The later
-runs, of fcb22b3 and after, took 48 minutes and more beside another worker's runs
+ring's noise on wait for a quiet reference and a loop designed for the measured noise. The table
+below gives them, from the clean-clone CI run of 24e38ea. In the clean-clone run of `.ci/run` at commit c561e99 the flow bench took 23 CPU
+minutes against the plan's 10, and 40 in the run of 24e38ea beside the other benches (flow_cpu_budget in `signoff/pending`). The
+clean-clone run of `.ci/run` at commit 24e38ea took 29.4 minutes against the aim of 30
 (doc/notes/ci-wall-time.md).
 
 .. list-table::
@@ -914,11 +914,11 @@ runs, of fcb22b3 and after, took 48 minutes and more beside another worker's run
        (doc/notes/logic-end-code-attempt-1.md to -3.md). With the ring's noise on, 15 of 19 cases fail,
        every case that needs the loop to hold lock.
    * - phase_error (own row)
-     - 0.282 UI rms at ss and ff
+     - 0.282 UI rms at tt and ff
      - The tracking gear can't follow the DAC's and the ring's walk (section 4.6,
        doc/notes/ring-noise-loop.md).
    * - acquisition_frequency (specification)
-     - 0.076 % at tt, 0.071 % at ss
+     - 0.053 % at ff (0.041 % at tt, 0.021 % at ss)
      - With the ring's noise on, the loop loses lock and the frequency over the last 2 µs
        follows the DAC's walk. Without noise it reads 0.00002 %.
    * - jitter_tolerance (own row)
@@ -930,9 +930,3 @@ runs, of fcb22b3 and after, took 48 minutes and more beside another worker's run
        it only with the kick in its slicer samples, which pushed the logic's tracking dither
        over its budget. Open until the kick is neutralised in the slicer
        (doc/notes/lane-start-phase-kickback.md).
-   * - lane_ring_error (own row)
-     - 0.040 % at ff
-     - The loop visited fine codes 288 to 319 and so crossed the fine DAC's five-bit carry,
-       where each leg that turns on dumps its drain's charge into vring and the ring runs faster
-       than the static runs that correct the model give (doc/notes/lane-ring-major-carry.md,
-       doc/notes/ring-dac-leg-charge-dump.md).

@@ -22,14 +22,13 @@ flow, and an IBIS-AMI model in C++ is checked against the transistors at each co
 
 ## 1 Results
 
-The table below gives the figures of the slice as built, at the specification's rows. The lane
-figures come from `signoff sim signoff/rx.toml lane --corner tt,ss,ff`, the blocks, tracking and
-ring figures from `signoff sim signoff/rx.toml blocks tracking ring --corner tt,ss,ff`, the mismatch figures from `signoff sim
-signoff/rx.toml mismatch --corner tt,ss,ff` and the frontend figures from `signoff sim
-signoff/rx.toml frontend --corner tt,ss,ff`, each made on this machine. The lane, blocks, tracking, ring
-and logic figures come from the sources of this commit, and the flow figures from the clean-clone
-run of `.ci/run` at commit c561e99 (doc/notes/ci-wall-time.md gives the later runs' wall times, all over the aim of 30 minutes). The frontend and mismatch figures come
-from the previous release's runs, whose decks this commit leaves as they were. Every analog figure is a schematic simulation in ngspice, with the model and logic
+The table below gives the figures of the slice as built, at the specification's rows. The lane,
+blocks, tracking, ring, logic and flow figures come from the sign-off in the clean-clone run of
+`.ci/run` at commit 24e38ea on this machine (its benches are those of `signoff sim
+signoff/rx.toml lane blocks tracking ring --corner tt,ss,ff`; the commits after it change no
+bench's figures; doc/notes/ci-wall-time.md gives its wall time). The mismatch figures come from `signoff sim signoff/rx.toml
+mismatch --corner tt,ss,ff` and the frontend figures from `signoff sim signoff/rx.toml frontend
+--corner tt,ss,ff`, in the runs of earlier releases, whose decks this commit leaves as they were. Every analog figure is a schematic simulation in ngspice, with the model and logic
 where a row says so. The flow figures come from the logic's layout. doc/datasheet.rst gives
 every figure with its run, the power by block, the crossed corners, the wire-load study and the
 IBIS-AMI model.
@@ -38,8 +37,8 @@ IBIS-AMI model.
 |---|---|---|---|---|
 | PRBS7 bit errors through pads and channel (lane, schematic) | 0 | 0 | 0 | 0 |
 | Bits compared (lane, schematic) | 336 | 320 | 328 | 254 or more |
-| Eye height at the slicer input, slicers loading it (lane, schematic) | 155 mV | 124 mV | 198 mV | 70 mVppd or more at ss |
-| Eye width at the slicer input (lane, schematic) | 0.78 UI | 0.73 UI | 0.88 UI | 0.45 UI or more at ss |
+| Eye height at the slicer input, slicers loading it (lane, schematic) | 155 mV | 124 mV | 199 mV | 70 mVppd or more at ss |
+| Eye width at the slicer input (lane, schematic) | 0.78 UI | 0.73 UI | 0.86 UI | 0.45 UI or more at ss |
 | Energy, termination to 16-bit outputs (lane, schematic) | 0.204 pJ/bit | 0.160 pJ/bit | 0.277 pJ/bit | 1.0 pJ/bit at tt |
 | CTLE boost at 8 GHz, least peaking code (frontend, schematic) | 0.34 dB | 0.41 dB | 0.26 dB | 3 dB or less at ss |
 | CTLE boost at 8 GHz, greatest peaking code (frontend, schematic) | 18.4 dB | 16.7 dB | 18.2 dB | 12 dB or more at ss |
@@ -48,23 +47,23 @@ IBIS-AMI model.
 | Resolve time, 10 mV beyond each slicer's offset, worst (mismatch, schematic) | 31.5 ps | 42.0 ps | 23.9 ps | 100 ps at ss |
 | Largest fine DAC step (blocks, schematic) | 0.031 % | 0.029 % | 0.029 % | 0.1 % |
 | Fine DAC monotonic at every code, largest DNL, numerical floor (ring, schematic) | yes, 0.069, 0.055 LSB | yes, 0.091, 0.079 LSB | yes, 0.056, 0.059 LSB | monotonic (own) |
-| Frequency error after lock, 10 % above and below, 300 ppm, ring noise on (blocks, model and logic) | 0.076 % | 0.071 % | 0.044 % | 0.05 % |
-| Time to lock, worse of the two starts, ring noise on (blocks, model and logic) | 17.30 µs | 13.94 µs | 17.44 µs | 40 µs |
-| Model eye height and width against the transistors (lane) | 3.1, 6.0 % | 5.7, 8.0 % | 0.5, 2.2 % | 20 % |
-| AMI eye height and width against the transistors (lane) | 2.5, 5.5 % | 5.3, 8.0 % | 0.5, 2.2 % | 20 % |
-| BER estimate at the eye middle, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop model's phase error as its mean and rms (blocks, model) | 10^-0.98 | 10^-1.19 | 10^-0.99 | 1e-12 (stretch) |
-| Eye height and width at 1e-12, 1 mVrms noise and 0.01 UIrms RJ, at the peaking code that the tracking run trained to with the noise on (tracking, model) | closed (code 1) | closed (code 1) | 159 mV, 0.60 UI (code 14) | |
-| Width left at 1e-12 after the jitter budget's terms (tracking, model and logic) | -0.32 UI | -0.32 UI | -0.32 UI | positive (plan) |
-| Ring's own and DAC's phase walk κ, vring carried as a node of its own (blocks, schematic) | 0.85, 4.74 ps/√ns | 1.02, 4.91 ps/√ns | 0.81, 4.62 ps/√ns | |
+| Frequency error after lock, 10 % above and below, 300 ppm, ring noise on (blocks, model and logic) | 0.041 % | 0.021 % | 0.052 % | 0.05 % |
+| Time to lock, worse of the two starts, ring noise on (blocks, model and logic) | 17.43 µs | 17.26 µs | 24.57 µs | 40 µs |
+| Model eye height and width against the transistors (lane) | 3.0, 6.0 % | 5.6, 8.0 % | 0.1, 3.6 % | 20 % |
+| AMI eye height and width against the transistors (lane) | 2.5, 5.5 % | 5.2, 8.0 % | 0.2, 3.6 % | 20 % |
+| BER estimate at the eye middle, 0.2 UIpp SJ at 20 MHz, 0.01 UIrms RJ, 1 mVrms noise and the loop model's phase error as its mean and rms (blocks, model) | 10^-1.16 | 10^-1.19 | 10^-1.09 | 1e-12 (stretch) |
+| Eye height and width at 1e-12, 1 mVrms noise and 0.01 UIrms RJ, at the peaking code that the tracking run trained to with the noise on (tracking, model) | closed (code 1) | 139 mV, 0.59 UI (code 8) | 72 mV, 0.54 UI (code 4) | |
+| Width left at 1e-12 after the jitter budget's terms (tracking, model and logic) | -0.32 UI | -0.32 UI | -0.31 UI | positive (plan) |
+| Ring's own and DAC's phase walk κ, vring carried as a node of its own (blocks, schematic) | 0.85, 4.62 ps/√ns | 1.02, 4.82 ps/√ns | 0.81, 4.52 ps/√ns | |
 | Ring's κ from seeded sources to ground, three 200 ns runs, 8 cycles of memory, against the impulse sensitivity's prediction (make ring-noise at revision 387da91, schematic; not rerun with vring and five time constants) | 1.95, 1.99 ps/√ns | | | within 30 % (plan) |
-| Phase noise at 1 MHz from 4 GHz, ring alone and with the DAC (blocks, schematic) | -79.4, -64.3 dBc/Hz | -77.7, -64.0 dBc/Hz | -79.8, -64.5 dBc/Hz | |
-| Ring's power from the supply and figure of merit on it, core power (blocks, schematic) | 73.8 µW, 162.8 dB, 29.8 µW | 63.1 µW, 161.8 dB, 23.6 µW | 96.7 µW, 162.0 dB, 40.1 µW | 165 dB or less (own) |
-| Sampling-phase error over 100,000 updates, rms and peak, ring noise on (tracking, model and logic) | 0.284, 0.50 UI | 0.282, 0.50 UI | 0.282, 0.50 UI | 0.020 UI rms (own) |
-| BER estimate with the logic's phase error as its mean and rms, and the count of independent samples (tracking, model and logic) | 10^-1.18, 15,758 | 10^-1.25, 15,436 | 10^-1.00, 16,703 | |
+| Phase noise at 1 MHz from 4 GHz, ring alone and with the DAC (blocks, schematic) | -79.4, -64.4 dBc/Hz | -77.7, -63.9 dBc/Hz | -79.8, -64.6 dBc/Hz | |
+| Ring's power from the supply and figure of merit on it, core power (blocks, schematic) | 73.8 µW, 162.8 dB, 29.8 µW | 63.1 µW, 161.8 dB, 23.6 µW | 96.7 µW, 161.9 dB, 40.1 µW | 165 dB or less (own) |
+| Sampling-phase error over 100,000 updates, rms and peak, ring noise on (tracking, model and logic) | 0.282, 0.50 UI | 0.284, 0.50 UI | 0.282, 0.50 UI | 0.020 UI rms (own) |
+| BER estimate with the logic's phase error as its mean and rms, and the count of independent samples (tracking, model and logic) | 10^-1.18, 16,448 | 10^-1.20, 16,250 | 10^-1.30, 17,243 | |
 | Jitter tolerance at 20 MHz, the SJ amplitude that keeps the BER estimate at 1e-12 (tracking, model and logic) | 0 UIpp | 0 UIpp | 0 UIpp | 0.2 UIpp (own, the specification's SJ) |
-| Tracking dither without noise (tracking, model and logic) | 0.037 UIpp | 0.039 UIpp | 0.030 UIpp | |
+| Tracking dither without noise (tracking, model and logic) | 0.039 UIpp | 0.036 UIpp | 0.032 UIpp | |
 | Loop latency, sampling instant to the ring's frequency, from the measured fine kick (blocks, schematic and model) | 3.78 ns | 3.80 ns | 3.67 ns | |
-| Loop model's best proportional step and its rms error (blocks, model) | 0.76 %, 0.216 UI | 0.70 %, 0.209 UI | 0.62 %, 0.221 UI | |
+| Loop model's best proportional step and its rms error (blocks, model) | 0.72 %, 0.214 UI | 0.68 %, 0.211 UI | 0.78 %, 0.220 UI | |
 | Logic bench: failed checks, cases, unknown outputs after reset, ring noise on (logic, model) | 15, 19, 0 | | | 0, 6 or more, 0 |
 | Routing violations of the logic (flow, layout) | 0 | | | 0 |
 | Setup and hold slack, slow corner, 5 % derate (flow, layout) | +0.005, +0.045 ns | | | 0 ns or more |
@@ -76,21 +75,22 @@ measured apart by the blocks bench, from a .noise run of `ring_dac` and from the
 sensitivity in short runs, and carried by the model. With it, the logic's tracking gear loses the
 phase: the loop model's best step still leaves 0.21 to 0.22 UI rms, and the BER estimate, the
 model's statistical figure with the noise and jitter named in its row, is far from 1e-12. The
-frequency row misses at tt and ss with the noise on, and the logic bench fails every case that
+frequency row misses at ff with the noise on and moves from run to run with any change of the
+noise inputs (0.152 % at tt in an earlier run), and the logic bench fails every case that
 needs the loop to hold lock (doc/notes/ring-noise-loop.md). The blocks bench's one-LSB fine kicks
 show that each fine leg dumps its drain's charge into vring when it turns on, four times the
 static step's phase (doc/notes/ring-dac-leg-charge-dump.md). The transistor lane runs noiseless in CI and
 trains on a noiseless model. With seeded sources of the measured noise in its transient (`make
 lane-noise`, schematic lane with the model and logic), one run at tt carried its 336 bits without error, but its phase drifted 0.23 UI
 and three of its own rows missed (doc/notes/lane-noise-today.md). The routed logic meets setup and hold at both corners with
-every data path register on clk1g (doc/notes/flow-vote-path.md). The lane's ring row misses at
-ff, where the loop toggled the fine DAC's five-bit carry and so its legs' charge dump
-(doc/notes/lane-ring-major-carry.md).
+every data path register on clk1g (doc/notes/flow-vote-path.md). The lane's ring row reads
+0.022 % at ff against its 0.03 %, where the loop still toggles the fine DAC's five-bit carry and
+so its legs' charge dump (doc/notes/lane-ring-major-carry.md).
 These rows stand open in `signoff/pending` with their figures. The logic bench's two end-code
 cases can't pass on the measured front end, whose least peaking code is flat and whose greatest
 code equalises twice the trace, and the locked limits record them as out of reach with three
-attempts (doc/notes/logic-end-code-attempt-1.md to -3.md). The lane's own start-phase row reads -0.038,
--0.051 and -0.026 UI against ±0.05 UI, because the slicers' kickback moves the lane's eye by
+attempts (doc/notes/logic-end-code-attempt-1.md to -3.md). The lane's own start-phase row reads -0.037,
+-0.052 and -0.030 UI against ±0.05 UI, because the slicers' kickback moves the lane's eye by
 0.04 UI from the model's, and it stays open until the kick is neutralised in the slicer
 (doc/notes/lane-start-phase-kickback.md).
 

@@ -62,3 +62,55 @@ corners, about 330 CPU seconds each, beside the slice's rows, so those time-outs
 margin in a loaded run. No run of this configuration was made on a quiet machine.
 The crossed configuration's ring bench now waits 30 minutes and its ringstart deck 20, since
 CI runs that sign-off beside the slice's; no run has been made with these waits.
+
+## The run of 3aedb77 and its causes
+
+The clean-clone CI run of 3aedb77 failed after 3,002 s: the slice's sign-off took 2,981 s, the
+blocks bench at ss missed its 20 minutes, and the fine-bus fault, whose row then had no value
+without the fault either, failed. Causes:
+
+1. Every run of the logic built its own Verilator model: the logic bench's 18 Verilator cases,
+   two trainings in each blocks, lane and tracking bench, and the fine-bus fault's copies, about
+   40 builds of 45 CPU seconds, each compiling with as many jobs as there are cores.
+   Fix: a signoff run builds once for each set of sources and simulator, under a lock, in its
+   folder `logic_builds/` (`harness.build`, tests/test_simulators.py); a later run builds into
+   the same folder without forcing, which Verilator and Icarus find up to date in a fifth of a
+   second.
+2. The band fault's copy ran the ring bench, which made every block run at three corners.
+   Fix: the band steps have a bench of their own (`python3 benches/blocks.py --part band`: the
+   clocking block alone at five codes and the DAC's currents, 66 CPU seconds and 24 s at tt),
+   whose figure is the one the ring bench printed, 4.449 % at tt; row band_order reads it, and
+   the band fault's copy gives -60.4 % at tt.
+3. The crossed corners' ring bench made the loaded runs either side of the code near the
+   target, which only the noise runs and the kicks use. Fix: `--part reach`, 185 CPU seconds
+   at slow_cold, the same reach (1.048 and 4.617 GHz).
+4. The lane waited for the noise runs, which it does not use without its noise sources. Fix:
+   it takes the model's runs alone (as in e1cee8b), now that the builds no longer crowd the
+   blocks bench, whose wait is 30 minutes.
+5. signoff gives each of the five faults a fifth of its jobs, and with twelve the fine-bus
+   fault's copy ran two corners and then the third. Fix: fifteen jobs.
+
+The clean-clone CI run of 079670c with these fixes passed (exit 0, SIGNOFF OPEN with only the
+listed rows, every fault caught) in 2,273 s: system packages 3 s, build 8 s, the crossed corners
+662 s and pytest 1,174 s beside the slice's sign-off, 2,262 s, of which rows 1,664 s and faults
+597 s. The lanes' pre-transient runs waited on the block runs until 8 minutes in and then ran
+at a quarter of a core each, so their transients started 18 minutes in, and the flow, at a
+third of its three threads, ended at 27 minutes. The fine-bus fault's copy took 540 to 583 s a
+corner, half of it in the loaded and noise runs.
+
+Two more fixes followed: the ring's loaded and noise runs without the demux
+(doc/notes/ring-runs-without-demux.md: the block runs at tt took 392 CPU seconds instead of
+821), and the lanes, the block runs they wait on and the flow at a niceness of -5, ahead of
+the other benches (`command.ahead`, root only; the mismatch and ringstart waits are now 40 and
+20 minutes).
+
+The clean-clone CI run of 24e38ea (CI=true, empty HOME, nothing beside the clone) took 1,764 s:
+system packages 3 s, build 9 s, the crossed corners 768 s and pytest 1,276 s beside the slice's
+sign-off, 1,752 s, of which rows 1,379 s and faults 372 s. The block runs of the three corners
+were made 3.3 to 3.8 minutes in, the lanes started their transients 10.5 to 11 minutes in and
+the last lane ended 23 minutes in, with the flow 40 s before it; every other bench had ended by
+19.5 minutes. The fine-bus fault's copy took 277 to 303 s a corner, and the layout fault's
+clean copy, which ran the flow to placement at the default priority, 309 s before its own run;
+flow/run now takes the flow's priority too, and the noise runs of a corner run six at a time.
+That sign-off failed on one listed row that had come within its limit (lane_ring_error, 0.022 %
+at ff), which is now out of signoff/pending.

@@ -23,3 +23,10 @@ and the registered carry changed that pattern.
 The row stays listed in signoff/pending until the fine DAC is retimed or segmented so that a
 one-LSB step switches few bits. A static run at 303 and 304 and a toggling run across that carry
 in the settling deck would measure the glitch directly; neither was run.
+
+In the clean-clone CI run of 24e38ea, whose block runs leave the demux out of the ring's loaded
+runs (doc/notes/ring-runs-without-demux.md), the lane at ff visited fine codes 288 to 319 again
+and its ring read 0.022 % off the corrected model (0.0004 % at tt, 0.017 % at ss; lane bench,
+schematic), inside the row's 0.03 %, so the row is met. The carry's charge dump is still there:
+the figure sits 0.008 % inside the limit, and the steered legs of the quieter DAC are still the
+fix that removes it.
