@@ -114,3 +114,10 @@ clean copy, which ran the flow to placement at the default priority, 309 s befor
 flow/run now takes the flow's priority too, and the noise runs of a corner run six at a time.
 That sign-off failed on one listed row that had come within its limit (lane_ring_error, 0.022 %
 at ff), which is now out of signoff/pending.
+
+The clean-clone CI run of 5516636, with those two changes, passed (exit 0, SIGNOFF OPEN with
+only the listed rows, every fault caught) in 1,750 s: system packages 5 s, build 10 s, the
+crossed corners 760 s and pytest 1,259 s beside the slice's sign-off, 1,735 s, of which rows
+1,392 s and faults 342 s. Its figures are those of the run of 24e38ea to the last digit. The
+flow ended last among the rows, 23.3 minutes in, and the lanes 21.0 to 22.9 minutes in. The run
+stays within the aim of 30 minutes by about 50 s, on this machine with nothing beside it.
