@@ -916,7 +916,9 @@ clean-clone runs of `.ci/run` at commits 24e38ea and 5516636 took 29.4 and 29.2 
    * - phase_error (own row)
      - 0.282 UI rms at tt and ff
      - The tracking gear can't follow the DAC's and the ring's walk (section 4.6,
-       doc/notes/ring-noise-loop.md).
+       doc/notes/ring-noise-loop.md). Without noise the logic's phase still sits 0.060 UI
+       from the eye's best height at tt, since the loop centres on the crossings
+       (doc/notes/tracking-phase-offset.md).
    * - acquisition_frequency (specification)
      - 0.053 % at ff (0.041 % at tt, 0.021 % at ss)
      - With the ring's noise on, the loop loses lock and the frequency over the last 2 µs
