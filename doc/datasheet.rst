@@ -896,7 +896,7 @@ neutralised. The phase error, the jitter tolerance and the frequency row that mi
 ring's noise on wait for a quiet reference and a loop designed for the measured noise. The table
 below gives them, from the clean-clone CI run of 24e38ea. In the clean-clone run of `.ci/run` at commit c561e99 the flow bench took 23 CPU
 minutes against the plan's 10, and 40 in the run of 24e38ea beside the other benches (flow_cpu_budget in `signoff/pending`). The
-clean-clone runs of `.ci/run` at commits 24e38ea and 5516636 took 29.4 and 29.2 minutes against the aim of 30
+clean-clone runs of `.ci/run` at commits 24e38ea, 5516636 and a1b0254 took 29.4, 29.2 and 32.4 minutes against the aim of 30 (ci_wall_time in `signoff/pending`)
 (doc/notes/ci-wall-time.md).
 
 .. list-table::

@@ -121,3 +121,12 @@ crossed corners 760 s and pytest 1,259 s beside the slice's sign-off, 1,735 s, o
 1,392 s and faults 342 s. Its figures are those of the run of 24e38ea to the last digit. The
 flow ended last among the rows, 23.3 minutes in, and the lanes 21.0 to 22.9 minutes in. The run
 stays within the aim of 30 minutes by about 50 s, on this machine with nothing beside it.
+
+The clean-clone CI run of a1b0254, whose changes since 5516636 are notes, pending reasons and
+the datasheet, passed with the same figures in 1,944 s: system packages 3 s, build 9 s, the
+crossed corners 793 s and pytest 1,424 s beside the slice's sign-off, 1,932 s, of which rows
+1,534 s (the flow last, the lanes 1,399 to 1,500 s) and faults 397 s. Every stage ran about
+10 % slower than in the run of 5516636 on the same machine with nothing beside it, so the aim of
+30 minutes holds only with that much luck; row ci_wall_time in signoff/pending keeps it open.
+The next levers are the flow's detailed routing (1,564 CPU seconds of its 2,400, two full
+rip-up passes from about 1,400 violations) and the lanes' pre-transient runs.
