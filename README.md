@@ -22,13 +22,12 @@ flow, and an IBIS-AMI model in C++ is checked against the transistors at each co
 
 ## 1 Results
 
-The table below gives the figures of the slice as built, at the specification's rows. The lane,
-blocks, tracking, ring, logic and flow figures come from the sign-off in the clean-clone run of
-`.ci/run` at commit 24e38ea on this machine (its benches are those of `signoff sim
-signoff/rx.toml lane blocks tracking ring --corner tt,ss,ff`; the commits after it change no
-bench's figures; doc/notes/ci-wall-time.md gives its wall time). The mismatch figures come from `signoff sim signoff/rx.toml
-mismatch --corner tt,ss,ff` and the frontend figures from `signoff sim signoff/rx.toml frontend
---corner tt,ss,ff`, in the runs of earlier releases, whose decks this commit leaves as they were. Every analog figure is a schematic simulation in ngspice, with the model and logic
+The table below gives the figures of the slice as built, at the specification's rows. Every
+figure comes from the sign-off in the clean-clone run of `.ci/run` at commit 24e38ea on this
+machine, whose benches are those of `signoff sim signoff/rx.toml lane blocks tracking ring
+mismatch frontend --corner tt,ss,ff`, the logic bench and the flow; the commits after it change
+no bench's figures, and the runs of 5516636 and a1b0254 gave the same figures to the last digit
+(doc/notes/ci-wall-time.md gives their wall times). Every analog figure is a schematic simulation in ngspice, with the model and logic
 where a row says so. The flow figures come from the logic's layout. doc/datasheet.rst gives
 every figure with its run, the power by block, the crossed corners, the wire-load study and the
 IBIS-AMI model.

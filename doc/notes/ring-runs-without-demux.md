@@ -3,7 +3,7 @@
 The blocks bench's loaded ring runs (the run near the target and the two runs either side of it
 for the local exponent) and the three noise runs that start from their deck carried the slicers,
 the demux and its divider on the ring's phases. In a clean-clone CI run of 079670c these runs,
-made at every corner and again in the fine-bus fault's copy, took 2,500 of the sign-off's CPU
+made at every corner and again in the fine-bus fault's copy, took about 2,500 of the sign-off's CPU
 seconds, and the lanes, which wait on the loaded runs, started their transients 18 minutes in.
 
 Cause: the demux's 32 flip-flops and divider switch on every clock edge and hold most of the
@@ -13,7 +13,8 @@ the ring's period 0.004 % apart and every phase's edge within 0.1 ps of the whol
 
 Fix: the loaded and noise runs carry the slicers alone on the phases (`blocks_sims.ring_loaded`);
 the demux keeps its own run for its latency and timing. `signoff sim signoff/rx.toml blocks
---corner tt` (schematic) then gave, against the same run before the change:
+--corner tt` (schematic for the block runs, model and logic for acquisition) on the sources of
+24e38ea gave, against the same command on the sources of 079670c:
 
 | Figure at tt | Before | After |
 |---|---|---|
