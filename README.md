@@ -23,7 +23,7 @@ flow, and an IBIS-AMI model in C++ is checked against the transistors at each co
 ## 1 Results
 
 The table below gives the figures of the slice as built, at the specification's rows. Every
-figure comes from the sign-off in the clean-clone run of `.ci/run` at commit 24e38ea on this
+figure but the seeded ring-noise row, which names its own run, comes from the sign-off in the clean-clone run of `.ci/run` at commit 24e38ea on this
 machine, whose benches are those of `signoff sim signoff/rx.toml lane blocks tracking ring
 mismatch frontend --corner tt,ss,ff`, the logic bench and the flow; the commits after it change
 no bench's figures, and the runs of 5516636 and a1b0254 gave the same figures to the last digit
