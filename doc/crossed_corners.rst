@@ -137,7 +137,7 @@ rows hold.
      - ss
      - ff
      - Limit
-   * - CTLE boost at 8 GHz, least peaking code (dB)
+   * - CTLE boost at 8 GHz, least peaking code, gain code 010 (dB)
      - 0.45
      - 0.33
      - 0.34
@@ -147,7 +147,7 @@ rows hold.
      - 0.41
      - 0.26
      - 3 or less at ss
-   * - CTLE boost at 8 GHz, greatest peaking code (dB)
+   * - CTLE boost at 8 GHz, greatest peaking code, gain code 010 (dB)
      - 19.6
      - 15.2
      - 15.8

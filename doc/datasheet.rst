@@ -299,12 +299,12 @@ right, since a transient of 400 UI cannot show a low error rate.
      - 0.160 pJ/bit
      - 0.277 pJ/bit
      - 1.0 pJ/bit or less at tt
-   * - CTLE boost at 8 GHz, least peaking code (frontend, schematic)
+   * - CTLE boost at 8 GHz, least peaking code, gain code 010 (frontend, schematic)
      - 0.34 dB
      - 0.41 dB
      - 0.26 dB
      - 3 dB or less at ss
-   * - CTLE boost at 8 GHz, greatest peaking code (frontend, schematic)
+   * - CTLE boost at 8 GHz, greatest peaking code, gain code 010 (frontend, schematic)
      - 18.4 dB
      - 16.7 dB
      - 18.2 dB

@@ -543,7 +543,7 @@ build.
      - 6, 1
      - proportional kick in fine LSB
    * - KI_ACQ, KI_TRACK
-     - 64, 4
+     - 64, 1
      - integral gain in 1/256 LSB per update
    * - LOCK_WINDOW, LOCK_TRANS_MIN
      - 64, 512

@@ -39,8 +39,8 @@ IBIS-AMI model.
 | Eye height at the slicer input, slicers loading it (lane, schematic) | 155 mV | 124 mV | 199 mV | 70 mVppd or more at ss |
 | Eye width at the slicer input (lane, schematic) | 0.78 UI | 0.73 UI | 0.86 UI | 0.45 UI or more at ss |
 | Energy, termination to 16-bit outputs (lane, schematic) | 0.204 pJ/bit | 0.160 pJ/bit | 0.277 pJ/bit | 1.0 pJ/bit at tt |
-| CTLE boost at 8 GHz, least peaking code (frontend, schematic) | 0.34 dB | 0.41 dB | 0.26 dB | 3 dB or less at ss |
-| CTLE boost at 8 GHz, greatest peaking code (frontend, schematic) | 18.4 dB | 16.7 dB | 18.2 dB | 12 dB or more at ss |
+| CTLE boost at 8 GHz, least peaking code, gain code 010 (frontend, schematic) | 0.34 dB | 0.41 dB | 0.26 dB | 3 dB or less at ss |
+| CTLE boost at 8 GHz, greatest peaking code, gain code 010 (frontend, schematic) | 18.4 dB | 16.7 dB | 18.2 dB | 12 dB or more at ss |
 | Input return loss, worst up to 8 GHz (frontend, schematic) | 11.7 dB | 9.4 dB | 13.2 dB | 9 dB or more at tt |
 | Offset at the slicer input before trim, sigma over 20 seeds and 8 slicers (mismatch, schematic) | 4.89 mV | 4.83 mV | 4.81 mV | 8 mV |
 | Resolve time, 10 mV beyond each slicer's offset, worst (mismatch, schematic) | 31.5 ps | 42.0 ps | 23.9 ps | 100 ps at ss |
