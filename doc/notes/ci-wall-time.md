@@ -130,3 +130,11 @@ crossed corners 793 s and pytest 1,424 s beside the slice's sign-off, 1,932 s, o
 30 minutes holds only with that much luck; row ci_wall_time in signoff/pending keeps it open.
 The next levers are the flow's detailed routing (1,564 CPU seconds of its 2,400, two full
 rip-up passes from about 1,400 violations) and the lanes' pre-transient runs.
+
+The clean-clone CI run of aa5bd2a, whose change since be44f10 is document text, passed with the
+same figures in 1,350 s: system packages 3 s, build 34 s, the crossed corners 597 s and pytest
+899 s beside the slice's sign-off, 1,313 s, of which rows 1,068 s and faults 244 s. Every stage
+ran 20 to 30 % faster than in the run of 5516636, on a machine of 8 cores with nothing beside
+it; the work done was the same, as the figures show. Over four runs CI's wall time is 22.5 to
+32.4 minutes, a spread set by the machine's speed, so the aim of 30 minutes still holds only
+with luck and ci_wall_time stays open.
