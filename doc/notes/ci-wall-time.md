@@ -135,6 +135,9 @@ The clean-clone CI run of aa5bd2a, whose change since be44f10 is document text, 
 same figures in 1,350 s: system packages 3 s, build 34 s, the crossed corners 597 s and pytest
 899 s beside the slice's sign-off, 1,313 s, of which rows 1,068 s and faults 244 s. Every stage
 ran 20 to 30 % faster than in the run of 5516636, on a machine of 8 cores with nothing beside
-it; the work done was the same, as the figures show. Over four runs CI's wall time is 22.5 to
-32.4 minutes, a spread set by the machine's speed, so the aim of 30 minutes still holds only
-with luck and ci_wall_time stays open.
+it; the work done was the same, as the figures show. The clean-clone CI run of 678f8c9, whose
+change is text in signoff/pending and this note, passed with the same figures in 1,161 s: system
+packages 3 s, build 7 s, the crossed corners 535 s and pytest 792 s beside the slice's sign-off,
+1,151 s, of which rows 933 s and faults 216 s; its flow bench took 1,321 CPU seconds and 806 s
+of wall time. Over five runs CI's wall time is 19.4 to 32.4 minutes, a spread set by the
+machine's speed, so the aim of 30 minutes still holds only with luck and ci_wall_time stays open.

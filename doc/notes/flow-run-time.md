@@ -28,3 +28,9 @@ With the data path on clk1g (flow-vote-path.md) synthesis takes 25 CPU seconds a
 flow 2,945 CPU seconds by the stage logs, 2,258 of them in detailed routing, which again started
 from about 1,400 violations. The flow bench took 3,082 CPU seconds and 1,373 s of wall time in
 its run of `signoff sim signoff/rx.toml flow`.
+
+In the clean-clone CI run of 678f8c9 the flow bench took 1,321 CPU seconds and 806 s of wall
+time, against 2,400 CPU seconds in the run of 24e38ea with the same logic sources and the same
+figures (flow/run has since taken the flow's priority, which does not change its work; every
+stage of that run was 20 to 40 % faster, doc/notes/ci-wall-time.md); both are
+over the plan's 10 CPU minutes.
